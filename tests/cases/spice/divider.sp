@@ -1,0 +1,9 @@
+* resistor divider from an included subcircuit
+.include @CASES@/divider.inc
+v1 in 0 1
+x1 in out 0 divider
+.control
+op
+print v(out)
+.endc
+.end

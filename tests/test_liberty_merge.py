@@ -1,0 +1,95 @@
+from pathlib import Path
+
+import pytest
+
+from ucal.errors import UcalError
+from ucal.liberty import MergeError, merge, merge_files, parse, parse_file, subset, subset_file
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+SMALL = CASES / "small.lib"
+OTHER = CASES / "other.lib"
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert old in text
+    return parse(text.replace(old, new, 1), source=f"edited {path.name}")
+
+
+def test_good_files_merge(tmp_path):
+    out = tmp_path / "merged.lib"
+    merged = merge_files([SMALL, OTHER], out, "ucal_merged")
+    assert parse_file(out) == merged
+    assert merged.name == "ucal_merged"
+    assert [c.name for c in merged.groups("cell")] == ["NAND2xp5_UCAL", "DFFHQNx1_UCAL", "INVxp33_UCAL"]
+    # delay_3x2 is in both (index "0.5, 8" against "0.5, 8.0") and is kept once
+    assert [t.name for t in merged.groups("lu_table_template")] == ["delay_3x2", "slew_3"]
+    assert [t.name for t in merged.groups("power_lut_template")] == ["power_3x2"]
+    # header of the first file
+    assert merged.get("nom_voltage") == "0.7"
+    assert merged.get("slew_derate_from_library") == "1.000"
+
+
+def test_duplicate_cell():
+    with pytest.raises(MergeError, match="cell INVxp33_UCAL is in both .*other.lib and edited other.lib"):
+        merge(
+            [parse_file(OTHER), edited(OTHER, "ucal_other", "ucal_third")],
+            "x",
+            sources=[str(OTHER), "edited other.lib"],
+        )
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_differing_threshold_either_order(swap):
+    libraries = [parse_file(SMALL), edited(OTHER, "output_threshold_pct_rise : 50", "output_threshold_pct_rise : 40")]
+    sources = ["small.lib", "other.lib"]
+    if swap:
+        libraries.reverse()
+        sources.reverse()
+    with pytest.raises(MergeError, match="output_threshold_pct_rise differs") as caught:
+        merge(libraries, "x", sources=sources)
+    assert "small.lib" in str(caught.value) and "other.lib" in str(caught.value)
+
+
+def test_differing_unit():
+    with pytest.raises(MergeError, match='time_unit differs: 1ps in small.lib, 1ns in other.lib'):
+        merge(
+            [parse_file(SMALL), edited(OTHER, 'time_unit : "1ps"', 'time_unit : "1ns"')],
+            "x",
+            sources=["small.lib", "other.lib"],
+        )
+    with pytest.raises(MergeError, match="capacitive_load_unit differs"):
+        merge([parse_file(SMALL), edited(OTHER, "(1.0, ff)", "(1, pf)")], "x")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_missing_threshold(swap):
+    libraries = [parse_file(SMALL), edited(OTHER, "slew_derate_from_library : 1;", "")]
+    if swap:
+        libraries.reverse()
+    with pytest.raises(MergeError, match="slew_derate_from_library differs: .*missing"):
+        merge(libraries, "x")
+
+
+def test_template_clash():
+    clash = edited(OTHER, 'index_2 ("0.5, 8.0")', 'index_2 ("0.5, 9")')
+    with pytest.raises(MergeError, match="lu_table_template delay_3x2 differs between"):
+        merge([parse_file(SMALL), clash], "x")
+
+
+def test_subset_keeps_header_and_order(tmp_path):
+    library = parse_file(SMALL)
+    picked = subset(library, ["DFFHQNx1_UCAL", "NAND2xp5_UCAL"])
+    assert [c.name for c in picked.groups("cell")] == ["DFFHQNx1_UCAL", "NAND2xp5_UCAL"]
+    assert picked.name == "ucal_small"
+    assert picked.get("time_unit") == "1ps"
+    assert picked.find("lu_table_template", "delay_3x2") is not None
+
+    out = tmp_path / "one.lib"
+    subset_file(SMALL, out, ["NAND2xp5_UCAL"])
+    assert [c.name for c in parse_file(out).groups("cell")] == ["NAND2xp5_UCAL"]
+
+
+def test_subset_unknown_cell():
+    with pytest.raises(UcalError, match="no cell NOR9xp1_UCAL"):
+        subset(parse_file(SMALL), ["NAND2xp5_UCAL", "NOR9xp1_UCAL"])

@@ -1,0 +1,363 @@
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ucal.errors import UcalError
+from ucal.spice.cache import Cache, expand, job_key
+from ucal.spice.pool import Job, Pool, ngspice_version, read_log
+
+CASES = Path(__file__).parent / "cases" / "spice"
+OSDI = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+
+def case(name, **fields):
+    text = (CASES / name).read_text()
+    for field, value in fields.items():
+        text = text.replace(f"@{field.upper()}@", str(value))
+    return text
+
+
+def rc_job(name, ohms=1000):
+    return Job(name, case("rc.sp", r=ohms), ["delay", "final"])
+
+
+def rc_delay(ohms):
+    # 1 pF load, 1 ps input edge centred 100.5 ps after time zero
+    return ohms * 1e-12 * math.log(2)
+
+
+def divider_job(name, folder=CASES):
+    return Job(name, case("divider.sp", cases=folder), ["v(out)"])
+
+
+def entries(cache):
+    return sorted(Path(cache).rglob("*.json"))
+
+
+@pytest.fixture
+def pool(tmp_path):
+    return Pool(tmp_path / "run", tmp_path / "cache")
+
+
+# cache behaviour
+
+def test_second_run_is_a_cache_hit(pool, tmp_path):
+    [first] = pool.run([rc_job("rc.hit")])
+    assert first.error is None
+    assert not first.cached
+    assert first.values["delay"] == pytest.approx(rc_delay(1000), rel=0.01)
+    assert first.log_path.is_file()
+    assert len(entries(tmp_path / "cache")) == 1
+
+    first.log_path.unlink()
+    [second] = pool.run([rc_job("rc.hit")])
+    assert second.cached
+    assert second.values == first.values
+    assert (second.deck_path, second.log_path) == (None, None)
+    assert not first.log_path.exists()
+
+
+def test_entry_is_stored_by_key(pool, tmp_path):
+    [result] = pool.run([rc_job("rc.entry")])
+    [path] = entries(tmp_path / "cache")
+    assert path.parent.name == path.stem[:2]
+    assert len(path.stem) == 64
+    assert json.loads(path.read_text())["values"] == result.values
+    assert not [name for name in path.parent.iterdir() if name.suffix != ".json"]
+
+
+def test_same_deck_under_another_name_is_a_hit(pool):
+    pool.run([rc_job("rc.one")])
+    [result] = pool.run([rc_job("rc.two")])
+    assert result.cached
+
+
+def test_changed_deck_is_a_miss(pool):
+    [low, high] = pool.run([rc_job("rc.low", 1000), rc_job("rc.high", 2000)])
+    assert not low.cached and not high.cached
+    assert high.values["delay"] == pytest.approx(2 * low.values["delay"], rel=0.01)
+
+
+@pytest.mark.parametrize("edited", ["divider.inc", "parts/lower.inc"])
+def test_change_in_included_file_is_a_miss(pool, tmp_path, edited):
+    folder = tmp_path / "netlists"
+    shutil.copytree(CASES, folder)
+    [before] = pool.run([divider_job("divider", folder)])
+    assert before.values["v(out)"] == pytest.approx(0.5)
+    [again] = pool.run([divider_job("divider", folder)])
+    assert again.cached
+
+    # one resistor in the included file goes from 1k to 3k
+    path = folder / edited
+    text = path.read_text()
+    assert text.count(" 1k\n") == 1
+    path.write_text(text.replace(" 1k\n", " 3k\n"))
+
+    [after] = pool.run([divider_job("divider", folder)])
+    assert not after.cached
+    expected = 0.75 if edited.startswith("parts") else 0.25
+    assert after.values["v(out)"] == pytest.approx(expected)
+    assert len(entries(tmp_path / "cache")) == 2
+
+
+@pytest.mark.parametrize("garbage", [
+    b"\x00\xff\xfe garbage \x80",
+    b'{"key": "',
+    b"[1, 2, 3]",
+    b'{"key": "0000", "job": "rc.corrupt", "values": {"delay": 1.0, "final": 1.0}}',
+    b'{"key": "@KEY@", "job": "rc.corrupt", "values": {"delay": "soon", "final": 1.0}}',
+    b'{"key": "@KEY@", "job": "rc.corrupt", "values": {"delay": NaN, "final": 1.0}}',
+    b'{"key": "@KEY@", "job": "rc.corrupt", "values": [1.0]}',
+    b"",
+])
+def test_corrupt_entry_is_removed_and_rerun(pool, tmp_path, garbage):
+    [good] = pool.run([rc_job("rc.corrupt")])
+    [path] = entries(tmp_path / "cache")
+    path.write_bytes(garbage.replace(b"@KEY@", path.stem.encode()))
+
+    [result] = pool.run([rc_job("rc.corrupt")])
+    assert result.error is None
+    assert not result.cached
+    assert result.values == good.values
+    assert json.loads(path.read_text())["values"] == good.values
+
+
+def test_entry_without_a_requested_measure_is_rerun(pool):
+    pool.run([Job("rc.part", case("rc.sp", r=1000), ["delay"])])
+    [result] = pool.run([rc_job("rc.part")])
+    assert not result.cached
+    assert set(result.values) == {"delay", "final"}
+
+
+def test_key_covers_osdi_spiceinit_and_version(tmp_path):
+    deck = case("rc.sp", r=1000)
+    base = job_key(deck, tmp_path, [b"osdi"], "set num_threads=1\n", "ngspice-45")
+    assert job_key(deck, tmp_path, [b"osdi"], "set num_threads=1\n", "ngspice-45") == base
+    assert job_key(deck, tmp_path, [b"osdj"], "set num_threads=1\n", "ngspice-45") != base
+    assert job_key(deck, tmp_path, [b"osdi", b""], "set num_threads=1\n", "ngspice-45") != base
+    assert job_key(deck, tmp_path, [b"osdi"], "set num_threads=2\n", "ngspice-45") != base
+    assert job_key(deck, tmp_path, [b"osdi"], "set num_threads=1\n", "ngspice-46") != base
+    options = deck.replace(".tran", ".option reltol=1e-4\n.tran")
+    assert job_key(options, tmp_path, [b"osdi"], "set num_threads=1\n", "ngspice-45") != base
+
+
+def test_expand_resolves_relative_and_library_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "models.lib").write_text(".lib tt\n.model rtt r\n.endl\n")
+    (tmp_path / "sub" / "top.inc").write_text('.lib "models.lib" tt\nrtop a b 1k\n')
+    text = expand(f".include {tmp_path / 'sub' / 'top.inc'}\n.end\n", tmp_path)
+    assert ".model rtt r" in text
+    assert "rtop a b 1k" in text
+    assert ".lib tt" in text
+    assert str(tmp_path) not in text
+
+    # the expansion holds contents, never the file names
+    shutil.copytree(tmp_path / "sub", tmp_path / "moved")
+    assert expand(f".inc '{tmp_path / 'moved' / 'top.inc'}'\n.end\n", tmp_path) == text
+
+
+def test_expand_refuses_a_loop_and_a_missing_file(tmp_path):
+    (tmp_path / "loop.inc").write_text(".include loop.inc\n")
+    with pytest.raises(UcalError, match="includes itself"):
+        expand(".include loop.inc\n", tmp_path)
+    with pytest.raises(UcalError, match="absent.inc"):
+        expand(".include absent.inc\n", tmp_path)
+    with pytest.raises(UcalError, match="unterminated"):
+        expand('.include "absent.inc\n', tmp_path)
+
+
+def test_cache_load_without_entry(tmp_path):
+    assert Cache(tmp_path).load("ab" * 32) is None
+
+
+# failed runs
+
+def assert_failed(result, *words):
+    assert result.values is None
+    assert not result.cached
+    assert str(result.deck_path) in result.error
+    for word in words:
+        assert word in result.error
+
+
+def test_missing_measure_fails_and_is_not_cached(pool, tmp_path):
+    job = Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])
+    [result] = pool.run([job])
+    assert_failed(result, "measure absent missing", str(result.log_path))
+    assert result.log_path.is_file()
+    assert entries(tmp_path / "cache") == []
+
+    [again] = pool.run([job])
+    assert_failed(again, "absent")
+
+
+def test_failed_measure_fails(pool, tmp_path):
+    [result] = pool.run([Job("rc.never", case("never.sp"), ["delay"])])
+    assert_failed(result, "measure delay failed", str(result.log_path))
+    assert entries(tmp_path / "cache") == []
+
+
+def test_bad_line_fails(pool, tmp_path):
+    [result] = pool.run([Job("divider.bad", case("bad_line.sp"), ["v(out)"])])
+    assert_failed(result, "exit code 1", "qbroken", str(result.log_path))
+    assert entries(tmp_path / "cache") == []
+
+
+def test_unknown_command_fails_despite_exit_code_zero(pool, tmp_path):
+    [result] = pool.run([Job("divider.command", case("unknown_command.sp"), ["v(out)"])])
+    assert_failed(result, "nocommand", str(result.log_path))
+    assert "exit code" not in result.error
+    assert entries(tmp_path / "cache") == []
+
+
+def test_missing_include_fails(pool, tmp_path):
+    [result] = pool.run([Job("divider.absent", case("missing_include.sp", cases=CASES), ["v(out)"])])
+    assert_failed(result, "absent.inc")
+    assert result.deck_path.read_text() == case("missing_include.sp", cases=CASES)
+    assert result.log_path is None
+    assert entries(tmp_path / "cache") == []
+
+
+def test_retries_are_counted(tmp_path):
+    pool = Pool(tmp_path / "run", tmp_path / "cache", retries=2)
+    [result] = pool.run([Job("divider.retry", case("bad_line.sp"), ["v(out)"])])
+    assert_failed(result, "in 3 runs")
+
+
+def test_failed_job_does_not_stop_the_others(pool):
+    results = pool.run([Job("divider.bad", case("bad_line.sp"), ["v(out)"]), rc_job("rc.good")])
+    assert results[0].values is None
+    assert results[1].values["delay"] == pytest.approx(rc_delay(1000), rel=0.01)
+
+
+# log reading
+
+def test_log_values_and_warnings():
+    log = (
+        "Warning: Model issue on line 99 :\n"
+        "unrecognized parameter (version) - ignored\n"
+        "tpd                 =  2.803150e-11 targ=  1.1e-10 trig=  8.2e-11\n"
+        "v(y) = 7.000000e-01\n"
+    )
+    values, problems = read_log(log, ["tpd", "v(y)"])
+    assert problems == []
+    assert values == {"tpd": 2.80315e-11, "v(y)": 0.7}
+
+
+@pytest.mark.parametrize("log, words", [
+    ("tpd failed!\n", "tpd failed"),
+    ("Error: measure  tpd  trig : out of interval\n", "Error: measure"),
+    ("tpd = nan\n", "not a finite number"),
+    ("tpd = inf\n", "not a finite number"),
+    ("tpd = later\n", "not a finite number"),
+    ("tpd = 1e-11\ntpd = 2e-11\n", "different values"),
+    ("tpd = 2e-11\ntpd = 1e-11\n", "different values"),
+    ("tpd = 1e-11\nError on line 3 or its substitute:\n", "Error on line 3"),
+    ("tpd = 1e-11\ndoAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+    ("tpd = 1e-11\nWarning: singular matrix:  check node out\n", "singular matrix"),
+    ("tpd = 1e-11\ntran simulation(s) aborted\n", "aborted"),
+    ("tpd = 1e-11\nUnable to open input file\n", "Unable to open"),
+    ("tpd = 1e-11\nWarning: 'c1 out' is not a valid capacitor instance line, ignored!\n", "not a valid"),
+    ("tpdx = 1e-11\n", "tpd missing"),
+    ("", "tpd missing"),
+])
+def test_log_problems(log, words):
+    values, problems = read_log(log, ["tpd"])
+    assert any(words in problem for problem in problems)
+
+
+def test_log_repeated_value_is_accepted():
+    values, problems = read_log("tpd = 1e-11\ntpd = 1e-11\n", ["tpd"])
+    assert (values, problems) == ({"tpd": 1e-11}, [])
+
+
+# workers
+
+def test_two_jobs_use_two_folders(pool, tmp_path):
+    results = pool.run([rc_job("rc.a", 1000), rc_job("rc.b", 2000)])
+    folders = {result.deck_path.parent for result in results}
+    assert folders == {tmp_path / "run" / "w0", tmp_path / "run" / "w1"}
+    for result in results:
+        assert result.log_path.parent == result.deck_path.parent
+        assert result.deck_path.name == f"{result.job.name}.sp"
+        assert result.log_path.name == f"{result.job.name}.log"
+
+
+@pytest.mark.parametrize("order", [[3000, 1000, 5000, 2000, 4000], [1000, 2000, 3000, 4000, 5000],
+                                   [5000, 4000, 3000, 2000, 1000]])
+def test_results_follow_job_order(pool, order):
+    jobs = [rc_job(f"rc.{ohms}", ohms) for ohms in order]
+    seen = []
+    results = pool.run(jobs, progress=lambda done, total, result: seen.append((done, total)))
+    assert [result.job for result in results] == jobs
+    for ohms, result in zip(order, results):
+        assert result.values["delay"] == pytest.approx(rc_delay(ohms), rel=0.01)
+    assert seen == [(done, len(jobs)) for done in range(1, len(jobs) + 1)]
+
+
+def test_worker_setup(tmp_path):
+    pool = Pool(tmp_path / "run", tmp_path / "cache", workers=3, osdi=[OSDI])
+    pool.run([rc_job("rc.setup")])
+    for index in range(3):
+        lines = (tmp_path / "run" / f"w{index}" / ".spiceinit").read_text().splitlines()
+        assert lines == ["set num_threads=1", "set ng_nomodcheck", f"osdi {OSDI.resolve()}"]
+
+
+def test_runs_without_home(tmp_path, monkeypatch):
+    monkeypatch.delenv("HOME", raising=False)
+    [result] = Pool(tmp_path / "run", tmp_path / "cache").run([rc_job("rc.nohome")])
+    assert result.error is None
+
+
+def test_runs_with_empty_home(tmp_path, monkeypatch):
+    (tmp_path / "home").mkdir()
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    [result] = Pool(tmp_path / "run", tmp_path / "cache").run([rc_job("rc.emptyhome")])
+    assert result.error is None
+
+
+def test_ngspice_version():
+    assert "ngspice" in ngspice_version()
+    assert ngspice_version() is ngspice_version()
+    with pytest.raises(UcalError, match="nokit-ngspice"):
+        ngspice_version("nokit-ngspice")
+
+
+# refused setups and jobs
+
+@pytest.mark.parametrize("arguments", [
+    {"workers": 0}, {"workers": 1.5}, {"workers": True}, {"retries": -1}, {"retries": 0.5},
+    {"osdi": [Path("nokit.osdi")]},
+])
+def test_bad_pool_arguments(tmp_path, arguments):
+    with pytest.raises(UcalError):
+        Pool(tmp_path / "run", tmp_path / "cache", **arguments)
+
+
+def test_one_worker_is_enough(tmp_path):
+    pool = Pool(tmp_path / "run", tmp_path / "cache", workers=1)
+    results = pool.run([rc_job("rc.x", 1000), rc_job("rc.y", 2000)])
+    assert {result.deck_path.parent.name for result in results} == {"w0"}
+
+
+@pytest.mark.parametrize("jobs, words", [
+    ([rc_job("rc.same"), rc_job("rc.same", 2000)], "used twice"),
+    ([rc_job("../escape")], "safe file name"),
+    ([rc_job(".spiceinit")], "safe file name"),
+    ([rc_job("")], "safe file name"),
+    ([Job("rc.noend", case("rc.sp", r=1000).replace(".end", ""), ["delay"])], ".end"),
+    ([Job("rc.nomeasure", case("rc.sp", r=1000), [])], "no measures"),
+    ([Job("rc.upper", case("rc.sp", r=1000), ["Delay"])], "lower case"),
+])
+def test_bad_jobs_are_refused_before_any_run(pool, tmp_path, jobs, words):
+    with pytest.raises(UcalError, match=words):
+        pool.run([rc_job("rc.fine")] + jobs)
+    assert not (tmp_path / "run").exists()
+
+
+def test_no_jobs(pool):
+    assert pool.run([]) == []

@@ -1,0 +1,1 @@
+"""Liberty timing views of ASAP7 cells from ngspice runs."""

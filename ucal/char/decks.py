@@ -1,0 +1,165 @@
+"""Deck text for each measurement, filled in from the templates in ucal/decks."""
+
+import dataclasses
+import math
+from importlib import resources
+from pathlib import Path
+
+from ..errors import UcalError
+from ..spice.pool import Job
+from .header import Thresholds
+
+# The simulator options that signoff re-simulates with, so that both sides see the same numerics.
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+FIRST_EDGE = 20e-12
+SETTLE_BASE = 50e-12
+SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
+STEPS_PER_WINDOW = 50
+
+
+def template(name):
+    return resources.files("ucal.decks").joinpath(f"{name}.sp").read_text()
+
+
+def seconds(value):
+    return f"{value:.6e}"
+
+
+def node(port):
+    return port.lower()
+
+
+@dataclasses.dataclass
+class Setup:
+    """One cell at one corner in one view: what every deck of it shares."""
+
+    cell: str
+    netlist: Path
+    models: Path
+    ports: list
+    inputs: list
+    output: str
+    vdd: float
+    temperature: float
+    thresholds: Thresholds
+    first_load: float  # farads
+
+    @property
+    def common(self):
+        return {"cell": self.cell, "models": self.models, "netlist": self.netlist, "temp": f"{self.temperature:g}",
+                "vdd": f"{self.vdd:g}", "options": OPTIONS, "ports": " ".join(node(port) for port in self.ports),
+                "out_node": node(self.output)}
+
+    def held(self, levels, suffix=""):
+        return "\n".join(f"v{node(pin)}{suffix} {node(pin)}{suffix} 0 {self.vdd * level:g}" for pin, level in levels.items())
+
+
+def _edges(setup, slew, settle):
+    """Times of the rising then falling input ramp, each followed by time to settle."""
+    rise, fall = (setup.thresholds.ramp(slew, edge) for edge in ("rise", "fall"))
+    window = max(rise, fall) + settle
+    times = {"rise_start": FIRST_EDGE, "rise_end": FIRST_EDGE + rise, "fall_start": FIRST_EDGE + window}
+    times |= {"fall_end": times["fall_start"] + fall, "last": times["fall_start"] + window, "stop": times["fall_start"] + 1.01 * window}
+    return times, window
+
+
+def settle_time(setup, load, attempt):
+    """Time allowed for the output to settle after an edge; it doubles with each attempt."""
+    return (SETTLE_BASE + SETTLE_PER_LOAD_STEP * load / setup.first_load) * 2**attempt
+
+
+def delay_job(setup, arc, slew, load, attempt=0):
+    """One grid point of an arc: the input rises, then falls. The output moves the other way for a negative arc."""
+    thresholds, vdd = setup.thresholds, setup.vdd
+    times, window = _edges(setup, slew, settle_time(setup, load, attempt))
+    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
+    after_fall = "fall" if after_rise == "rise" else "rise"
+    fields = setup.common | {name: seconds(value) for name, value in times.items()}
+    fields |= {
+        "pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
+        "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
+        "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW),
+        "in_rise": f"{thresholds.input('rise') * vdd:.6g}", "in_fall": f"{thresholds.input('fall') * vdd:.6g}",
+        "edge_after_rise": after_rise, "edge_after_fall": after_fall,
+        "out_after_rise": f"{thresholds.output(after_rise) * vdd:.6g}", "out_after_fall": f"{thresholds.output(after_fall) * vdd:.6g}",
+    }
+    for name, edge in (("after_rise", after_rise), ("after_fall", after_fall)):
+        start, end = thresholds.slew_points(edge)
+        fields[f"slew_{name}_from"], fields[f"slew_{name}_to"] = f"{start * vdd:.6g}", f"{end * vdd:.6g}"
+    name = f"{setup.cell}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt)
+    measures = ["delay_rise", "slew_rise", "settled_rise", "delay_fall", "slew_fall", "settled_fall"]
+    return Job(name, template("delay").format(**fields), measures)
+
+
+def delay_values(setup, arc, values):
+    """{table kind: seconds} of one grid point, or an error text where the output did not settle."""
+    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
+    after_fall = "fall" if after_rise == "rise" else "rise"
+    wanted = {"settled_rise": setup.vdd * (after_rise == "rise"), "settled_fall": setup.vdd * (after_fall == "rise")}
+    for key, rail in wanted.items():
+        if abs(values[key] - rail) > 0.02 * setup.vdd:
+            return f"the output stood at {values[key]:.4g} V, not at the {rail:g} V rail, before the next edge ({key})"
+    derate = setup.thresholds.derate
+    return {
+        f"cell_{after_rise}": values["delay_rise"], f"{after_rise}_transition": values["slew_rise"] / derate,
+        f"cell_{after_fall}": values["delay_fall"], f"{after_fall}_transition": values["slew_fall"] / derate,
+    }
+
+
+def capacitance_job(setup, arc, slew, load):
+    """Charge into the input over a rising and a falling swing, the other inputs held at the arc's state."""
+    times, window = _edges(setup, slew, settle_time(setup, load, 0))
+    fields = setup.common | {name: seconds(value) for name, value in times.items()}
+    fields |= {"pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
+               "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
+               "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW),
+               "before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
+    name = f"{setup.cell}.capacitance.{arc.label}"
+    return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"])
+
+
+def capacitance_values(setup, arc, values):
+    """{rise_capacitance, fall_capacitance} in farads. The source delivers charge on the rise, so i(vin) integrates negative."""
+    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
+    for key, edge in (("settled_rise", after_rise), ("settled_fall", "fall" if after_rise == "rise" else "rise")):
+        rail = setup.vdd if edge == "rise" else 0.0
+        if abs(values[key] - rail) > 0.02 * setup.vdd:
+            return f"the output stood at {values[key]:.4g} V, not at the {rail:g} V rail ({key})"
+    if values["charge_rise"] >= 0 or values["charge_fall"] <= 0:
+        return f"the charge into {arc.pin} has the wrong sign: {values['charge_rise']:.4g} C rising, {values['charge_fall']:.4g} C falling"
+    return {"rise_capacitance": -values["charge_rise"] / setup.vdd, "fall_capacitance": values["charge_fall"] / setup.vdd}
+
+
+def _instances(setup, table, own_supply):
+    lines, prints, measures = [], [], []
+    for at, levels in enumerate(table):
+        supply = f"vdd_{at}" if own_supply else "vdd"
+        if own_supply:
+            lines.append(f"vvdd_{at} vdd_{at} 0 {setup.vdd:g}")
+        lines += [f"v{node(pin)}_{at} {node(pin)}_{at} 0 {setup.vdd * level:g}" for pin, level in levels.items()]
+        nodes = [supply if port.upper() == "VDD" else "vss" if port.upper() == "VSS" else f"{node(port)}_{at}" for port in setup.ports]
+        lines.append(f"x{at} {' '.join(nodes)} {setup.cell}")
+        prints += [f"let out_{at} = v({node(setup.output)}_{at})", f"print out_{at}"]
+        measures.append(f"out_{at}")
+        if own_supply:
+            prints += [f"let leak_{at} = -i(vvdd_{at}) * {setup.vdd:g}", f"print leak_{at}"]
+            measures.append(f"leak_{at}")
+    return "\n".join(lines), "\n".join(prints), measures
+
+
+def truth_job(setup, vectors):
+    instances, prints, measures = _instances(setup, vectors, own_supply=False)
+    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
+    return Job(f"{setup.cell}.truth", template("truth").format(**fields), measures)
+
+
+def leakage_job(setup, vectors):
+    instances, prints, measures = _instances(setup, vectors, own_supply=True)
+    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
+    return Job(f"{setup.cell}.leakage", template("leakage").format(**fields), measures)
+
+
+def check_finite(name, values):
+    bad = [key for key, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise UcalError(f"{name}: {', '.join(bad)} is not a number")

@@ -1,0 +1,93 @@
+"""Units, thresholds and conditions of a library header, in SI units and fractions of the supply."""
+
+import dataclasses
+import re
+
+from ..errors import UcalError
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit(text, base, where):
+    found = re.fullmatch(r"\s*([\d.eE+-]+)\s*([fpnumk]?)" + base + r"\s*", text or "")
+    if not found:
+        raise UcalError(f"{where}: cannot read the unit {text!r}")
+    return float(found[1]) * PREFIXES[found[2]]
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    """Fractions of the swing; derate is slew_derate_from_library."""
+
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    def ramp(self, slew, edge):
+        """The time of a straight input ramp over the whole swing whose measured slew is slew."""
+        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+        return slew * self.derate / (upper - lower)
+
+    def input(self, edge):
+        return self.input_rise if edge == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if edge == "rise" else self.output_fall
+
+    def slew_points(self, edge):
+        """The two fractions of the swing that an edge of this direction crosses first and last when its slew is measured."""
+        return (self.lower_rise, self.upper_rise) if edge == "rise" else (self.upper_fall, self.lower_fall)
+
+
+@dataclasses.dataclass(frozen=True)
+class Header:
+    vdd: float
+    temperature: float
+    time: float
+    capacitance: float
+    leakage_power: float
+    thresholds: Thresholds
+
+
+def read(library, where="header"):
+    """The Header of a library group (ours or the kit's header)."""
+    def number(name):
+        value = library.number(name)
+        if value is None:
+            raise UcalError(f"{where}: {name} is missing or not a number")
+        return value
+
+    load_unit = library.attributes("capacitive_load_unit")
+    if not load_unit or len(load_unit[0].values) != 2:
+        raise UcalError(f"{where}: capacitive_load_unit is missing")
+    count, farads = (value.text for value in load_unit[0].values)
+    capacitance = _unit(count + farads.lower().replace("ff", "f").replace("pf", "p") + "F", "F", where)
+    fractions = {}
+    for key, name in (("input_rise", "input_threshold_pct_rise"), ("input_fall", "input_threshold_pct_fall"),
+                      ("output_rise", "output_threshold_pct_rise"), ("output_fall", "output_threshold_pct_fall"),
+                      ("lower_rise", "slew_lower_threshold_pct_rise"), ("upper_rise", "slew_upper_threshold_pct_rise"),
+                      ("lower_fall", "slew_lower_threshold_pct_fall"), ("upper_fall", "slew_upper_threshold_pct_fall")):
+        value = number(name)
+        if not 0 < value < 100:
+            raise UcalError(f"{where}: {name} is {value}, outside 0 to 100")
+        fractions[key] = value / 100
+    for edge in ("rise", "fall"):
+        if fractions[f"lower_{edge}"] >= fractions[f"upper_{edge}"]:
+            raise UcalError(f"{where}: slew_lower_threshold_pct_{edge} is not below slew_upper_threshold_pct_{edge}")
+    derate = number("slew_derate_from_library")
+    if derate <= 0:
+        raise UcalError(f"{where}: slew_derate_from_library must be positive")
+    return Header(
+        vdd=number("nom_voltage"),
+        temperature=number("nom_temperature"),
+        time=_unit(library.get("time_unit"), "s", where),
+        capacitance=capacitance,
+        leakage_power=_unit(library.get("leakage_power_unit"), "W", where),
+        thresholds=Thresholds(**fractions, derate=derate),
+    )

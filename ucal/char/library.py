@@ -1,0 +1,105 @@
+"""Liberty groups of a characterised cell, and the whole per-cell library around it."""
+
+import copy
+
+from ..errors import UcalError
+from ..liberty.model import Attribute, Group, Value
+from ..liberty.table import Table, template_group
+from ..liberty.writer import write_file
+from . import header as headers
+from .logic import term
+
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIZE_LIMIT = 50_000
+
+
+def simple(name, value, quoted=False):
+    return Attribute(name, [value if isinstance(value, Value) else Value(str(value), quoted)], False)
+
+
+def measured(name, value):
+    return Attribute(name, [Value.measured(value)], False)
+
+
+def group(kind, *names):
+    return Group(kind, [Value(name) for name in names], [])
+
+
+def library_group(name, head):
+    """A library named name with the shipped header's units, thresholds and conditions."""
+    library = Group("library", [Value(name)], copy.deepcopy(head.items))
+    return library
+
+
+def largest(values, what):
+    """The largest of a list of figures; an empty list is an error."""
+    if not values:
+        raise UcalError(f"no value of {what}")
+    return max(values)
+
+
+def template_name(cell):
+    first = f"{cell.loads[0] * 1e15:g}".replace(".", "p")
+    return f"delay_{len(cell.slews)}x{len(cell.loads)}_{first}ff"
+
+
+def cell_group(library, cell):
+    """Add the cell's group, and the template its tables use, to the library."""
+    head = headers.read(library, library.name)
+    setup = cell.setup
+    name = template_name(cell)
+    if library.find("lu_table_template", name) is None:
+        library.add(template_group(name, "input_net_transition", [f"{slew / head.time:g}" for slew in cell.slews],
+                                   "total_output_net_capacitance", [f"{load / head.capacitance:g}" for load in cell.loads]))
+    body = library.add(group("cell", setup.cell))
+    body.add(simple("area", f"{cell.area:.6g}"))
+    watts = [power for _, power in cell.leakage]
+    body.add(measured("cell_leakage_power", sum(watts) / len(watts) / head.leakage_power))
+    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        supply = body.add(group("pg_pin", pin))
+        supply.add(simple("pg_type", kind))
+        supply.add(simple("voltage_name", pin, quoted=True))
+    for vector, power in cell.leakage:
+        state = body.add(group("leakage_power"))
+        state.add(simple("when", term(setup.inputs, vector), quoted=True))
+        state.add(measured("value", power / head.leakage_power))
+        state.add(simple("related_pg_pin", "VDD"))
+    for pin in setup.inputs:
+        entry = body.add(group("pin", pin))
+        entry.add(simple("direction", "input"))
+        entry.add(simple("related_power_pin", "VDD"))
+        entry.add(simple("related_ground_pin", "VSS"))
+        rise = largest(cell.capacitance.get(pin, {}).get("rise_capacitance", []), f"rise_capacitance of {pin}")
+        fall = largest(cell.capacitance.get(pin, {}).get("fall_capacitance", []), f"fall_capacitance of {pin}")
+        entry.add(measured("capacitance", (rise + fall) / 2 / head.capacitance))
+        entry.add(measured("rise_capacitance", rise / head.capacitance))
+        entry.add(measured("fall_capacitance", fall / head.capacitance))
+    output = body.add(group("pin", setup.output))
+    output.add(simple("direction", "output"))
+    output.add(simple("function", cell.function, quoted=True))
+    output.add(simple("related_power_pin", "VDD"))
+    output.add(simple("related_ground_pin", "VSS"))
+    output.add(measured("max_capacitance", cell.max_capacitance / head.capacitance))
+    for arc in cell.arcs:
+        timing = output.add(group("timing"))
+        timing.add(simple("related_pin", arc.pin, quoted=True))
+        timing.add(simple("timing_sense", arc.sense))
+        timing.add(simple("timing_type", "combinational"))
+        if arc.side:
+            timing.add(simple("when", arc.when, quoted=True))
+        for kind in TABLE_KINDS:
+            points = cell.tables.get((arc, kind), {})
+            missing = [(slew, load) for slew in cell.slews for load in cell.loads if (slew, load) not in points]
+            if missing:
+                raise UcalError(f"{setup.cell} {arc.pin} when {arc.when}: {kind} lacks {len(missing)} points")
+            values = [[points[slew, load] / head.time for load in cell.loads] for slew in cell.slews]
+            table = Table([slew / head.time for slew in cell.slews], [load / head.capacitance for load in cell.loads], values)
+            timing.add(table.to_group(kind, name))
+    return body
+
+
+def write_library(library, path):
+    write_file(library, path)
+    size = path.stat().st_size
+    if size >= SIZE_LIMIT:
+        raise UcalError(f"{path} is {size} bytes, over the limit of {SIZE_LIMIT}")

@@ -1,0 +1,177 @@
+"""Characterisation of a view: netlists, truth tables, arcs, then every table in one pool."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+from ..errors import UcalError
+from ..kit import read_lef, shipped_header
+from ..spice import netlist as netlists
+from ..spice.pool import Pool
+from . import decks, header as headers, logic
+from .library import cell_group, library_group, write_library
+
+SETTLE_ATTEMPTS = 3
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclasses.dataclass
+class Cell:
+    entry: object
+    setup: decks.Setup
+    area: float
+    slews: list
+    loads: list
+    max_capacitance: float
+    table: list = dataclasses.field(default_factory=list)
+    function: str = ""
+    arcs: list = dataclasses.field(default_factory=list)
+    tables: dict = dataclasses.field(default_factory=dict)  # (arc, kind) -> {(slew, load): seconds}
+    capacitance: dict = dataclasses.field(default_factory=dict)  # pin -> {rise_capacitance: [farads of each state], ...}
+    leakage: list = dataclasses.field(default_factory=list)  # [(vector, watts)]
+    misses: list = dataclasses.field(default_factory=list)
+
+
+def prepare(release, entry, corner, view, build):
+    """The cell's netlist for this view and what its decks share."""
+    kit = release.kit
+    source = kit.netlist_of(entry.name)
+    subcircuits = netlists.read_kit(source)
+    netlist = build / "netlists" / corner.name / f"{entry.name}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
+    ports = netlists.ports(subcircuits, entry.name)
+    macro = read_lef(kit.path(kit.lef, entry.name), entry.name)
+    signals = [port for port in ports if port.upper() not in SUPPLIES]
+    if sorted(signals) != sorted(macro.directions):
+        raise UcalError(f"{entry.name}: the netlist's ports {signals} are not the LEF's pins {sorted(macro.directions)}")
+    outputs = [pin for pin in signals if macro.directions[pin] == "output"]
+    inputs = [pin for pin in signals if macro.directions[pin] == "input"]
+    if len(outputs) != 1 or len(inputs) + 1 != len(signals):
+        raise UcalError(f"{entry.name}: Ucal characterises cells with one output and only inputs besides it")
+    head = headers.read(shipped_header(kit.path(corner.header, entry.name)), corner.header)
+    setup = decks.Setup(entry.name, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, outputs[0], head.vdd, head.temperature,
+                        head.thresholds, entry.first_load_ff * 1e-15)
+    loads = [load * 1e-15 for load in release.loads_ff(entry)]
+    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_ps], loads, release.max_capacitance_ff(entry) * 1e-15)
+
+
+def _truth(cells, pool):
+    jobs = [decks.truth_job(cell.setup, logic.vectors(cell.setup.inputs)) for cell in cells]
+    for cell, result in zip(cells, pool.run(jobs)):
+        if result.error:
+            cell.misses.append(f"truth table: {result.error}")
+            continue
+        setup, vectors = cell.setup, logic.vectors(cell.setup.inputs)
+        for at, vector in enumerate(vectors):
+            found = logic.level(result.values[f"out_{at}"], setup.vdd)
+            if found is None:
+                cell.misses.append(f"truth table: {setup.output} stands at {result.values[f'out_{at}']:.3g} V for {logic.term(setup.inputs, vector)}")
+            cell.table.append((vector, {setup.output: found}))
+        if not cell.misses:
+            cell.function = logic.function(setup.inputs, cell.table, setup.output)
+            cell.arcs = logic.arcs(setup.inputs, cell.table, setup.output)
+
+
+def _measure(cells, pool, progress):
+    """Every delay, slew, capacitance and leakage figure of the cells, rerunning points whose output had not settled."""
+    pending = []
+    for cell in cells:
+        for arc in cell.arcs:
+            pending += [(cell, arc, slew, load) for slew in cell.slews for load in cell.loads]
+    for attempt in range(SETTLE_ATTEMPTS):
+        jobs = [decks.delay_job(cell.setup, arc, slew, load, attempt) for cell, arc, slew, load in pending]
+        if attempt == 0:
+            jobs += [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
+            jobs += [decks.leakage_job(cell.setup, logic.vectors(cell.setup.inputs)) for cell in cells]
+        results = pool.run(jobs, progress)
+        unsettled = []
+        for (cell, arc, slew, load), result in zip(pending, results):
+            if result.error:
+                cell.misses.append(f"{arc.pin} to {arc.output} when {arc.when}: {result.error}")
+                continue
+            found = decks.delay_values(cell.setup, arc, result.values)
+            if isinstance(found, str):
+                if attempt + 1 == SETTLE_ATTEMPTS:
+                    cell.misses.append(f"{arc.pin} when {arc.when} at {slew * 1e12:g} ps, {load * 1e15:g} fF: {found}; see {result.deck_path}")
+                unsettled.append((cell, arc, slew, load))
+                continue
+            for kind, value in found.items():
+                cell.tables.setdefault((arc, kind), {})[slew, load] = value
+        if attempt == 0:
+            rest = results[len(pending):]
+            _capacitances(cells, rest[:sum(len(cell.arcs) for cell in cells)])
+            _leakages(cells, rest[sum(len(cell.arcs) for cell in cells):])
+        pending = unsettled
+        if not pending:
+            break
+
+
+def _capacitances(cells, results):
+    results = iter(results)
+    for cell in cells:
+        for arc in cell.arcs:
+            result = next(results)
+            if result.error:
+                cell.misses.append(f"capacitance of {arc.pin} when {arc.when}: {result.error}")
+                continue
+            found = decks.capacitance_values(cell.setup, arc, result.values)
+            if isinstance(found, str):
+                cell.misses.append(f"capacitance of {arc.pin} when {arc.when}: {found}; see {result.deck_path}")
+                continue
+            for kind, farads in found.items():
+                cell.capacitance.setdefault(arc.pin, {}).setdefault(kind, []).append(farads)
+
+
+def _leakages(cells, results):
+    for cell, result in zip(cells, results):
+        if result.error:
+            cell.misses.append(f"leakage: {result.error}")
+            continue
+        for at, (vector, outputs) in enumerate(cell.table):
+            level = logic.level(result.values[f"out_{at}"], cell.setup.vdd)
+            if level != outputs[cell.setup.output]:
+                cell.misses.append(f"leakage: {cell.setup.output} stood at {result.values[f'out_{at}']:.3g} V for {logic.term(cell.setup.inputs, vector)}")
+            watts = result.values[f"leak_{at}"]
+            if watts <= 0:
+                cell.misses.append(f"leakage: the supply takes no power ({watts:.4g} W) for {logic.term(cell.setup.inputs, vector)}")
+            cell.leakage.append((vector, watts))
+
+
+def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None):
+    """Write one Liberty file a cell for the view and corner. Returns {cell: [misses]} of the cells left out."""
+    build = Path(build)
+    release.kit.check()
+    if corner_name not in release.corners:
+        raise UcalError(f"no corner {corner_name} in the release (it has {', '.join(release.corners)})")
+    if view != "fresh":
+        raise UcalError(f"view {view} is not built yet; fresh is")
+    corner = release.corners[corner_name]
+    entries = [release.cell(name) for name in cells] if cells else release.cells
+    prepared, left_out = [], {}
+    for entry in entries:
+        try:
+            prepared.append(prepare(release, entry, corner, view, build))
+        except UcalError as error:
+            left_out[entry.name] = [str(error)]
+    pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
+    _truth(prepared, pool)
+    good = [cell for cell in prepared if not cell.misses]
+    _measure(good, pool, progress)
+    out = Path(out or build / "lib" / view)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in prepared:
+        target = out / f"{cell.entry.name}.{corner.name}.lib"
+        if cell.misses:
+            left_out[cell.entry.name] = cell.misses
+            target.unlink(missing_ok=True)
+            continue
+        head = shipped_header(release.kit.path(corner.header, cell.entry.name))
+        library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", head)
+        cell_group(library, cell)
+        write_library(library, target)
+    misses = out / f"misses.{corner.name}.txt"
+    misses.write_text("".join(f"{name}: {reason}\n" for name, reasons in sorted(left_out.items()) for reason in reasons))
+    for name, reasons in sorted(left_out.items()):
+        print(f"left out {name} ({view}, {corner.name}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)
+    return left_out

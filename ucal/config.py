@@ -1,0 +1,91 @@
+"""The release configuration: kit, corners, grid and cells."""
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+from .errors import UcalError
+from .kit import Kit
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    models: str
+    header: str
+
+
+@dataclasses.dataclass
+class CellEntry:
+    name: str
+    first_load_ff: float
+    support: bool = False
+
+
+@dataclasses.dataclass
+class Release:
+    kit: Kit
+    corners: dict
+    slews_ps: list
+    loads: int
+    max_capacitance_step: int
+    cells: list
+
+    def loads_ff(self, cell):
+        return [cell.first_load_ff * 2**step for step in range(self.loads)]
+
+    def max_capacitance_ff(self, cell):
+        return cell.first_load_ff * 2 ** (self.max_capacitance_step - 1)
+
+    def cell(self, name):
+        for cell in self.cells:
+            if cell.name == name:
+                return cell
+        raise UcalError(f"{name} is not a cell of the release")
+
+
+def _need(table, key, kind, where):
+    if key not in table:
+        raise UcalError(f"{where}: {key} is missing")
+    if not isinstance(table[key], kind):
+        raise UcalError(f"{where}: {key} = {table[key]!r} is not a {kind.__name__}")
+    return table[key]
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UcalError(f"{path}: {error}") from None
+    where = str(path)
+    kit_table = _need(data, "kit", dict, where)
+    kit = Kit(*(_need(kit_table, key, kind, f"{where} [kit]") for key, kind in
+                (("name", str), ("netlist", str), ("osdi", str), ("lef", str), ("flavours", dict))))
+    corners = {}
+    for name, entry in _need(data, "corner", dict, where).items():
+        corners[name] = Corner(name, _need(entry, "models", str, f"{where} [corner.{name}]"), _need(entry, "header", str, f"{where} [corner.{name}]"))
+    grid = _need(data, "grid", dict, where)
+    slews = _need(grid, "slews_ps", list, f"{where} [grid]")
+    loads = _need(grid, "loads", int, f"{where} [grid]")
+    step = _need(grid, "max_capacitance_step", int, f"{where} [grid]")
+    if any(not isinstance(slew, (int, float)) or slew <= 0 for slew in slews) or sorted(set(slews)) != slews:
+        raise UcalError(f"{where} [grid]: slews_ps must rise strictly and be positive")
+    if not 1 <= step < loads:
+        raise UcalError(f"{where} [grid]: max_capacitance_step must lie below the last of {loads} loads")
+    if len(slews) == loads:
+        raise UcalError(f"{where} [grid]: the slew and load axes must differ in length, so that no table is square")
+    cells = []
+    for at, entry in enumerate(_need(data, "cell", list, where)):
+        place = f"{where} cell {at + 1}"
+        name = _need(entry, "name", str, place)
+        first = _need(entry, "first_load_ff", (int, float), f"{place} ({name})")
+        if first <= 0:
+            raise UcalError(f"{place} ({name}): first_load_ff must be positive")
+        cells.append(CellEntry(name, float(first), bool(entry.get("support", False))))
+        kit.flavour(name)
+    if len({cell.name for cell in cells}) != len(cells):
+        raise UcalError(f"{where}: a cell is listed twice")
+    return Release(kit, corners, [float(slew) for slew in slews], loads, step, cells)

@@ -1,0 +1,14 @@
+* ucal leakage: {cell}, {count} input vectors
+.include "{models}"
+.include "{netlist}"
+.temp {temp}
+
+* one instance a vector, each with a supply of its own
+vvss vss 0 0
+{instances}
+
+.control
+op
+{prints}
+.endc
+.end

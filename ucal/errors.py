@@ -1,0 +1,2 @@
+class UcalError(Exception):
+    """An error that stops a command with a message and no traceback."""

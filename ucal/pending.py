@@ -1,0 +1,62 @@
+"""The list of unmet figures and unbuilt parts, signoff/pending, as CI reads it."""
+
+import dataclasses
+import re
+from pathlib import Path
+
+from .errors import UcalError
+
+# Keys that name an accuracy gate. A miss of one of these never stands on the list: the part is mended or left out.
+ACCURACY = (
+    re.compile(r"[\w*-]+:(arcs|reference)(:.*)?"),
+    re.compile(r"ucal:gate:.+"),
+)
+FAMILIES = re.compile(r"(ucal:(unbuilt|miss|gate|tool):[\w./*-]+|[\w*-]+:\w+(:\S+)?)")
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    line: int
+    key: str
+    reason: str
+
+    @property
+    def accuracy(self):
+        return any(pattern.fullmatch(self.key) for pattern in ACCURACY)
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror}") from None
+    rows, keys = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        reason = reason.strip()
+        if not FAMILIES.fullmatch(key):
+            raise UcalError(f"{path}:{number}: {key!r} is not a key of the list (ucal:unbuilt:, ucal:miss:, ucal:gate:, ucal:tool: or a signoff key)")
+        if len(reason.split()) < 3:
+            raise UcalError(f"{path}:{number}: {key} needs its reason, in three words or more")
+        if key.startswith("ucal:tool:") and not reason.startswith("tool:"):
+            raise UcalError(f"{path}:{number}: {key} is a row against signoff itself, so its reason starts with 'tool:'")
+        if key in keys:
+            raise UcalError(f"{path}:{number}: {key} stands twice")
+        keys.add(key)
+        rows.append(Row(number, key, reason))
+    return rows
+
+
+def check(path):
+    """Print the list; an accuracy gate on it is an error."""
+    rows = read(path)
+    for row in rows:
+        print(f"{row.key}  {row.reason}")
+    print(f"{len(rows)} rows in {path}")
+    gates = [row for row in rows if row.accuracy]
+    if gates:
+        raise UcalError(f"{path}: accuracy gates stand on the list: " + ", ".join(f"{row.key} (line {row.line})" for row in gates))
+    return rows

@@ -1,0 +1,126 @@
+"""Content-addressed store of measured values, one JSON file per ngspice deck."""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from ucal.errors import UcalError
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*?)\s*$", re.IGNORECASE)
+
+# bump when the key material changes shape
+_KEY_FORMAT = b"ucal.spice.key.1"
+
+
+def _target(rest: str, where: str) -> tuple[str, str | None]:
+    """File and optional library section of an include directive."""
+    if rest[:1] in ("'", '"'):
+        end = rest.find(rest[0], 1)
+        if end < 0:
+            raise UcalError(f"{where}: unterminated quote in include of {rest}")
+        name, tail = rest[1:end], rest[end + 1:].split()
+    else:
+        words = rest.split()
+        name, tail = words[0], words[1:]
+    return name, (tail[0] if tail else None)
+
+
+def expand(text: str, folder: Path, source: str = "deck", _stack: tuple[Path, ...] = ()) -> str:
+    """Deck text with every .include, .inc and .lib file put in place, recursively.
+
+    Relative names resolve against the folder of the file that holds the directive.
+    The file names themselves are left out, so moving an include does not change a key.
+    """
+    out = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = _INCLUDE.match(line)
+        if not match:
+            out.append(line)
+            continue
+        where = f"{source} line {number}"
+        name, section = _target(match.group(2), where)
+
+        # a one-word .lib opens a section inside a library file
+        if match.group(1).lower() == "lib" and section is None:
+            out.append(line)
+            continue
+
+        path = Path(name)
+        if not path.is_absolute():
+            path = Path(folder) / path
+        path = path.resolve()
+        if path in _stack:
+            raise UcalError(f"{where}: {path} includes itself")
+        try:
+            content = path.read_bytes().decode("utf-8", errors="surrogateescape")
+        except OSError as error:
+            raise UcalError(f"{where}: cannot read include file {path} ({error.strerror})") from None
+
+        out.append(f"*<include {section or ''}>")
+        out.append(expand(content, path.parent, str(path), _stack + (path,)))
+        out.append("*</include>")
+    return "\n".join(out)
+
+
+def job_key(deck: str, folder: Path, osdi: list[bytes], spiceinit: str, version: str) -> str:
+    """SHA-256 over the expanded deck, the OSDI binaries, the .spiceinit and the ngspice version."""
+    digest = hashlib.sha256()
+    parts = [_KEY_FORMAT, expand(deck, folder).encode("utf-8", errors="surrogateescape")]
+    parts += list(osdi)
+    parts += [spiceinit.encode(), version.encode()]
+    for part in parts:
+        digest.update(len(part).to_bytes(8, "big"))
+        digest.update(part)
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, folder: Path):
+        self.folder = Path(folder)
+
+    def path(self, key: str) -> Path:
+        return self.folder / key[:2] / f"{key}.json"
+
+    def load(self, key: str) -> dict[str, float] | None:
+        """Stored values, or None when there is no usable entry.
+
+        An entry that can't be read or parsed is removed, so the job runs again.
+        """
+        path = self.path(key)
+        try:
+            entry = json.loads(path.read_bytes().decode("utf-8"))
+            values = entry["values"]
+            if entry["key"] != key or not isinstance(values, dict):
+                raise ValueError
+            for name, value in values.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError
+            return {name: float(value) for name, value in values.items()}
+        except FileNotFoundError:
+            return None
+        except (OSError, ValueError, KeyError, TypeError):
+            path.unlink(missing_ok=True)
+            return None
+
+    def store(self, key: str, job: str, values: dict[str, float]) -> Path:
+        """Write the entry under a temporary name and rename it into place."""
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = json.dumps({"key": key, "job": job, "values": values}, indent=1, allow_nan=False)
+        handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".tmp", dir=path.parent)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text + "\n")
+                stream.flush()
+                os.fsync(stream.fileno())
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+        return path

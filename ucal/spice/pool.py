@@ -1,0 +1,237 @@
+"""ngspice batch runs on a few worker threads, with results cached by content."""
+
+from __future__ import annotations
+
+import functools
+import math
+import os
+import queue
+import re
+import subprocess
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+from ucal.errors import UcalError
+from ucal.spice.cache import Cache, job_key
+
+_NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
+_MEASURE = re.compile(r"^[^\sA-Z=]+$")
+_VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+_FAILED = re.compile(r"^\s*(?:([^\s=]+)\s+failed!|error:\s*measure\s+([^\s:]+))", re.IGNORECASE)
+_ERRORS = re.compile(
+    r"^\s*error\b|timestep too small|singular matrix|simulation\(s\) aborted"
+    r"|unable to open input file|no such command|is not a valid .*line",
+    re.IGNORECASE,
+)
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    measures: list[str]
+
+
+@dataclass
+class Result:
+    job: Job
+    values: dict[str, float] | None
+    error: str | None
+    cached: bool
+    deck_path: Path | None
+    log_path: Path | None
+
+
+def _environment() -> dict[str, str]:
+    # A .spiceinit in HOME is read whenever the run folder lacks one, so HOME is dropped.
+    environment = dict(os.environ)
+    environment.pop("HOME", None)
+    return environment
+
+
+@functools.cache
+def ngspice_version(ngspice: str = "ngspice") -> str:
+    try:
+        run = subprocess.run([ngspice, "-v"], stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, env=_environment(), text=True)
+    except OSError as error:
+        raise UcalError(f"cannot run {ngspice}: {error.strerror}") from None
+    if run.returncode != 0 or not run.stdout.strip():
+        raise UcalError(f"{ngspice} -v exited with {run.returncode}: {run.stdout.strip()[:200]}")
+    return run.stdout
+
+
+def read_log(text: str, measures: list[str]) -> tuple[dict[str, float], list[str]]:
+    """Measured values and the problems found in an ngspice log."""
+    problems: list[str] = []
+    printed: dict[str, list[str]] = {}
+    failed: set[str] = set()
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        match = _VALUE.match(line)
+        if match:
+            printed.setdefault(match.group(1).lower(), []).append(match.group(2))
+            continue
+        match = _FAILED.match(line)
+        if match:
+            failed.add((match.group(1) or match.group(2)).lower())
+        if _ERRORS.search(line):
+            # ngspice puts the offending netlist line after "Error on line N ...:"
+            shown = line.strip()
+            if shown.endswith(":") and number < len(lines):
+                shown += " " + lines[number].strip()
+            problems.append(f"log line {number}: {shown}")
+
+    values: dict[str, float] = {}
+    for name in measures:
+        texts = printed.get(name)
+        if name in failed:
+            problems.append(f"measure {name} failed")
+        elif not texts:
+            problems.append(f"measure {name} missing")
+        elif len(set(texts)) > 1:
+            problems.append(f"measure {name} printed {len(texts)} times with different values")
+        else:
+            try:
+                value = float(texts[0])
+            except ValueError:
+                value = math.nan
+            if math.isfinite(value):
+                values[name] = value
+            else:
+                problems.append(f"measure {name} is {texts[0]}, not a finite number")
+    return values, problems
+
+
+class Pool:
+    def __init__(self, root: Path, cache: Path, workers: int = 2, osdi: list[Path] = (),
+                 ngspice: str = "ngspice", retries: int = 0):
+        if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+            raise UcalError(f"worker count must be a whole number of at least 1, not {workers!r}")
+        if isinstance(retries, bool) or not isinstance(retries, int) or retries < 0:
+            raise UcalError(f"retry count must be a whole number of at least 0, not {retries!r}")
+        self.root = Path(root).resolve()
+        self.cache = Cache(Path(cache).resolve())
+        self.workers = workers
+        self.osdi = [Path(path).resolve() for path in osdi]
+        self.ngspice = ngspice
+        self.retries = retries
+        for path in self.osdi:
+            if not path.is_file():
+                raise UcalError(f"OSDI file {path} does not exist")
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in self.osdi]
+        self.spiceinit = "\n".join(lines) + "\n"
+
+    def folders(self) -> list[Path]:
+        return [self.root / f"w{index}" for index in range(self.workers)]
+
+    def run(self, jobs: list[Job], progress=None) -> list[Result]:
+        """Results in the order of jobs. A failed job gives a Result with values None.
+
+        progress, when given, is called as progress(done, total, result) from the
+        calling thread after each job.
+        """
+        jobs = list(jobs)
+        _check(jobs)
+        if not jobs:
+            return []
+        version = ngspice_version(self.ngspice)
+        osdi = [path.read_bytes() for path in self.osdi]
+        for folder in self.folders():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(self.spiceinit)
+
+        # worker k starts on job k, so a short list still spreads over the folders
+        folders = self.folders()[:len(jobs)]
+        tasks: queue.Queue = queue.Queue()
+        for index in range(len(folders), len(jobs)):
+            tasks.put(index)
+        finished: queue.Queue = queue.Queue()
+        stop = threading.Event()
+
+        def work(index: int, folder: Path) -> None:
+            while not stop.is_set():
+                try:
+                    finished.put((index, self._job(jobs[index], folder, osdi, version)))
+                except BaseException as error:
+                    finished.put((index, error))
+                    return
+                try:
+                    index = tasks.get_nowait()
+                except queue.Empty:
+                    return
+
+        threads = [threading.Thread(target=work, args=(index, folder), daemon=True)
+                   for index, folder in enumerate(folders)]
+        results: list[Result | None] = [None] * len(jobs)
+        try:
+            for thread in threads:
+                thread.start()
+            for done in range(1, len(jobs) + 1):
+                index, item = finished.get()
+                if isinstance(item, BaseException):
+                    raise item
+                results[index] = item
+                if progress is not None:
+                    progress(done, len(jobs), item)
+        finally:
+            stop.set()
+            for thread in threads:
+                if thread.is_alive():
+                    thread.join()
+        return results
+
+    def _job(self, job: Job, folder: Path, osdi: list[bytes], version: str) -> Result:
+        deck = folder / f"{job.name}.sp"
+        log = folder / f"{job.name}.log"
+
+        # cache lookup
+        try:
+            key = job_key(job.deck, folder, osdi, self.spiceinit, version)
+        except UcalError as error:
+            deck.write_text(job.deck)
+            log.unlink(missing_ok=True)
+            return Result(job, None, f"{job.name}: {error}, so ngspice was not run; see {deck}",
+                          False, deck, None)
+        values = self.cache.load(key)
+        if values is not None and all(name in values for name in job.measures):
+            return Result(job, {name: values[name] for name in job.measures}, None, True, None, None)
+
+        # run, and rerun up to the retry count
+        deck.write_text(job.deck)
+        for attempt in range(1 + self.retries):
+            log.unlink(missing_ok=True)
+            with open(log, "wb") as stream:
+                code = subprocess.call([self.ngspice, "-b", deck.name], cwd=folder, env=_environment(),
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+            text = log.read_bytes().decode("utf-8", errors="replace")
+            values, problems = read_log(text, job.measures)
+            if code != 0:
+                problems.insert(0, f"ngspice exit code {code}")
+            if not problems:
+                self.cache.store(key, job.name, values)
+                return Result(job, values, None, False, deck, log)
+
+        runs = f" in {1 + self.retries} runs" if self.retries else ""
+        shown = "; ".join(problems[:3]) + ("; ..." if len(problems) > 3 else "")
+        return Result(job, None, f"{job.name} failed{runs}: {shown}; see {deck} and {log}",
+                      False, deck, log)
+
+
+def _check(jobs: list[Job]) -> None:
+    names: set[str] = set()
+    for job in jobs:
+        if not isinstance(job.name, str) or not _NAME.match(job.name):
+            raise UcalError(f"job name {job.name!r} is not a safe file name")
+        if job.name in names:
+            raise UcalError(f"job name {job.name} is used twice")
+        names.add(job.name)
+        lines = [line for line in job.deck.splitlines() if line.strip()]
+        if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+            raise UcalError(f"deck of job {job.name} must have a title line first and .end last")
+        if not job.measures:
+            raise UcalError(f"job {job.name} names no measures")
+        for name in job.measures:
+            if not isinstance(name, str) or not _MEASURE.match(name):
+                raise UcalError(f"job {job.name}: measure name {name!r} must be lower case without spaces")
