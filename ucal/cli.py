@@ -1,21 +1,27 @@
 """The ucal command."""
 
 import argparse
+import json
 import sys
 import time
+from pathlib import Path
 
 from . import config
 from .errors import UcalError
 
 
 def _char(args):
-    from .char.run import characterise
+    from .char.run import Tally, characterise
 
     release = config.load(args.release)
-    started = time.monotonic()
-    left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None)
-    print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {time.monotonic() - started:.0f} s; "
-          f"{len(left_out)} cells left out")
+    started, tally = time.monotonic(), Tally()
+    left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=tally)
+    seconds = time.monotonic() - started
+    record = {"view": args.view, "corner": args.corner, "workers": args.workers, "seconds": round(seconds, 1),
+              "runs": tally.jobs, "cached": tally.cached, "failed": tally.failed, "left_out": sorted(left_out)}
+    Path(args.build, "lib", args.view, f"run.{args.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
+          f"{tally.jobs} runs, {tally.cached} from the cache, {len(left_out)} cells left out")
     return 0
 
 
@@ -37,6 +43,17 @@ def _subset(args):
     from .liberty.subset import subset_file
 
     subset_file(args.file, args.output, args.cells)
+    return 0
+
+
+def _report(args):
+    from .report import summary
+
+    text = summary(args.view, args.corner, args.build)
+    if args.output:
+        Path(args.output).write_text(text)
+    else:
+        print(text, end="")
     return 0
 
 
@@ -75,6 +92,13 @@ def parser():
     subset.add_argument("cells", nargs="+")
     subset.add_argument("-o", "--output", required=True)
     subset.set_defaults(run=_subset)
+
+    report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run")
+    report.add_argument("view")
+    report.add_argument("corner")
+    report.add_argument("--build", default="build")
+    report.add_argument("-o", "--output")
+    report.set_defaults(run=_report)
 
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")

@@ -20,6 +20,8 @@ class CellEntry:
     name: str
     first_load_ff: float
     support: bool = False
+    extra_slews_ps: tuple = ()
+    extra_loads_ff: tuple = ()
 
 
 @dataclasses.dataclass
@@ -31,8 +33,12 @@ class Release:
     max_capacitance_step: int
     cells: list
 
+    def slews_of(self, cell):
+        """The release's slews with the points that refinement added for this cell."""
+        return sorted({*self.slews_ps, *cell.extra_slews_ps})
+
     def loads_ff(self, cell):
-        return [cell.first_load_ff * 2**step for step in range(self.loads)]
+        return sorted({*(cell.first_load_ff * 2**step for step in range(self.loads)), *cell.extra_loads_ff})
 
     def max_capacitance_ff(self, cell):
         return cell.first_load_ff * 2 ** (self.max_capacitance_step - 1)
@@ -47,8 +53,9 @@ class Release:
 def _need(table, key, kind, where):
     if key not in table:
         raise UcalError(f"{where}: {key} is missing")
-    if not isinstance(table[key], kind):
-        raise UcalError(f"{where}: {key} = {table[key]!r} is not a {kind.__name__}")
+    if not isinstance(table[key], kind) or isinstance(table[key], bool):
+        names = " or ".join(each.__name__ for each in (kind if isinstance(kind, tuple) else (kind,)))
+        raise UcalError(f"{where}: {key} = {table[key]!r} is not a {names}")
     return table[key]
 
 
@@ -75,8 +82,6 @@ def load(path):
         raise UcalError(f"{where} [grid]: slews_ps must rise strictly and be positive")
     if not 1 <= step < loads:
         raise UcalError(f"{where} [grid]: max_capacitance_step must lie below the last of {loads} loads")
-    if len(slews) == loads:
-        raise UcalError(f"{where} [grid]: the slew and load axes must differ in length, so that no table is square")
     cells = []
     for at, entry in enumerate(_need(data, "cell", list, where)):
         place = f"{where} cell {at + 1}"
@@ -84,8 +89,18 @@ def load(path):
         first = _need(entry, "first_load_ff", (int, float), f"{place} ({name})")
         if first <= 0:
             raise UcalError(f"{place} ({name}): first_load_ff must be positive")
-        cells.append(CellEntry(name, float(first), bool(entry.get("support", False))))
+        extras = []
+        for key in ("extra_slews_ps", "extra_loads_ff"):
+            values = entry.get(key, [])
+            if not isinstance(values, list) or not all(isinstance(value, (int, float)) and value > 0 for value in values):
+                raise UcalError(f"{place} ({name}): {key} is a list of positive numbers")
+            extras.append(tuple(float(value) for value in values))
+        cells.append(CellEntry(name, float(first), bool(entry.get("support", False)), *extras))
         kit.flavour(name)
     if len({cell.name for cell in cells}) != len(cells):
         raise UcalError(f"{where}: a cell is listed twice")
-    return Release(kit, corners, [float(slew) for slew in slews], loads, step, cells)
+    release = Release(kit, corners, [float(slew) for slew in slews], loads, step, cells)
+    for cell in cells:
+        if len(release.slews_of(cell)) == len(release.loads_ff(cell)):
+            raise UcalError(f"{where}: {cell.name} has {len(release.loads_ff(cell))} slews and loads; the axes must differ in length, so that no table is square")
+    return release

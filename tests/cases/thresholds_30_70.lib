@@ -17,7 +17,7 @@ library (thresholds_30_70) {
   slew_upper_threshold_pct_rise : 70;
   slew_lower_threshold_pct_fall : 30;
   slew_upper_threshold_pct_fall : 70;
-  slew_derate_from_library : 0.5;
+  slew_derate_from_library : 0.6;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 0.7;

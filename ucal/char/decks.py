@@ -34,6 +34,7 @@ class Setup:
     """One cell at one corner in one view: what every deck of it shares."""
 
     cell: str
+    view: str
     netlist: Path
     models: Path
     ports: list
@@ -43,6 +44,10 @@ class Setup:
     temperature: float
     thresholds: Thresholds
     first_load: float  # farads
+
+    @property
+    def stem(self):
+        return f"{self.cell}.{self.view}"
 
     @property
     def common(self):
@@ -86,7 +91,7 @@ def delay_job(setup, arc, slew, load, attempt=0):
     for name, edge in (("after_rise", after_rise), ("after_fall", after_fall)):
         start, end = thresholds.slew_points(edge)
         fields[f"slew_{name}_from"], fields[f"slew_{name}_to"] = f"{start * vdd:.6g}", f"{end * vdd:.6g}"
-    name = f"{setup.cell}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt)
+    name = f"{setup.stem}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt)
     measures = ["delay_rise", "slew_rise", "settled_rise", "delay_fall", "slew_fall", "settled_fall"]
     return Job(name, template("delay").format(**fields), measures)
 
@@ -114,7 +119,7 @@ def capacitance_job(setup, arc, slew, load):
                "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
                "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW),
                "before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
-    name = f"{setup.cell}.capacitance.{arc.label}"
+    name = f"{setup.stem}.capacitance.{arc.label}"
     return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"])
 
 
@@ -150,13 +155,13 @@ def _instances(setup, table, own_supply):
 def truth_job(setup, vectors):
     instances, prints, measures = _instances(setup, vectors, own_supply=False)
     fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
-    return Job(f"{setup.cell}.truth", template("truth").format(**fields), measures)
+    return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
 
 
 def leakage_job(setup, vectors):
     instances, prints, measures = _instances(setup, vectors, own_supply=True)
     fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
-    return Job(f"{setup.cell}.leakage", template("leakage").format(**fields), measures)
+    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures)
 
 
 def check_finite(name, values):

@@ -39,8 +39,11 @@ def largest(values, what):
 
 
 def template_name(cell):
+    """Named by its shape and first load; a grid that refinement changed gets its own name from the points it adds."""
     first = f"{cell.loads[0] * 1e15:g}".replace(".", "p")
-    return f"delay_{len(cell.slews)}x{len(cell.loads)}_{first}ff"
+    name = f"delay_{len(cell.slews)}x{len(cell.loads)}_{first}ff"
+    extra = [*cell.entry.extra_slews_ps, *cell.entry.extra_loads_ff]
+    return name + "".join(f"_{value:g}".replace(".", "p") for value in extra)
 
 
 def cell_group(library, cell):

@@ -50,15 +50,29 @@ def prepare(release, entry, corner, view, build):
     if len(outputs) != 1 or len(inputs) + 1 != len(signals):
         raise UcalError(f"{entry.name}: Ucal characterises cells with one output and only inputs besides it")
     head = headers.read(shipped_header(kit.path(corner.header, entry.name)), corner.header)
-    setup = decks.Setup(entry.name, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, outputs[0], head.vdd, head.temperature,
+    setup = decks.Setup(entry.name, view, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, outputs[0], head.vdd, head.temperature,
                         head.thresholds, entry.first_load_ff * 1e-15)
     loads = [load * 1e-15 for load in release.loads_ff(entry)]
-    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_ps], loads, release.max_capacitance_ff(entry) * 1e-15)
+    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_of(entry)], loads, release.max_capacitance_ff(entry) * 1e-15)
 
 
-def _truth(cells, pool):
+@dataclasses.dataclass
+class Tally:
+    """Counts of the pool's runs, for the report of the characterisation."""
+
+    jobs: int = 0
+    cached: int = 0
+    failed: int = 0
+
+    def __call__(self, done, total, result):
+        self.jobs += 1
+        self.cached += result.cached
+        self.failed += result.error is not None
+
+
+def _truth(cells, pool, progress):
     jobs = [decks.truth_job(cell.setup, logic.vectors(cell.setup.inputs)) for cell in cells]
-    for cell, result in zip(cells, pool.run(jobs)):
+    for cell, result in zip(cells, pool.run(jobs, progress)):
         if result.error:
             cell.misses.append(f"truth table: {result.error}")
             continue
@@ -155,7 +169,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         except UcalError as error:
             left_out[entry.name] = [str(error)]
     pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
-    _truth(prepared, pool)
+    _truth(prepared, pool, progress)
     good = [cell for cell in prepared if not cell.misses]
     _measure(good, pool, progress)
     out = Path(out or build / "lib" / view)

@@ -1,0 +1,95 @@
+Characterisation method
+=======================
+
+Ucal measures every table of a cell in ngspice on the kit's own netlist, with the kit's BSIM-CMG model card loaded
+through ``bsimcmg.osdi``. This note describes the fresh view, which is the base of every other view.
+
+Netlists
+--------
+
+``ucal char`` takes the cell's ``.subckt`` and the ``PM_`` subcircuits it calls from
+``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``, so the layout's resistors and capacitors stay in. Each ``M``
+device becomes an ``N`` device, because ngspice runs OSDI models only under that letter, its ``W=`` is dropped
+because BSIM-CMG takes ``nfin``, and the ``$X=`` layout comments are stripped. The result is written to
+``build/netlists/tt/CELL.sp`` and every deck of the cell includes that file. Pin directions and the cell's area come
+from the kit's LEF, and the supply, temperature, units and thresholds from the header of the shipped TT Liberty.
+
+Logic and arcs
+--------------
+
+The truth table comes from one ``.op`` run with one instance of the cell for each input vector. An output more than
+10% of the supply away from both rails is an error. The function string is a sum of prime implicants. There is one
+timing arc for each input and each state of the other inputs in which that input moves the output, with ``when``
+naming the state and ``timing_sense`` read from the direction of the change. For example, AOI22xp5 has twelve arcs,
+three on each input, all negative unate, and XNOR2xp5 has four, of which the two with the other input high are
+positive unate.
+
+Decks
+-----
+
+The templates in ``ucal/decks/`` are plain ngspice text with ``{placeholders}``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Measures
+   * - ``delay.sp``
+     - one grid point of one arc: the input rises, the output settles, the input falls, the output settles;
+       ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` from the two edges
+   * - ``capacitance.sp``
+     - the charge into the pin over a rising and a falling swing, the other inputs at the arc's state, divided by
+       the supply
+   * - ``truth.sp``
+     - the output's level for every input vector
+   * - ``leakage.sp``
+     - the supply's power for every input vector, each instance on a supply of its own
+
+The input is a straight ramp. Its length over the whole swing is the slew times ``slew_derate_from_library``,
+divided by the share of the swing between the slew thresholds, so a 20 ps slew between 10% and 90% is a 25 ps ramp.
+Delays run from the input's threshold crossing to the output's, and slews between the two slew thresholds, divided
+by the derate. The thresholds are read from the header, never typed in, and ``tests/test_char.py`` moves them with a
+case file and finds the decks measuring where it says.
+
+Every transient carries the option line that ``signoff`` re-simulates with
+(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a fiftieth of its window. The window
+after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has not
+reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
+doubled, up to three runs in all. A point that still fails leaves its cell out.
+
+Grid
+----
+
+Slews double from 5 ps to 320 ps (seven points). Loads double from the cell's first load, which follows its drive
+(0.36 fF for the xp5 cells, 0.72 fF for INVx1, 5.76 fF for BUFx8). The seventh load is the output's
+``max_capacitance`` and the eighth lies above it, so that a lookup at ``max_capacitance`` interpolates. The two axes
+must differ in length, because the index-swap fault needs a table that is not square. Where ``signoff`` finds an
+interpolation error between points over 5% or 2 ps, a point is added to that cell's axis with ``extra_slews_ps`` or
+``extra_loads_ff`` in ``cells/release.toml``.
+
+Liberty
+-------
+
+Each table group names a ``lu_table_template`` that carries its index, so the index is written once a grid. Input
+pins carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, each the largest over the arc states of
+the pin (``capacitance`` is the mean of the other two). There is one ``leakage_power`` group for each input vector,
+and ``cell_leakage_power`` is their mean. Measured values are stored to five significant digits.
+
+Each cell is written as a whole library, named ``ucal_fresh_tt_CELL``, to ``build/lib/fresh/CELL.tt.lib``, and
+``make`` merges the files into ``build/lib/ucal_fresh_tt.lib``.
+
+Pool, cache and failures
+------------------------
+
+Two workers run ngspice, each in its own folder under ``build/run`` with ``set num_threads=1``. A result is stored
+under the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a
+changed netlist or model card is a miss. A run with an ngspice error, or with a measure that fails, gives no value.
+Its cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt`` with the deck and log,
+and ``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
+
+Results of the first release
+----------------------------
+
+``reports/fresh_tt.md`` gives the figures of the run that made it: the median error against the kit's tables, the
+worst delay or slew against ``signoff``'s own ngspice runs, the characterisation time on two workers and the size
+of each file.

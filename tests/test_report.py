@@ -1,0 +1,53 @@
+import json
+
+import pytest
+
+from ucal import report
+from ucal.errors import UcalError
+
+
+def signoff_report(*items, figures=None):
+    return {"verdict": "PASS", "figures": figures or {"kit_median_error_tt_plain_pct": {"value": 2.5}},
+            "checks": {"arcs": {"items": [{"name": "lead", "status": "pass"}, *items]}}}
+
+
+FAST = {"name": "X/tt/delay/A-Y/rise", "table_ps": 10.0, "ngspice_ps": [10.1, 10.2]}
+SLOW = {"name": "X/tt/slew/A-Y/fall", "table_ps": 50.0, "ngspice_ps": [48.0, 48.0]}
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
+def test_worst_arc_is_found_in_either_order(order):
+    worst = report.worst_arc(signoff_report(*order))
+    assert worst.item == SLOW["name"]
+    assert worst.percent == pytest.approx(100 * (50 / 48 - 1))
+
+
+def test_worst_arc_takes_the_farther_ngspice_value():
+    worst = report.worst_arc(signoff_report({"name": "a", "table_ps": 10.0, "ngspice_ps": [9.9, 10.6]}))
+    assert worst.ngspice_ps == 10.6
+
+
+def test_a_report_without_arcs_fails():
+    with pytest.raises(UcalError, match="no arcs check"):
+        report.worst_arc({"checks": {}})
+    with pytest.raises(UcalError, match="compares no delay"):
+        report.worst_arc(signoff_report())
+    with pytest.raises(UcalError, match="no ngspice value"):
+        report.worst_arc(signoff_report({"name": "a", "table_ps": 1.0, "ngspice_ps": []}))
+
+
+def test_a_report_without_the_kit_median_fails():
+    with pytest.raises(UcalError, match="no kit median"):
+        report.kit_median(signoff_report(FAST, figures={"kit_median_error_tt_constraints_pct": 3}))
+
+
+def test_a_garbled_report_fails(tmp_path):
+    (tmp_path / "lib" / "fresh").mkdir(parents=True)
+    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"seconds": 1}))
+    (tmp_path / "signoff" / "fresh").mkdir(parents=True)
+    (tmp_path / "signoff" / "fresh" / "report.json").write_text("{not json")
+    with pytest.raises(UcalError, match="not JSON"):
+        report.summary("fresh", "tt", tmp_path)
+    (tmp_path / "signoff" / "fresh" / "report.json").unlink()
+    with pytest.raises(UcalError, match="written by signoff run"):
+        report.summary("fresh", "tt", tmp_path)

@@ -1,0 +1,52 @@
+# Ucal
+
+Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds the fresh view at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 as support cells for ABC. The aged, state and scaled views, the derate SDC and the downstream timing checks come later, and each stands on `signoff/pending` until it is built.
+
+## Set-up and run
+
+On a fresh machine, from a clone of this repository:
+
+```
+make
+make test
+```
+
+`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the release (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. `make test` does the same, then runs pytest and `signoff run signoff/fresh.toml`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` and `7nm_TT.pm` |
+| Python 3.11 or newer, with venv | Ucal itself; `lark` and `numpy` come from PyPI into `.venv` |
+| `signoff` | the project's sign-off of the written libraries |
+| OpenSTA and Yosys | read the libraries inside `signoff run` |
+
+The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW_HOME/platforms/asap7` for the shipped Liberty headers and the LEF. Nothing from it is copied into the repository.
+
+`signoff` judges what Ucal builds. It reads the per-cell files, re-simulates their delays, slews, capacitances and leakage in ngspice, and compares the tables with the kit's own. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `cells/release.toml` | cells, grid, corner and the kit's file patterns |
+| `ucal/decks/` | the ngspice deck templates |
+| `ucal/char/` | truth tables, arcs, measurement and Liberty assembly |
+| `ucal/spice/` | netlist preparation, the job pool and its cache |
+| `ucal/liberty/` | grammar, parser, writer, tables, merge and subset |
+| `signoff/` | `fresh.toml` and the list of open items, `pending` |
+| `doc/` | the method and the design review's table |
+| `reports/` | short reports, each naming the run that made it |
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `ucal char [CELL...]` | characterise the release, or some of its cells, into `build/lib/fresh/` |
+| `ucal check FILE...` | round trip, header, size and table shape of written Liberty |
+| `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
+| `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries into one |
+| `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
+| `ucal report fresh tt` | the short report of the last characterisation and signoff run |
+| `ucal pending` | print `signoff/pending`; fail if an accuracy gate stands on it |
