@@ -6,7 +6,10 @@ WORKERS ?= 2
 CORNER := tt
 VIEW := fresh
 
-.PHONY: all install release merge test pytest signoff clean
+KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
+KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
+
+.PHONY: all install release merge test pytest signoff kit-round-trip report clean
 
 all: release
 
@@ -20,18 +23,27 @@ $(VENV)/installed: pyproject.toml
 
 release: install
 	$(UCAL) char --view $(VIEW) --corner $(CORNER) --workers $(WORKERS)
+	$(UCAL) check --corner $(CORNER) build/lib/$(VIEW)/*.$(CORNER).lib
 	$(MAKE) merge
 
 merge: install
 	$(UCAL) lib merge --name ucal_$(VIEW)_$(CORNER) -o build/lib/ucal_$(VIEW)_$(CORNER).lib build/lib/$(VIEW)/*.$(CORNER).lib
 
-test: release pytest signoff
+test: release pytest signoff kit-round-trip
 
 pytest: install
 	$(VENV)/bin/python -m pytest -q
 
 signoff: release
 	signoff run signoff/fresh.toml
+
+# The kit's TT libraries of the three flavours must read back unchanged after writing.
+kit-round-trip: install
+	test $(words $(KIT_LIBS)) -eq 15
+	printf '%s\n' $(KIT_LIBS) | xargs -P $(WORKERS) -n 1 $(UCAL) lib fmt --check
+
+report: install
+	$(UCAL) report $(VIEW) $(CORNER) -o reports/$(VIEW)_$(CORNER).md
 
 clean:
 	rm -rf build

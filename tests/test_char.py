@@ -10,6 +10,7 @@ from ucal.errors import UcalError
 from ucal.kit import Kit, read_lef, shipped_header
 from ucal.liberty import parse, parse_file
 from ucal.liberty.parser import parse as parse_text
+from ucal.spice import netlist
 from ucal.spice.pool import Job, Pool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -307,3 +308,46 @@ def test_refinement_adds_points_in_order(tmp_path):
     assert release.max_capacitance_ff(cell) == 23.04
     with pytest.raises(UcalError, match="list of positive numbers"):
         refined(tmp_path, "extra_slews_ps = [-1]\n")
+
+
+LEAK_DECK = """* leakage check: {state}
+.include "{models}"
+.include "{netlist}"
+.temp 25
+.option abstol=1e-15
+vvdd vdd 0 0.7
+vvss vss 0 0
+va a 0 {a}
+vb b 0 {b}
+xdut vss vdd a b y NAND2xp5_ASAP7_75t_R
+.control
+op
+let watts = -i(vvdd) * 0.7
+print watts
+.endc
+.end
+"""
+
+
+def setup_ports(release):
+    return netlist.ports(netlist.read_kit(release.kit.netlist_of("NAND2xp5_ASAP7_75t_R")), "NAND2xp5_ASAP7_75t_R")
+
+
+def test_leakage_of_each_state_matches_a_lone_instance(small, tmp_path):
+    """The leakage deck holds every vector in one circuit; each state is run here again on its own."""
+    assert run.characterise(small, "fresh", "tt", tmp_path, cells=["NAND2xp5_ASAP7_75t_R"]) == {}
+    cell = parse_file(tmp_path / "lib" / "fresh" / "NAND2xp5_ASAP7_75t_R.tt.lib").groups("cell")[0]
+    assert setup_ports(small) == ["VSS", "VDD", "A", "B", "Y"]
+    stated = {group.get("when"): group.number("value") for group in cell.groups("leakage_power")}
+    setup = run.prepare(small, small.cell("NAND2xp5_ASAP7_75t_R"), small.corners["tt"], "fresh", tmp_path).setup
+    states = {"!A & !B": (0, 0), "!A & B": (0, 0.7), "A & !B": (0.7, 0), "A & B": (0.7, 0.7)}
+    jobs = [Job(f"leak.{k}", LEAK_DECK.format(state=state, a=a, b=b, models=setup.models, netlist=setup.netlist), ["watts"])
+            for k, (state, (a, b)) in enumerate(states.items())]
+    results = Pool(tmp_path / "leak", tmp_path / "cache", osdi=small.kit.osdi_files()).run(jobs)
+    assert len(set(stated.values())) == 4
+    for state, result in zip(states, results):
+        assert not result.error
+        assert stated[state] == pytest.approx(result.values["watts"] * 1e12, rel=1e-3)
+    assert cell.number("cell_leakage_power") == pytest.approx(sum(stated.values()) / 4, rel=1e-4)
+    output = cell.find("pin", "Y")
+    assert output.number("max_capacitance") == pytest.approx(0.72)

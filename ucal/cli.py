@@ -26,10 +26,48 @@ def _char(args):
 
 
 def _fmt(args):
-    from .liberty.merge import fmt_file
+    from .liberty.writer import fmt_file
 
-    fmt_file(args.file, args.output or args.file)
+    if args.check:
+        return _fmt_check(args.files)
+    if args.output and len(args.files) > 1:
+        raise UcalError("lib fmt -o takes one file")
+    for file in args.files:
+        fmt_file(file, args.output or file)
     return 0
+
+
+def _fmt_check(files):
+    from .check import count_groups, round_trip_file
+
+    failed = 0
+    for file in files:
+        started = time.monotonic()
+        library, misses = round_trip_file(file)
+        seconds = time.monotonic() - started
+        if misses:
+            failed += 1
+            print(misses[0])
+            continue
+        cells = len(library.groups("cell"))
+        print(f"{file}: {count_groups(library)} groups, {cells} cell{'s' * (cells != 1)}, "
+              f"the same after writing and reading back ({seconds:.1f} s)")
+    return 1 if failed else 0
+
+
+def _check(args):
+    from .check import Headers, check_file
+
+    headers = Headers(config.load(args.release), args.corner)
+    misses = []
+    for file in args.files:
+        found = check_file(file, headers)
+        for miss in found:
+            print(miss)
+        misses += found
+    count = len(args.files)
+    print(f"checked {count} file{'s' * (count != 1)} at {args.corner}: {len(misses)} misses")
+    return 1 if misses else 0
 
 
 def _merge(args):
@@ -79,8 +117,9 @@ def parser():
 
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
     fmt = lib.add_parser("fmt", help="parse and write a file again")
-    fmt.add_argument("file")
+    fmt.add_argument("files", nargs="+")
     fmt.add_argument("-o", "--output")
+    fmt.add_argument("--check", action="store_true", help="write nothing, and fail unless each file reads back the same after writing")
     fmt.set_defaults(run=_fmt)
     merge = lib.add_parser("merge", help="join per-cell libraries into one")
     merge.add_argument("files", nargs="+")
@@ -99,6 +138,12 @@ def parser():
     report.add_argument("--build", default="build")
     report.add_argument("-o", "--output")
     report.set_defaults(run=_report)
+
+    check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, non-square tables")
+    check.add_argument("--release", default="cells/release.toml")
+    check.add_argument("--corner", default="tt")
+    check.add_argument("files", nargs="+")
+    check.set_defaults(run=_check)
 
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")

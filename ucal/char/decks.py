@@ -11,6 +11,8 @@ from .header import Thresholds
 
 # The simulator options that signoff re-simulates with, so that both sides see the same numerics.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# Leakage of tens of picoamperes needs a current tolerance far below ngspice's default of 1 pA.
+OPERATING_POINT = "abstol=1e-15"
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
 SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
@@ -154,13 +156,13 @@ def _instances(setup, table, own_supply):
 
 def truth_job(setup, vectors):
     instances, prints, measures = _instances(setup, vectors, own_supply=False)
-    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
+    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints, "options": OPERATING_POINT}
     return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
 
 
 def leakage_job(setup, vectors):
     instances, prints, measures = _instances(setup, vectors, own_supply=True)
-    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
+    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints, "options": OPERATING_POINT}
     return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures)
 
 

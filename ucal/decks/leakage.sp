@@ -2,6 +2,7 @@
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
+.option {options}
 
 * one instance a vector, each with a supply of its own
 vvss vss 0 0

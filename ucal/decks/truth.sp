@@ -2,6 +2,7 @@
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
+.option {options}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
