@@ -8,6 +8,7 @@ from pathlib import Path
 from ..errors import UcalError
 from ..spice.pool import Job
 from .header import Thresholds
+from .logic import term
 
 # The simulator options that signoff re-simulates with, so that both sides see the same numerics.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
@@ -137,9 +138,10 @@ def capacitance_values(setup, arc, values):
     return {"rise_capacitance": -values["charge_rise"] / setup.vdd, "fall_capacitance": values["charge_fall"] / setup.vdd}
 
 
-def _instances(setup, table, own_supply):
+def _instances(setup, vectors, own_supply):
+    """One instance of the cell a vector, each with its own input sources and, for leakage, its own supply."""
     lines, prints, measures = [], [], []
-    for at, levels in enumerate(table):
+    for at, levels in vectors:
         supply = f"vdd_{at}" if own_supply else "vdd"
         if own_supply:
             lines.append(f"vvdd_{at} vdd_{at} 0 {setup.vdd:g}")
@@ -155,15 +157,18 @@ def _instances(setup, table, own_supply):
 
 
 def truth_job(setup, vectors):
-    instances, prints, measures = _instances(setup, vectors, own_supply=False)
-    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints, "options": OPERATING_POINT}
+    """Every vector in one operating point, since only the output's level is read."""
+    instances, prints, measures = _instances(setup, list(enumerate(vectors)), own_supply=False)
+    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
     return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
 
 
-def leakage_job(setup, vectors):
-    instances, prints, measures = _instances(setup, vectors, own_supply=True)
-    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints, "options": OPERATING_POINT}
-    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures)
+def leakage_job(setup, vectors, at):
+    """The supply's power in one vector. Each vector runs alone, because the tight current tolerance that leakage
+    needs keeps ngspice from converging on sixteen instances at once."""
+    instances, prints, measures = _instances(setup, [(at, vectors[at])], own_supply=True)
+    fields = setup.common | {"when": term(setup.inputs, vectors[at]), "instances": instances, "prints": prints, "options": OPERATING_POINT}
+    return Job(f"{setup.stem}.leakage.{at}", template("leakage").format(**fields), measures)
 
 
 def check_finite(name, values):

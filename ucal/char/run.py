@@ -97,7 +97,7 @@ def _measure(cells, pool, progress):
         jobs = [decks.delay_job(cell.setup, arc, slew, load, attempt) for cell, arc, slew, load in pending]
         if attempt == 0:
             jobs += [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
-            jobs += [decks.leakage_job(cell.setup, logic.vectors(cell.setup.inputs)) for cell in cells]
+            jobs += [decks.leakage_job(cell.setup, logic.vectors(cell.setup.inputs), at) for cell in cells for at in range(len(cell.table))]
         results = pool.run(jobs, progress)
         unsettled = []
         for (cell, arc, slew, load), result in zip(pending, results):
@@ -138,17 +138,19 @@ def _capacitances(cells, results):
 
 
 def _leakages(cells, results):
-    for cell, result in zip(cells, results):
-        if result.error:
-            cell.misses.append(f"leakage: {result.error}")
-            continue
+    results = iter(results)
+    for cell in cells:
         for at, (vector, outputs) in enumerate(cell.table):
+            result, state = next(results), logic.term(cell.setup.inputs, vector)
+            if result.error:
+                cell.misses.append(f"leakage when {state}: {result.error}")
+                continue
             level = logic.level(result.values[f"out_{at}"], cell.setup.vdd)
             if level != outputs[cell.setup.output]:
-                cell.misses.append(f"leakage: {cell.setup.output} stood at {result.values[f'out_{at}']:.3g} V for {logic.term(cell.setup.inputs, vector)}")
+                cell.misses.append(f"leakage: {cell.setup.output} stood at {result.values[f'out_{at}']:.3g} V when {state}")
             watts = result.values[f"leak_{at}"]
             if watts <= 0:
-                cell.misses.append(f"leakage: the supply takes no power ({watts:.4g} W) for {logic.term(cell.setup.inputs, vector)}")
+                cell.misses.append(f"leakage: the supply takes no power ({watts:.4g} W) when {state}")
             cell.leakage.append((vector, watts))
 
 

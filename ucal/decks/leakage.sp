@@ -1,10 +1,9 @@
-* ucal leakage: {cell}, {count} input vectors
+* ucal leakage: {cell} when {when}
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
 .option {options}
 
-* one instance a vector, each with a supply of its own
 vvss vss 0 0
 {instances}
 

@@ -2,7 +2,6 @@
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
-.option {options}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
