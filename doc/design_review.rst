@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of Ucal was reviewed twice before the first release. The first review had three reviewers with only the
-statement of work and the plan. The second round of cases came from one reader of the plan and the specification.
-Nothing in either round was simulated by the reviewers, so each case below says what was run here to show it, and
-which test or run covers the fix. A row whose part is not built yet says so, and that part stands on
-``signoff/pending`` with the rule in its reason.
+Two rounds of findings on the plan of Ucal are kept here. The first came from three readers who had only the
+statement of work and the plan, the second from one reader of the plan and the specification, with nothing
+simulated. Each row below says which test or run of this repository covers the fix, and what was run here to show a
+case where that was needed. A row whose part is not built yet says so, and that part stands on ``signoff/pending``
+with the rule in its reason.
 
 First review
 ------------

@@ -23,7 +23,7 @@ def test_grid_points_are_exact(table):
 
 
 def test_bilinear_in_last_intervals(table):
-    # Corners of the cell [160, 320] x [32, 64], read off the surface by hand
+    # Corners of the cell [160, 320] x [32, 64], from the surface formula
     v11, v21 = 30816, 112736  # (160, 32), (320, 32)
     v12, v22 = 36032, 123072  # (160, 64), (320, 64)
     t = (200 - 160) / 160

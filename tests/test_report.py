@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -51,3 +52,29 @@ def test_a_garbled_report_fails(tmp_path):
     (tmp_path / "signoff" / "fresh" / "report.json").unlink()
     with pytest.raises(UcalError, match="written by signoff run"):
         report.summary("fresh", "tt", tmp_path)
+
+
+def test_a_record_without_its_commit_fails(tmp_path):
+    (tmp_path / "lib" / "fresh").mkdir(parents=True)
+    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"seconds": 1, "cached": 0, "workers": 2, "runs": 1, "left_out": []}))
+    (tmp_path / "lib" / "fresh" / "X.tt.lib").write_text("library (x) {\n}\n")
+    (tmp_path / "signoff" / "fresh").mkdir(parents=True)
+    (tmp_path / "signoff" / "fresh" / "report.json").write_text(json.dumps(signoff_report(FAST)))
+    with pytest.raises(UcalError, match="names no commit"):
+        report.summary("fresh", "tt", tmp_path)
+
+
+def test_a_signoff_report_older_than_the_library_fails(tmp_path):
+    (tmp_path / "lib" / "fresh").mkdir(parents=True)
+    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"commit": "abc", "seconds": 1, "cached": 0, "workers": 2, "runs": 1, "left_out": []}))
+    (tmp_path / "signoff" / "fresh").mkdir(parents=True)
+    signed = tmp_path / "signoff" / "fresh" / "report.json"
+    signed.write_text(json.dumps(signoff_report(FAST)))
+    library = tmp_path / "lib" / "fresh" / "X.tt.lib"
+    library.write_text("library (x) {\n}\n")
+    os.utime(signed, (1_000_000, 1_000_000))
+    with pytest.raises(UcalError, match="older than X.tt.lib"):
+        report.summary("fresh", "tt", tmp_path)
+    os.utime(signed, None)
+    os.utime(library, (1_000_000, 1_000_000))
+    assert "| X.tt.lib |" in report.summary("fresh", "tt", tmp_path)

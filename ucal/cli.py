@@ -12,12 +12,13 @@ from .errors import UcalError
 
 def _char(args):
     from .char.run import Tally, characterise
+    from .report import commit
 
     release = config.load(args.release)
     started, tally = time.monotonic(), Tally()
     left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=tally)
     seconds = time.monotonic() - started
-    record = {"view": args.view, "corner": args.corner, "workers": args.workers, "seconds": round(seconds, 1),
+    record = {"view": args.view, "corner": args.corner, "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
               "runs": tally.jobs, "cached": tally.cached, "failed": tally.failed, "left_out": sorted(left_out)}
     Path(args.build, "lib", args.view, f"run.{args.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
