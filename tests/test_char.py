@@ -351,3 +351,35 @@ def test_leakage_of_each_state_matches_a_lone_instance(small, tmp_path):
     assert cell.number("cell_leakage_power") == pytest.approx(sum(stated.values()) / 4, rel=1e-4)
     output = cell.find("pin", "Y")
     assert output.number("max_capacitance") == pytest.approx(0.72)
+
+
+@pytest.mark.parametrize("sense, rails", [("negative_unate", (0.0, 0.7)), ("positive_unate", (0.7, 0.0))])
+def test_an_output_just_off_its_rail_voids_the_point(release, tmp_path, sense, rails):
+    setup = inverter(release, tmp_path).setup
+    arc = logic.Arc("A", "Y", (), sense)
+    figures = {"delay_rise": 1e-11, "slew_rise": 2e-11, "delay_fall": 3e-11, "slew_fall": 4e-11}
+    inside = 0.0199 * 0.7
+    settled = {"settled_rise": abs(rails[0] - inside), "settled_fall": abs(rails[1] - inside)}
+    assert isinstance(decks.delay_values(setup, arc, figures | settled), dict)
+    for key in settled:
+        off = settled | {key: abs(rails[key == "settled_fall"] - 0.0201 * 0.7)}
+        assert "not at the" in decks.delay_values(setup, arc, figures | off)
+        assert "not at the" in decks.capacitance_values(setup, arc, {"charge_rise": -1e-16, "charge_fall": 1e-16} | off)
+
+
+def test_delays_land_in_the_tables_of_the_edges_they_make(release, tmp_path):
+    setup = inverter(release, tmp_path).setup
+    figures = {"delay_rise": 1e-11, "slew_rise": 2e-11, "delay_fall": 3e-11, "slew_fall": 4e-11}
+    negative = decks.delay_values(setup, inverter_arc(), figures | {"settled_rise": 0.0, "settled_fall": 0.7})
+    assert negative == {"cell_fall": 1e-11, "fall_transition": 2e-11, "cell_rise": 3e-11, "rise_transition": 4e-11}
+    positive = decks.delay_values(setup, logic.Arc("A", "Y", (), "positive_unate"), figures | {"settled_rise": 0.7, "settled_fall": 0.0})
+    assert positive == {"cell_rise": 1e-11, "rise_transition": 2e-11, "cell_fall": 3e-11, "fall_transition": 4e-11}
+
+
+def test_charge_of_the_wrong_sign_voids_the_capacitance(release, tmp_path):
+    setup = inverter(release, tmp_path).setup
+    settled = {"settled_rise": 0.0, "settled_fall": 0.7}
+    assert decks.capacitance_values(setup, inverter_arc(), {"charge_rise": -7e-17, "charge_fall": 7e-17} | settled) == {
+        "rise_capacitance": pytest.approx(1e-16), "fall_capacitance": pytest.approx(1e-16)}
+    for charges in ({"charge_rise": 7e-17, "charge_fall": 7e-17}, {"charge_rise": -7e-17, "charge_fall": -7e-17}):
+        assert "wrong sign" in decks.capacitance_values(setup, inverter_arc(), charges | settled)

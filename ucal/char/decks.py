@@ -1,11 +1,9 @@
 """Deck text for each measurement, filled in from the templates in ucal/decks."""
 
 import dataclasses
-import math
 from importlib import resources
 from pathlib import Path
 
-from ..errors import UcalError
 from ..spice.pool import Job
 from .header import Thresholds
 from .logic import term
@@ -18,6 +16,7 @@ FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
 SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
 STEPS_PER_WINDOW = 50
+SETTLED = 0.02  # of the supply, at the end of each window
 
 
 def template(name):
@@ -76,17 +75,36 @@ def settle_time(setup, load, attempt):
     return (SETTLE_BASE + SETTLE_PER_LOAD_STEP * load / setup.first_load) * 2**attempt
 
 
+def output_edges(arc):
+    """The output's edge after the input rises, and after it falls."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def unsettled(setup, arc, values):
+    """Why a run does not count, when the output missed its rail by more than SETTLED of the supply at the end of a window."""
+    for key, edge in zip(("settled_rise", "settled_fall"), output_edges(arc)):
+        rail = setup.vdd if edge == "rise" else 0.0
+        if abs(values[key] - rail) > SETTLED * setup.vdd:
+            return f"the output stood at {values[key]:.4g} V, not at the {rail:g} V rail, at the end of its window ({key})"
+    return None
+
+
+def _transient(setup, arc, slew, load, settle):
+    """The fields that the delay and capacitance decks share."""
+    times, window = _edges(setup, slew, settle)
+    fields = setup.common | {name: seconds(value) for name, value in times.items()}
+    fields |= {"pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
+               "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
+               "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW)}
+    return fields, times
+
+
 def delay_job(setup, arc, slew, load, attempt=0):
     """One grid point of an arc: the input rises, then falls. The output moves the other way for a negative arc."""
     thresholds, vdd = setup.thresholds, setup.vdd
-    times, window = _edges(setup, slew, settle_time(setup, load, attempt))
-    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
-    after_fall = "fall" if after_rise == "rise" else "rise"
-    fields = setup.common | {name: seconds(value) for name, value in times.items()}
+    fields, _ = _transient(setup, arc, slew, load, settle_time(setup, load, attempt))
+    after_rise, after_fall = output_edges(arc)
     fields |= {
-        "pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
-        "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
-        "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW),
         "in_rise": f"{thresholds.input('rise') * vdd:.6g}", "in_fall": f"{thresholds.input('fall') * vdd:.6g}",
         "edge_after_rise": after_rise, "edge_after_fall": after_fall,
         "out_after_rise": f"{thresholds.output(after_rise) * vdd:.6g}", "out_after_fall": f"{thresholds.output(after_fall) * vdd:.6g}",
@@ -100,13 +118,10 @@ def delay_job(setup, arc, slew, load, attempt=0):
 
 
 def delay_values(setup, arc, values):
-    """{table kind: seconds} of one grid point, or an error text where the output did not settle."""
-    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
-    after_fall = "fall" if after_rise == "rise" else "rise"
-    wanted = {"settled_rise": setup.vdd * (after_rise == "rise"), "settled_fall": setup.vdd * (after_fall == "rise")}
-    for key, rail in wanted.items():
-        if abs(values[key] - rail) > 0.02 * setup.vdd:
-            return f"the output stood at {values[key]:.4g} V, not at the {rail:g} V rail, before the next edge ({key})"
+    """{table kind: seconds} of one grid point, or the text of why the run does not count."""
+    if reason := unsettled(setup, arc, values):
+        return reason
+    after_rise, after_fall = output_edges(arc)
     derate = setup.thresholds.derate
     return {
         f"cell_{after_rise}": values["delay_rise"], f"{after_rise}_transition": values["slew_rise"] / derate,
@@ -116,23 +131,16 @@ def delay_values(setup, arc, values):
 
 def capacitance_job(setup, arc, slew, load):
     """Charge into the input over a rising and a falling swing, the other inputs held at the arc's state."""
-    times, window = _edges(setup, slew, settle_time(setup, load, 0))
-    fields = setup.common | {name: seconds(value) for name, value in times.items()}
-    fields |= {"pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
-               "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
-               "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW),
-               "before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
+    fields, times = _transient(setup, arc, slew, load, settle_time(setup, load, 0))
+    fields |= {"before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
     name = f"{setup.stem}.capacitance.{arc.label}"
     return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"])
 
 
 def capacitance_values(setup, arc, values):
     """{rise_capacitance, fall_capacitance} in farads. The source delivers charge on the rise, so i(vin) integrates negative."""
-    after_rise = "rise" if arc.sense == "positive_unate" else "fall"
-    for key, edge in (("settled_rise", after_rise), ("settled_fall", "fall" if after_rise == "rise" else "rise")):
-        rail = setup.vdd if edge == "rise" else 0.0
-        if abs(values[key] - rail) > 0.02 * setup.vdd:
-            return f"the output stood at {values[key]:.4g} V, not at the {rail:g} V rail ({key})"
+    if reason := unsettled(setup, arc, values):
+        return reason
     if values["charge_rise"] >= 0 or values["charge_fall"] <= 0:
         return f"the charge into {arc.pin} has the wrong sign: {values['charge_rise']:.4g} C rising, {values['charge_fall']:.4g} C falling"
     return {"rise_capacitance": -values["charge_rise"] / setup.vdd, "fall_capacitance": values["charge_fall"] / setup.vdd}
@@ -169,9 +177,3 @@ def leakage_job(setup, vectors, at):
     instances, prints, measures = _instances(setup, [(at, vectors[at])], own_supply=True)
     fields = setup.common | {"when": term(setup.inputs, vectors[at]), "instances": instances, "prints": prints, "options": OPERATING_POINT}
     return Job(f"{setup.stem}.leakage.{at}", template("leakage").format(**fields), measures)
-
-
-def check_finite(name, values):
-    bad = [key for key, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise UcalError(f"{name}: {', '.join(bad)} is not a number")

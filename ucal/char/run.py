@@ -23,6 +23,7 @@ class Cell:
     slews: list
     loads: list
     max_capacitance: float
+    header: object  # the shipped header's Group, which the written library copies
     table: list = dataclasses.field(default_factory=list)
     function: str = ""
     arcs: list = dataclasses.field(default_factory=list)
@@ -49,11 +50,13 @@ def prepare(release, entry, corner, view, build):
     inputs = [pin for pin in signals if macro.directions[pin] == "input"]
     if len(outputs) != 1 or len(inputs) + 1 != len(signals):
         raise UcalError(f"{entry.name}: Ucal characterises cells with one output and only inputs besides it")
-    head = headers.read(shipped_header(kit.path(corner.header, entry.name)), corner.header)
+    shipped = shipped_header(kit.path(corner.header, entry.name))
+    head = headers.read(shipped, corner.header)
     setup = decks.Setup(entry.name, view, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, outputs[0], head.vdd, head.temperature,
                         head.thresholds, entry.first_load_ff * 1e-15)
     loads = [load * 1e-15 for load in release.loads_ff(entry)]
-    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_of(entry)], loads, release.max_capacitance_ff(entry) * 1e-15)
+    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_of(entry)], loads,
+                release.max_capacitance_ff(entry) * 1e-15, shipped)
 
 
 @dataclasses.dataclass
@@ -182,8 +185,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
             left_out[cell.entry.name] = cell.misses
             target.unlink(missing_ok=True)
             continue
-        head = shipped_header(release.kit.path(corner.header, cell.entry.name))
-        library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", head)
+        library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", cell.header)
         cell_group(library, cell)
         write_library(library, target)
     misses = out / f"misses.{corner.name}.txt"
