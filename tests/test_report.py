@@ -66,7 +66,7 @@ def test_a_record_without_its_commit_fails(tmp_path):
 
 def test_a_signoff_report_older_than_the_library_fails(tmp_path):
     (tmp_path / "lib" / "fresh").mkdir(parents=True)
-    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"commit": "abc", "seconds": 1, "cached": 0, "workers": 2, "runs": 1, "left_out": []}))
+    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"commit": "abc", "seconds": 1, "cached": 0, "workers": 2, "runs": 1, "cells": ["X"], "left_out": []}))
     (tmp_path / "signoff" / "fresh").mkdir(parents=True)
     signed = tmp_path / "signoff" / "fresh" / "report.json"
     signed.write_text(json.dumps(signoff_report(FAST)))
@@ -78,3 +78,14 @@ def test_a_signoff_report_older_than_the_library_fails(tmp_path):
     os.utime(signed, None)
     os.utime(library, (1_000_000, 1_000_000))
     assert "| X.tt.lib |" in report.summary("fresh", "tt", tmp_path)
+
+
+def test_a_record_of_some_cells_only_fails(tmp_path):
+    (tmp_path / "lib" / "fresh").mkdir(parents=True)
+    (tmp_path / "lib" / "fresh" / "run.tt.json").write_text(json.dumps({"commit": "abc", "seconds": 1, "cached": 0, "workers": 2, "runs": 1, "cells": ["X"], "left_out": []}))
+    (tmp_path / "signoff" / "fresh").mkdir(parents=True)
+    (tmp_path / "signoff" / "fresh" / "report.json").write_text(json.dumps(signoff_report(FAST)))
+    for name in ("X", "Y"):
+        (tmp_path / "lib" / "fresh" / f"{name}.tt.lib").write_text("library (x) {\n}\n")
+    with pytest.raises(UcalError, match="and not Y"):
+        report.summary("fresh", "tt", tmp_path)

@@ -19,7 +19,8 @@ def _char(args):
     left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=tally)
     seconds = time.monotonic() - started
     record = {"view": args.view, "corner": args.corner, "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
-              "runs": tally.jobs, "cached": tally.cached, "failed": tally.failed, "left_out": sorted(left_out)}
+              "runs": tally.jobs, "cached": tally.cached, "failed": tally.failed,
+              "cells": args.cells or [cell.name for cell in release.cells], "left_out": sorted(left_out)}
     Path(args.build, "lib", args.view, f"run.{args.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
           f"{tally.jobs} runs, {tally.cached} from the cache, {len(left_out)} cells left out")

@@ -78,6 +78,8 @@ def summary(view, corner, build="build", signoff_name=None):
     files = sorted((build / "lib" / view).glob(f"*.{corner}.lib"))
     if not files:
         raise UcalError(f"no Liberty file in {build / 'lib' / view}")
+    if missing := sorted({path.name.split(".")[0] for path in files} - set(record.get("cells", []))):
+        raise UcalError(f"the last characterisation ran {len(record.get('cells', []))} cells and not {', '.join(missing)}: run the whole view")
     signed = build / "signoff" / (signoff_name or view) / "report.json"
     if newer := [path.name for path in files if path.stat().st_mtime > signed.stat().st_mtime]:
         raise UcalError(f"{signed} is older than {', '.join(newer)}: run signoff again before the report")

@@ -102,7 +102,7 @@ def cell_group(library, cell):
 
 
 def write_library(library, path):
-    write_file(library, path)
+    write_file(library, path, "Written by ucal char from ngspice runs of the kit's netlists. Do not edit.")
     size = path.stat().st_size
     if size >= SIZE_LIMIT:
         raise UcalError(f"{path} is {size} bytes, over the limit of {SIZE_LIMIT}")

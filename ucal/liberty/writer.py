@@ -84,10 +84,14 @@ def write(group: Group) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_file(group: Group, path) -> None:
-    """Write a .lib file, gzipped when the name ends in .gz."""
+def write_file(group: Group, path, banner: str | None = None) -> None:
+    """Write a .lib file, gzipped when the name ends in .gz, with banner as a comment on top."""
     path = Path(path)
     text = write(group)
+    if banner:
+        if "*/" in banner:
+            raise UcalError(f"{path}: a banner cannot hold '*/'")
+        text = f"/* {banner} */\n" + text
     try:
         if path.name.endswith(".gz"):
             with gzip.open(path, "wt", encoding="utf-8") as handle:

@@ -37,7 +37,7 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal/liberty/` | grammar, parser, writer, tables, merge and subset |
 | `signoff/` | `fresh.toml` and the list of open items, `pending` |
 | `doc/` | the method and the design review's table |
-| `reports/` | short reports, each naming the run that made it |
+| `reports/` | short reports, each naming the run that made it, and Liberty samples in `reports/samples/` that `make samples` copies from the build and `signoff` holds equal to it |
 
 ## Commands
 
