@@ -6,7 +6,6 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .char.library import SIZE_LIMIT
 from .errors import UcalError
 from .kit import shipped_header
 from .liberty.model import NUMBER, Attribute, Group, Value
@@ -14,6 +13,7 @@ from .liberty.parser import LibertySyntaxError, parse, parse_file
 from .liberty.table import templates
 from .liberty.writer import write
 
+SIZE_LIMIT = 50_000  # bytes of one per-cell file
 QUANTITY = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(\S*)\s*")
 
 

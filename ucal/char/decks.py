@@ -171,9 +171,9 @@ def truth_job(setup, vectors):
     return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
 
 
-def leakage_job(setup, vectors, at):
+def leakage_job(setup, at, vector):
     """The supply's power in one vector. Each vector runs alone, because the tight current tolerance that leakage
     needs keeps ngspice from converging on sixteen instances at once."""
-    instances, prints, measures = _instances(setup, [(at, vectors[at])], own_supply=True)
-    fields = setup.common | {"when": term(setup.inputs, vectors[at]), "instances": instances, "prints": prints, "options": OPERATING_POINT}
+    instances, prints, measures = _instances(setup, [(at, vector)], own_supply=True)
+    fields = setup.common | {"when": term(setup.inputs, vector), "instances": instances, "prints": prints, "options": OPERATING_POINT}
     return Job(f"{setup.stem}.leakage.{at}", template("leakage").format(**fields), measures)

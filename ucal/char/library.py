@@ -2,6 +2,7 @@
 
 import copy
 
+from ..check import check_size
 from ..errors import UcalError
 from ..liberty.model import Attribute, Group, Value
 from ..liberty.table import Table, template_group
@@ -10,7 +11,6 @@ from . import header as headers
 from .logic import term
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-SIZE_LIMIT = 50_000
 
 
 def simple(name, value, quoted=False):
@@ -103,6 +103,5 @@ def cell_group(library, cell):
 
 def write_library(library, path):
     write_file(library, path, "Written by ucal char from ngspice runs of the kit's netlists. Do not edit.")
-    size = path.stat().st_size
-    if size >= SIZE_LIMIT:
-        raise UcalError(f"{path} is {size} bytes, over the limit of {SIZE_LIMIT}")
+    if misses := check_size(path):
+        raise UcalError(f"{path} is over the limit: {misses[0]}")

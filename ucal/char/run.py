@@ -100,7 +100,7 @@ def _measure(cells, pool, progress):
         jobs = [decks.delay_job(cell.setup, arc, slew, load, attempt) for cell, arc, slew, load in pending]
         if attempt == 0:
             jobs += [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
-            jobs += [decks.leakage_job(cell.setup, logic.vectors(cell.setup.inputs), at) for cell in cells for at in range(len(cell.table))]
+            jobs += [decks.leakage_job(cell.setup, at, vector) for cell in cells for at, (vector, _) in enumerate(cell.table)]
         results = pool.run(jobs, progress)
         unsettled = []
         for (cell, arc, slew, load), result in zip(pending, results):
