@@ -1,5 +1,6 @@
 """The list of unmet figures and unbuilt parts, signoff/pending, as CI reads it."""
 
+import codecs
 import dataclasses
 import re
 from pathlib import Path
@@ -7,9 +8,10 @@ from pathlib import Path
 from .errors import UcalError
 
 # Keys that name an accuracy gate. A miss of one of these never stands on the list: the part is mended or left out.
+# They match in any letter case, so that a key written in capitals cannot slip a gate past the check.
 ACCURACY = (
-    re.compile(r"[\w*-]+:(arcs|reference)(:.*)?"),
-    re.compile(r"ucal:gate:.+"),
+    re.compile(r"[\w*-]+:(arcs|reference)(:.*)?", re.IGNORECASE),
+    re.compile(r"ucal:gate:.+", re.IGNORECASE),
 )
 FAMILIES = re.compile(r"(ucal:(unbuilt|miss|gate|tool):[\w./*-]+|[\w*-]+:\w+(:\S+)?)")
 
@@ -28,9 +30,10 @@ class Row:
 def read(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise UcalError(f"{path}: {error.strerror}") from None
+    text = _text(path, data)
     rows, keys = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -41,13 +44,28 @@ def read(path):
             raise UcalError(f"{path}:{number}: {key!r} is not a key of the list (ucal:unbuilt:, ucal:miss:, ucal:gate:, ucal:tool: or a signoff key)")
         if len(reason.split()) < 3:
             raise UcalError(f"{path}:{number}: {key} needs its reason, in three words or more")
-        if key.startswith("ucal:tool:") and not reason.startswith("tool:"):
+        if key.lower().startswith("ucal:tool:") and not reason.startswith("tool:"):
             raise UcalError(f"{path}:{number}: {key} is a row against signoff itself, so its reason starts with 'tool:'")
         if key in keys:
             raise UcalError(f"{path}:{number}: {key} stands twice")
         keys.add(key)
         rows.append(Row(number, key, reason))
     return rows
+
+
+def _text(path, data):
+    """The list as UTF-8 text; a file in another encoding fails with the line of its first bad byte."""
+    data = data.removeprefix(codecs.BOM_UTF8)
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[: error.start].count(b"\n") + 1
+        raise UcalError(f"{path}:{line}: not UTF-8 text (byte 0x{data[error.start]:02x})") from None
+    # UTF-16 text of ASCII characters decodes as UTF-8 with a NUL after every character.
+    if "\0" in text:
+        line = text[: text.index("\0")].count("\n") + 1
+        raise UcalError(f"{path}:{line}: not UTF-8 text (a NUL byte)")
+    return text
 
 
 def check(path):
