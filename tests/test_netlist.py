@@ -1,15 +1,17 @@
-import os
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
+from ucal import config
 from ucal.errors import UcalError
-from ucal.spice.netlist import devices, extract, kit_netlist, ports, read_kit, write_cell
+from ucal.spice.netlist import devices, extract, ports, read_kit
 from ucal.spice.pool import Job, Pool
 
-CASES = Path(__file__).parent / "cases" / "spice"
-KIT = Path(os.environ["PDK_ROOT"]) / "asap7"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "spice"
+RELEASE = config.load(ROOT / "cells" / "release.toml")
 
 CELLS = {
     "AOI22xp5_ASAP7_75t_R": (["VSS", "VDD", "A1", "A2", "B2", "B1", "Y"], 8, "rvt"),
@@ -19,7 +21,14 @@ CELLS = {
 
 
 def kit(cell):
-    return read_kit(kit_netlist(KIT, cell))
+    return read_kit(RELEASE.kit.netlist_of(cell))
+
+
+def written(cell, path, shifts=None):
+    """The cell's extracted netlist in a file of its own, as a deck includes it."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {cell}\n\n{extract(kit(cell), cell, shifts)}")
+    return path
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -61,8 +70,16 @@ def test_extract_is_ready_for_ngspice(cell):
     assert len(defined) > 1
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_release_pattern_names_the_flavour_netlist(cell):
+    flavour = cell.rsplit("_", 1)[-1]
+    path = RELEASE.kit.netlist_of(cell)
+    assert path.name == f"asap7sc7p5t_28_{flavour}.sp"
+    assert cell in read_kit(path)
+
+
 def test_read_kit_folds_continuations_and_caches():
-    path = kit_netlist(KIT, "AOI22xp5_ASAP7_75t_R")
+    path = RELEASE.kit.netlist_of("AOI22xp5_ASAP7_75t_R")
     subcircuits = read_kit(path)
     assert read_kit(path) is subcircuits
     cell = subcircuits["AOI22xp5_ASAP7_75t_R"]
@@ -70,17 +87,6 @@ def test_read_kit_folds_continuations_and_caches():
     assert cell[-1].lower().startswith(".ends")
     assert not [line for line in cell if line.startswith("+")]
     assert any(line.startswith("M1 ") and "$Y=0.027" in line for line in cell)
-
-
-def test_write_cell_header_and_folders(tmp_path):
-    out = tmp_path / "deep" / "folder" / "aoi.sp"
-    assert write_cell(KIT, "AOI22xp5_ASAP7_75t_R", out) == out
-    first = out.read_text().splitlines()[0]
-    assert first.startswith("* ")
-    assert "AOI22xp5_ASAP7_75t_R" in first
-    assert "asap7sc7p5t_28_R.sp" in first
-    assert out.read_text().endswith(extract(kit("AOI22xp5_ASAP7_75t_R"), "AOI22xp5_ASAP7_75t_R"))
-    assert [path.name for path in out.parent.iterdir()] == ["aoi.sp"]
 
 
 def test_threshold_shift_on_one_device():
@@ -120,11 +126,11 @@ def test_unknown_cell():
 
 
 def test_missing_kit_file_names_its_path(tmp_path):
-    with pytest.raises(UcalError, match=re.escape(str(KIT / "netlist" / "asap7sc7p5t_28_nokit.sp"))):
-        kit_netlist(KIT, "INVx1_ASAP7_75t_nokit")
+    with pytest.raises(UcalError, match="flavour nokit"):
+        RELEASE.kit.netlist_of("INVx1_ASAP7_75t_nokit")
+    kit = dataclasses.replace(RELEASE.kit, flavours={**RELEASE.kit.flavours, "nokit": "NOKIT"})
     with pytest.raises(UcalError, match="asap7sc7p5t_28_nokit.sp"):
-        write_cell(KIT, "INVx1_ASAP7_75t_nokit", tmp_path / "x.sp")
-    assert not (tmp_path / "x.sp").exists()
+        kit.netlist_of("INVx1_ASAP7_75t_nokit")
     with pytest.raises(UcalError, match="nokit"):
         read_kit(tmp_path / "nokit.sp")
 
@@ -153,8 +159,8 @@ def test_odd_devices():
 @pytest.fixture(scope="module")
 def aoi22_pool(tmp_path_factory):
     root = tmp_path_factory.mktemp("aoi22")
-    cell = write_cell(KIT, "AOI22xp5_ASAP7_75t_R", root / "cell" / "aoi22.sp")
-    pool = Pool(root / "run", root / "cache", osdi=[KIT / "models" / "osdi" / "bsimcmg.osdi"])
+    cell = written("AOI22xp5_ASAP7_75t_R", root / "cell" / "aoi22.sp")
+    pool = Pool(root / "run", root / "cache", osdi=RELEASE.kit.osdi_files())
     return pool, cell
 
 
@@ -178,7 +184,7 @@ def test_aoi22_operating_point(aoi22_pool, inputs, level):
 
 def aoi22_job(cell, name, inputs):
     deck = (CASES / "aoi22_op.sp").read_text()
-    deck = deck.replace("@MODELS@", str(KIT / "models" / "ngspice" / "7nm_TT.pm"))
+    deck = deck.replace("@MODELS@", str(RELEASE.kit.path(RELEASE.corners["tt"].models)))
     deck = deck.replace("@CELL@", str(cell))
     for pin, volts in inputs.items():
         deck = deck.replace(f"@{pin}@", str(volts))
@@ -190,8 +196,8 @@ def test_threshold_shift_in_ngspice(aoi22_pool, tmp_path):
     cell = "AOI22xp5_ASAP7_75t_R"
     nmos = [device.name for device in devices(kit(cell), cell) if device.polarity == "n"]
     pmos = [device.name for device in devices(kit(cell), cell) if device.polarity == "p"]
-    slow_n = write_cell(KIT, cell, tmp_path / "slow_n.sp", {name: 0.05 for name in nmos})
-    slow_p = write_cell(KIT, cell, tmp_path / "slow_p.sp", {name: 0.05 for name in pmos})
+    slow_n = written(cell, tmp_path / "slow_n.sp", {name: 0.05 for name in nmos})
+    slow_p = written(cell, tmp_path / "slow_p.sp", {name: 0.05 for name in pmos})
 
     # A1 and A2 at mid-rail, so both networks conduct and Y follows their strength
     inputs = {"A1": 0.35, "A2": 0.35, "B1": 0, "B2": 0}

@@ -3,9 +3,7 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -193,26 +191,3 @@ def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None) -> s
         blocks.append("\n".join(out))
     return "\n\n".join(blocks) + "\n"
 
-
-def kit_netlist(kit_root: Path, cell: str) -> Path:
-    flavour = cell.rsplit("_", 1)[-1]
-    path = Path(kit_root) / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
-    if not path.is_file():
-        raise UcalError(f"no kit netlist for {cell}: {path} does not exist")
-    return path
-
-
-def write_cell(kit_root: Path, cell: str, out: Path, shifts: dict[str, float] | None = None) -> Path:
-    source = kit_netlist(kit_root, cell)
-    text = extract(read_kit(source), cell, shifts)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".tmp", dir=out.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(f"* {cell} from {source}\n\n{text}")
-        os.replace(temporary, out)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return out
