@@ -130,6 +130,129 @@ def test_table_with_a_missing_or_garbled_template():
     assert len(misses) == 4 and "'one', not a number" in misses[0].found
 
 
+# table shape
+
+RISE = """        cell_rise (delay_3x2) {
+          values ( \\
+            "4.5, 7.25", \\
+            "5.5, 8.5", \\
+            "7.75, 11" \\
+          );
+        }
+"""
+SLEW_3 = """  lu_table_template (slew_3) {
+    variable_1 : input_net_transition;
+    index_1 ("5, 10, 20");
+  }
+"""
+
+
+def with_rise(table, template=""):
+    """The clean library with its cell_rise table replaced, and a template added after delay_3x2."""
+    text = CLEAN.read_text()
+    assert RISE in text
+    text = text.replace(RISE, table).replace("  cell (", template + "  cell (", 1)
+    return parse(text, "edited.lib")
+
+
+def shapes(library):
+    return [(m.rule, m.found, m.wanted) for m in check_tables(library, "edited.lib")]
+
+
+TWO_BY_THREE = "3 x 2 (index_1 and index_2 of template delay_3x2)"
+
+
+def test_clean_tables_have_no_miss():
+    assert check_tables(parse_file(CLEAN), "clean.lib") == []
+    assert shapes(with_rise(RISE)) == []
+
+
+@pytest.mark.parametrize("values, found", [
+    ('"4.5, 7.25", "5.5, 8.5"', "2 x 2"),
+    ('"4.5, 7.25", "5.5, 8.5", "7.75, 11", "9, 12"', "4 x 2"),
+    ('"4.5, 7.25", "5.5", "7.75, 11"', "3 rows of 2, 1, 2 values"),
+    ('"4.5, 7.25", "5.5, 8.5, 9", "7.75, 11"', "3 rows of 2, 3, 2 values"),
+    ('"4.5, 7.25, 5.5, 8.5, 7.75, 11"', "1 x 6"),
+])
+def test_values_that_do_not_fit_the_index(values, found):
+    assert shapes(with_rise(f"        cell_rise (delay_3x2) {{ values ({values}); }}\n")) == [("shape", found, TWO_BY_THREE)]
+
+
+@pytest.mark.parametrize("values", ['"4.5, 7.25", "5.5, ", "7.75, 11"', '"4.5, 7.25", "5.5, -", "7.75, 11"', '""'])
+def test_values_that_are_not_numbers(values):
+    (miss,) = shapes(with_rise(f"        cell_rise (delay_3x2) {{ values ({values}); }}\n"))
+    assert miss[0] == "shape" and "not a number" in miss[1]
+
+
+def test_shape_miss_names_file_cell_arc_table_and_both_shapes():
+    library = with_rise('        cell_rise (delay_3x2) { values ("4.5, 7.25", "5.5, 8.5"); }\n')
+    (miss,) = check_tables(library, "edited.lib")
+    assert str(miss) == (
+        "edited.lib, cell INVx1_ASAP7_75t_R, arc A to Y, cell_rise (delay_3x2): "
+        f"shape: found 2 x 2, wanted {TWO_BY_THREE}"
+    )
+
+
+@pytest.mark.parametrize("values, found", [
+    ('"4, 5"', "2 values"),
+    ('"4, 5, 7.5, 8"', "4 values"),
+    ('"4", "5", "7.5"', "3 x 1"),
+])
+def test_one_dimensional_table_of_the_wrong_length(values, found):
+    assert shapes(with_rise('        cell_rise (slew_3) { values ("4, 5, 7.5"); }\n', SLEW_3)) == []
+    library = with_rise(f"        cell_rise (slew_3) {{ values ({values}); }}\n", SLEW_3)
+    assert shapes(library) == [("shape", found, "3 values (index_1 of template slew_3)")]
+
+
+def test_own_index_is_held_before_the_template():
+    four = '        cell_rise (delay_3x2) { index_1 ("5, 10, 20, 40"); values ("1, 2", "3, 4", "5, 6", "7, 8"); }\n'
+    assert shapes(with_rise(four)) == []
+    three = four.replace(', "7, 8"', "")
+    assert shapes(with_rise(three)) == [("shape", "3 x 2", "4 x 2 (index_1 and index_2 of table and template delay_3x2)")]
+    one = '        cell_rise (slew_3) { index_1 ("5, 10"); values ("4, 5, 7.5"); }\n'
+    assert shapes(with_rise(one, SLEW_3)) == [("shape", "3 values", "2 values (index_1 of table)")]
+
+
+def test_table_whose_template_is_missing():
+    (miss,) = shapes(with_rise('        cell_rise (delay_9x9) { values ("4.5, 7.25", "5.5, 8.5", "7.75, 11"); }\n'))
+    assert miss == ("shape", "template 'delay_9x9' missing from the library", "a template of that name")
+
+    # an own index still has its shape checked
+    own = '        cell_rise (delay_9x9) { index_1 ("5, 10"); index_2 ("1, 2, 3"); values ("1, 2, 3"); }\n'
+    assert [m[1] for m in shapes(with_rise(own))] == ["template 'delay_9x9' missing from the library", "1 x 3"]
+
+
+def test_two_templates_of_one_name_fail():
+    twice = SLEW_3.replace("slew_3", "delay_3x2")
+    (miss,) = shapes(with_rise(RISE, twice))
+    assert miss[0] == "shape" and "two different templates named delay_3x2" in miss[1]
+
+
+def test_scalar_table_holds_one_value():
+    assert shapes(with_rise('        cell_rise (scalar) { values ("4.5"); }\n')) == []
+    assert shapes(with_rise('        cell_rise (scalar) { values ("4.5, 5"); }\n')) == [("shape", "1 x 2", "1 value (template scalar)")]
+
+
+def test_table_without_values_or_a_whole_index():
+    assert shapes(with_rise("        cell_rise (delay_3x2) { }\n")) == [("shape", "no values", TWO_BY_THREE)]
+    (miss,) = shapes(with_rise('        cell_rise () { index_2 ("1, 2"); values ("1, 2"); }\n'))
+    assert miss[:2] == ("shape", "table has index_2 but no index_1")
+    (miss,) = shapes(with_rise('        cell_rise () { index_1 (); values ("1, 2"); }\n'))
+    assert miss[:2] == ("shape", "table: index_1 is empty")
+    (miss,) = shapes(with_rise('        cell_rise () { values ("1, 2"); }\n'))
+    assert miss[:2] == ("shape", "no index_1 in the table or its template")
+    (miss,) = shapes(with_rise('        cell_rise (slew_3) { index_2 ("1, 2"); index_3 ("1, 2"); values ("1, 2"); }\n', SLEW_3))
+    assert miss[0] == "shape" and "three-dimensional" in miss[1]
+
+
+def test_command_fails_on_a_table_one_row_short(tmp_path, headers, capsys):
+    path = edited(tmp_path, '"5.5, 8.5", \\\n            "7.75, 11" \\\n', '"5.5, 8.5" \\\n')
+    assert main(["check", "--release", str(CASES / "release.toml"), str(path)]) == 1
+    out = capsys.readouterr().out
+    assert f"{path}, cell INVx1_ASAP7_75t_R, arc A to Y, cell_rise (delay_3x2): shape: found 2 x 2, wanted {TWO_BY_THREE}" in out
+    assert "1 file at tt: 1 misses" in out
+
+
 def test_file_that_fails_to_parse_names_the_line(headers):
     (miss,) = check_file(CASES / "garbled.lib", headers)
     assert miss.rule == "read"

@@ -1,9 +1,8 @@
-"""Invariants of a written Liberty file: round trip, shipped header, size and non-square tables."""
+"""Invariants of a written Liberty file: round trip, shipped header, size and table shape."""
 
 from __future__ import annotations
 
 import dataclasses
-import re
 from pathlib import Path
 
 from .errors import UcalError
@@ -14,7 +13,6 @@ from .liberty.table import templates
 from .liberty.writer import write
 
 SIZE_LIMIT = 50_000  # bytes of one per-cell file
-QUANTITY = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(\S*)\s*")
 
 
 @dataclasses.dataclass
@@ -110,16 +108,8 @@ def check_round_trip(library: Group, source: str) -> list[Miss]:
 
 # header
 
-def _key(value: Value):
-    """Compare "1ps" with "1.0ps", 1 with 1.0 and "1mA" with 1mA by value."""
-    match = QUANTITY.fullmatch(value.text)
-    if match:
-        return float(match[1]), match[2]
-    return None, value.text.strip()
-
-
 def _keys(attributes: list[Attribute]) -> list[list]:
-    return [[_key(v) for v in attribute.values] for attribute in attributes]
+    return [[value.key for value in attribute.values] for attribute in attributes]
 
 
 def _listed(attributes: list[Attribute]) -> str:
@@ -144,7 +134,7 @@ def check_header(library: Group, shipped: Group, source: str, shipped_source: st
             for entry in wanted:
                 supply = entry.value
                 found = [a for a in library.attributes(name) if a.value == supply]
-                if _keys(found) != [[_key(v) for v in entry.values]]:
+                if _keys(found) != _keys([entry]):
                     miss(f"voltage_map ({supply})", _listed(found), _listed([entry]))
             continue
         found = library.attributes(name)
@@ -205,17 +195,22 @@ def check_headers(library: Group, source: str, headers: Headers) -> list[Miss]:
     return misses
 
 
-# non-square tables
+# table shape
+
+def _numbers(value: Value, where: str) -> int:
+    """How many numbers one quoted list holds; anything else in it raises."""
+    text = value.text.replace("\\\r\n", " ").replace("\\\n", " ")
+    parts = [part.strip() for part in text.split(",")]
+    bad = [part for part in parts if not NUMBER.fullmatch(part)]
+    if bad:
+        raise UcalError(f"{where} holds '{bad[0]}', not a number")
+    return len(parts)
+
 
 def _length(attribute: Attribute, where: str) -> int:
-    parts = []
-    for value in attribute.values:
-        text = value.text.replace("\\\r\n", " ").replace("\\\n", " ")
-        parts += [part.strip() for part in text.split(",")]
-    bad = [part for part in parts if not NUMBER.fullmatch(part)]
-    if bad or not parts:
-        raise UcalError(f"{where}: {attribute.name} holds '{bad[0] if bad else ''}', not a number")
-    return len(parts)
+    if not attribute.values:
+        raise UcalError(f"{where}: {attribute.name} is empty")
+    return sum(_numbers(value, f"{where}: {attribute.name}") for value in attribute.values)
 
 
 def _arc(pin: Group | None, timing: Group) -> str:
@@ -225,12 +220,18 @@ def _arc(pin: Group | None, timing: Group) -> str:
     return f'{arc} when "{when}"' if when else arc
 
 
+def _is_table(group: Group, known: dict[str, Group]) -> bool:
+    if group.attribute("values") is not None or group.attribute("index_1") is not None:
+        return True
+    return bool(group.name) and (group.name in known or group.name == "scalar")
+
+
 def check_tables(library: Group, source: str) -> list[Miss]:
-    """Every table with index_1 and index_2, its own or its template's, has axes of unequal length."""
+    """Every table's values fit its index, its own or its template's, and index_1 and index_2 differ in length."""
     try:
         known = templates(library)
     except UcalError as error:
-        return [Miss(source, "non-square", f"unreadable templates ({error})", "index_1 and index_2 of unequal length")]
+        return [Miss(source, "shape", f"unreadable templates ({error})", "named templates, each name once")]
     misses = []
 
     def visit(group, cell, pin, arc):
@@ -241,10 +242,9 @@ def check_tables(library: Group, source: str) -> list[Miss]:
             if inner.attribute("related_pin") is not None:
                 visit(inner, cell, pin, _arc(pin, inner))
                 continue
-            if inner.attribute("values") is not None:
-                found = _square(inner, known)
-                if found:
-                    misses.append(Miss(source, "non-square", found[0], found[1], cell=cell, arc=arc, table=_label(inner)))
+            if _is_table(inner, known):
+                for rule, found, wanted in _table(inner, known):
+                    misses.append(Miss(source, rule, found, wanted, cell=cell, arc=arc, table=_label(inner)))
             visit(inner, cell, pin, arc)
 
     for cell in library.groups("cell"):
@@ -252,27 +252,70 @@ def check_tables(library: Group, source: str) -> list[Miss]:
     return misses
 
 
-def _square(table: Group, known: dict[str, Group]) -> tuple[str, str] | None:
+def _table(table: Group, known: dict[str, Group]) -> list[tuple[str, str, str]]:
+    """Rule, found and wanted of each miss of one table."""
     template = known.get(table.name) if table.name else None
-    if table.name and template is None and table.name != "scalar" and table.attribute("index_1") is None:
-        return f"template '{table.name}' missing from the library", "a template with index_1 and index_2 of unequal length"
-    lengths = []
-    for axis in ("index_1", "index_2"):
-        attribute = table.attribute(axis)
-        owner = "table"
+    misses = []
+    if table.name and template is None and table.name != "scalar":
+        misses.append(("shape", f"template '{table.name}' missing from the library", "a template of that name"))
+
+    # axes and values
+    try:
+        axes = _axes(table, template)
+        values = table.attribute("values")
+        rows = [_numbers(value, "values") for value in values.values] if values is not None else []
+    except UcalError as error:
+        return misses + [("shape", str(error), "index and values lists of numbers")]
+
+    # The scalar template holds no index and exactly one value.
+    if not axes and table.name == "scalar":
+        if rows != [1]:
+            misses.append(("shape", _shape(rows), "1 value (template scalar)"))
+        return misses
+    if not axes:
+        return misses or [("shape", "no index_1 in the table or its template", "an index for the values")]
+
+    lengths = [length for length, _ in axes]
+    owners = [owner for _, owner in axes]
+    origin = owners[0] if len(set(owners)) == 1 else " and ".join(owners)
+    if len(axes) == 1:
+        if rows != lengths:
+            misses.append(("shape", _shape(rows, columns=False), f"{lengths[0]} values (index_1 of {origin})"))
+        return misses
+    rows_wanted, columns_wanted = lengths
+    if rows_wanted == columns_wanted:
+        misses.append(("non-square", f"{rows_wanted} x {columns_wanted} (index_1 and index_2 of {origin})",
+                       "index_1 and index_2 of unequal length"))
+    if rows != [columns_wanted] * rows_wanted:
+        misses.append(("shape", _shape(rows), f"{rows_wanted} x {columns_wanted} (index_1 and index_2 of {origin})"))
+    return misses
+
+
+def _axes(table: Group, template: Group | None) -> list[tuple[int, str]]:
+    """Length and owner of each index, the table's own before its template's."""
+    axes = []
+    for number, axis in enumerate(("index_1", "index_2", "index_3"), 1):
+        attribute, owner = table.attribute(axis), "table"
         if attribute is None and template is not None:
             attribute, owner = template.attribute(axis), f"template {table.name}"
         if attribute is None:
-            return None
-        try:
-            lengths.append((_length(attribute, owner), owner))
-        except UcalError as error:
-            return str(error), "index_1 and index_2 lists of numbers"
-    (rows, first), (columns, second) = lengths
-    if rows == columns:
-        origin = first if first == second else f"{first} and {second}"
-        return f"{rows} x {columns} (index_1 and index_2 of {origin})", "index_1 and index_2 of unequal length"
-    return None
+            continue
+        if len(axes) != number - 1:
+            raise UcalError(f"{owner} has {axis} but no index_{number - 1}")
+        axes.append((_length(attribute, owner), owner))
+    if len(axes) == 3:
+        raise UcalError("index_3 makes a three-dimensional table, which Ucal neither writes nor checks")
+    return axes
+
+
+def _shape(rows: list[int], columns: bool = True) -> str:
+    if not rows:
+        return "no values"
+    if len(rows) == 1 and not columns:
+        return f"{rows[0]} value{'s' * (rows[0] != 1)}"
+    if len(set(rows)) == 1:
+        return f"{len(rows)} x {rows[0]}"
+    return f"{len(rows)} rows of {', '.join(str(row) for row in rows)} values"
 
 
 # files

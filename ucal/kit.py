@@ -7,16 +7,8 @@ import re
 from pathlib import Path
 
 from .errors import UcalError
-from .liberty.model import Group
+from .liberty.model import HEADER, HEADER_COMPLEX, HEADER_GROUPS, Group
 from .liberty.parser import parse
-
-# Header attributes taken from the shipped Liberty; no table, waveform or function is read from it.
-UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit")
-THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper") for edge in ("rise", "fall"))
-NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
-HEADER = ("delay_model", *UNITS, *THRESHOLDS, "slew_derate_from_library", *NOMINAL, "default_operating_conditions")
-HEADER_GROUPS = ("operating_conditions",)
-HEADER_COMPLEX = ("capacitive_load_unit", "voltage_map")
 
 
 def expand(pattern, **names):
@@ -83,7 +75,10 @@ def header_text(path):
 
 
 def shipped_header(path):
-    """The header attributes and groups that Ucal takes from a shipped library, as a Group without cells."""
+    """The header attributes and groups that Ucal takes from a shipped library, as a Group without cells.
+
+    No table, waveform or function is read from the shipped file.
+    """
     shipped = parse(header_text(path), str(path))
     header = Group("library", [], [])
     for item in shipped.items:

@@ -4,6 +4,7 @@ import dataclasses
 import re
 
 from ..errors import UcalError
+from ..liberty.model import THRESHOLDS
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -13,6 +14,11 @@ def _unit(text, base, where):
     if not found:
         raise UcalError(f"{where}: cannot read the unit {text!r}")
     return float(found[1]) * PREFIXES[found[2]]
+
+
+def _field(name):
+    """The Thresholds field of a threshold attribute (slew_lower_threshold_pct_rise is lower_rise)."""
+    return name.removeprefix("slew_").replace("_threshold_pct", "")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,14 +75,11 @@ def read(library, where="header"):
     count, farads = (value.text for value in load_unit[0].values)
     capacitance = _unit(count + farads.lower().replace("ff", "f").replace("pf", "p") + "F", "F", where)
     fractions = {}
-    for key, name in (("input_rise", "input_threshold_pct_rise"), ("input_fall", "input_threshold_pct_fall"),
-                      ("output_rise", "output_threshold_pct_rise"), ("output_fall", "output_threshold_pct_fall"),
-                      ("lower_rise", "slew_lower_threshold_pct_rise"), ("upper_rise", "slew_upper_threshold_pct_rise"),
-                      ("lower_fall", "slew_lower_threshold_pct_fall"), ("upper_fall", "slew_upper_threshold_pct_fall")):
+    for name in THRESHOLDS:
         value = number(name)
         if not 0 < value < 100:
             raise UcalError(f"{where}: {name} is {value}, outside 0 to 100")
-        fractions[key] = value / 100
+        fractions[_field(name)] = value / 100
     for edge in ("rise", "fall"):
         if fractions[f"lower_{edge}"] >= fractions[f"upper_{edge}"]:
             raise UcalError(f"{where}: slew_lower_threshold_pct_{edge} is not below slew_upper_threshold_pct_{edge}")

@@ -3,64 +3,69 @@
 from __future__ import annotations
 
 import copy
-import re
 
 from ucal.errors import UcalError
-from ucal.liberty.model import Attribute, Group, Value
+from ucal.liberty.model import HEADER, HEADER_COMPLEX, HEADER_GROUPS, Attribute, Group, Value
 from ucal.liberty.parser import parse_file
 from ucal.liberty.table import TEMPLATE_KINDS
 from ucal.liberty.writer import write_file
-
-UNITS = (
-    "time_unit",
-    "voltage_unit",
-    "current_unit",
-    "pulling_resistance_unit",
-    "leakage_power_unit",
-    "capacitive_load_unit",
-)
-THRESHOLDS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
-QUANTITY = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*(.*?)\s*")
 
 
 class MergeError(UcalError):
     pass
 
 
-def _key(value: Value):
-    """Compare "1ps" with "1.0ps" and 1 with 1.0 by value."""
-    match = QUANTITY.fullmatch(value.text)
-    if match:
-        return (float(match.group(1)), match.group(2))
-    return (None, value.text.strip())
+def _keys(attributes: list[Attribute], skip: int = 0) -> list[list]:
+    return [[value.key for value in attribute.values[skip:]] for attribute in attributes]
 
 
-def _shown(attributes: list[Attribute]) -> str:
+def _shown(attributes: list[Attribute], skip: int = 0) -> str:
     if not attributes:
         return "missing"
-    return ", ".join(v.text for a in attributes for v in a.values)
+    return ", ".join(value.text for attribute in attributes for value in attribute.values[skip:])
+
+
+def _compare(name: str, mine: list[Attribute], theirs: list[Attribute], sources: tuple[str, str], skip: int = 0) -> None:
+    if _keys(mine, skip) != _keys(theirs, skip):
+        first, other = sources
+        raise MergeError(f"{name} differs: {_shown(mine, skip)} in {first}, {_shown(theirs, skip)} in {other}")
 
 
 def _check_header(first: Group, other: Group, first_source: str, other_source: str) -> None:
-    for name in UNITS + THRESHOLDS:
-        mine, theirs = first.attributes(name), other.attributes(name)
-        keys_mine = [[_key(v) for v in a.values] for a in mine]
-        keys_theirs = [[_key(v) for v in a.values] for a in theirs]
-        if keys_mine != keys_theirs:
-            raise MergeError(
-                f"{name} differs: {_shown(mine)} in {first_source}, "
-                f"{_shown(theirs)} in {other_source}"
-            )
+    """Every header attribute, supply and operating condition agrees by value, a missing one included."""
+    sources = (first_source, other_source)
+    for name in dict.fromkeys(HEADER + HEADER_COMPLEX):
+        if name != "voltage_map":
+            _compare(name, first.attributes(name), other.attributes(name), sources)
+
+    # supplies, in any order
+    def entries(library, supply):
+        return [entry for entry in library.attributes("voltage_map") if (entry.value or "") == supply]
+
+    supplies = {entry.value or "" for library in (first, other) for entry in library.attributes("voltage_map")}
+    for supply in sorted(supplies):
+        _compare(f"voltage_map ({supply})", entries(first, supply), entries(other, supply), sources, skip=1)
+
+    for kind in HEADER_GROUPS:
+        _check_groups(kind, first.groups(kind), other.groups(kind), sources)
+
+
+def _check_groups(kind: str, mine: list[Group], theirs: list[Group], sources: tuple[str, str]) -> None:
+    names = [sorted(group.name or "" for group in groups) for groups in (mine, theirs)]
+    if names[0] != names[1]:
+        shown = [", ".join(listed) if listed else "missing" for listed in names]
+        raise MergeError(f"{kind} differs: {shown[0]} in {sources[0]}, {shown[1]} in {sources[1]}")
+
+    def by_name(group):
+        return group.name or ""
+
+    for group, match in zip(sorted(mine, key=by_name), sorted(theirs, key=by_name)):
+        label = f"{kind} ({group.name or ''})"
+        inner = [item.name for item in group.items + match.items if isinstance(item, Attribute)]
+        for name in dict.fromkeys(inner):
+            _compare(f"{label} {name}", group.attributes(name), match.attributes(name), sources)
+        if group.groups() != match.groups():
+            raise MergeError(f"{label} differs in the groups inside it between {sources[0]} and {sources[1]}")
 
 
 def _template_key(group: Group) -> dict:
@@ -69,9 +74,9 @@ def _template_key(group: Group) -> dict:
     for number, item in enumerate(group.items):
         if isinstance(item, Attribute) and item.name.startswith("index_"):
             parts = [part for value in item.values for part in value.text.split(",")]
-            content[item.name] = [_key(Value(part)) for part in parts]
+            content[item.name] = [Value(part).key for part in parts]
         elif isinstance(item, Attribute):
-            content[item.name] = [_key(v) for v in item.values]
+            content[item.name] = [v.key for v in item.values]
         else:
             content[number] = item
     return content

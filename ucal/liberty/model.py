@@ -10,6 +10,15 @@ from typing import Callable, Union
 from ucal.errors import UcalError
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+QUANTITY = re.compile(rf"\s*({NUMBER.pattern})\s*(\S*)\s*")
+
+# Header attributes and groups that Ucal takes from the shipped Liberty, and that merged libraries must share
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit")
+THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper") for edge in ("rise", "fall"))
+NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+HEADER = ("delay_model", *UNITS, *THRESHOLDS, "slew_derate_from_library", *NOMINAL, "default_operating_conditions")
+HEADER_COMPLEX = ("capacitive_load_unit", "voltage_map")
+HEADER_GROUPS = ("operating_conditions",)
 
 
 def number_text(x: float, digits: int = 5) -> str:
@@ -40,6 +49,14 @@ class Value:
         if NUMBER.fullmatch(self.text):
             return float(self.text)
         return None
+
+    @property
+    def key(self) -> tuple[float | None, str]:
+        """What two values are compared by, so that "1ps" equals "1.0ps" and 1 equals 1.0."""
+        found = QUANTITY.fullmatch(self.text)
+        if found:
+            return float(found[1]), found[2]
+        return None, self.text.strip()
 
     @classmethod
     def measured(cls, x: float) -> Value:

@@ -6,6 +6,8 @@ library (ucal_other) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ps";
   voltage_unit : "1V";
+  voltage_map (VSS, 0.0);
+  voltage_map (VDD, 0.70);
   input_threshold_pct_fall : 50.0;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -15,6 +17,15 @@ library (ucal_other) {
   slew_lower_threshold_pct_rise : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_upper_threshold_pct_rise : 90;
+  nom_voltage : 0.70;
+  nom_temperature : 25.0;
+  nom_process : 1.0;
+  operating_conditions (PVT_0P7V_25C) {
+    voltage : 0.70;
+    temperature : 25;
+    process : 1;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
   lu_table_template (delay_3x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -18,6 +18,8 @@ library (ucal_small) {
   slew_lower_threshold_pct_rise : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_upper_threshold_pct_rise : 90
+  nom_process : 1;
+  nom_temperature : 25;
   nom_voltage : 0.7;
   default_max_transition : 1e-3;
   define (drive_class, cell, string);

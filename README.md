@@ -46,7 +46,7 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal char [CELL...]` | characterise the release, or some of its cells, into `build/lib/fresh/` |
 | `ucal check FILE...` | round trip, header, size and table shape of written Liberty |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
-| `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries into one |
+| `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
 | `ucal report fresh tt` | the short report of the last characterisation and signoff run |
 | `ucal pending` | print `signoff/pending`; fail if an accuracy gate stands on it |
