@@ -217,6 +217,9 @@ def test_table_whose_template_is_missing():
     (miss,) = shapes(with_rise('        cell_rise (delay_9x9) { values ("4.5, 7.25", "5.5, 8.5", "7.75, 11"); }\n'))
     assert miss == ("shape", "template 'delay_9x9' missing from the library", "a template of that name")
 
+    (miss,) = shapes(with_rise("        cell_rise (delay_9x9) { }\n"))
+    assert miss == ("shape", "template 'delay_9x9' missing from the library", "a template of that name")
+
     # an own index still has its shape checked
     own = '        cell_rise (delay_9x9) { index_1 ("5, 10"); index_2 ("1, 2, 3"); values ("1, 2, 3"); }\n'
     assert [m[1] for m in shapes(with_rise(own))] == ["template 'delay_9x9' missing from the library", "1 x 3"]

@@ -220,10 +220,13 @@ def _arc(pin: Group | None, timing: Group) -> str:
     return f'{arc} when "{when}"' if when else arc
 
 
-def _is_table(group: Group, known: dict[str, Group]) -> bool:
+def _is_table(group: Group, known: dict[str, Group], arc: str | None) -> bool:
     if group.attribute("values") is not None or group.attribute("index_1") is not None:
         return True
-    return bool(group.name) and (group.name in known or group.name == "scalar")
+    if not group.name:
+        return False
+    # A named group without groups inside an arc is a table, even when its template is missing.
+    return group.name in known or group.name == "scalar" or (arc is not None and not group.groups())
 
 
 def check_tables(library: Group, source: str) -> list[Miss]:
@@ -242,7 +245,7 @@ def check_tables(library: Group, source: str) -> list[Miss]:
             if inner.attribute("related_pin") is not None:
                 visit(inner, cell, pin, _arc(pin, inner))
                 continue
-            if _is_table(inner, known):
+            if _is_table(inner, known, arc):
                 for rule, found, wanted in _table(inner, known):
                     misses.append(Miss(source, rule, found, wanted, cell=cell, arc=arc, table=_label(inner)))
             visit(inner, cell, pin, arc)
