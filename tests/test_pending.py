@@ -34,6 +34,8 @@ def test_rows_need_a_reason_and_a_known_key(tmp_path):
         pending.read(listed(tmp_path, "ucal:tool:arcs signoff cannot judge this\n"))
     with pytest.raises(UcalError, match="stands twice"):
         pending.read(listed(tmp_path, "ucal:miss:a one two three\nucal:miss:a one two three\n"))
+    with pytest.raises(UcalError, match="UCAL:MISS:a stands twice"):
+        pending.read(listed(tmp_path, "ucal:miss:a one two three\nUCAL:MISS:a one two three\n"))
 
 
 def test_a_missing_list_fails(tmp_path):

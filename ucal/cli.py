@@ -141,7 +141,7 @@ def parser():
     report.add_argument("-o", "--output")
     report.set_defaults(run=_report)
 
-    check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, non-square tables")
+    check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape")
     check.add_argument("--release", default="cells/release.toml")
     check.add_argument("--corner", default="tt")
     check.add_argument("files", nargs="+")

@@ -46,9 +46,9 @@ def read(path):
             raise UcalError(f"{path}:{number}: {key} needs its reason, in three words or more")
         if key.lower().startswith("ucal:tool:") and not reason.startswith("tool:"):
             raise UcalError(f"{path}:{number}: {key} is a row against signoff itself, so its reason starts with 'tool:'")
-        if key in keys:
+        if key.lower() in keys:
             raise UcalError(f"{path}:{number}: {key} stands twice")
-        keys.add(key)
+        keys.add(key.lower())
         rows.append(Row(number, key, reason))
     return rows
 
