@@ -87,6 +87,30 @@ changed netlist or model card is a miss. A run with an ngspice error, or with a 
 Its cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt`` with the deck and log,
 and ``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
 
+``ucal char`` exits with 1 when a cell is left out, unless a row of ``signoff/pending`` (or the list given with
+``--pending``) names that cell in its key, as ``fresh:liberty:CELL/tt/present`` or ``ucal:miss:leakage-CELL`` do.
+The cell name must stand between characters that are not letters or digits, so a row for NAND2xp5 does not stand
+for AND2xp5. The run prints each cell left out and the row it stands on, and ``make`` stops before
+``ucal check`` and the merge.
+
+A run holds its build folder with an ``flock`` on ``build/ucal.lock``, and a second run on the same folder stops at
+once with a message that names it. The kernel drops the lock when the holding process ends, even by ``kill -9``, so
+no stale lock is left. Any command that runs the pool on a build folder takes it through ``ucal.files.hold``.
+Before the first netlist is read, the run removes the old file of each of its cells and the old
+``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out for any reason (its netlist, model card or LEF,
+a refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run.
+
+Liberty files, cache entries, decks and the run's records are written to a temporary name in the same folder and
+then renamed into place. A full disk or a kill leaves the old file or none, and never part of one.
+The cache keeps every result finished before a run was cut short, so the run after it gives the same files byte
+for byte. Ctrl-C kills the ngspice runs still going and exits with 130. A full or read-only build folder, or a
+folder where a cache entry or a Liberty file should be, stops the run with one line that names the path, and
+such a folder is left as it is.
+
+While it runs, ``ucal char`` prints on standard error, at most once a second, the runs done out of the current
+batch, how many came from the cache or failed, and the cell of the last run. A last line gives the totals, which
+``build/lib/fresh/run.tt.json`` also keeps.
+
 Results of the first release
 ----------------------------
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -11,19 +12,48 @@ from .errors import UcalError
 
 
 def _char(args):
-    from .char.run import Tally, characterise
+    from .char.run import Progress, characterise
+    from .files import hold, remove, write_text
     from .report import commit
 
     release = config.load(args.release)
-    started, tally = time.monotonic(), Tally()
-    left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=tally)
-    seconds = time.monotonic() - started
-    record = {"view": args.view, "corner": args.corner, "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
-              "runs": tally.jobs, "cached": tally.cached, "failed": tally.failed,
-              "cells": args.cells or [cell.name for cell in release.cells], "left_out": sorted(left_out)}
-    Path(args.build, "lib", args.view, f"run.{args.corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+    with hold(args.build):
+        record = Path(args.build, "lib", args.view, f"run.{args.corner}.json")
+        remove(record)
+        started, progress = time.monotonic(), Progress("char")
+        left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=progress)
+        seconds = time.monotonic() - started
+        progress.finish()
+        fields = {"view": args.view, "corner": args.corner, "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
+                  "runs": progress.jobs, "cached": progress.cached, "failed": progress.failed,
+                  "cells": args.cells or [cell.name for cell in release.cells], "left_out": sorted(left_out)}
+        write_text(record, json.dumps(fields, indent=1) + "\n")
     print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
-          f"{tally.jobs} runs, {tally.cached} from the cache, {len(left_out)} cells left out")
+          f"{progress.jobs} runs, {progress.cached} from the cache, {len(left_out)} cells left out")
+    return _left_out(sorted(left_out), args.pending)
+
+
+def stands_for(key, cell):
+    """Whether a row of the pending list names the cell, as signoff's fresh:liberty:CELL/tt/present does."""
+    return re.search(rf"(?<![A-Za-z0-9]){re.escape(cell)}(?![A-Za-z0-9])", key) is not None
+
+
+def _left_out(cells, pending):
+    """Exit 0 when every cell left out stands on the pending list; print which do."""
+    from .pending import read
+
+    if not cells:
+        return 0
+    rows = read(pending)
+    unlisted = []
+    for cell in cells:
+        keys = [row.key for row in rows if stands_for(row.key, cell)]
+        if not keys:
+            unlisted.append(cell)
+        shown = f"stands on {pending} as {', '.join(keys)}" if keys else f"is not on {pending}"
+        print(f"{cell} is left out and {shown}", file=sys.stderr)
+    if unlisted:
+        raise UcalError(f"{len(unlisted)} of {len(cells)} cells left out are not on {pending}: {', '.join(unlisted)}")
     return 0
 
 
@@ -114,6 +144,7 @@ def parser():
     char.add_argument("--corner", default="tt")
     char.add_argument("--build", default="build")
     char.add_argument("--workers", type=int, default=2)
+    char.add_argument("--pending", default="signoff/pending", help="the list on which a cell left out may stand")
     char.add_argument("cells", nargs="*", help="only these cells of the release")
     char.set_defaults(run=_char)
 
@@ -159,6 +190,15 @@ def main(argv=None):
         return args.run(args)
     except UcalError as error:
         print(f"ucal: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        build = getattr(args, "build", None)
+        kept = f"; ngspice runs stopped, and those finished stay in {Path(build) / 'cache'}" if build else ""
+        print(f"ucal: interrupted{kept}", file=sys.stderr)
+        return 130
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"ucal: {where}{error.strerror or error}", file=sys.stderr)
         return 1
 
 

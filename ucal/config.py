@@ -1,11 +1,12 @@
 """The release configuration: kit, corners, grid and cells."""
 
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
 from .errors import UcalError
-from .kit import Kit
+from .kit import Kit, fill
 
 
 @dataclasses.dataclass
@@ -59,6 +60,26 @@ def _need(table, key, kind, where):
     return table[key]
 
 
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def _patterns(release, where):
+    """Fill every path pattern of the kit and the corners, so that a name they do not know fails here, before any run."""
+    kit = release.kit
+    patterns = [("[kit] osdi", kit.osdi, kit.names())]
+    patterns += [(f"[corner.{name}] models", corner.models, kit.names()) for name, corner in release.corners.items()]
+    for cell in release.cells:
+        names = kit.names(cell.name)
+        patterns += [("[kit] netlist", kit.netlist, names), ("[kit] lef", kit.lef, names)]
+        patterns += [(f"[corner.{name}] header", corner.header, names) for name, corner in release.corners.items()]
+    for place, pattern, names in patterns:
+        try:
+            fill(pattern, names)
+        except UcalError as error:
+            raise UcalError(f"{where} {place}: {error}") from None
+
+
 def load(path):
     path = Path(path)
     try:
@@ -78,7 +99,7 @@ def load(path):
     slews = _need(grid, "slews_ps", list, f"{where} [grid]")
     loads = _need(grid, "loads", int, f"{where} [grid]")
     step = _need(grid, "max_capacitance_step", int, f"{where} [grid]")
-    if any(not isinstance(slew, (int, float)) or slew <= 0 for slew in slews) or sorted(set(slews)) != slews:
+    if not all(_positive(slew) for slew in slews) or sorted(set(slews)) != slews:
         raise UcalError(f"{where} [grid]: slews_ps must rise strictly and be positive")
     if not 1 <= step < loads:
         raise UcalError(f"{where} [grid]: max_capacitance_step must lie below the last of {loads} loads")
@@ -87,12 +108,12 @@ def load(path):
         place = f"{where} cell {at + 1}"
         name = _need(entry, "name", str, place)
         first = _need(entry, "first_load_ff", (int, float), f"{place} ({name})")
-        if first <= 0:
-            raise UcalError(f"{place} ({name}): first_load_ff must be positive")
+        if not _positive(first):
+            raise UcalError(f"{place} ({name}): first_load_ff = {first!r} is not a finite positive number")
         extras = []
         for key in ("extra_slews_ps", "extra_loads_ff"):
             values = entry.get(key, [])
-            if not isinstance(values, list) or not all(isinstance(value, (int, float)) and value > 0 for value in values):
+            if not isinstance(values, list) or not all(_positive(value) for value in values):
                 raise UcalError(f"{place} ({name}): {key} is a list of positive numbers")
             extras.append(tuple(float(value) for value in values))
         cells.append(CellEntry(name, float(first), bool(entry.get("support", False)), *extras))
@@ -100,6 +121,7 @@ def load(path):
     if len({cell.name for cell in cells}) != len(cells):
         raise UcalError(f"{where}: a cell is listed twice")
     release = Release(kit, corners, [float(slew) for slew in slews], loads, step, cells)
+    _patterns(release, where)
     for cell in cells:
         if len(release.slews_of(cell)) == len(release.loads_ff(cell)):
             raise UcalError(f"{where}: {cell.name} has {len(release.loads_ff(cell))} slews and loads; the axes must differ in length, so that no table is square")

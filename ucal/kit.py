@@ -19,9 +19,19 @@ HEADER_GROUPS = ("operating_conditions",)
 HEADER_COMPLEX = ("capacitive_load_unit", "voltage_map")
 
 
+def fill(pattern, names):
+    """The pattern with its {names} filled in; a name it does not know is an error that names the pattern."""
+    try:
+        return pattern.format(**names)
+    except (KeyError, IndexError, ValueError, AttributeError) as error:
+        known = ", ".join(f"{{{name}}}" for name in names)
+        found = f"{{{error.args[0]}}} is not one of {known}" if isinstance(error, KeyError) else str(error)
+        raise UcalError(f"the path pattern {pattern} cannot be filled in: {found}") from None
+
+
 def expand(pattern, **names):
     """A configured path with its {names} and $VARIABLES filled in. An unset variable is an error."""
-    text = pattern.format(**names)
+    text = fill(pattern, names)
     for variable in re.findall(r"\$(\w+)", text):
         if variable not in os.environ:
             raise UcalError(f"{pattern}: the environment variable {variable} is not set")
@@ -48,12 +58,16 @@ class Kit:
             raise UcalError(f"{cell}: the flavour {flavour} is not one of the kit's ({', '.join(self.flavours)})")
         return flavour
 
-    def path(self, pattern, cell=None):
+    def names(self, cell=None):
+        """What a path pattern may name: {kit}, and for a cell its {flavour} and {vt}."""
         names = {"kit": self.name}
         if cell:
             flavour = self.flavour(cell)
             names |= {"flavour": flavour, "vt": self.flavours[flavour]}
-        path = expand(pattern, **names)
+        return names
+
+    def path(self, pattern, cell=None):
+        path = expand(pattern, **self.names(cell))
         if not path.is_file():
             raise UcalError(f"kit {self.name}: missing file {path}")
         return path

@@ -4,6 +4,7 @@ import copy
 
 from ..check import check_size
 from ..errors import UcalError
+from ..files import remove
 from ..liberty.model import Attribute, Group, Value
 from ..liberty.table import Table, template_group
 from ..liberty.writer import write_file
@@ -102,6 +103,8 @@ def cell_group(library, cell):
 
 
 def write_library(library, path):
+    """Write the per-cell library. A file over the size limit is removed again, so that no one reads it."""
     write_file(library, path, "Written by ucal char from ngspice runs of the kit's netlists. Do not edit.")
     if misses := check_size(path):
+        remove(path)
         raise UcalError(f"{path} is over the limit: {misses[0]}")

@@ -2,9 +2,11 @@
 
 import dataclasses
 import sys
+import time
 from pathlib import Path
 
-from ..errors import UcalError
+from ..errors import Refused, UcalError
+from ..files import Unwritable, hold, make_folder, remove, write_text
 from ..kit import read_lef, shipped_header
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
@@ -59,18 +61,38 @@ def prepare(release, entry, corner, view, build):
                 release.max_capacitance_ff(entry) * 1e-15, shipped)
 
 
-@dataclasses.dataclass
-class Tally:
-    """Counts of the pool's runs, for the report of the characterisation."""
+class Progress:
+    """Counts of the pool's runs, shown on standard error at most once a second, with the cell of the last run."""
 
-    jobs: int = 0
-    cached: int = 0
-    failed: int = 0
+    interval = 1.0  # seconds
+
+    def __init__(self, label="ucal", stream=None, clock=time.monotonic):
+        self.label, self.stream, self.clock = label, stream, clock
+        self.jobs = self.cached = self.failed = 0
+        self.done = self.total = self.step_cached = self.step_failed = 0
+        self.cell = None
+        self.shown = clock()
 
     def __call__(self, done, total, result):
+        if done == 1:
+            self.step_cached = self.step_failed = 0
+        self.done, self.total, self.cell = done, total, result.job.name.split(".")[0]
         self.jobs += 1
         self.cached += result.cached
+        self.step_cached += result.cached
         self.failed += result.error is not None
+        self.step_failed += result.error is not None
+
+        now = self.clock()
+        if now - self.shown >= self.interval:
+            self.shown = now
+            self._print(f"{self.done} of {self.total} runs, {self.step_cached} from the cache, {self.step_failed} failed; last {self.cell}")
+
+    def finish(self):
+        self._print(f"{self.jobs} runs in all, {self.cached} from the cache, {self.failed} failed")
+
+    def _print(self, text):
+        print(f"{self.label}: {text}", file=self.stream or sys.stderr, flush=True)
 
 
 def _truth(cells, pool, progress):
@@ -158,7 +180,11 @@ def _leakages(cells, results):
 
 
 def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None):
-    """Write one Liberty file a cell for the view and corner. Returns {cell: [misses]} of the cells left out."""
+    """Write one Liberty file a cell for the view and corner. Returns {cell: [misses]} of the cells left out.
+
+    The build folder is held for the whole run. The old file of every cell of the run is removed
+    before the first netlist is read, so a cell left out, or a run cut short, keeps no file of an earlier run.
+    """
     build = Path(build)
     release.kit.check()
     if corner_name not in release.corners:
@@ -167,29 +193,50 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         raise UcalError(f"view {view} is not built yet; fresh is")
     corner = release.corners[corner_name]
     entries = [release.cell(name) for name in cells] if cells else release.cells
-    prepared, left_out = [], {}
-    for entry in entries:
-        try:
-            prepared.append(prepare(release, entry, corner, view, build))
-        except UcalError as error:
-            left_out[entry.name] = [str(error)]
-    pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
-    _truth(prepared, pool, progress)
-    good = [cell for cell in prepared if not cell.misses]
-    _measure(good, pool, progress)
-    out = Path(out or build / "lib" / view)
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in prepared:
-        target = out / f"{cell.entry.name}.{corner.name}.lib"
-        if cell.misses:
-            left_out[cell.entry.name] = cell.misses
-            target.unlink(missing_ok=True)
-            continue
-        library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", cell.header)
-        cell_group(library, cell)
-        write_library(library, target)
-    misses = out / f"misses.{corner.name}.txt"
-    misses.write_text("".join(f"{name}: {reason}\n" for name, reasons in sorted(left_out.items()) for reason in reasons))
+
+    with hold(build):
+        out = make_folder(out or build / "lib" / view)
+        targets = {entry.name: out / f"{entry.name}.{corner.name}.lib" for entry in entries}
+        misses = out / f"misses.{corner.name}.txt"
+        for path in [*targets.values(), misses]:
+            remove(path)
+
+        # netlists
+        prepared, left_out, refused = [], {}, set()
+        for entry in entries:
+            try:
+                prepared.append(prepare(release, entry, corner, view, build))
+            except OSError as error:
+                raise Unwritable(f"{entry.name}: {error.filename or build / 'netlists'}: {error.strerror or error}") from None
+            except Unwritable:
+                raise
+            except UcalError as error:
+                left_out[entry.name] = [str(error)]
+                if isinstance(error, Refused):
+                    refused.add(entry.name)
+
+        # simulations
+        pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
+        _truth(prepared, pool, progress)
+        good = [cell for cell in prepared if not cell.misses]
+        _measure(good, pool, progress)
+
+        # libraries
+        for cell in prepared:
+            if cell.misses:
+                left_out[cell.entry.name] = cell.misses
+                continue
+            try:
+                library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", cell.header)
+                cell_group(library, cell)
+                write_library(library, targets[cell.entry.name])
+            except Unwritable:
+                raise
+            except UcalError as error:
+                left_out[cell.entry.name] = [str(error)]
+
+        write_text(misses, "".join(f"{name}: {reason}\n" for name, reasons in sorted(left_out.items()) for reason in reasons))
     for name, reasons in sorted(left_out.items()):
-        print(f"left out {name} ({view}, {corner.name}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)
+        verb = "refused" if name in refused else "left out"
+        print(f"{verb} {name} ({view}, {corner.name}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)
     return left_out

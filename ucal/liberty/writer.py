@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from ucal.errors import UcalError
+from ucal.files import replace
 from ucal.liberty.model import Attribute, Group, Value
 from ucal.liberty.parser import parse_file, word_pattern
 
@@ -85,21 +86,27 @@ def write(group: Group) -> str:
 
 
 def write_file(group: Group, path, banner: str | None = None) -> None:
-    """Write a .lib file, gzipped when the name ends in .gz, with banner as a comment on top."""
+    """Write a .lib file, gzipped when the name ends in .gz, with banner as a comment on top.
+
+    The text goes to a new file in the same folder that is renamed into place, so a full
+    disk or a kill never leaves a part of a file.
+    """
     path = Path(path)
     text = write(group)
     if banner:
         if "*/" in banner:
             raise UcalError(f"{path}: a banner cannot hold '*/'")
         text = f"/* {banner} */\n" + text
-    try:
-        if path.name.endswith(".gz"):
-            with gzip.open(path, "wt", encoding="utf-8") as handle:
-                handle.write(text)
-        else:
-            path.write_text(text, encoding="utf-8")
-    except OSError as error:
-        raise UcalError(f"{path}: cannot write Liberty file ({error.strerror})") from None
+    if path.name.endswith(".gz"):
+        replace(path, lambda stream: _gzip(stream, path, text), binary=True)
+    else:
+        replace(path, lambda stream: stream.write(text))
+
+
+def _gzip(stream, path: Path, text: str) -> None:
+    # The header carries the final name and no time, so the same text gives the same bytes.
+    with gzip.GzipFile(path.name, "wb", fileobj=stream, mtime=0) as packed:
+        packed.write(text.encode("utf-8"))
 
 
 def fmt_file(path, out) -> Group:

@@ -5,12 +5,11 @@ from __future__ import annotations
 import hashlib
 import json
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
 from ucal.errors import UcalError
+from ucal.files import make_folder, write_text
 
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*?)\s*$", re.IGNORECASE)
 
@@ -90,11 +89,19 @@ class Cache:
     def load(self, key: str) -> dict[str, float] | None:
         """Stored values, or None when there is no usable entry.
 
-        An entry that can't be read or parsed is removed, so the job runs again.
+        An entry file that can't be parsed is removed, so the job runs again. Anything
+        else in its place (a folder, a file we may not read) is an error that names it.
         """
         path = self.path(key)
         try:
-            entry = json.loads(path.read_bytes().decode("utf-8"))
+            data = path.read_bytes()
+        except FileNotFoundError:
+            return None
+        except OSError as error:
+            raise UcalError(f"{path}: cannot read the cache entry ({error.strerror or error})") from None
+
+        try:
+            entry = json.loads(data.decode("utf-8"))
             values = entry["values"]
             if entry["key"] != key or not isinstance(values, dict):
                 raise ValueError
@@ -102,25 +109,19 @@ class Cache:
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ValueError
             return {name: float(value) for name, value in values.items()}
-        except FileNotFoundError:
+        except (ValueError, KeyError, TypeError):
+            self._drop(path)
             return None
-        except (OSError, ValueError, KeyError, TypeError):
+
+    def _drop(self, path: Path) -> None:
+        try:
             path.unlink(missing_ok=True)
-            return None
+        except OSError as error:
+            raise UcalError(f"{path}: cannot remove the unreadable cache entry ({error.strerror or error})") from None
 
     def store(self, key: str, job: str, values: dict[str, float]) -> Path:
         """Write the entry under a temporary name and rename it into place."""
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
         text = json.dumps({"key": key, "job": job, "values": values}, indent=1, allow_nan=False)
-        handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".tmp", dir=path.parent)
-        try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text + "\n")
-                stream.flush()
-                os.fsync(stream.fileno())
-            os.replace(temporary, path)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
-        return path
+        make_folder(path.parent)
+        return write_text(path, text + "\n", sync=True)

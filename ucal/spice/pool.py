@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ucal.errors import UcalError
+from ucal.files import Unwritable, make_folder, write_text
 from ucal.spice.cache import Cache, job_key
 
 _NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
@@ -122,6 +123,9 @@ class Pool:
                 raise UcalError(f"OSDI file {path} does not exist")
         lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in self.osdi]
         self.spiceinit = "\n".join(lines) + "\n"
+        self._guard = threading.Lock()
+        self._stop = threading.Event()
+        self._running: set[subprocess.Popen] = set()
 
     def folders(self) -> list[Path]:
         return [self.root / f"w{index}" for index in range(self.workers)]
@@ -137,10 +141,10 @@ class Pool:
         if not jobs:
             return []
         version = ngspice_version(self.ngspice)
-        osdi = [path.read_bytes() for path in self.osdi]
+        osdi = [_read(path) for path in self.osdi]
         for folder in self.folders():
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(self.spiceinit)
+            make_folder(folder)
+            write_text(folder / ".spiceinit", self.spiceinit)
 
         # worker k starts on job k, so a short list still spreads over the folders
         folders = self.folders()[:len(jobs)]
@@ -148,10 +152,10 @@ class Pool:
         for index in range(len(folders), len(jobs)):
             tasks.put(index)
         finished: queue.Queue = queue.Queue()
-        stop = threading.Event()
+        self._stop = threading.Event()
 
         def work(index: int, folder: Path) -> None:
-            while not stop.is_set():
+            while not self._stop.is_set():
                 try:
                     finished.put((index, self._job(jobs[index], folder, osdi, version)))
                 except BaseException as error:
@@ -176,11 +180,39 @@ class Pool:
                 if progress is not None:
                     progress(done, len(jobs), item)
         finally:
-            stop.set()
+            self._halt()
             for thread in threads:
                 if thread.is_alive():
                     thread.join()
         return results
+
+    def _halt(self) -> None:
+        """Stop the workers, and kill the ngspice runs still going (after Ctrl-C or an error), so none outlives the pool."""
+        with self._guard:
+            self._stop.set()
+            for process in self._running:
+                process.kill()
+
+    def _ngspice(self, deck: Path, log: Path) -> int | None:
+        """ngspice's exit code, or None when the pool was stopped first."""
+        try:
+            log.unlink(missing_ok=True)
+            stream = open(log, "wb")
+        except OSError as error:
+            raise Unwritable(f"{log}: cannot write ({error.strerror or error})") from None
+
+        with stream:
+            with self._guard:
+                if self._stop.is_set():
+                    return None
+                process = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=deck.parent, env=_environment(),
+                                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+                self._running.add(process)
+            try:
+                return process.wait()
+            finally:
+                with self._guard:
+                    self._running.discard(process)
 
     def _job(self, job: Job, folder: Path, osdi: list[bytes], version: str) -> Result:
         deck = folder / f"{job.name}.sp"
@@ -190,7 +222,7 @@ class Pool:
         try:
             key = job_key(job.deck, folder, osdi, self.spiceinit, version)
         except UcalError as error:
-            deck.write_text(job.deck)
+            write_text(deck, job.deck)
             log.unlink(missing_ok=True)
             return Result(job, None, f"{job.name}: {error}, so ngspice was not run; see {deck}",
                           False, deck, None)
@@ -199,13 +231,12 @@ class Pool:
             return Result(job, {name: values[name] for name in job.measures}, None, True, None, None)
 
         # run, and rerun up to the retry count
-        deck.write_text(job.deck)
+        write_text(deck, job.deck)
         for attempt in range(1 + self.retries):
-            log.unlink(missing_ok=True)
-            with open(log, "wb") as stream:
-                code = subprocess.call([self.ngspice, "-b", deck.name], cwd=folder, env=_environment(),
-                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-            text = log.read_bytes().decode("utf-8", errors="replace")
+            code = self._ngspice(deck, log)
+            if code is None:
+                return Result(job, None, f"{job.name}: stopped before it ran", False, deck, None)
+            text = _read(log).decode("utf-8", errors="replace")
             values, problems = read_log(text, job.measures)
             if code != 0:
                 problems.insert(0, f"ngspice exit code {code}")
@@ -217,6 +248,13 @@ class Pool:
         shown = "; ".join(problems[:3]) + ("; ..." if len(problems) > 3 else "")
         return Result(job, None, f"{job.name} failed{runs}: {shown}; see {deck} and {log}",
                       False, deck, log)
+
+
+def _read(path: Path) -> bytes:
+    try:
+        return path.read_bytes()
+    except OSError as error:
+        raise UcalError(f"{path}: cannot read ({error.strerror or error})") from None
 
 
 def _check(jobs: list[Job]) -> None:

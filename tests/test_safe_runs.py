@@ -1,0 +1,431 @@
+import dataclasses
+import errno
+import gzip
+import json
+import os
+import signal
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ucal import check, cli, config, files
+from ucal.char import run
+from ucal.errors import UcalError
+from ucal.liberty import parse_file
+from ucal.liberty.parser import parse as parse_text
+from ucal.liberty.writer import write_file
+from ucal.spice.pool import Job, Pool
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+INVERTER = "INVx1_ASAP7_75t_R"
+NOCELL = "NOCELL_ASAP7_75t_R"
+STALE = "/* a file from an earlier run */\n"
+
+
+@pytest.fixture(scope="module")
+def release():
+    return config.load(ROOT / "cells" / "release.toml")
+
+
+@pytest.fixture
+def small(release):
+    """The inverter and a cell that the kit does not have, on a two-slew, three-load grid."""
+    cells = [release.cell(INVERTER), config.CellEntry(NOCELL, 0.72)]
+    return dataclasses.replace(release, slews_ps=[5.0, 40.0], loads=3, max_capacitance_step=2, cells=cells)
+
+
+@pytest.fixture(scope="module")
+def shared_cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("cache")
+
+
+def build_with(tmp_path, cache):
+    """A build folder whose cache is shared by the tests of one module, so each simulation runs once."""
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "cache").symlink_to(cache)
+    return build
+
+
+def plant(build, cell=INVERTER):
+    path = build / "lib" / "fresh" / f"{cell}.tt.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(STALE)
+    return path
+
+
+def small_release(tmp_path, cells):
+    """A release file on the small grid, for runs through the command."""
+    text = (ROOT / "cells" / "release.toml").read_text()
+    text = text[:text.index("[[cell]]")]
+    text = text.replace("slews_ps = [5, 10, 20, 40, 80, 160, 320]", "slews_ps = [5, 40]")
+    text = text.replace("loads = 8", "loads = 3").replace("max_capacitance_step = 7", "max_capacitance_step = 2")
+    text += "".join(f'[[cell]]\nname = "{cell}"\nfirst_load_ff = 0.72\n\n' for cell in cells)
+    path = tmp_path / "release.toml"
+    path.write_text(text)
+    return path
+
+
+def pending_file(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key} left out of this test run on purpose\n" for key in keys))
+    return path
+
+
+def char(tmp_path, release_path, pending, *cells):
+    return cli.main(["char", "--release", str(release_path), "--build", str(tmp_path / "build"), "--pending", str(pending), *cells])
+
+
+# the lock on a build folder
+
+HOLDER = """
+import sys
+from ucal.files import hold
+with hold(sys.argv[1]):
+    print("held", flush=True)
+    sys.stdin.read()
+"""
+
+
+def holder(build):
+    process = subprocess.Popen([sys.executable, "-c", HOLDER, str(build)], stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    assert process.stdout.readline() == "held\n"
+    return process
+
+
+def test_a_second_run_on_a_busy_build_folder_is_refused_and_deletes_nothing(tmp_path, capsys):
+    """Issue 6, case 3."""
+    build = tmp_path / "build"
+    good = plant(build)
+    other = holder(build)
+    try:
+        code = char(tmp_path, ROOT / "cells" / "release.toml", ROOT / "signoff" / "pending", INVERTER)
+    finally:
+        other.communicate("")
+    err = capsys.readouterr().err
+    assert code == 1
+    assert err.count("\n") == 1 and "another ucal run" in err and str(build.resolve()) in err
+    assert good.read_text() == STALE
+    assert not (build / "netlists").exists() and not (build / "run").exists()
+    with files.hold(build):
+        pass
+
+
+def test_a_killed_run_leaves_no_lock(tmp_path):
+    other = holder(tmp_path)
+    other.send_signal(signal.SIGKILL)
+    other.wait()
+    with files.hold(tmp_path):
+        pass
+
+
+def test_a_run_may_take_its_own_folder_again(tmp_path):
+    with files.hold(tmp_path):
+        with files.hold(tmp_path):
+            pass
+        refused = subprocess.run([sys.executable, "-c", HOLDER, str(tmp_path)], input="", capture_output=True, text=True)
+        assert refused.returncode != 0 and "another ucal run" in refused.stderr
+    done = subprocess.run([sys.executable, "-c", HOLDER, str(tmp_path)], input="", capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout == "held\n"
+
+
+# exit code of a run with a cell left out
+
+def test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list(tmp_path, capsys):
+    """Issue 6, case 4."""
+    release_path = small_release(tmp_path, [NOCELL])
+    stale = plant(tmp_path / "build", NOCELL)
+
+    assert char(tmp_path, release_path, pending_file(tmp_path, "ucal:miss:XNOCELL_ASAP7_75t_R")) == 1
+    err = capsys.readouterr().err
+    assert f"{NOCELL} is left out and is not on" in err
+    assert err.splitlines()[-1] == f"ucal: 1 of 1 cells left out are not on {tmp_path / 'pending'}: {NOCELL}"
+    assert not stale.exists()
+
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"fresh:liberty:{NOCELL}/tt/present")) == 0
+    assert f"{NOCELL} is left out and stands on {tmp_path / 'pending'} as fresh:liberty:{NOCELL}/tt/present" in capsys.readouterr().err
+
+
+def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
+    release_path = small_release(tmp_path, [NOCELL])
+    assert char(tmp_path, release_path, tmp_path / "absent") == 1
+    assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {tmp_path / 'absent'}: No such file or directory"
+    garbled = tmp_path / "garbled"
+    garbled.write_text(f"{NOCELL} is not a key of the list\n")
+    assert char(tmp_path, release_path, garbled) == 1
+    assert capsys.readouterr().err.splitlines()[-1].startswith(f"ucal: {garbled}:1:")
+
+
+@pytest.mark.parametrize("key, stands", [
+    (f"fresh:liberty:{INVERTER}/tt/present", True),
+    (f"ucal:miss:leakage-{INVERTER}", True),
+    (f"ucal:miss:{INVERTER}_truth", True),
+    (f"ucal:miss:{INVERTER}", True),
+    (f"ucal:miss:X{INVERTER}", False),
+    (f"ucal:miss:{INVERTER}X", False),
+    (f"ucal:miss:{INVERTER[:-1]}L", False),
+    ("ucal:unbuilt:aged-view", False),
+])
+def test_a_row_stands_for_a_cell_that_its_key_names(key, stands):
+    assert cli.stands_for(key, INVERTER) is stands
+
+
+def test_the_record_keeps_the_counts_of_the_runs(tmp_path, capsys):
+    release_path = small_release(tmp_path, [INVERTER, NOCELL])
+    pending = pending_file(tmp_path, f"ucal:miss:{NOCELL}")
+    record = tmp_path / "build" / "lib" / "fresh" / "run.tt.json"
+    assert char(tmp_path, release_path, pending) == 0
+    first = json.loads(record.read_text())
+    assert first["runs"] > 1 and first["cached"] == 0 and first["failed"] == 0 and first["left_out"] == [NOCELL]
+    assert char(tmp_path, release_path, pending) == 0
+    second = json.loads(record.read_text())
+    assert second["runs"] == second["cached"] == first["runs"]
+    assert f"char: {first['runs']} runs in all, {first['runs']} from the cache, 0 failed" in capsys.readouterr().err
+
+
+def test_make_stops_when_a_cell_is_left_out():
+    # false stands in for a ucal char that left a cell out; -o install keeps make from touching .venv
+    made = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "-o", "install", "release", "UCAL=false"], capture_output=True, text=True)
+    assert made.returncode != 0
+    [line] = made.stdout.splitlines()
+    assert line.startswith("false char ")
+
+
+# every path that leaves a cell out removes its old file
+
+def test_a_cell_that_fails_before_simulation_keeps_no_old_file(small, tmp_path):
+    build = tmp_path / "build"
+    stale = plant(build, NOCELL)
+    left_out = run.characterise(small, "fresh", "tt", build, cells=[NOCELL])
+    assert "not in the kit netlist" in left_out[NOCELL][0]
+    assert not stale.exists()
+    assert f"{NOCELL}: subcircuit {NOCELL} is not in the kit netlist" in (build / "lib" / "fresh" / "misses.tt.txt").read_text()
+
+
+def test_a_missing_model_file_keeps_no_old_file(small, tmp_path):
+    corner = dataclasses.replace(small.corners["tt"], models="$PDK_ROOT/{kit}/models/ngspice/missing.pm")
+    build = tmp_path / "build"
+    stale = plant(build)
+    left_out = run.characterise(dataclasses.replace(small, corners={"tt": corner}), "fresh", "tt", build, cells=[INVERTER])
+    assert "missing.pm" in left_out[INVERTER][0]
+    assert not stale.exists()
+
+
+def test_a_lef_without_the_cell_keeps_no_old_file(small, tmp_path):
+    lef = tmp_path / "empty_R.lef"
+    lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    kit = dataclasses.replace(small.kit, lef=str(tmp_path / "empty_{flavour}.lef"))
+    build = tmp_path / "build"
+    stale = plant(build)
+    left_out = run.characterise(dataclasses.replace(small, kit=kit), "fresh", "tt", build, cells=[INVERTER])
+    assert f"no MACRO {INVERTER}" in left_out[INVERTER][0]
+    assert not stale.exists()
+
+
+def test_a_refused_cell_keeps_no_old_file(release, tmp_path):
+    cell = "HAxp5_ASAP7_75t_R"
+    two_outputs = dataclasses.replace(release, cells=[config.CellEntry(cell, 0.36)])
+    build = tmp_path / "build"
+    stale = plant(build, cell)
+    left_out = run.characterise(two_outputs, "fresh", "tt", build)
+    assert list(left_out) == [cell]
+    assert not stale.exists()
+
+
+def failing(monkeypatch, part):
+    real = Pool.run
+
+    def run_failing(self, jobs, progress=None):
+        results = real(self, jobs, progress)
+        for result in results:
+            if part in result.job.name:
+                result.values, result.error = None, "planted failure"
+        return results
+
+    monkeypatch.setattr(Pool, "run", run_failing)
+
+
+@pytest.mark.parametrize("part, reason", [(".truth", "truth table: planted failure"), (".delay.", "A to Y when 1: planted failure"),
+                                          (".leakage.", "leakage when "), (".capacitance.", "capacitance of A")])
+def test_a_failed_run_keeps_no_old_file(small, tmp_path, shared_cache, monkeypatch, part, reason):
+    failing(monkeypatch, part)
+    build = build_with(tmp_path, shared_cache)
+    stale = plant(build)
+    left_out = run.characterise(small, "fresh", "tt", build, cells=[INVERTER])
+    assert reason in left_out[INVERTER][0]
+    assert not stale.exists()
+
+
+def test_a_file_over_the_limit_is_not_kept(small, tmp_path, shared_cache, monkeypatch):
+    monkeypatch.setattr(check, "SIZE_LIMIT", 1000)
+    build = build_with(tmp_path, shared_cache)
+    stale = plant(build)
+    left_out = run.characterise(small, "fresh", "tt", build, cells=[INVERTER])
+    assert "is over the limit" in left_out[INVERTER][0]
+    assert not stale.exists()
+    assert sorted(path.name for path in stale.parent.iterdir()) == ["misses.tt.txt"]
+
+
+# the writer
+
+class Breaking:
+    """A stream that takes half of the first write and then fails with the given error."""
+
+    def __init__(self, stream, error):
+        self.stream, self.error = stream, error
+
+    def write(self, data):
+        self.stream.write(data[:len(data) // 2])
+        raise self.error
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.stream.close()
+
+
+def breaking_open(monkeypatch, error):
+    real = open
+    monkeypatch.setattr(files, "open", lambda *args, **kwargs: Breaking(real(*args, **kwargs), error), raising=False)
+
+
+def small_library():
+    return parse_text((CASES / "liberty" / "small.lib").read_text())
+
+
+@pytest.mark.parametrize("name", ["cell.lib", "cell.lib.gz"])
+@pytest.mark.parametrize("error", [OSError(errno.ENOSPC, os.strerror(errno.ENOSPC)), KeyboardInterrupt()])
+def test_a_write_that_fails_part_way_keeps_the_old_file(tmp_path, monkeypatch, name, error):
+    old = tmp_path / name
+    old.write_bytes(b"old")
+    breaking_open(monkeypatch, error)
+    with pytest.raises(UcalError if isinstance(error, OSError) else KeyboardInterrupt) as caught:
+        write_file(small_library(), old)
+    if isinstance(error, OSError):
+        assert str(caught.value) == f"{old}: cannot write (No space left on device)"
+    assert old.read_bytes() == b"old"
+    assert [path.name for path in tmp_path.iterdir()] == [name]
+
+
+def test_a_write_to_a_new_name_that_fails_leaves_no_file(tmp_path, monkeypatch):
+    breaking_open(monkeypatch, OSError(errno.ENOSPC, os.strerror(errno.ENOSPC)))
+    with pytest.raises(files.Unwritable):
+        write_file(small_library(), tmp_path / "cell.lib")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_gzip_and_plain_files_read_back_the_same_and_repeat_byte_for_byte(tmp_path):
+    library = small_library()
+    for folder in ("one", "two"):
+        (tmp_path / folder).mkdir()
+        for name in ("cell.lib", "cell.lib.gz"):
+            write_file(library, tmp_path / folder / name, "banner")
+    assert (tmp_path / "one" / "cell.lib.gz").read_bytes() == (tmp_path / "two" / "cell.lib.gz").read_bytes()
+    assert gzip.decompress((tmp_path / "one" / "cell.lib.gz").read_bytes()) == (tmp_path / "one" / "cell.lib").read_bytes()
+    # the gzip header names the file it unpacks to, and not the temporary one it was written under
+    packed = (tmp_path / "one" / "cell.lib.gz").read_bytes()
+    assert packed[10:packed.index(b"\0", 10)] == b"cell.lib"
+    assert parse_file(tmp_path / "one" / "cell.lib.gz") == parse_file(tmp_path / "one" / "cell.lib")
+
+
+def test_a_written_file_takes_the_mode_of_the_umask(tmp_path):
+    mask = os.umask(0o027)
+    try:
+        write_file(small_library(), tmp_path / "cell.lib")
+    finally:
+        os.umask(mask)
+    assert (tmp_path / "cell.lib").stat().st_mode & 0o777 == 0o640
+
+
+# a killed run resumes from the cache
+
+class StopAfter:
+    """Ctrl-C, as the pool sees it, after a fixed count of runs."""
+
+    def __init__(self, count):
+        self.count, self.seen = count, 0
+
+    def __call__(self, done, total, result):
+        self.seen += 1
+        if self.seen == self.count:
+            raise KeyboardInterrupt
+
+
+def test_a_killed_run_resumes_from_the_cache_with_the_same_files(small, tmp_path):
+    straight, resumed = tmp_path / "straight", tmp_path / "resumed"
+    assert run.characterise(small, "fresh", "tt", straight, cells=[INVERTER]) == {}
+
+    stale = plant(resumed)
+    with pytest.raises(KeyboardInterrupt):
+        run.characterise(small, "fresh", "tt", resumed, cells=[INVERTER], progress=StopAfter(4))
+    assert not stale.exists()
+    entries = sorted((resumed / "cache").rglob("*"))
+    assert not [path for path in entries if path.suffix == ".tmp"]
+    stored = [json.loads(path.read_text()) for path in entries if path.suffix == ".json"]
+    assert len(stored) >= 4
+
+    counts = run.Progress(stream=open(os.devnull, "w"))
+    assert run.characterise(small, "fresh", "tt", resumed, cells=[INVERTER], progress=counts) == {}
+    assert counts.cached == len(stored) and counts.jobs > counts.cached
+    for name in (f"{INVERTER}.tt.lib", "misses.tt.txt"):
+        assert (resumed / "lib" / "fresh" / name).read_bytes() == (straight / "lib" / "fresh" / name).read_bytes()
+
+
+def test_ctrl_c_kills_the_ngspice_runs_still_going(tmp_path, monkeypatch):
+    started = []
+    real = subprocess.Popen
+
+    def recording(*args, **kwargs):
+        started.append(real(*args, **kwargs))
+        return started[-1]
+
+    monkeypatch.setattr(subprocess, "Popen", recording)
+    short = Job("rc.short", (CASES / "spice" / "rc.sp").read_text().replace("@R@", "1000"), ["delay", "final"])
+    # 1 ms in 1 fs steps, which would run for hours
+    endless = Job("rc.endless", short.deck.replace(".tran", ".tran 1f 1m\n*"), ["delay", "final"])
+    pool = Pool(tmp_path / "run", tmp_path / "cache")
+    with pytest.raises(KeyboardInterrupt):
+        pool.run([short, endless], StopAfter(1))
+    assert len(started) == 2
+    assert all(process.poll() is not None for process in started)
+    assert started[1].returncode == -signal.SIGKILL
+    assert [entry["job"] for entry in map(json.loads, map(Path.read_text, (tmp_path / "cache").rglob("*.json")))] == ["rc.short"]
+
+
+# progress
+
+def result(job, cached=False, error=None):
+    return SimpleNamespace(job=SimpleNamespace(name=job), cached=cached, error=error)
+
+
+class Clock:
+    def __init__(self, *times):
+        self.times = list(times)
+
+    def __call__(self):
+        return self.times.pop(0)
+
+
+def test_progress_shows_a_line_at_most_once_a_second_and_a_last_line(capsys):
+    progress = run.Progress("char", clock=Clock(0.0, 0.5, 0.999, 1.0, 1.999, 2.0, 2.5))
+    progress(1, 4, result(f"{INVERTER}.fresh.truth", cached=True))
+    progress(2, 4, result(f"{INVERTER}.fresh.delay.A", error="failed"))
+    progress(3, 4, result(f"{NOCELL}.fresh.delay.A"))
+    progress(4, 4, result(f"{NOCELL}.fresh.delay.B", cached=True))
+    progress(1, 2, result(f"{INVERTER}.fresh.leakage.0"))
+    progress(2, 2, result(f"{INVERTER}.fresh.leakage.1", cached=True))
+    progress.finish()
+    assert capsys.readouterr().err.splitlines() == [
+        f"char: 3 of 4 runs, 1 from the cache, 1 failed; last {NOCELL}",
+        f"char: 1 of 2 runs, 0 from the cache, 0 failed; last {INVERTER}",
+        "char: 6 runs in all, 3 from the cache, 1 failed",
+    ]
+    assert (progress.jobs, progress.cached, progress.failed) == (6, 3, 1)

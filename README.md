@@ -43,7 +43,7 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 
 | Command | Does |
 |---|---|
-| `ucal char [CELL...]` | characterise the release, or some of its cells, into `build/lib/fresh/` |
+| `ucal char [CELL...]` | characterise the release, or some of its cells, into `build/lib/fresh/`, and fail when a cell left out does not stand on `signoff/pending` |
 | `ucal check FILE...` | round trip, header, size and table shape of written Liberty |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries into one |
