@@ -121,6 +121,18 @@ def test_a_full_build_folder_ends_in_one_line(tmp_path, capsys, monkeypatch, par
     assert not (tmp_path / "build" / "lib" / "fresh" / f"{INVERTER}.tt.lib").exists()
 
 
+def test_a_full_build_folder_at_the_netlist_ends_in_one_line(tmp_path, capsys, monkeypatch):
+    real = Path.write_text
+
+    def writing(path, *args, **kwargs):
+        if "netlists" in path.parts:
+            raise OSError(errno.ENOSPC, FULL)
+        return real(path, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", writing)
+    one_line(capsys, char(tmp_path), INVERTER, tmp_path / "build" / "netlists", FULL)
+
+
 # what stands in place of a file
 
 def test_a_folder_in_place_of_a_cache_entry_is_named_and_kept(tmp_path, capsys):

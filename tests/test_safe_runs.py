@@ -115,6 +115,34 @@ def test_a_second_run_on_a_busy_build_folder_is_refused_and_deletes_nothing(tmp_
         pass
 
 
+class SecondRun:
+    """Start a second ucal char on the same build folder, for other cells, while the first is at its second run."""
+
+    def __init__(self, build, release_path):
+        self.command = [sys.executable, "-m", "ucal.cli", "char", "--release", str(release_path), "--build", str(build), "NAND2xp5_ASAP7_75t_R"]
+        self.seen, self.finished = 0, None
+
+    def __call__(self, done, total, result):
+        self.seen += 1
+        if self.seen == 2:
+            self.finished = subprocess.run(self.command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_two_runs_on_one_build_folder(small, tmp_path):
+    """Issue 6, case 3, with both runs real: the second is refused and the files of both are kept."""
+    build = tmp_path / "build"
+    other = build / "lib" / "fresh" / "NAND2xp5_ASAP7_75t_R.tt.lib"
+    other.parent.mkdir(parents=True)
+    other.write_bytes((ROOT / "reports" / "samples" / other.name).read_bytes())
+    second = SecondRun(build, small_release(tmp_path, [INVERTER, "NAND2xp5_ASAP7_75t_R"]))
+
+    assert run.characterise(small, "fresh", "tt", build, cells=[INVERTER], progress=second) == {}
+    assert second.finished.returncode == 1
+    assert second.finished.stderr == f"ucal: {build.resolve()}: another ucal run is using this build folder; wait for it to end or give another --build\n"
+    assert other.read_bytes() == (ROOT / "reports" / "samples" / other.name).read_bytes()
+    parse_file(build / "lib" / "fresh" / f"{INVERTER}.tt.lib")
+
+
 def test_a_killed_run_leaves_no_lock(tmp_path):
     other = holder(tmp_path)
     other.send_signal(signal.SIGKILL)
@@ -158,6 +186,10 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
     garbled.write_text(f"{NOCELL} is not a key of the list\n")
     assert char(tmp_path, release_path, garbled) == 1
     assert capsys.readouterr().err.splitlines()[-1].startswith(f"ucal: {garbled}:1:")
+    latin = tmp_path / "latin"
+    latin.write_bytes(f"ucal:miss:{NOCELL} left out, caf\xe9 test\n".encode("latin-1"))
+    assert char(tmp_path, release_path, latin) == 1
+    assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {latin}: not UTF-8 text (invalid continuation byte at byte {len(f'ucal:miss:{NOCELL} left out, caf')})"
 
 
 @pytest.mark.parametrize("key, stands", [

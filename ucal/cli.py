@@ -44,7 +44,10 @@ def _left_out(cells, pending):
 
     if not cells:
         return 0
-    rows = read(pending)
+    try:
+        rows = read(pending)
+    except UnicodeDecodeError as error:
+        raise UcalError(f"{pending}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     unlisted = []
     for cell in cells:
         keys = [row.key for row in rows if stands_for(row.key, cell)]
