@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ucal import check, cli, config, files
+from ucal import check, cli, config, files, pending
 from ucal.char import run
 from ucal.errors import UcalError
 from ucal.liberty import parse_file
@@ -189,7 +189,7 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
     latin = tmp_path / "latin"
     latin.write_bytes(f"ucal:miss:{NOCELL} left out, caf\xe9 test\n".encode("latin-1"))
     assert char(tmp_path, release_path, latin) == 1
-    assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {latin}: not UTF-8 text (invalid continuation byte at byte {len(f'ucal:miss:{NOCELL} left out, caf')})"
+    assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {latin}:1: not UTF-8 text (byte 0xe9)"
 
 
 @pytest.mark.parametrize("key, stands", [
@@ -203,7 +203,7 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
     ("ucal:unbuilt:aged-view", False),
 ])
 def test_a_row_stands_for_a_cell_that_its_key_names(key, stands):
-    assert cli.stands_for(key, INVERTER) is stands
+    assert pending.stands_for(key, INVERTER) is stands
 
 
 def test_the_record_keeps_the_counts_of_the_runs(tmp_path, capsys):

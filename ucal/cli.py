@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 import time
 from pathlib import Path
@@ -33,21 +32,13 @@ def _char(args):
     return _left_out(sorted(left_out), args.pending)
 
 
-def stands_for(key, cell):
-    """Whether a row of the pending list names the cell, as signoff's fresh:liberty:CELL/tt/present does."""
-    return re.search(rf"(?<![A-Za-z0-9]){re.escape(cell)}(?![A-Za-z0-9])", key) is not None
-
-
 def _left_out(cells, pending):
     """Exit 0 when every cell left out stands on the pending list; print which do."""
-    from .pending import read
+    from .pending import read, stands_for
 
     if not cells:
         return 0
-    try:
-        rows = read(pending)
-    except UnicodeDecodeError as error:
-        raise UcalError(f"{pending}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    rows = read(pending)
     unlisted = []
     for cell in cells:
         keys = [row.key for row in rows if stands_for(row.key, cell)]

@@ -68,6 +68,11 @@ def _text(path, data):
     return text
 
 
+def stands_for(key, cell):
+    """Whether a row's key names the cell, as signoff's fresh:liberty:CELL/tt/present does."""
+    return re.search(rf"(?<![A-Za-z0-9]){re.escape(cell)}(?![A-Za-z0-9])", key) is not None
+
+
 def check(path):
     """Print the list; an accuracy gate on it is an error."""
     rows = read(path)
