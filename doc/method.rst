@@ -78,6 +78,32 @@ and ``cell_leakage_power`` is their mean. Measured values are stored to five sig
 Each cell is written as a whole library, named ``ucal_fresh_tt_CELL``, to ``build/lib/fresh/CELL.tt.lib``, and
 ``make`` merges the files into ``build/lib/ucal_fresh_tt.lib``.
 
+Cells refused for their kind
+----------------------------
+
+Ucal characterises combinational cells with inputs and one output. Before anything is written or run, the
+netlist's ports are matched with the LEF's pins, and a cell of another kind is refused by name with its reason:
+no signal pin (the decap cells), no input (the tie cells), more than one output (``HAxp5`` and ``FAx1``) or a pin
+that is neither input nor output. The message reads ``TIEHIx1_ASAP7_75t_R: refused, it has no input (outputs H)``.
+A refused cell is left out and never stops the other cells of the run. A cell whose ports differ from its LEF pins,
+or which the LEF does not hold, fails instead of being refused, because that points at the kit or the release file
+and not at the cell.
+
+Kit sweep
+---------
+
+``ucal sweep`` runs the truth table and the leakage of every cell in the kit's three netlists, in ``.op`` runs only,
+and prints one line a cell: ``pass``, or ``refused`` or ``failed`` with the reason. The cells are the subcircuits of
+each netlist except the ``PM_`` parasitic ones, 208 in each flavour of ASAP7, of which six decap cells, two tie
+cells and two two-output cells are refused by their pins. The sweep uses the release's corner, the LEF and the
+build's cache, and writes its netlists and run folders under ``build/sweep/``, so they never mix with the
+release's. ``ucal sweep CELL...`` limits it to the named cells.
+
+``build/sweep/record.json`` keeps each cell's outcome, the commit, the worker count, the runs, the cache hits and
+the time, and ``ucal report sweep -o reports/kit_sweep.md`` writes the report from it. The report refuses the
+record of a sweep of named cells. The sweep exits non-zero when a cell fails and no row of ``signoff/pending`` names
+it in its key (for example ``ucal:miss:sweep/BUFx2_ASAP7_75t_R``). Refused cells do not fail the sweep.
+
 Pool, cache and failures
 ------------------------
 

@@ -27,6 +27,24 @@ def _char(args):
     return 0
 
 
+def _sweep(args):
+    from .char.sweep import record, sweep
+
+    release = config.load(args.release)
+    result = sweep(release, args.corner, args.build, workers=args.workers, names=args.cells or None, pending=args.pending)
+    for outcome in result.outcomes:
+        print(outcome.line)
+    record(result, args.build)
+    counts = {kind: sum(outcome.outcome == kind for outcome in result.outcomes) for kind in ("passed", "refused", "failed")}
+    print(f"swept {len(result.outcomes)} cells at {result.corner} on {result.workers} workers in {result.seconds:.0f} s: "
+          f"{counts['passed']} passed, {counts['refused']} refused, {counts['failed']} failed; "
+          f"{result.runs} runs, {result.cached} from the cache")
+    if result.unlisted:
+        print(f"ucal: {len(result.unlisted)} failed cells do not stand on {args.pending}: {', '.join(result.unlisted)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _fmt(args):
     from .liberty.writer import fmt_file
 
@@ -87,9 +105,15 @@ def _subset(args):
 
 
 def _report(args):
+    from .char.sweep import RECORD, report
     from .report import summary
 
-    text = summary(args.view, args.corner, args.build)
+    if args.view == "sweep":
+        text = report(Path(args.build) / RECORD, args.corner)
+    elif not args.corner:
+        raise UcalError(f"ucal report {args.view} needs a corner")
+    else:
+        text = summary(args.view, args.corner, args.build)
     if args.output:
         Path(args.output).write_text(text)
     else:
@@ -117,6 +141,15 @@ def parser():
     char.add_argument("cells", nargs="*", help="only these cells of the release")
     char.set_defaults(run=_char)
 
+    sweep = commands.add_parser("sweep", help="truth table and leakage of every kit cell, in .op runs; pass, refused or failed a cell")
+    sweep.add_argument("--release", default="cells/release.toml")
+    sweep.add_argument("--corner", default="tt")
+    sweep.add_argument("--build", default="build")
+    sweep.add_argument("--workers", type=int, default=2)
+    sweep.add_argument("--pending", default="signoff/pending", help="failed cells that stand here by name do not fail the sweep")
+    sweep.add_argument("cells", nargs="*", help="only these kit cells")
+    sweep.set_defaults(run=_sweep)
+
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
     fmt = lib.add_parser("fmt", help="parse and write a file again")
     fmt.add_argument("files", nargs="+")
@@ -134,9 +167,9 @@ def parser():
     subset.add_argument("-o", "--output", required=True)
     subset.set_defaults(run=_subset)
 
-    report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run")
-    report.add_argument("view")
-    report.add_argument("corner")
+    report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
+    report.add_argument("view", help="a view, or sweep for the last kit sweep")
+    report.add_argument("corner", nargs="?")
     report.add_argument("--build", default="build")
     report.add_argument("-o", "--output")
     report.set_defaults(run=_report)

@@ -48,10 +48,10 @@ class Kit:
             raise UcalError(f"{cell}: the flavour {flavour} is not one of the kit's ({', '.join(self.flavours)})")
         return flavour
 
-    def path(self, pattern, cell=None):
+    def path(self, pattern, cell=None, flavour=None):
         names = {"kit": self.name}
-        if cell:
-            flavour = self.flavour(cell)
+        flavour = self.flavour(cell) if cell else flavour
+        if flavour:
             names |= {"flavour": flavour, "vt": self.flavours[flavour]}
         path = expand(pattern, **names)
         if not path.is_file():
@@ -60,6 +60,9 @@ class Kit:
 
     def netlist_of(self, cell):
         return self.path(self.netlist, cell)
+
+    def netlist_of_flavour(self, flavour):
+        return self.path(self.netlist, flavour=flavour)
 
     def osdi_files(self):
         return [self.path(self.osdi)]

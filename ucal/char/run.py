@@ -4,7 +4,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from ..errors import UcalError
+from ..errors import Refused, UcalError
 from ..kit import read_lef, shipped_header
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
@@ -31,32 +31,61 @@ class Cell:
     capacitance: dict = dataclasses.field(default_factory=dict)  # pin -> {rise_capacitance: [farads of each state], ...}
     leakage: list = dataclasses.field(default_factory=list)  # [(vector, watts)]
     misses: list = dataclasses.field(default_factory=list)
+    refused: str = None  # why Ucal does not characterise a cell of this kind, such as a sequential one
+
+
+def signal_pins(cell, ports, directions):
+    """The inputs and the one output of a cell, from its netlist's ports and its LEF pins' directions.
+
+    A cell of a kind that Ucal does not characterise is refused: no signal pin (decap, tap), a pin that is
+    neither input nor output, no input (tie) or more than one output.
+    """
+    signals = [port for port in ports if port.upper() not in SUPPLIES]
+    if sorted(signals) != sorted(directions):
+        raise UcalError(f"{cell}: the netlist's ports {signals} are not the LEF's pins {sorted(directions)}")
+    inputs = [pin for pin in signals if directions[pin] == "input"]
+    outputs = [pin for pin in signals if directions[pin] == "output"]
+    others = [f"{pin} {directions[pin]}" for pin in signals if pin not in inputs + outputs]
+
+    if not signals:
+        raise Refused(f"{cell}: refused, it has no signal pin")
+    if others:
+        raise Refused(f"{cell}: refused, it has a pin that is neither input nor output ({', '.join(others)})")
+    if not inputs:
+        raise Refused(f"{cell}: refused, it has no input (outputs {', '.join(outputs)})")
+    if len(outputs) > 1:
+        raise Refused(f"{cell}: refused, it has more than one output ({', '.join(outputs)})")
+    return inputs, outputs[0]
+
+
+def operating_point(kit, entry, corner, view, folder):
+    """The cell's netlist in folder and what its .op decks share, with no grid. A cell is refused by its pins before
+    anything is written."""
+    source = kit.netlist_of(entry.name)
+    subcircuits = netlists.read_kit(source)
+    ports = netlists.ports(subcircuits, entry.name)
+    macro = read_lef(kit.path(kit.lef, entry.name), entry.name)
+    inputs, output = signal_pins(entry.name, ports, macro.directions)
+
+    netlist = Path(folder) / f"{entry.name}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
+
+    shipped = shipped_header(kit.path(corner.header, entry.name))
+    head = headers.read(shipped, corner.header)
+    setup = decks.Setup(entry.name, view, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, output, head.vdd, head.temperature,
+                        head.thresholds, None)
+    return Cell(entry, setup, macro.area, [], [], None, shipped)
 
 
 def prepare(release, entry, corner, view, build):
-    """The cell's netlist for this view and what its decks share."""
-    kit = release.kit
-    source = kit.netlist_of(entry.name)
-    subcircuits = netlists.read_kit(source)
-    netlist = build / "netlists" / corner.name / f"{entry.name}.sp"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
-    ports = netlists.ports(subcircuits, entry.name)
-    macro = read_lef(kit.path(kit.lef, entry.name), entry.name)
-    signals = [port for port in ports if port.upper() not in SUPPLIES]
-    if sorted(signals) != sorted(macro.directions):
-        raise UcalError(f"{entry.name}: the netlist's ports {signals} are not the LEF's pins {sorted(macro.directions)}")
-    outputs = [pin for pin in signals if macro.directions[pin] == "output"]
-    inputs = [pin for pin in signals if macro.directions[pin] == "input"]
-    if len(outputs) != 1 or len(inputs) + 1 != len(signals):
-        raise UcalError(f"{entry.name}: Ucal characterises cells with one output and only inputs besides it")
-    shipped = shipped_header(kit.path(corner.header, entry.name))
-    head = headers.read(shipped, corner.header)
-    setup = decks.Setup(entry.name, view, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, outputs[0], head.vdd, head.temperature,
-                        head.thresholds, entry.first_load_ff * 1e-15)
-    loads = [load * 1e-15 for load in release.loads_ff(entry)]
-    return Cell(entry, setup, macro.area, [slew * 1e-12 for slew in release.slews_of(entry)], loads,
-                release.max_capacitance_ff(entry) * 1e-15, shipped)
+    """The cell's netlist for this view and what its decks share, on the release's grid."""
+    cell = operating_point(release.kit, entry, corner, view, Path(build) / "netlists" / corner.name)
+    cell.setup.first_load = entry.first_load_ff * 1e-15
+    cell.slews = [slew * 1e-12 for slew in release.slews_of(entry)]
+    cell.loads = [load * 1e-15 for load in release.loads_ff(entry)]
+    cell.max_capacitance = release.max_capacitance_ff(entry) * 1e-15
+    return cell
 
 
 @dataclasses.dataclass
@@ -87,7 +116,19 @@ def _truth(cells, pool, progress):
             cell.table.append((vector, {setup.output: found}))
         if not cell.misses:
             cell.function = logic.function(setup.inputs, cell.table, setup.output)
-            cell.arcs = logic.arcs(setup.inputs, cell.table, setup.output)
+            try:
+                cell.arcs = logic.arcs(setup.inputs, cell.table, setup.output)
+            except UcalError as error:
+                cell.misses.append(f"truth table: {error}")
+
+
+truth_tables = _truth
+
+
+def leakages(cells, pool, progress):
+    """The supply's power in every vector of each cell's truth table."""
+    jobs = [decks.leakage_job(cell.setup, at, vector) for cell in cells for at, (vector, _) in enumerate(cell.table)]
+    _leakages(cells, pool.run(jobs, progress))
 
 
 def _measure(cells, pool, progress):
