@@ -50,22 +50,25 @@ class Kit:
             raise UcalError(f"{cell}: the flavour {flavour} is not one of the kit's ({', '.join(self.flavours)})")
         return flavour
 
-    def names(self, cell=None):
-        """What a path pattern may name: {kit}, and for a cell its {flavour} and {vt}."""
+    def names(self, cell=None, flavour=None):
+        """What a path pattern may name: {kit}, and for a cell or a flavour its {flavour} and {vt}."""
         names = {"kit": self.name}
-        if cell:
-            flavour = self.flavour(cell)
+        flavour = self.flavour(cell) if cell else flavour
+        if flavour:
             names |= {"flavour": flavour, "vt": self.flavours[flavour]}
         return names
 
-    def path(self, pattern, cell=None):
-        path = expand(pattern, **self.names(cell))
+    def path(self, pattern, cell=None, flavour=None):
+        path = expand(pattern, **self.names(cell, flavour))
         if not path.is_file():
             raise UcalError(f"kit {self.name}: missing file {path}")
         return path
 
     def netlist_of(self, cell):
         return self.path(self.netlist, cell)
+
+    def netlist_of_flavour(self, flavour):
+        return self.path(self.netlist, flavour=flavour)
 
     def osdi_files(self):
         return [self.path(self.osdi)]
