@@ -9,7 +9,7 @@ VIEW := fresh
 KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
 KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
 
-.PHONY: all install release merge test pytest signoff kit-round-trip report samples clean
+.PHONY: all install release merge test pytest signoff kit-round-trip report samples sweep clean
 
 all: release
 
@@ -44,6 +44,11 @@ kit-round-trip: install
 
 report: install
 	$(UCAL) report $(VIEW) $(CORNER) -o reports/$(VIEW)_$(CORNER).md
+
+# Truth table and leakage of every cell in the kit's three netlists, and its report.
+sweep: install
+	$(UCAL) sweep --corner $(CORNER) --workers $(WORKERS)
+	$(UCAL) report sweep $(CORNER) -o reports/kit_sweep.md
 
 SAMPLES := INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
 

@@ -133,6 +133,7 @@ def _subset(args):
 
 def _report(args):
     from .char.sweep import RECORD, report
+    from .files import write_text
     from .report import summary
 
     if args.view == "sweep":
@@ -142,7 +143,7 @@ def _report(args):
     else:
         text = summary(args.view, args.corner, args.build)
     if args.output:
-        Path(args.output).write_text(text)
+        write_text(args.output, text)
     else:
         print(text, end="")
     return 0
