@@ -85,36 +85,9 @@ def test_a_read_only_build_folder_ends_in_one_line(tmp_path, capsys, monkeypatch
 
 # a full build folder
 
-def full_at(monkeypatch, part):
-    """Fail, as a full disk does, the write of every new file whose name holds part."""
-    real = open
-
-    class Full:
-        def __init__(self, stream):
-            self.stream = stream
-
-        def write(self, data):
-            raise OSError(errno.ENOSPC, FULL)
-
-        def __getattr__(self, name):
-            return getattr(self.stream, name)
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            self.stream.close()
-
-    def opening(path, *args, **kwargs):
-        stream = real(path, *args, **kwargs)
-        return Full(stream) if part in Path(path).name else stream
-
-    monkeypatch.setattr(files, "open", opening, raising=False)
-
-
 @pytest.mark.parametrize("part, name", [(".truth.sp.", f"{INVERTER}.fresh.truth.sp"), (".json.", ".json"), (".tt.lib.", f"{INVERTER}.tt.lib")])
-def test_a_full_build_folder_ends_in_one_line(tmp_path, capsys, monkeypatch, part, name):
-    full_at(monkeypatch, part)
+def test_a_full_build_folder_ends_in_one_line(tmp_path, capsys, break_writes, part, name):
+    break_writes(OSError(errno.ENOSPC, FULL), part)
     err = one_line(capsys, char(tmp_path), tmp_path / "build", f"{name}: cannot write ({FULL})")
     written = [path for path in (tmp_path / "build").rglob("*") if path.is_file() and part in path.name]
     assert written == [], err

@@ -304,41 +304,16 @@ def test_a_file_over_the_limit_is_not_kept(small, tmp_path, shared_cache, monkey
 
 # the writer
 
-class Breaking:
-    """A stream that takes half of the first write and then fails with the given error."""
-
-    def __init__(self, stream, error):
-        self.stream, self.error = stream, error
-
-    def write(self, data):
-        self.stream.write(data[:len(data) // 2])
-        raise self.error
-
-    def __getattr__(self, name):
-        return getattr(self.stream, name)
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.stream.close()
-
-
-def breaking_open(monkeypatch, error):
-    real = open
-    monkeypatch.setattr(files, "open", lambda *args, **kwargs: Breaking(real(*args, **kwargs), error), raising=False)
-
-
 def small_library():
     return parse_text((CASES / "liberty" / "small.lib").read_text())
 
 
 @pytest.mark.parametrize("name", ["cell.lib", "cell.lib.gz"])
 @pytest.mark.parametrize("error", [OSError(errno.ENOSPC, os.strerror(errno.ENOSPC)), KeyboardInterrupt()])
-def test_a_write_that_fails_part_way_keeps_the_old_file(tmp_path, monkeypatch, name, error):
+def test_a_write_that_fails_part_way_keeps_the_old_file(tmp_path, break_writes, name, error):
     old = tmp_path / name
     old.write_bytes(b"old")
-    breaking_open(monkeypatch, error)
+    break_writes(error)
     with pytest.raises(UcalError if isinstance(error, OSError) else KeyboardInterrupt) as caught:
         write_file(small_library(), old)
     if isinstance(error, OSError):
@@ -347,8 +322,8 @@ def test_a_write_that_fails_part_way_keeps_the_old_file(tmp_path, monkeypatch, n
     assert [path.name for path in tmp_path.iterdir()] == [name]
 
 
-def test_a_write_to_a_new_name_that_fails_leaves_no_file(tmp_path, monkeypatch):
-    breaking_open(monkeypatch, OSError(errno.ENOSPC, os.strerror(errno.ENOSPC)))
+def test_a_write_to_a_new_name_that_fails_leaves_no_file(tmp_path, break_writes):
+    break_writes(OSError(errno.ENOSPC, os.strerror(errno.ENOSPC)))
     with pytest.raises(files.Unwritable):
         write_file(small_library(), tmp_path / "cell.lib")
     assert list(tmp_path.iterdir()) == []

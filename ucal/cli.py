@@ -156,27 +156,28 @@ def _pending(args):
     return 0
 
 
+def _simulating(command, pending, cells):
+    """The options of a command that runs ngspice on a build folder."""
+    command.add_argument("--release", default="cells/release.toml")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--pending", default="signoff/pending", help=pending)
+    command.add_argument("cells", nargs="*", help=cells)
+    return command
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ucal", description="Liberty views of ASAP7 cells from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
 
-    char = commands.add_parser("char", help="characterise a view at a corner")
-    char.add_argument("--release", default="cells/release.toml")
+    char = _simulating(commands.add_parser("char", help="characterise a view at a corner"),
+                       "the list on which a cell left out may stand", "only these cells of the release")
     char.add_argument("--view", default="fresh")
-    char.add_argument("--corner", default="tt")
-    char.add_argument("--build", default="build")
-    char.add_argument("--workers", type=int, default=2)
-    char.add_argument("--pending", default="signoff/pending", help="the list on which a cell left out may stand")
-    char.add_argument("cells", nargs="*", help="only these cells of the release")
     char.set_defaults(run=_char)
 
-    sweep = commands.add_parser("sweep", help="truth table and leakage of every kit cell, in .op runs; pass, refused or failed a cell")
-    sweep.add_argument("--release", default="cells/release.toml")
-    sweep.add_argument("--corner", default="tt")
-    sweep.add_argument("--build", default="build")
-    sweep.add_argument("--workers", type=int, default=2)
-    sweep.add_argument("--pending", default="signoff/pending", help="failed cells that stand here by name do not fail the sweep")
-    sweep.add_argument("cells", nargs="*", help="only these kit cells")
+    sweep = _simulating(commands.add_parser("sweep", help="truth table and leakage of every kit cell, in .op runs; pass, refused or failed a cell"),
+                        "failed cells that stand here by name do not fail the sweep", "only these kit cells")
     sweep.set_defaults(run=_sweep)
 
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
