@@ -103,7 +103,7 @@ def synthetic_cell(release, tmp_path, slews, loads):
             cell.tables[arc, kind] = {(slew, load): (123.45 + number + slew * 1e12 + load * 1e15 / 7) * 1e-12 for slew in cell.slews for load in cell.loads}
     for at, pin in enumerate(inputs):
         cell.capacitance[pin] = {"rise_capacitance": [0.5e-15 + at * 1e-17, 0.6e-15], "fall_capacitance": [0.55e-15, 0.45e-15 + at * 1e-17]}
-    cell.leakage = [(vector, 12.345e-12 + at * 1e-13) for at, (vector, _) in enumerate(cell.table)]
+    cell.leakage = [decks.Leakage(vector, 12.345e-12 + at * 1e-13, 1e-13, 1e-16) for at, (vector, _) in enumerate(cell.table)]
     return cell
 
 
@@ -322,7 +322,7 @@ vb b 0 {b}
 xdut vss vdd a b y NAND2xp5_ASAP7_75t_R
 .control
 op
-let watts = -i(vvdd) * 0.7
+let watts = 0.7 * (i(vvss) + i(va) + i(vb)) - i(va) * {a} - i(vb) * {b}
 print watts
 .endc
 .end
@@ -334,7 +334,9 @@ def setup_ports(release):
 
 
 def test_leakage_of_each_state_matches_a_lone_instance(small, tmp_path):
-    """The leakage deck holds every vector in one circuit; each state is run here again on its own."""
+    """Each state is run here again on its own, on the kit's netlist, with the power of the supply and the inputs. The
+    supply's current is read as the current back through VSS less that into the inputs, because a reading at VDD
+    moves in steps of about 0.11 pA."""
     assert run.characterise(small, "fresh", "tt", tmp_path, cells=["NAND2xp5_ASAP7_75t_R"]) == {}
     cell = parse_file(tmp_path / "lib" / "fresh" / "NAND2xp5_ASAP7_75t_R.tt.lib").groups("cell")[0]
     assert setup_ports(small) == ["VSS", "VDD", "A", "B", "Y"]

@@ -258,7 +258,8 @@ def test_log_values_and_warnings():
     ("tpd = 2e-11\ntpd = 1e-11\n", "different values"),
     ("tpd = 1e-11\nError on line 3 or its substitute:\n", "Error on line 3"),
     ("tpd = 1e-11\ndoAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
-    ("tpd = 1e-11\nWarning: singular matrix:  check node out\n", "singular matrix"),
+    ("Warning: singular matrix:  check node out\ntpd = 1e-11\nError: The operating point could not be simulated successfully.\n",
+     "could not be simulated"),
     ("tpd = 1e-11\ntran simulation(s) aborted\n", "aborted"),
     ("tpd = 1e-11\nUnable to open input file\n", "Unable to open"),
     ("tpd = 1e-11\nWarning: 'c1 out' is not a valid capacitor instance line, ignored!\n", "not a valid"),
@@ -268,6 +269,11 @@ def test_log_values_and_warnings():
 def test_log_problems(log, words):
     values, problems = read_log(log, ["tpd"])
     assert any(words in problem for problem in problems)
+
+
+def test_a_singular_matrix_that_ngspice_gets_past_is_accepted():
+    values, problems = read_log("Warning: singular matrix:  check node out\nNote: Dynamic gmin stepping completed\ntpd = 1e-11\n", ["tpd"])
+    assert (values, problems) == ({"tpd": 1e-11}, [])
 
 
 def test_log_repeated_value_is_accepted():

@@ -1,22 +1,37 @@
 """Deck text for each measurement, filled in from the templates in ucal/decks."""
 
 import dataclasses
+import random
 from importlib import resources
 from pathlib import Path
 
+from ..errors import UcalError
+from ..spice import netlist as netlists
 from ..spice.pool import Job
 from .header import Thresholds
-from .logic import term
+from .logic import level, term, vectors
 
 # The simulator options that signoff re-simulates with, so that both sides see the same numerics.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-# Leakage of tens of picoamperes needs a current tolerance far below ngspice's default of 1 pA.
-OPERATING_POINT = "abstol=1e-15"
+# Operating points keep ngspice's default tolerances; Newton passes, not a tighter abstol, refine the leakage.
+OPERATING_POINT = "klu pivrel=0.1"
+FLOOR_OHMS = 1.0
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
 SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
 STEPS_PER_WINDOW = 50
 SETTLED = 0.02  # of the supply, at the end of each window
+
+# storage check
+STARTS = ((0, 0), (1, 1), (0, 1), (1, 0))  # levels the even and the odd internal nets are pulled to
+CHECKED = 16  # vectors run from every starting state; a cell with more vectors gets a fixed sample
+RELEASE_STEPS = 40
+PULL_DECADES = 12
+
+# leakage
+PASSES = 8
+RESOLUTION = 1e-3  # of the supply's part, the least change of a state that ageing was found to make
+GROUNDS = ("vss", "vdd")
 
 
 def template(name):
@@ -146,34 +161,230 @@ def capacitance_values(setup, arc, values):
     return {"rise_capacitance": -values["charge_rise"] / setup.vdd, "fall_capacitance": values["charge_fall"] / setup.vdd}
 
 
-def _instances(setup, vectors, own_supply):
-    """One instance of the cell a vector, each with its own input sources and, for leakage, its own supply."""
-    lines, prints, measures = [], [], []
-    for at, levels in vectors:
-        supply = f"vdd_{at}" if own_supply else "vdd"
-        if own_supply:
-            lines.append(f"vvdd_{at} vdd_{at} 0 {setup.vdd:g}")
-        lines += [f"v{node(pin)}_{at} {node(pin)}_{at} 0 {setup.vdd * level:g}" for pin, level in levels.items()]
-        nodes = [supply if port.upper() == "VDD" else "vss" if port.upper() == "VSS" else f"{node(port)}_{at}" for port in setup.ports]
-        lines.append(f"x{at} {' '.join(nodes)} {setup.cell}")
-        prints += [f"let out_{at} = v({node(setup.output)}_{at})", f"print out_{at}"]
-        measures.append(f"out_{at}")
-        if own_supply:
-            prints += [f"let leak_{at} = -i(vvdd_{at}) * {setup.vdd:g}", f"print leak_{at}"]
-            measures.append(f"leak_{at}")
-    return "\n".join(lines), "\n".join(prints), measures
+def operating_point_netlist(setup):
+    """The cell's netlist for the .op and dc decks, written beside the other with every resistor under FLOOR_OHMS
+    raised to it. The kit's micro-ohm resistors round the currents through them to tens of picoamperes, so Newton
+    stalls and leakage drowns, while at DC the raised resistors drop under a nanovolt."""
+    source = Path(setup.netlist)
+    target = source.parent / "operating_point" / source.name
+    lines = []
+    for number, line in enumerate(source.read_text().splitlines(), 1):
+        words = line.split()
+        if words and words[0][0] in "rR":
+            if len(words) != 4:
+                raise UcalError(f"{source} line {number}: a resistor needs two nodes and a value: {line.strip()}")
+            try:
+                ohms = float(words[3])
+            except ValueError:
+                raise UcalError(f"{source} line {number}: cannot read the resistance {words[3]}") from None
+            if ohms < FLOOR_OHMS:
+                line = " ".join(words[:3] + [f"{FLOOR_OHMS:g}"])
+        lines.append(line)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    text = f"* resistors under {FLOOR_OHMS:g} ohm raised to it, for operating points\n" + "\n".join(lines) + "\n"
+    if not target.exists() or target.read_text() != text:
+        target.write_text(text)
+    return target
 
 
-def truth_job(setup, vectors):
-    """Every vector in one operating point, since only the output's level is read."""
-    instances, prints, measures = _instances(setup, list(enumerate(vectors)), own_supply=False)
-    fields = setup.common | {"count": len(vectors), "instances": instances, "prints": prints}
+def internal_nets(setup, path):
+    """The cell's nets that neither an input nor a supply is on, each as the transistor drains, gates and sources on
+    it, with the output port on the output's net. The layout's resistors join nodes into a net."""
+    lines = netlists.read_kit(path).get(setup.cell)
+    if lines is None:
+        raise UcalError(f"{path} has no subcircuit {setup.cell}")
+    ports = {port.lower() for port in setup.ports}
+    fixed = ports - {node(setup.output)}
+    owner = {}
+
+    def root(name):
+        while owner.setdefault(name, name) != name:
+            name = owner[name]
+        return name
+
+    terminals = []
+    for words in (line.lower().split() for line in lines[1:]):
+        if not words or words[0].startswith((".", "*")):
+            continue
+        if words[0][0] == "n":
+            if len(words) < 5:
+                raise UcalError(f"{path}: transistor {words[0]} of {setup.cell} has fewer than four terminals")
+            terminals += words[1:4]
+        elif words[0][0] == "x":
+            joined = [word for word in words[1:-1] if "=" not in word and word != "vss"]
+            for name in joined[1:]:
+                owner[root(name)] = root(joined[0])
+    nets = {}
+    for name in terminals + [node(setup.output)]:
+        if name not in fixed:
+            nets.setdefault(root(name), [])
+            if name not in nets[root(name)]:
+                nets[root(name)].append(name)
+    found = [members for key, members in nets.items() if not any(root(port) == key for port in fixed)]
+    if not found:
+        raise UcalError(f"{path}: {setup.cell} has no internal net")
+    return found
+
+
+def checked_vectors(count):
+    """Indices of the vectors that are also run from every starting state: all of them, or a fixed sample of CHECKED."""
+    if count <= CHECKED:
+        return list(range(count))
+    return sorted(random.Random(0).sample(range(count), CHECKED))
+
+
+def _inputs(setup):
+    return "\n".join(f"v{node(pin)} {node(pin)} 0 0" for pin in setup.inputs)
+
+
+def _alter(setup, vector, ground=0.0):
+    return [f"alter v{node(pin)} {ground + setup.vdd * bit:g}" for pin, bit in vector.items()]
+
+
+def _results(names, count):
+    """Control lines that make the results plot's vectors, and those that print each of their entries as a measure."""
+    made = [f"let {name} = vector({count})" for name in names]
+    printed = [line for name in names for at in range(count) for line in (f"let {name}_{at} = {name}[{at}]", f"print {name}_{at}")]
+    return made, printed, [f"{name}_{at}" for name in names for at in range(count)]
+
+
+def truth_job(setup):
+    """One operating point a vector, each solved on its own."""
+    everything = vectors(setup.inputs)
+    made, prints, measures = _results(["out"], len(everything))
+    runs = []
+    for at, vector in enumerate(everything):
+        runs += [*_alter(setup, vector, -setup.vdd), "op", f"let unknown1.out[{at}] = v({node(setup.output)}) - v(vss)", "destroy"]
+    fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "count": len(everything),
+                             "inputs": _inputs(setup), "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
     return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
 
 
-def leakage_job(setup, at, vector):
-    """The supply's power in one vector. Each vector runs alone, because the tight current tolerance that leakage
-    needs keeps ngspice from converging on sixteen instances at once."""
-    instances, prints, measures = _instances(setup, [(at, vector)], own_supply=True)
-    fields = setup.common | {"when": term(setup.inputs, vector), "instances": instances, "prints": prints, "options": OPERATING_POINT}
-    return Job(f"{setup.stem}.leakage.{at}", template("leakage").format(**fields), measures)
+def storage_job(setup):
+    """Checked vectors, each pulled to every starting state and released by a dc sweep. A starting state puts every
+    other internal net at one level and the rest at the other. A cell that holds state settles at the level its start
+    implies, while a combinational cell settles at its one solution from any start."""
+    netlist = operating_point_netlist(setup)
+    out = node(setup.output)
+    pulls = []
+    for net, members in enumerate(internal_nets(setup, netlist)):
+        for name in members:
+            target = f"xdut.{name}" if name != out else name
+            pulls.append(f"bpull{len(pulls)} {target} 0 i = (1 - v(release)) * pow(10, -{PULL_DECADES} * v(release)) "
+                         f"* (v({target}) - v({('even', 'odd')[net % 2]}))")
+    everything = vectors(setup.inputs)
+    checked = checked_vectors(len(everything))
+    names = [f"{kind}{start}" for start in range(len(STARTS)) for kind in ("level", "points")]
+    made, prints, measures = _results(names, len(checked))
+    runs = []
+    for index, at in enumerate(checked):
+        runs += _alter(setup, everything[at], -setup.vdd)
+        for start, (even, odd) in enumerate(STARTS):
+            runs += [f"alter veven {setup.vdd * (even - 1):g}", f"alter vodd {setup.vdd * (odd - 1):g}", f"dc vrelease 0 1 {1 / RELEASE_STEPS:g}",
+                     f"let unknown1.level{start}[{index}] = v({out})[length(v({out})) - 1] + {setup.vdd:g}",
+                     f"let unknown1.points{start}[{index}] = length(v({out}))", "destroy"]
+    fields = setup.common | {"netlist": netlist, "options": OPERATING_POINT, "count": len(checked), "starts": len(STARTS),
+                             "inputs": _inputs(setup), "pulls": "\n".join(pulls), "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
+    return Job(f"{setup.stem}.storage", template("storage").format(**fields), measures)
+
+
+def truth_values(setup, values):
+    """(table, misses): the truth table, and each output that stood between the rails."""
+    table, misses = [], []
+    for at, vector in enumerate(vectors(setup.inputs)):
+        found = level(values[f"out_{at}"], setup.vdd)
+        if found is None:
+            misses.append(f"{setup.output} stands at {values[f'out_{at}']:.3g} V for {term(setup.inputs, vector)}")
+        table.append((vector, {setup.output: found}))
+    return table, misses
+
+
+def storage_values(setup, table, values):
+    """(held, misses): why the cell holds state, or None, and the releases that did not end at a level."""
+    held, misses = None, []
+    for index, at in enumerate(checked_vectors(len(table))):
+        vector, outputs = table[at]
+        state = term(setup.inputs, vector)
+        levels = {outputs[setup.output]}
+        for start in range(len(STARTS)):
+            points, volts = values[f"points{start}_{index}"], values[f"level{start}_{index}"]
+            if points != RELEASE_STEPS + 1:
+                misses.append(f"the release from starting state {start} stopped after {points:g} points for {state}")
+                continue
+            levels.add(level(volts, setup.vdd))
+            if level(volts, setup.vdd) is None:
+                misses.append(f"{setup.output} stands at {volts:.3g} V for {state} from starting state {start}")
+        if held is None and {0, 1} <= levels:
+            held = f"{setup.output} settles at 0 and at 1 for {state} from different starting states, so {setup.cell} holds state"
+    return held, misses
+
+
+@dataclasses.dataclass(frozen=True)
+class Leakage:
+    """One state's leakage in watts: from the supply, from the inputs held high, and the spread of its Newton passes."""
+
+    vector: dict
+    supply: float
+    pins: float
+    spread: float
+
+    @property
+    def total(self):
+        return self.supply + self.pins
+
+
+def leakage_job(setup, states):
+    """Every state's leakage, solved twice from scratch: with ground at VSS, reading the supply as the current back
+    through VSS less that into the inputs, and with ground at VDD, reading the supply at VDD. A source at 0 V is read
+    to the last bit, while one at the supply's level is read only to the rounding of the nodes near it. Each solve is a
+    dc sweep of PASSES points on a source that no element sees, so it gets PASSES - 1 Newton passes more."""
+    vdd = setup.vdd
+    names = [f"{kind}_{ground}" for ground in GROUNDS for kind in ("supply", "spread", "pins", "out", "passes")]
+    made, prints, measures = _results(names, len(states))
+    base = {"vss": 0.0, "vdd": -vdd}
+    supply = {"vdd": "-i(vvdd)", "vss": " + ".join(["i(vvss)"] + [f"i(v{node(pin)})" for pin in setup.inputs])}
+    runs = []
+    for at, vector in enumerate(states):
+        high = " + ".join(f"i(v{node(pin)})" for pin, bit in vector.items() if bit)
+        runs += _alter(setup, vector)
+        for ground in GROUNDS:
+            runs += [f"alter vbase {base[ground]:g}", f"dc vpass 1 {PASSES} 1", f"let supply = {vdd:g} * ({supply[ground]})",
+                     f"let pins = -{vdd:g} * ({high})" if high else "let pins = 0 * v(pass)"]
+            figures = {"supply": "mean(supply)", "spread": "vecmax(supply) - vecmin(supply)", "pins": "mean(pins)",
+                       "out": f"mean(v({node(setup.output)}) - v(vss))", "passes": "length(supply)"}
+            runs += [f"let unknown1.{kind}_{ground}[{at}] = {value}" for kind, value in figures.items()] + ["destroy"]
+    inputs = "\n".join(f"v{node(pin)} {node(pin)} base 0" for pin in setup.inputs)
+    fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "count": len(states),
+                             "inputs": inputs, "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
+    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures)
+
+
+def leakage_values(setup, table, values):
+    """(leakages, misses). Each state takes the ground whose passes spread least, and the two grounds must agree."""
+    found, misses = [], []
+    for at, (vector, outputs) in enumerate(table):
+        state = term(setup.inputs, vector)
+        runs = {}
+        for ground in GROUNDS:
+            if values[f"passes_{ground}_{at}"] != PASSES:
+                misses.append(f"{values[f'passes_{ground}_{at}']:g} of {PASSES} Newton passes ran when {state}, ground at {ground.upper()}")
+                continue
+            volts = values[f"out_{ground}_{at}"]
+            if level(volts, setup.vdd) != outputs[setup.output]:
+                misses.append(f"{setup.output} stood at {volts:.3g} V when {state}, ground at {ground.upper()}, not at its truth-table level")
+                continue
+            runs[ground] = Leakage(vector, values[f"supply_{ground}_{at}"], values[f"pins_{ground}_{at}"], values[f"spread_{ground}_{at}"])
+        if len(runs) < len(GROUNDS):
+            continue
+        best, other = sorted(runs.values(), key=lambda run: run.spread)
+        if best.supply <= 0 or best.total <= 0:
+            misses.append(f"the supply gives {best.supply:.4g} W and the inputs {best.pins:.4g} W when {state}")
+            continue
+        if best.spread > RESOLUTION * best.supply:
+            misses.append(f"the supply's passes spread over {best.spread:.3g} W, more than {RESOLUTION:g} of {best.supply:.4g} W, when {state}")
+            continue
+        if abs(best.total - other.total) > best.spread + other.spread + RESOLUTION * best.supply:
+            misses.append(f"the two grounds give {runs['vss'].total:.5g} W and {runs['vdd'].total:.5g} W when {state}")
+            continue
+        found.append(best)
+    return found, misses

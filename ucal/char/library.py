@@ -56,17 +56,20 @@ def cell_group(library, cell):
                                    "total_output_net_capacitance", [f"{load / head.capacitance:g}" for load in cell.loads]))
     body = library.add(group("cell", setup.cell))
     body.add(simple("area", f"{cell.area:.6g}"))
-    watts = [power for _, power in cell.leakage]
+    watts = [state.total for state in cell.leakage]
+    if not watts:
+        raise UcalError(f"{setup.cell}: no leakage state")
     body.add(measured("cell_leakage_power", sum(watts) / len(watts) / head.leakage_power))
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         supply = body.add(group("pg_pin", pin))
         supply.add(simple("pg_type", kind))
         supply.add(simple("voltage_name", pin, quoted=True))
-    for vector, power in cell.leakage:
-        state = body.add(group("leakage_power"))
-        state.add(simple("when", term(setup.inputs, vector), quoted=True))
-        state.add(measured("value", power / head.leakage_power))
-        state.add(simple("related_pg_pin", "VDD"))
+    # each state's power from the supply and the inputs together
+    for state in cell.leakage:
+        entry = body.add(group("leakage_power"))
+        entry.add(simple("when", term(setup.inputs, state.vector), quoted=True))
+        entry.add(measured("value", state.total / head.leakage_power))
+        entry.add(simple("related_pg_pin", "VDD"))
     for pin in setup.inputs:
         entry = body.add(group("pin", pin))
         entry.add(simple("direction", "input"))

@@ -29,8 +29,9 @@ class Cell:
     arcs: list = dataclasses.field(default_factory=list)
     tables: dict = dataclasses.field(default_factory=dict)  # (arc, kind) -> {(slew, load): seconds}
     capacitance: dict = dataclasses.field(default_factory=dict)  # pin -> {rise_capacitance: [farads of each state], ...}
-    leakage: list = dataclasses.field(default_factory=list)  # [(vector, watts)]
+    leakage: list = dataclasses.field(default_factory=list)  # [decks.Leakage], one a state
     misses: list = dataclasses.field(default_factory=list)
+    refused: str | None = None  # why the cell is not characterised, for its kind
 
 
 def prepare(release, entry, corner, view, build):
@@ -73,25 +74,50 @@ class Tally:
         self.failed += result.error is not None
 
 
-def _truth(cells, pool, progress):
-    jobs = [decks.truth_job(cell.setup, logic.vectors(cell.setup.inputs)) for cell in cells]
+def truth_tables(cells, pool, progress=None):
+    """The truth table of each cell, or why it is refused: no input, or an output that holds state."""
+    runnable = []
+    for cell in cells:
+        if cell.setup.inputs:
+            runnable.append(cell)
+        else:
+            cell.refused = f"{cell.setup.cell} has no input"
+    jobs = [job for cell in runnable for job in (decks.truth_job(cell.setup), decks.storage_job(cell.setup))]
+    results = pool.run(jobs, progress)
+    for cell, truth, storage in zip(runnable, results[0::2], results[1::2]):
+        if truth.error or storage.error:
+            cell.misses += [f"{what}: {result.error}" for what, result in (("truth table", truth), ("storage check", storage)) if result.error]
+            continue
+        cell.table, misses = decks.truth_values(cell.setup, truth.values)
+        held, unsettled = decks.storage_values(cell.setup, cell.table, storage.values)
+        if held:
+            cell.refused = held
+            continue
+        cell.misses += [f"truth table: {miss}; see {truth.deck_path}" for miss in misses]
+        cell.misses += [f"storage check: {miss}; see {storage.deck_path}" for miss in unsettled]
+        if cell.misses:
+            continue
+        try:
+            cell.function = logic.function(cell.setup.inputs, cell.table, cell.setup.output)
+            cell.arcs = logic.arcs(cell.setup.inputs, cell.table, cell.setup.output)
+        except UcalError as error:
+            cell.misses.append(f"truth table: {error}")
+
+
+def leakages(cells, pool, progress=None):
+    """Each state's leakage from the supply and from the inputs, for cells with a truth table."""
+    jobs = [decks.leakage_job(cell.setup, [vector for vector, _ in cell.table]) for cell in cells]
     for cell, result in zip(cells, pool.run(jobs, progress)):
         if result.error:
-            cell.misses.append(f"truth table: {result.error}")
+            cell.misses.append(f"leakage: {result.error}")
             continue
-        setup, vectors = cell.setup, logic.vectors(cell.setup.inputs)
-        for at, vector in enumerate(vectors):
-            found = logic.level(result.values[f"out_{at}"], setup.vdd)
-            if found is None:
-                cell.misses.append(f"truth table: {setup.output} stands at {result.values[f'out_{at}']:.3g} V for {logic.term(setup.inputs, vector)}")
-            cell.table.append((vector, {setup.output: found}))
-        if not cell.misses:
-            cell.function = logic.function(setup.inputs, cell.table, setup.output)
-            cell.arcs = logic.arcs(setup.inputs, cell.table, setup.output)
+        cell.leakage, misses = decks.leakage_values(cell.setup, cell.table, result.values)
+        cell.misses += [f"leakage: {miss}; see {result.deck_path}" for miss in misses]
 
 
 def _measure(cells, pool, progress):
     """Every delay, slew, capacitance and leakage figure of the cells, rerunning points whose output had not settled."""
+    leakages(cells, pool, progress)
     pending = []
     for cell in cells:
         for arc in cell.arcs:
@@ -100,7 +126,6 @@ def _measure(cells, pool, progress):
         jobs = [decks.delay_job(cell.setup, arc, slew, load, attempt) for cell, arc, slew, load in pending]
         if attempt == 0:
             jobs += [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
-            jobs += [decks.leakage_job(cell.setup, at, vector) for cell in cells for at, (vector, _) in enumerate(cell.table)]
         results = pool.run(jobs, progress)
         unsettled = []
         for (cell, arc, slew, load), result in zip(pending, results):
@@ -116,9 +141,7 @@ def _measure(cells, pool, progress):
             for kind, value in found.items():
                 cell.tables.setdefault((arc, kind), {})[slew, load] = value
         if attempt == 0:
-            rest = results[len(pending):]
-            _capacitances(cells, rest[:sum(len(cell.arcs) for cell in cells)])
-            _leakages(cells, rest[sum(len(cell.arcs) for cell in cells):])
+            _capacitances(cells, results[len(pending):])
         pending = unsettled
         if not pending:
             break
@@ -140,23 +163,6 @@ def _capacitances(cells, results):
                 cell.capacitance.setdefault(arc.pin, {}).setdefault(kind, []).append(farads)
 
 
-def _leakages(cells, results):
-    results = iter(results)
-    for cell in cells:
-        for at, (vector, outputs) in enumerate(cell.table):
-            result, state = next(results), logic.term(cell.setup.inputs, vector)
-            if result.error:
-                cell.misses.append(f"leakage when {state}: {result.error}")
-                continue
-            level = logic.level(result.values[f"out_{at}"], cell.setup.vdd)
-            if level != outputs[cell.setup.output]:
-                cell.misses.append(f"leakage: {cell.setup.output} stood at {result.values[f'out_{at}']:.3g} V when {state}")
-            watts = result.values[f"leak_{at}"]
-            if watts <= 0:
-                cell.misses.append(f"leakage: the supply takes no power ({watts:.4g} W) when {state}")
-            cell.leakage.append((vector, watts))
-
-
 def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None):
     """Write one Liberty file a cell for the view and corner. Returns {cell: [misses]} of the cells left out."""
     build = Path(build)
@@ -174,15 +180,15 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         except UcalError as error:
             left_out[entry.name] = [str(error)]
     pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
-    _truth(prepared, pool, progress)
-    good = [cell for cell in prepared if not cell.misses]
+    truth_tables(prepared, pool, progress)
+    good = [cell for cell in prepared if not cell.misses and not cell.refused]
     _measure(good, pool, progress)
     out = Path(out or build / "lib" / view)
     out.mkdir(parents=True, exist_ok=True)
     for cell in prepared:
         target = out / f"{cell.entry.name}.{corner.name}.lib"
-        if cell.misses:
-            left_out[cell.entry.name] = cell.misses
+        if cell.refused or cell.misses:
+            left_out[cell.entry.name] = [cell.refused] if cell.refused else cell.misses
             target.unlink(missing_ok=True)
             continue
         library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", cell.header)

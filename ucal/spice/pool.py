@@ -19,8 +19,10 @@ _NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
 _MEASURE = re.compile(r"^[^\sA-Z=]+$")
 _VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
 _FAILED = re.compile(r"^\s*(?:([^\s=]+)\s+failed!|error:\s*measure\s+([^\s:]+))", re.IGNORECASE)
+# A singular matrix is not listed: ngspice warns of one and then reorders or steps gmin, and a solve that still
+# fails ends in an error line.
 _ERRORS = re.compile(
-    r"^\s*error\b|timestep too small|singular matrix|simulation\(s\) aborted"
+    r"^\s*error\b|timestep too small|simulation\(s\) aborted"
     r"|unable to open input file|no such command|is not a valid .*line",
     re.IGNORECASE,
 )
