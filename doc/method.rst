@@ -17,12 +17,102 @@ from the kit's LEF, and the supply, temperature, units and thresholds from the h
 Logic and arcs
 --------------
 
-The truth table comes from one ``.op`` run with one instance of the cell for each input vector. An output more than
-10% of the supply away from both rails is an error. The function string is a sum of prime implicants. There is one
-timing arc for each input and each state of the other inputs in which that input moves the output, with ``when``
-naming the state and ``timing_sense`` read from the direction of the change. For example, AOI22xp5 has twelve arcs,
+The truth table comes from one operating point for each input vector, each solved on its own on a single instance of
+the cell (see Operating points). An output more than 10% of the supply away from both rails is an error. The
+function string is a sum of prime implicants. There is one timing arc for each input and each state of the other
+inputs in which that input moves the output, with ``when`` naming the state and ``timing_sense`` read from the
+direction of the change. For example, AOI22xp5 has twelve arcs,
 three on each input, all negative unate, and XNOR2xp5 has four, of which the two with the other input high are
 positive unate.
+
+Operating points
+----------------
+
+The truth table, the storage check and the leakage are ``.op`` and ``dc`` runs, each a ``.control`` loop over the
+input vectors of one cell in one ngspice process. Each vector's operating point is solved from scratch, and nothing
+but the input sources changes between vectors. The option line is ``klu pivrel=0.1`` at ngspice's default
+tolerances, and ngspice starts each operating point with gmin stepping, because its first plain Newton pass meets a
+singular matrix in most cells of the kit.
+
+The decks include a copy of the cell's netlist, ``build/netlists/tt/operating_point/CELL.sp``, in which every
+resistor under 1 ohm is raised to 1 ohm. The kit's netlists hold resistors down to 10 micro-ohm (251 of them in
+each flavour, two of them in BUFx2), and ngspice rounds the current through such a resistor to tens of
+picoamperes, so Newton stalls and the leakage is lost. The leakage of BUFx2 on the kit's netlist did not converge at
+an ``abstol`` of 1e-15 and settled with its output at 0.124 V at 1e-13, and on the raised copy it converges at the
+default tolerances. At DC the raised resistors carry picoamperes and drop less
+than a nanovolt. Transient decks use the netlist as extracted.
+
+A cell that holds state is found before any transient runs. For up to 16 input vectors (all of them in a cell of up
+to four inputs, and a fixed sample in a larger one), the cell is also solved from four starting states. A starting
+state pulls every internal net through 1 S toward one rail or the other (every net to VSS, every net to VDD, and the
+two alternating patterns), and a ``dc`` sweep then fades the pull by twelve decades to nothing in 40 steps. A
+combinational cell settles at its one solution from every start. A cell whose output settles at 0 from one start
+and at 1 from another, or at a level other than its truth table's, holds state, and it is refused with the vector
+and the two levels named, for example "QN settles at 0 and at 1 for !CLK & !D from different starting states, so
+DFFHQNx1_ASAP7_75t_R holds state". Neither the truth table nor the storage check may fall back on ngspice's
+transient operating point, so a vector that gmin and source stepping cannot solve leaves its cell out. A cell with
+no input is refused as well.
+
+Each state's leakage is the power that its sources deliver: the supply's current times VDD, plus the current into
+every input held high times VDD (an input held low delivers none). The two parts are kept apart on the characterised
+cell, and the Liberty value is their sum. We read the currents with care, because the model's source and drain
+resistances of 1 milliohm round the current of a node near a rail that is not ground to about 0.11 pA a step (the
+steps of about 0.23 pA in the VDD current of AOI22xp5 that the design review found are two of these). A node at
+0 V, though, is read to the last bit. Each state is therefore solved twice, once with ground at VSS, where the supply
+is read as the current back through VSS less that into the inputs, and once with ground at VDD, where it is read at
+VDD. Each solve is a ``dc`` sweep of eight points of a source that no element sees, so the solution gets seven Newton
+passes more, and the spread of the supply's current over the eight points is kept with the state. The state takes
+the ground whose passes spread least. A state is a miss when its output stands away from its truth-table level in
+either run, when the spread is above 0.1% of the supply's part (the least change that ageing was found to make in a
+state), or when the two grounds differ by more than their two spreads and that 0.1%. The leakage runs may fall back
+on ngspice's transient operating point, and these checks judge the state it settles in.
+
+We measured the resolution on 2026-12-20 with ``truth_tables`` and then ``leakages`` of ``ucal/char/run.py`` at
+commit 870afbb, on two workers, for every single-output cell of ``asap7sc7p5t_28_R.sp``. The table gives the spread of
+the chosen ground's eight points, as a share of the state's supply part, and the difference between the two grounds'
+figures, which are solved apart and must not differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - States
+     - Spread, median
+     - Spread, worst
+     - Grounds apart, median
+     - Grounds apart, worst
+   * - BUFx2_ASAP7_75t_R
+     - 2
+     - below 0.0001%
+     - below 0.0001%
+     - 0.0003%
+     - 0.0003%
+   * - AOI22xp5_ASAP7_75t_R
+     - 16
+     - 0.0055%
+     - 0.025% (0.010 pW)
+     - 0.008%
+     - 0.062%
+   * - OAI22xp5_ASAP7_75t_R
+     - 16
+     - 0.0057%
+     - 0.018% (0.013 pW)
+     - 0.002%
+     - 0.19%
+   * - every cell that reached the leakage run
+     - 4674
+     - 0.0064%
+     - 0.37% (99% of states under 0.046%)
+     - 0.0085%
+     - 1.2% at the 99th percentile
+
+So a state's leakage is resolved to about 0.01%, ten times finer than the 0.1% to 1.4% by which ageing moves the
+states of AOI22xp5, and the spread kept with each state gives the aged invariant its tolerance. With every input of
+OAI22xp5 high the supply gives 23.618 pW and the inputs 4.686 pW, so the Liberty value is 28.304 pW. The inputs' share
+of a state's leakage was 3.2% at the median and 57% at most over the same run.
+
+The truth tables took 312 s and the leakage 278 s of that run, 77 ms of one core a vector for the truth table and
+the storage check together and 118 ms a state for the leakage.
 
 Decks
 -----
@@ -41,9 +131,11 @@ The templates in ``ucal/decks/`` are plain ngspice text with ``{placeholders}``.
      - the charge into the pin over a rising and a falling swing, the other inputs at the arc's state, divided by
        the supply
    * - ``truth.sp``
-     - the output's level for every input vector
+     - the output's level for every input vector, one operating point each
+   * - ``storage.sp``
+     - the output's level after a release from each starting state, for up to 16 vectors
    * - ``leakage.sp``
-     - the supply's power for every input vector, each instance on a supply of its own
+     - the supply's and the high inputs' power for every input vector, with ground at VSS and at VDD
 
 The input is a straight ramp. Its length over the whole swing is the slew times ``slew_derate_from_library``,
 divided by the share of the swing between the slew thresholds, so a 20 ps slew between 10% and 90% is a 25 ps ramp.
@@ -73,7 +165,7 @@ Liberty
 Each table group names a ``lu_table_template`` that carries its index, so the index is written once a grid. Input
 pins carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, each the largest over the arc states of
 the pin (``capacitance`` is the mean of the other two). There is one ``leakage_power`` group for each input vector,
-and ``cell_leakage_power`` is their mean. Measured values are stored to five significant digits.
+whose value is the power from the supply and the inputs together, and ``cell_leakage_power`` is their mean. Measured values are stored to five significant digits.
 
 Each cell is written as a whole library, named ``ucal_fresh_tt_CELL``, to ``build/lib/fresh/CELL.tt.lib``, and
 ``make`` merges the files into ``build/lib/ucal_fresh_tt.lib``.
