@@ -282,7 +282,7 @@ def failing(monkeypatch, part):
 
 
 @pytest.mark.parametrize("part, reason", [(".truth", "truth table: planted failure"), (".delay.", "A to Y when 1: planted failure"),
-                                          (".leakage.", "leakage when "), (".capacitance.", "capacitance of A")])
+                                          (".leakage", "leakage: planted failure"), (".capacitance.", "capacitance of A")])
 def test_a_failed_run_keeps_no_old_file(small, tmp_path, shared_cache, monkeypatch, part, reason):
     failing(monkeypatch, part)
     build = build_with(tmp_path, shared_cache)
