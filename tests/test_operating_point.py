@@ -134,7 +134,7 @@ def test_an_output_that_agrees_from_every_start_holds_no_state(release, tmp_path
 @pytest.mark.parametrize("table, other", [(INVERTER_TABLE, 0.0), ([({"A": 0}, {"Y": 0}), ({"A": 1}, {"Y": 0})], 0.7)])
 def test_two_levels_from_two_starts_hold_state_in_either_order(release, tmp_path, table, other):
     held, misses = decks.storage_values(inverter_setup(release, tmp_path), table, releases({2: other}))
-    assert held == "Y settles at 0 and at 1 for !A from different starting states, so INVx1_ASAP7_75t_R holds state"
+    assert held == "Y settles at 0 and at 1 for !A from different starting states"
     assert misses == []
 
 
@@ -166,13 +166,25 @@ def test_each_state_takes_the_ground_with_the_smaller_spread_in_either_order(rel
     assert found[1].total == pytest.approx(found[1].supply + 1e-12)
 
 
-def test_leakage_with_the_output_off_its_level_or_passes_cut_short_is_a_miss(release, tmp_path):
+def test_leakage_with_the_output_off_its_level_or_passes_cut_short_at_both_grounds_is_a_miss(release, tmp_path):
     setup = inverter_setup(release, tmp_path)
     found, misses = decks.leakage_values(setup, INVERTER_TABLE, leakage_run(outs=(0.7, 0.124)))
-    assert len(found) == 1 and misses == ["Y stood at 0.124 V when A, ground at VSS, not at its truth-table level",
-                                          "Y stood at 0.124 V when A, ground at VDD, not at its truth-table level"]
+    assert len(found) == 1 and misses == ["no operating point when A: Y stood at 0.124 V with ground at VSS, not at its truth-table level; "
+                                          "Y stood at 0.124 V with ground at VDD, not at its truth-table level"]
     found, misses = decks.leakage_values(setup, INVERTER_TABLE, leakage_run(passes=decks.PASSES - 1))
-    assert found == [] and len(misses) == 4 and misses[0] == f"{decks.PASSES - 1} of {decks.PASSES} Newton passes ran when !A, ground at VSS"
+    assert found == [] and len(misses) == 2
+    assert misses[0] == (f"no operating point when !A: {decks.PASSES - 1} of {decks.PASSES} Newton passes ran with ground at VSS; "
+                         f"{decks.PASSES - 1} of {decks.PASSES} Newton passes ran with ground at VDD")
+
+
+@pytest.mark.parametrize("failed, kept", [("vss", "vdd"), ("vdd", "vss")])
+def test_a_state_that_one_ground_cannot_solve_takes_the_other(release, tmp_path, failed, kept):
+    values = leakage_run()
+    for at in range(2):
+        values[f"passes_{failed}_{at}"] = 0.0
+    found, misses = decks.leakage_values(inverter_setup(release, tmp_path), INVERTER_TABLE, values)
+    assert misses == []
+    assert [state.supply for state in found] == [30e-12 + (1e-14 if kept == "vdd" else 0)] * 2
 
 
 def test_a_supply_that_gives_no_power_is_a_miss(release, tmp_path):
@@ -228,7 +240,7 @@ def test_a_flip_flop_is_refused_by_name_and_a_combinational_cell_in_the_same_run
     left_out = run.characterise(small, "fresh", "tt", tmp_path)
     assert list(left_out) == ["DFFHQNx1_ASAP7_75t_R"]
     [reason] = left_out["DFFHQNx1_ASAP7_75t_R"]
-    assert reason.startswith("QN settles at 0 and at 1 for ") and reason.endswith("so DFFHQNx1_ASAP7_75t_R holds state")
+    assert reason.startswith("DFFHQNx1_ASAP7_75t_R: refused, it holds state (QN settles at 0 and at 1 for ") and reason.endswith(" from different starting states)")
     assert not (tmp_path / "lib" / "fresh" / "DFFHQNx1_ASAP7_75t_R.tt.lib").exists()
     written = parse_file(tmp_path / "lib" / "fresh" / "INVx1_ASAP7_75t_R.tt.lib").groups("cell")[0]
     assert written.find("pin", "Y").get("function") == "!A"

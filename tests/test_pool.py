@@ -214,6 +214,20 @@ def test_unknown_command_fails_despite_exit_code_zero(pool, tmp_path):
     assert entries(tmp_path / "cache") == []
 
 
+def test_a_deck_whose_parts_are_judged_by_its_measures_passes_an_error_line(pool, tmp_path):
+    [result] = pool.run([Job("divider.parts", case("unknown_command.sp"), ["v(out)"], parts_judged=True)])
+    assert result.error is None and result.values["v(out)"] == pytest.approx(0.5)
+    assert len(entries(tmp_path / "cache")) == 1
+
+
+def test_a_deck_whose_parts_are_judged_still_fails_on_a_missing_measure_or_exit_code(pool, tmp_path):
+    missing, broken = pool.run([Job("divider.parts.missing", case("unknown_command.sp"), ["v(in)", "v(out)"], parts_judged=True),
+                                Job("divider.parts.bad", case("bad_line.sp"), ["v(out)"], parts_judged=True)])
+    assert_failed(missing, "measure v(in) missing")
+    assert_failed(broken, "exit code 1")
+    assert entries(tmp_path / "cache") == []
+
+
 def test_missing_include_fails(pool, tmp_path):
     [result] = pool.run([Job("divider.absent", case("missing_include.sp", cases=CASES), ["v(out)"])])
     assert_failed(result, "absent.inc")

@@ -391,8 +391,10 @@ def test_ctrl_c_kills_the_ngspice_runs_still_going(tmp_path, monkeypatch):
     real = subprocess.Popen
 
     def recording(*args, **kwargs):
-        started.append(real(*args, **kwargs))
-        return started[-1]
+        process = real(*args, **kwargs)
+        if "-b" in process.args:
+            started.append(process)
+        return process
 
     monkeypatch.setattr(subprocess, "Popen", recording)
     short = Job("rc.short", (CASES / "spice" / "rc.sp").read_text().replace("@R@", "1000"), ["delay", "final"])

@@ -123,7 +123,7 @@ def clashing(monkeypatch):
         return dataclasses.replace(job, deck=f"{title}\nvclash vss 0 0.1\n{rest}")
 
     def patched(self, jobs, progress=None):
-        jobs = [clash(job) if job.name.startswith(f"{INVERTER}.") and ".leakage." in job.name else job for job in jobs]
+        jobs = [clash(job) if job.name == f"{INVERTER}.fresh.leakage" else job for job in jobs]
         return real(self, jobs, progress)
 
     monkeypatch.setattr(Pool, "run", patched)
@@ -132,13 +132,13 @@ def clashing(monkeypatch):
 def test_a_failed_cell_off_the_pending_list_fails_the_sweep(tmp_path, clashing, capsys):
     assert sweep_command(tmp_path, pending_list(tmp_path, "ucal:miss:sweep/INVx11_ASAP7_75t_R"), INVERTER) == 1
     out, err = capsys.readouterr()
-    assert out.startswith(f"{INVERTER}: failed, leakage when !A: ")
+    assert out.startswith(f"{INVERTER}: failed, leakage: ")
     assert err.splitlines()[-1] == f"ucal: 1 failed cells do not stand on {tmp_path / 'pending'}: {INVERTER}"
 
 
 def test_a_failed_cell_on_the_pending_list_does_not_fail_the_sweep(tmp_path, clashing, capsys):
     assert sweep_command(tmp_path, pending_list(tmp_path, f"ucal:miss:sweep/{INVERTER}"), INVERTER) == 0
-    assert capsys.readouterr().out.startswith(f"{INVERTER}: failed (stands on the pending list), leakage when !A: ")
+    assert capsys.readouterr().out.startswith(f"{INVERTER}: failed (stands on the pending list), leakage: ")
 
 
 def test_a_row_stands_for_the_cell_its_key_names():
@@ -249,6 +249,8 @@ def test_a_cell_whose_output_no_input_moves_fails_alone(tmp_path, monkeypatch):
         for result in results:
             if result.job.name == f"{INVERTER}.fresh.truth":
                 result.values = {name: 0.0 for name in result.values}
+            if result.job.name == f"{INVERTER}.fresh.storage":
+                result.values = {name: 0.0 if name.startswith("level") else value for name, value in result.values.items()}
         return results
 
     monkeypatch.setattr(Pool, "run", constant)

@@ -13,8 +13,13 @@ from .logic import level, term, vectors
 
 # The simulator options that signoff re-simulates with, so that both sides see the same numerics.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-# Operating points keep ngspice's default tolerances; Newton passes, not a tighter abstol, refine the leakage.
-OPERATING_POINT = "klu pivrel=0.1"
+# Operating points. The default gmin of 1 pS to ground at every node leaks 0.7 pA from each node at the rail away
+# from ground, which made the two grounds of a leakage run disagree by up to 8% (AOI321xp33).
+OPERATING_POINT = "klu pivrel=0.1 gmin=1e-18"
+# Leakage also needs a current tolerance below ngspice's 1 pA, or a node between two off transistors stops wherever
+# its currents balance to 1 pA (OA332x1_ASAP7_75t_L settled in two states nearly 80% apart). The model's rounding at
+# the rail away from ground is about 0.1 pA, and at 3e-14 Newton took far longer on the same cells.
+LEAKAGE = f"{OPERATING_POINT} abstol=1e-13"
 FLOOR_OHMS = 1.0
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
@@ -315,7 +320,7 @@ def storage_values(setup, table, values):
             if level(volts, setup.vdd) is None:
                 misses.append(f"{setup.output} stands at {volts:.3g} V for {state} from starting state {start}")
         if held is None and {0, 1} <= levels:
-            held = f"{setup.output} settles at 0 and at 1 for {state} from different starting states, so {setup.cell} holds state"
+            held = f"{setup.output} settles at 0 and at 1 for {state} from different starting states"
     return held, misses
 
 
@@ -354,36 +359,37 @@ def leakage_job(setup, states):
                        "out": f"mean(v({node(setup.output)}) - v(vss))", "passes": "length(supply)"}
             runs += [f"let unknown1.{kind}_{ground}[{at}] = {value}" for kind, value in figures.items()] + ["destroy"]
     inputs = "\n".join(f"v{node(pin)} {node(pin)} base 0" for pin in setup.inputs)
-    fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "count": len(states),
+    fields = setup.common | {"netlist": operating_point_netlist(setup), "options": LEAKAGE, "count": len(states),
                              "inputs": inputs, "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
-    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures)
+    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures, parts_judged=True)
 
 
 def leakage_values(setup, table, values):
-    """(leakages, misses). Each state takes the ground whose passes spread least, and the two grounds must agree."""
+    """(leakages, misses). A state takes the ground whose passes spread least, and where both grounds solved they must agree."""
     found, misses = [], []
     for at, (vector, outputs) in enumerate(table):
         state = term(setup.inputs, vector)
-        runs = {}
+        runs, reasons = {}, []
         for ground in GROUNDS:
             if values[f"passes_{ground}_{at}"] != PASSES:
-                misses.append(f"{values[f'passes_{ground}_{at}']:g} of {PASSES} Newton passes ran when {state}, ground at {ground.upper()}")
+                reasons.append(f"{values[f'passes_{ground}_{at}']:g} of {PASSES} Newton passes ran with ground at {ground.upper()}")
                 continue
             volts = values[f"out_{ground}_{at}"]
             if level(volts, setup.vdd) != outputs[setup.output]:
-                misses.append(f"{setup.output} stood at {volts:.3g} V when {state}, ground at {ground.upper()}, not at its truth-table level")
+                reasons.append(f"{setup.output} stood at {volts:.3g} V with ground at {ground.upper()}, not at its truth-table level")
                 continue
             runs[ground] = Leakage(vector, values[f"supply_{ground}_{at}"], values[f"pins_{ground}_{at}"], values[f"spread_{ground}_{at}"])
-        if len(runs) < len(GROUNDS):
+        if not runs:
+            misses.append(f"no operating point when {state}: {'; '.join(reasons)}")
             continue
-        best, other = sorted(runs.values(), key=lambda run: run.spread)
+        best = min(runs.values(), key=lambda run: run.spread)
         if best.supply <= 0 or best.total <= 0:
             misses.append(f"the supply gives {best.supply:.4g} W and the inputs {best.pins:.4g} W when {state}")
             continue
         if best.spread > RESOLUTION * best.supply:
             misses.append(f"the supply's passes spread over {best.spread:.3g} W, more than {RESOLUTION:g} of {best.supply:.4g} W, when {state}")
             continue
-        if abs(best.total - other.total) > best.spread + other.spread + RESOLUTION * best.supply:
+        if len(runs) == len(GROUNDS) and abs(runs["vss"].total - runs["vdd"].total) > runs["vss"].spread + runs["vdd"].spread + RESOLUTION * best.supply:
             misses.append(f"the two grounds give {runs['vss'].total:.5g} W and {runs['vdd'].total:.5g} W when {state}")
             continue
         found.append(best)

@@ -125,23 +125,17 @@ class Progress:
 
 
 def truth_tables(cells, pool, progress=None):
-    """The truth table of each cell, or why it is refused: no input, or an output that holds state."""
-    runnable = []
-    for cell in cells:
-        if cell.setup.inputs:
-            runnable.append(cell)
-        else:
-            cell.refused = f"{cell.setup.cell} has no input"
-    jobs = [job for cell in runnable for job in (decks.truth_job(cell.setup), decks.storage_job(cell.setup))]
+    """The truth table of each cell, or why it is refused: an output that holds state."""
+    jobs = [job for cell in cells for job in (decks.truth_job(cell.setup), decks.storage_job(cell.setup))]
     results = pool.run(jobs, progress)
-    for cell, truth, storage in zip(runnable, results[0::2], results[1::2]):
+    for cell, truth, storage in zip(cells, results[0::2], results[1::2]):
         if truth.error or storage.error:
             cell.misses += [f"{what}: {result.error}" for what, result in (("truth table", truth), ("storage check", storage)) if result.error]
             continue
         cell.table, misses = decks.truth_values(cell.setup, truth.values)
         held, unsettled = decks.storage_values(cell.setup, cell.table, storage.values)
         if held:
-            cell.refused = held
+            cell.refused = f"{cell.setup.cell}: refused, it holds state ({held})"
             continue
         cell.misses += [f"truth table: {miss}; see {truth.deck_path}" for miss in misses]
         cell.misses += [f"storage check: {miss}; see {storage.deck_path}" for miss in unsettled]

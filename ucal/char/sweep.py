@@ -96,7 +96,7 @@ def _failure(cell):
 def _judged(cell):
     """passed, refused or failed, with the reason, for a cell that went through both kinds of run."""
     if cell.refused:
-        return "refused", cell.refused
+        return "refused", _reason(cell.entry.name, cell.refused)
     if cell.misses:
         return "failed", _failure(cell)
     if len(cell.leakage) != len(cell.table) or not cell.table:

@@ -17,9 +17,9 @@ vpass pass 0 0
 
 * results are printed at the end, as in the truth table
 .control
-* gmin stepping from the start, and ngspice's transient settling where gmin and source stepping fail; the
-* Newton passes, the two grounds and the output level then judge the state it settles in
-optran 0 1 1 100n 10u 0
+* gmin stepping from the start, with no transient fallback, which settled some states of OA332x1 and AOI32xp33
+* in a wrong solution; a state that one ground cannot solve is judged on the other
+optran 0 1 1 0 0 0
 set numdgt=10
 setplot new
 {runs}

@@ -21,9 +21,9 @@ vodd odd 0 0
 
 * results are printed at the end, as in the truth table
 .control
-* gmin stepping from the start, with no transient fallback: an operating point that gmin and source
-* stepping cannot find is a failure
-optran 0 1 1 0 0 0
+* gmin stepping from the start, and ngspice's transient settling where gmin and source stepping fail to find the
+* pulled start (AOI22xp33, HB4xp67, BUFx16f); the release that follows is a dc sweep and never falls back
+optran 0 1 1 100n 10u 0
 setplot new
 {runs}
 setplot unknown1

@@ -34,6 +34,9 @@ class Job:
     name: str
     deck: str
     measures: list[str]
+    # A deck that solves many parts in one run, each with a measure that says whether it ran, keeps going past an
+    # ngspice error in one part; its log's error lines are then left to those measures to judge.
+    parts_judged: bool = False
 
 
 @dataclass
@@ -65,8 +68,8 @@ def ngspice_version(ngspice: str = "ngspice") -> str:
     return run.stdout
 
 
-def read_log(text: str, measures: list[str]) -> tuple[dict[str, float], list[str]]:
-    """Measured values and the problems found in an ngspice log."""
+def read_log(text: str, measures: list[str], errors: bool = True) -> tuple[dict[str, float], list[str]]:
+    """Measured values and the problems found in an ngspice log; with errors False, error lines are not problems."""
     problems: list[str] = []
     printed: dict[str, list[str]] = {}
     failed: set[str] = set()
@@ -79,7 +82,7 @@ def read_log(text: str, measures: list[str]) -> tuple[dict[str, float], list[str
         match = _FAILED.match(line)
         if match:
             failed.add((match.group(1) or match.group(2)).lower())
-        if _ERRORS.search(line):
+        if errors and _ERRORS.search(line):
             # ngspice puts the offending netlist line after "Error on line N ...:"
             shown = line.strip()
             if shown.endswith(":") and number < len(lines):
@@ -239,7 +242,7 @@ class Pool:
             if code is None:
                 return Result(job, None, f"{job.name}: stopped before it ran", False, deck, None)
             text = _read(log).decode("utf-8", errors="replace")
-            values, problems = read_log(text, job.measures)
+            values, problems = read_log(text, job.measures, errors=not job.parts_judged)
             if code != 0:
                 problems.insert(0, f"ngspice exit code {code}")
             if not problems:
