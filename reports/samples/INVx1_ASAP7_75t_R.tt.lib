@@ -36,7 +36,7 @@ library (ucal_fresh_tt_INVx1_ASAP7_75t_R) {
   }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
-    cell_leakage_power : 36.607;
+    cell_leakage_power : 37.101;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -47,12 +47,12 @@ library (ucal_fresh_tt_INVx1_ASAP7_75t_R) {
     }
     leakage_power () {
       when : "!A";
-      value : 35.493;
+      value : 35.405;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 37.721;
+      value : 38.796;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -36,7 +36,7 @@ library (ucal_fresh_tt_NAND2xp5_ASAP7_75t_R) {
   }
   cell (NAND2xp5_ASAP7_75t_R) {
     area : 0.05832;
-    cell_leakage_power : 34.976;
+    cell_leakage_power : 35.87;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -47,22 +47,22 @@ library (ucal_fresh_tt_NAND2xp5_ASAP7_75t_R) {
     }
     leakage_power () {
       when : "!A & !B";
-      value : 21.805;
+      value : 21.767;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 32.628;
+      value : 32.81;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 35.175;
+      value : 36.401;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 50.295;
+      value : 52.5;
       related_pg_pin : VDD;
     }
     pin (A) {
