@@ -94,15 +94,8 @@ def test_a_full_build_folder_ends_in_one_line(tmp_path, capsys, break_writes, pa
     assert not (tmp_path / "build" / "lib" / "fresh" / f"{INVERTER}.tt.lib").exists()
 
 
-def test_a_full_build_folder_at_the_netlist_ends_in_one_line(tmp_path, capsys, monkeypatch):
-    real = Path.write_text
-
-    def writing(path, *args, **kwargs):
-        if "netlists" in path.parts:
-            raise OSError(errno.ENOSPC, FULL)
-        return real(path, *args, **kwargs)
-
-    monkeypatch.setattr(Path, "write_text", writing)
+def test_a_full_build_folder_at_the_netlist_ends_in_one_line(tmp_path, capsys, break_writes):
+    break_writes(OSError(errno.ENOSPC, FULL), f"{INVERTER}.sp")
     one_line(capsys, char(tmp_path), INVERTER, tmp_path / "build" / "netlists", FULL)
 
 

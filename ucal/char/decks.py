@@ -6,6 +6,7 @@ from importlib import resources
 from pathlib import Path
 
 from ..errors import UcalError
+from ..files import make_folder, write_text
 from ..spice import netlist as netlists
 from ..spice.pool import Job
 from .header import Thresholds
@@ -185,10 +186,10 @@ def operating_point_netlist(setup):
             if ohms < FLOOR_OHMS:
                 line = " ".join(words[:3] + [f"{FLOOR_OHMS:g}"])
         lines.append(line)
-    target.parent.mkdir(parents=True, exist_ok=True)
+    make_folder(target.parent)
     text = f"* resistors under {FLOOR_OHMS:g} ohm raised to it, for operating points\n" + "\n".join(lines) + "\n"
     if not target.exists() or target.read_text() != text:
-        target.write_text(text)
+        write_text(target, text)
     return target
 
 

@@ -69,9 +69,8 @@ def operating_point(kit, entry, corner, view, folder):
     macro = read_lef(kit.path(kit.lef, entry.name), entry.name)
     inputs, output = signal_pins(entry.name, ports, macro.directions)
 
-    netlist = Path(folder) / f"{entry.name}.sp"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
+    netlist = make_folder(folder) / f"{entry.name}.sp"
+    write_text(netlist, f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
 
     shipped = shipped_header(kit.path(corner.header, entry.name))
     head = headers.read(shipped, corner.header)
