@@ -141,3 +141,100 @@ Second review
      - There is no wider bound. Every arc is held to 5% or 2 ps at its worst unseen point, and an arc that misses
        leaves its cell out of the scaled view and stands on the list with its error. ``signoff/fresh.toml`` sets no
        ``models.wider``. Not built yet (``ucal:unbuilt:ratio-fit``).
+
+Cases found in use
+------------------
+
+The fresh view was then run as a new user would, on other kit cells and with bad input, and each case below was
+seen to go wrong before its repair. Each row names the tests that hold the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - U1
+     - BUFx2_ASAP7_75t_R was left out: its truth-table ``.op`` returned NaN without the solver option line, and its
+       leakage ``.op`` did not converge at a 1 fA current tolerance and settled in a wrong state at 100 fA.
+     - Every deck carries an option line; the operating points run on ``klu``. The ``.op`` and ``dc`` decks solve
+       one vector at a time on a copy of the netlist whose resistors under 1 ohm are raised to 1 ohm, without gmin
+       to ground, and leakage runs at a current tolerance of 0.1 pA with ground at each rail in turn. The kit sweep
+       runs every cell of the three netlists this way.
+     - ``tests/test_operating_point.py``: ``test_two_buffers_in_one_operating_point_need_the_option_line``,
+       ``test_every_deck_carries_an_option_line``, ``test_the_leakage_of_bufx2_converges_at_its_truth_table_levels``;
+       ``reports/kit_sweep.md``.
+   * - U2
+     - Leakage counted the supply only. OAI22xp5 with every input high draws 23.71 pW from VDD and 28.23 pW from
+       every source, and the input part grows with ageing.
+     - Each state's leakage is the power of the supply and of every input held high, kept as two parts, and the
+       Liberty value is their sum.
+     - ``tests/test_operating_point.py``: ``test_leakage_counts_the_inputs_and_matches_a_lone_instance`` (both parts
+       against a deck with the cell alone, within 0.1%).
+   * - U3
+     - Two ``ucal char`` runs on one build folder shared its run folders, failed each other's jobs and deleted a
+       finished cell's file.
+     - A run holds an ``flock`` on the build folder, which the kernel drops however the run ends. A second
+       ``ucal char`` or ``ucal sweep`` on the same folder is refused in one line and writes or removes nothing.
+     - ``tests/test_safe_runs.py``: ``test_two_runs_on_one_build_folder`` (a second real run started while the
+       first is at its second job), ``test_a_second_run_on_a_busy_build_folder_is_refused_and_deletes_nothing``,
+       ``test_a_killed_run_leaves_no_lock``.
+   * - U4
+     - ``ucal char`` exited 0 with a cell left out, so ``make`` merged what was there, and a cell that failed before
+       simulation kept its old file, which passed check and merge.
+     - ``ucal char`` fails and names every cell left out that does not stand on ``signoff/pending``, and ``make``
+       stops on it. The old file of every cell of a run is removed before its netlist is read. Files are written to
+       a temporary name and renamed, and a killed run resumes from the cache.
+     - ``tests/test_safe_runs.py``: ``test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list``,
+       ``test_make_stops_when_a_cell_is_left_out``, a planted old file in each way out
+       (``test_a_cell_that_fails_before_simulation_keeps_no_old_file``,
+       ``test_a_missing_model_file_keeps_no_old_file``, ``test_a_lef_without_the_cell_keeps_no_old_file``,
+       ``test_a_refused_cell_keeps_no_old_file``, ``test_a_failed_run_keeps_no_old_file`` for truth, delay,
+       capacitance and leakage runs, ``test_a_file_over_the_limit_is_not_kept``),
+       ``test_a_write_that_fails_part_way_keeps_the_old_file`` and
+       ``test_a_killed_run_resumes_from_the_cache_with_the_same_files``.
+   * - U5
+     - ``ucal check`` found no miss in a table whose values were one row short of its index.
+     - Every table's values are held to its index, its own or its template's: rows by columns, or the length of a
+       one-dimensional table.
+     - ``tests/test_check.py``: ``test_values_that_do_not_fit_the_index`` (a row short, a row long, a value missing
+       and one too many), ``test_one_dimensional_table_of_the_wrong_length``,
+       ``test_command_fails_on_a_table_one_row_short``.
+   * - U6
+     - ``ucal lib merge`` joined a 0.77 V, 0 C library to a 0.7 V, 25 C one under the first header.
+     - Merge compares every header attribute by value, the ``voltage_map`` entries by supply and the
+       ``operating_conditions`` groups, and refuses in one line with both values and both files.
+     - ``tests/test_liberty_merge.py``: ``test_differing_condition_either_order`` (each condition, in both orders),
+       ``test_library_at_another_voltage_and_temperature``, ``test_conditions_that_agree_by_value_merge``.
+   * - U7
+     - A flip-flop was read as ``QN = !CLK`` and dropped only when its measures failed, a tie cell stopped the whole
+       run with a message that named no cell, and a two-output cell was refused with exit 0.
+     - A cell with no input, with more than one output, or with a pin that is neither input nor output is refused by
+       name before anything runs. A cell whose output settles at both levels for one vector from two starting states
+       holds state and is refused by name before any transient runs. A refused cell never stops the others, and it counts as left out for the
+       exit code.
+     - ``tests/test_sweep.py``: ``test_char_refuses_a_tie_and_a_two_output_cell_by_name_and_writes_the_inverter``,
+       ``test_char_refuses_a_flip_flop_by_name``, ``test_sweep_refuses_a_flip_flop``,
+       ``test_a_cell_whose_output_no_input_moves_fails_alone``; ``tests/test_operating_point.py``:
+       ``test_a_flip_flop_is_refused_by_name_and_a_combinational_cell_in_the_same_run_is_written``. The kit sweep
+       refuses every flip-flop, latch and clock gate of the three netlists (``reports/kit_sweep.md``).
+   * - U8
+     - Ctrl-C, a read-only or full build folder, a folder in place of a cache entry, a bad ``{name}`` in a path
+       pattern and a pending list in another encoding ended in tracebacks, and a full disk left a 0-byte file.
+     - Each ends in one line that names the file, cell or path, with a non-zero exit (130 for Ctrl-C, after the
+       ngspice runs still going are killed).
+     - ``tests/test_messages.py`` (one test for each), ``tests/test_pending.py``:
+       ``test_a_list_in_another_encoding_fails_in_one_line``, ``tests/test_safe_runs.py``:
+       ``test_ctrl_c_kills_the_ngspice_runs_still_going``.
+   * - U9
+     - ``first_load_ff = nan`` or ``inf`` passed the release check.
+     - Loads and slews of the release must be finite and positive.
+     - ``tests/test_messages.py``: ``test_a_first_load_that_is_not_a_finite_positive_number_ends_in_one_line``,
+       ``test_a_first_load_just_inside_the_limits_is_taken``.
+   * - U10
+     - A pending row whose key differed from an accuracy gate's only in letter case was not taken as that gate.
+     - Gate keys match in any letter case, and so does the rule that a key stands once.
+     - ``tests/test_pending.py``: ``test_a_gate_in_other_letter_case_is_that_gate``,
+       ``test_a_key_just_outside_a_gate_is_no_gate``, ``test_rows_need_a_reason_and_a_known_key``.

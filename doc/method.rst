@@ -30,47 +30,61 @@ Operating points
 
 The truth table, the storage check and the leakage are ``.op`` and ``dc`` runs, each a ``.control`` loop over the
 input vectors of one cell in one ngspice process. Each vector's operating point is solved from scratch, and nothing
-but the input sources changes between vectors. The option line is ``klu pivrel=0.1`` at ngspice's default
-tolerances, and ngspice starts each operating point with gmin stepping, because its first plain Newton pass meets a
-singular matrix in most cells of the kit.
+but the input sources changes between vectors. The option line is ``klu pivrel=0.1 gmin=1e-18``, and ngspice starts
+each operating point with gmin stepping, because its first plain Newton pass meets a singular matrix in most cells of
+the kit. The default gmin of 1 pS is not kept, because ngspice places it from every node to ground, so each node at
+the rail away from ground leaks about 0.7 pA into the supply's reading.
 
 The decks include a copy of the cell's netlist, ``build/netlists/tt/operating_point/CELL.sp``, in which every
 resistor under 1 ohm is raised to 1 ohm. The kit's netlists hold resistors down to 10 micro-ohm (251 of them in
 each flavour, two of them in BUFx2), and ngspice rounds the current through such a resistor to tens of
 picoamperes, so Newton stalls and the leakage is lost. The leakage of BUFx2 on the kit's netlist did not converge at
-an ``abstol`` of 1e-15 and settled with its output at 0.124 V at 1e-13, and on the raised copy it converges at the
-default tolerances. At DC the raised resistors carry picoamperes and drop less
-than a nanovolt. Transient decks use the netlist as extracted.
+an ``abstol`` of 1e-15 and settled with its output at 0.124 V at 1e-13. At DC the raised resistors carry
+picoamperes and drop less than a nanovolt. Transient decks use the netlist as extracted.
+
+Cells that hold state
+~~~~~~~~~~~~~~~~~~~~~
 
 A cell that holds state is found before any transient runs. For up to 16 input vectors (all of them in a cell of up
 to four inputs, and a fixed sample in a larger one), the cell is also solved from four starting states. A starting
 state pulls every internal net through 1 S toward one rail or the other (every net to VSS, every net to VDD, and the
 two alternating patterns), and a ``dc`` sweep then fades the pull by twelve decades to nothing in 40 steps. A
 combinational cell settles at its one solution from every start. A cell whose output settles at 0 from one start
-and at 1 from another, or at a level other than its truth table's, holds state, and it is refused with the vector
-and the two levels named, for example "QN settles at 0 and at 1 for !CLK & !D from different starting states, so
-DFFHQNx1_ASAP7_75t_R holds state". Neither the truth table nor the storage check may fall back on ngspice's
-transient operating point, so a vector that gmin and source stepping cannot solve leaves its cell out. A cell with
-no input is refused as well.
+and at 1 from another, or at a level other than its truth table's, holds state, and it is refused by name, for
+example "DFFHQNx1_ASAP7_75t_R: refused, it holds state (QN settles at 0 and at 1 for !CLK & !D from different
+starting states)". The pulled start may fall back on ngspice's transient operating point, which AOI22xp33, HB4xp67
+and BUFx16f need, because the pull fixes every net and leaves no state to choose. The releases and the truth table
+never fall back, so a vector that gmin and source stepping cannot solve leaves its cell out.
+
+Leakage
+~~~~~~~
 
 Each state's leakage is the power that its sources deliver: the supply's current times VDD, plus the current into
 every input held high times VDD (an input held low delivers none). The two parts are kept apart on the characterised
-cell, and the Liberty value is their sum. We read the currents with care, because the model's source and drain
-resistances of 1 milliohm round the current of a node near a rail that is not ground to about 0.11 pA a step (the
-steps of about 0.23 pA in the VDD current of AOI22xp5 that the design review found are two of these). A node at
-0 V, though, is read to the last bit. Each state is therefore solved twice, once with ground at VSS, where the supply
-is read as the current back through VSS less that into the inputs, and once with ground at VDD, where it is read at
-VDD. Each solve is a ``dc`` sweep of eight points of a source that no element sees, so the solution gets seven Newton
-passes more, and the spread of the supply's current over the eight points is kept with the state. The state takes
-the ground whose passes spread least. A state is a miss when its output stands away from its truth-table level in
-either run, when the spread is above 0.1% of the supply's part (the least change that ageing was found to make in a
-state), or when the two grounds differ by more than their two spreads and that 0.1%. The leakage runs may fall back
-on ngspice's transient operating point, and these checks judge the state it settles in.
+cell, and the Liberty value is their sum. With every input of OAI22xp5 high the supply gives 23.618 pW and the
+inputs 4.686 pW, so the Liberty value is 28.304 pW, and ``tests/test_operating_point.py`` finds both parts again in
+a second deck with the cell alone.
 
-We measured the resolution on 2026-12-20 with ``truth_tables`` and then ``leakages`` of ``ucal/char/run.py`` at
-commit 870afbb, on two workers, for every single-output cell of ``asap7sc7p5t_28_R.sp``. The table gives the spread of
-the chosen ground's eight points, as a share of the state's supply part, and the difference between the two grounds'
-figures, which are solved apart and must not differ.
+The currents must be read with care. The model's source and drain resistances of 1 milliohm round the current of a
+device at the rail that is not ground to about 0.11 pA a step, while at the ground rail the current is read to the
+last bit. The steps of about 0.23 pA in the VDD current of AOI22xp5 that the design review found are two of these.
+Each state is therefore solved twice, once with ground at VSS and once with ground at VDD, and each solve is a
+``dc`` sweep of eight points of a source that no element sees, so the solution gets seven Newton passes more. The
+spread of the supply's part over the eight points is kept with the state, and the state takes the ground whose
+passes spread least. Leakage runs use a current tolerance (``abstol``) of 0.1 pA. At ngspice's 1 pA a node between
+two off transistors stops wherever its currents balance to 1 pA, and two grounds of one state of
+OA332x1_ASAP7_75t_L settled nearly 80% apart. Leakage runs never fall back on ngspice's transient operating point,
+which settled states of OA332x1 and AOI32xp33 in a wrong solution with the output at the right rail.
+
+A state is a miss when neither ground solves it with the output at its truth-table level, when its power is not
+positive, when the chosen ground's spread is above 0.1% of the supply's part (the least change that ageing was
+found to make in a state), or when both grounds solved it and their totals differ by more than their two spreads
+and that 0.1%. A state that only one ground solves is judged on that ground alone.
+
+The resolution was measured on the leakage runs of the kit sweep of commit 6b1d596 (``ucal sweep --workers 2`` on
+2026-12-20, the run of ``reports/kit_sweep.md``), over every state of every cell that reached the leakage runs. The
+table gives the spread of the chosen ground's eight passes as a share of the state's supply part, and the
+difference between the two grounds' totals where both solved, which are solved apart and must not differ.
 
 .. list-table::
    :header-rows: 1
@@ -78,41 +92,39 @@ figures, which are solved apart and must not differ.
    * - Cells
      - States
      - Spread, median
+     - Spread, 99th percentile
      - Spread, worst
-     - Grounds apart, median
-     - Grounds apart, worst
    * - BUFx2_ASAP7_75t_R
      - 2
      - below 0.0001%
      - below 0.0001%
-     - 0.0003%
-     - 0.0003%
+     - below 0.0001%
    * - AOI22xp5_ASAP7_75t_R
      - 16
-     - 0.0055%
-     - 0.025% (0.010 pW)
-     - 0.008%
-     - 0.062%
+     - 0.0063%
+     - 0.027%
+     - 0.027%
    * - OAI22xp5_ASAP7_75t_R
      - 16
-     - 0.0057%
-     - 0.018% (0.013 pW)
-     - 0.002%
-     - 0.19%
-   * - every cell that reached the leakage run
-     - 4674
-     - 0.0064%
-     - 0.37% (99% of states under 0.046%)
-     - 0.0085%
-     - 1.2% at the 99th percentile
+     - 0.0050%
+     - 0.030%
+     - 0.030%
+   * - every cell of the three netlists
+     - 23585
+     - 0.0003%
+     - 0.026%
+     - 0.87%
 
-So a state's leakage is resolved to about 0.01%, ten times finer than the 0.1% to 1.4% by which ageing moves the
-states of AOI22xp5, and the spread kept with each state gives the aged invariant its tolerance. With every input of
-OAI22xp5 high the supply gives 23.618 pW and the inputs 4.686 pW, so the Liberty value is 28.304 pW. The inputs' share
-of a state's leakage was 3.2% at the median and 57% at most over the same run.
+The two grounds' totals differed by 0.0007% at the median and 0.23% at the 99th percentile, and 183 states were
+solved by one ground only. So a state's leakage is resolved to a few hundredths of a percent in most cells, well
+below the 0.1% to 1.4% by which ageing moves the states of AOI22xp5, and the spread kept with each state gives the
+aged invariant its tolerance. The rounding at the far rail sets a floor of about 0.1 pA a transistor, though, and
+in 22 cells, 21 of them of the R flavour, whose leakage is the smallest, a state misses the 0.1%. The largest miss
+is 1.2% between the two grounds of NOR5xp2_ASAP7_75t_R at 8.6 pW. Those cells stand on ``signoff/pending`` by name with their figures. The inputs' share of a state's leakage
+was 0.44% at the median and 50% at most.
 
-The truth tables took 312 s and the leakage 278 s of that run, 77 ms of one core a vector for the truth table and
-the storage check together and 118 ms a state for the leakage.
+The sweep took 1649 s on two workers for 1683 ngspice runs (the truth table, the storage check and the leakage of
+each cell), from an empty cache.
 
 Decks
 -----
