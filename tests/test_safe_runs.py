@@ -402,10 +402,11 @@ def test_ctrl_c_kills_the_ngspice_runs_still_going(tmp_path, monkeypatch):
     endless = Job("rc.endless", short.deck.replace(".tran", ".tran 1f 1m\n*"), ["delay", "final"])
     pool = Pool(tmp_path / "run", tmp_path / "cache")
     with pytest.raises(KeyboardInterrupt):
-        pool.run([short, endless], StopAfter(1))
+        pool.run([endless, short], StopAfter(1))
     assert len(started) == 2
     assert all(process.poll() is not None for process in started)
-    assert started[1].returncode == -signal.SIGKILL
+    codes = {process.args[-1]: process.returncode for process in started}
+    assert codes == {"rc.short.sp": 0, "rc.endless.sp": -signal.SIGKILL}
     assert [entry["job"] for entry in map(json.loads, map(Path.read_text, (tmp_path / "cache").rglob("*.json")))] == ["rc.short"]
 
 
