@@ -238,3 +238,107 @@ seen to go wrong before its repair. Each row names the tests that hold the repai
      - Gate keys match in any letter case, and so does the rule that a key stands once.
      - ``tests/test_pending.py``: ``test_a_gate_in_other_letter_case_is_that_gate``,
        ``test_a_key_just_outside_a_gate_is_no_gate``, ``test_rows_need_a_reason_and_a_known_key``.
+
+Review of the operating points and safe runs
+--------------------------------------------
+
+Before the repairs above were merged, the method note that describes them went to one reviewer, who had only the
+issue, the plan and the method note, and who ran short ngspice probes of its own on the R netlists. Its findings and
+what was done with each are below. Where the reviewer's probe and the sweep disagree on a figure, the sweep's decks
+are the ones that write the library, and the difference is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - E1
+     - A cell left out was excused by any pending row that named it, so an ageing miss of AOI22xp5 on the list would
+       have excused a failed delay run of the same cell.
+     - high
+     - Only ``signoff``'s row ``NAME:liberty:CELL/CORNER/present`` excuses a cell that ``ucal char`` left out, and
+       only ``ucal:miss:sweep/CELL`` one that the sweep failed.
+     - ``tests/test_safe_runs.py``: ``test_only_signoff_s_row_for_the_cell_at_the_corner_excuses_it`` and the ageing
+       row in ``test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list``; ``tests/test_sweep.py``:
+       ``test_only_the_sweep_s_row_for_the_cell_excuses_it``.
+   * - E2
+     - The spread of the eight passes is not a resolution, and the reviewer's probe of AOI22xp5 gave spreads of 0.18%
+       to 0.62% and grounds up to 0.63% apart.
+     - high
+     - The note gives both the spread and the difference between the grounds. In the sweep's own decks the two
+       grounds of every AOI22xp5 state agree within 0.047% and of every OAI22xp5 state within 0.048%. The reviewer's
+       probe read the currents in another way (see E11), which was not rerun here. Open for the aged invariant, which
+       takes its tolerance from these figures.
+     - the leakage runs of ``reports/kit_sweep.md``, read from the build's cache.
+   * - E3
+     - Taking the ground with the least spread prefers a reading that happens to repeat, and a fresh and an aged run
+       of one state may take different grounds.
+     - medium
+     - Not changed here. The aged invariant will compare a state on one ground in both views. Open.
+     - none yet
+   * - E4
+     - The inputs' part counts only inputs held high, so the current into the low inputs, which ageing raises, is
+       inside the supply part and not apart.
+     - medium
+     - Not changed here. The issue asks for the power of each source, which this is. The current into the low
+       inputs is left to the aged invariant. Open.
+     - none yet
+   * - E5
+     - A pulled start that falls back on a transient could make a combinational cell look as if it held state, and a
+       refusal fails nothing.
+     - medium
+     - Not changed here. The sweep refused exactly the 33 cells in each flavour whose names mark them as flip-flops,
+       latches or clock gates, and no other. Open.
+     - ``reports/kit_sweep.md`` (read, not a test).
+   * - E6
+     - After ``kill -9`` the kernel drops the lock while the killed run's ngspice runs still write into its run
+       folders.
+     - medium
+     - Every ngspice run inherits the lock, so the folder stays held until the last of them ends.
+     - ``tests/test_safe_runs.py``: ``test_a_program_the_run_started_keeps_the_folder_after_the_run_is_gone``,
+       ``test_the_pool_hands_the_lock_to_ngspice``.
+   * - E7
+     - A cell dropped from the release kept its file, which the merge then took.
+     - medium
+     - A run of the whole release removes the per-cell files of its corner for cells it no longer lists.
+     - ``tests/test_safe_runs.py``:
+       ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``.
+   * - E8
+     - The note counted 23585 states, one fewer than the cells have.
+     - low
+     - The state left out, one of AO333x2_ASAP7_75t_R that neither ground solved, is now named. Its cell stands on
+       the list.
+     - the method note.
+   * - E9
+     - Two reasons for the options did not hold in the reviewer's probes: gmin made no difference to OAI22xp5 with
+       every input high, and plain Newton solved most points on the raised netlist.
+     - low
+     - The note now gives the case where gmin did matter (AOI321xp33, two sweeps of 2026-12-20) and drops the claim
+       about plain Newton.
+     - the method note.
+   * - E10
+     - A state that only one ground solves is accepted on that ground's spread alone.
+     - low
+     - Kept, because 183 states of the kit are solved by one ground only, and leaving their cells out would end the
+       sweep of cells whose other figures agree. Open.
+     - none yet
+   * - E11
+     - The note did not say where the supply current is read.
+     - low
+     - The note says that the supply's source is in series with the VDD pin alone.
+     - ``tests/test_operating_point.py``: ``test_leakage_counts_the_inputs_and_matches_a_lone_instance``.
+   * - E12
+     - The note gave progress for ``ucal char`` only, and the sweep holds the build folder's lock.
+     - low
+     - The note gives progress for both. The sweep keeps the lock, because it shares the cache and the build
+       folder's one run at a time is the rule.
+     - ``tests/test_safe_runs.py``: ``test_progress_shows_a_line_at_most_once_a_second_and_a_last_line``.
+   * - E13
+     - The note counted only the 10 micro-ohm resistors.
+     - low
+     - Both counts are given.
+     - the method note.

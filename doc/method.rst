@@ -30,14 +30,14 @@ Operating points
 
 The truth table, the storage check and the leakage are ``.op`` and ``dc`` runs, each a ``.control`` loop over the
 input vectors of one cell in one ngspice process. Each vector's operating point is solved from scratch, and nothing
-but the input sources changes between vectors. The option line is ``klu pivrel=0.1 gmin=1e-18``, and ngspice starts
-each operating point with gmin stepping, because its first plain Newton pass meets a singular matrix in most cells of
-the kit. The default gmin of 1 pS is not kept, because ngspice places it from every node to ground, so each node at
-the rail away from ground leaks about 0.7 pA into the supply's reading.
+but the input sources changes between vectors. The option line is ``klu pivrel=0.1 gmin=1e-18``. ngspice places
+gmin from every node to ground, so at its default of 1 pS each node at the rail away from ground would carry about
+0.7 pA. In sweeps of the same 32 cells on 2026-12-20 with and without the lower gmin, the two grounds of one state
+of AOI321xp33_ASAP7_75t_R gave 17.8 pW and 19.1 pW at the default and agreed at 1e-18.
 
 The decks include a copy of the cell's netlist, ``build/netlists/tt/operating_point/CELL.sp``, in which every
-resistor under 1 ohm is raised to 1 ohm. The kit's netlists hold resistors down to 10 micro-ohm (251 of them in
-each flavour, two of them in BUFx2), and ngspice rounds the current through such a resistor to tens of
+resistor under 1 ohm is raised to 1 ohm (8275 resistors in each flavour, 15 of them in BUFx2). The smallest are
+of 10 micro-ohm (251 in each flavour), and ngspice rounds the current through such a resistor to tens of
 picoamperes, so Newton stalls and the leakage is lost. The leakage of BUFx2 on the kit's netlist did not converge at
 an ``abstol`` of 1e-15 and settled with its output at 0.124 V at 1e-13. At DC the raised resistors carry
 picoamperes and drop less than a nanovolt. Transient decks use the netlist as extracted.
@@ -68,7 +68,9 @@ a second deck with the cell alone.
 The currents must be read with care. The model's source and drain resistances of 1 milliohm round the current of a
 device at the rail that is not ground to about 0.11 pA a step, while at the ground rail the current is read to the
 last bit. The steps of about 0.23 pA in the VDD current of AOI22xp5 that the design review found are two of these.
-Each state is therefore solved twice, once with ground at VSS and once with ground at VDD, and each solve is a
+Each state is therefore solved twice, once with ground at VSS and once with ground at VDD. The supply's source
+stands in series with the VDD pin alone and every input has a source of its own, so the supply part never holds an
+input's current, whichever rail is ground. Each solve is a
 ``dc`` sweep of eight points of a source that no element sees, so the solution gets seven Newton passes more. The
 spread of the supply's part over the eight points is kept with the state, and the state takes the ground whose
 passes spread least. Leakage runs use a current tolerance (``abstol``) of 0.1 pA. At ngspice's 1 pA a node between
@@ -82,7 +84,8 @@ found to make in a state), or when both grounds solved it and their totals diffe
 and that 0.1%. A state that only one ground solves is judged on that ground alone.
 
 The resolution was measured on the leakage runs of the kit sweep of commit 6b1d596 (``ucal sweep --workers 2`` on
-2026-12-20, the run of ``reports/kit_sweep.md``), over every state of every cell that reached the leakage runs. The
+2026-12-20, the run of ``reports/kit_sweep.md``), over 23585 of the 23586 states of the cells that reached the
+leakage runs. The one left out, a state of AO333x2_ASAP7_75t_R that neither ground solved, is a miss. The
 table gives the spread of the chosen ground's eight passes as a share of the state's supply part, and the
 difference between the two grounds' totals where both solved, which are solved apart and must not differ.
 
@@ -205,8 +208,8 @@ release's. ``ucal sweep CELL...`` limits it to the named cells.
 
 ``build/sweep/record.json`` keeps each cell's outcome, the commit, the worker count, the runs, the cache hits and
 the time, and ``ucal report sweep -o reports/kit_sweep.md`` writes the report from it. The report refuses the
-record of a sweep of named cells. The sweep exits non-zero when a cell fails and no row of ``signoff/pending`` names
-it in its key (for example ``ucal:miss:sweep/BUFx2_ASAP7_75t_R``). Refused cells do not fail the sweep.
+record of a sweep of named cells. The sweep exits non-zero when a cell fails and ``signoff/pending`` does not hold
+the row ``ucal:miss:sweep/CELL`` for it. Refused cells do not fail the sweep.
 
 Pool, cache and failures
 ------------------------
@@ -217,18 +220,21 @@ changed netlist or model card is a miss. A run with an ngspice error, or with a 
 Its cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt`` with the deck and log,
 and ``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
 
-``ucal char`` exits with 1 when a cell is left out, unless a row of ``signoff/pending`` (or the list given with
-``--pending``) names that cell in its key, as ``fresh:liberty:CELL/tt/present`` or ``ucal:miss:leakage-CELL`` do.
-The cell name must stand between characters that are not letters or digits, so a row for NAND2xp5 does not stand
-for AND2xp5. The run prints each cell left out and the row it stands on, and ``make`` stops before
-``ucal check`` and the merge.
+``ucal char`` exits with 1 when a cell is left out, unless ``signoff/pending`` (or the list given with
+``--pending``) holds ``signoff``'s own row for that cell at that corner, ``NAME:liberty:CELL/CORNER/present``. A row
+about anything else of the cell, such as an ageing miss, excuses nothing. The run prints each cell left out and the
+row it stands on, and ``make`` stops before ``ucal check`` and the merge.
 
 A run holds its build folder with an ``flock`` on ``build/ucal.lock``, and a second run on the same folder stops at
 once with a message that names it. The kernel drops the lock when the holding process ends, even by ``kill -9``, so
-no stale lock is left. Any command that runs the pool on a build folder takes it through ``ucal.files.hold``.
+no stale lock is left. Every ngspice run that the pool starts inherits the lock, so a run killed while its ngspice
+runs are still going keeps the folder until they end too. Any command that runs the pool on a build folder takes it
+through ``ucal.files.hold``.
 Before the first netlist is read, the run removes the old file of each of its cells and the old
 ``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out for any reason (its netlist, model card or LEF,
-a refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run.
+a refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run. A run of
+the whole release also removes the per-cell files of its corner for cells that the release no longer lists,
+because the merge takes every file of the folder.
 
 Liberty files, cache entries, decks and the run's records are written to a temporary name in the same folder and
 then renamed into place. A full disk or a kill leaves the old file or none, and never part of one.
@@ -237,8 +243,9 @@ for byte. Ctrl-C kills the ngspice runs still going and exits with 130. A full o
 folder where a cache entry or a Liberty file should be, stops the run with one line that names the path, and
 such a folder is left as it is.
 
-While it runs, ``ucal char`` prints on standard error, at most once a second, the runs done out of the current
-batch, how many came from the cache or failed, and the cell of the last run. A last line gives the totals, which
+While they run, ``ucal char`` and ``ucal sweep`` print on standard error, at most once a second, the runs done out
+of the current batch of the pool (the truth tables, then the leakage or the tables), how many came from the cache or
+failed, and the cell of the last run. A last line gives the totals, which
 ``build/lib/fresh/run.tt.json`` also keeps.
 
 Results of the first release

@@ -151,6 +151,46 @@ def test_a_killed_run_leaves_no_lock(tmp_path):
         pass
 
 
+TRIER = """
+import sys
+from ucal.errors import UcalError
+from ucal.files import hold
+try:
+    with hold(sys.argv[1]):
+        print("free")
+except UcalError:
+    print("busy")
+"""
+
+
+def other_process_finds(build):
+    return subprocess.run([sys.executable, "-c", TRIER, str(build)], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_a_program_the_run_started_keeps_the_folder_after_the_run_is_gone(tmp_path):
+    with files.hold(tmp_path):
+        child = subprocess.Popen(["cat"], stdin=subprocess.PIPE, stdout=subprocess.DEVNULL, pass_fds=files.lock_descriptors())
+    assert other_process_finds(tmp_path) == "busy"
+    child.communicate()
+    assert other_process_finds(tmp_path) == "free"
+
+
+def test_the_pool_hands_the_lock_to_ngspice(tmp_path, monkeypatch):
+    seen = []
+    real = subprocess.Popen
+
+    def recording(*args, **kwargs):
+        seen.append(kwargs.get("pass_fds", ()))
+        return real(*args, **kwargs)
+
+    with files.hold(tmp_path):
+        monkeypatch.setattr(subprocess, "Popen", recording)
+        [result] = Pool(tmp_path / "run", tmp_path / "cache").run([Job("rc.locked", (CASES / "spice" / "rc.sp").read_text().replace("@R@", "1000"), ["delay", "final"])])
+        held = files.lock_descriptors()
+    assert result.error is None
+    assert held and seen[-1] == held
+
+
 def test_a_run_may_take_its_own_folder_again(tmp_path):
     with files.hold(tmp_path):
         with files.hold(tmp_path):
@@ -174,6 +214,10 @@ def test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list(tmp_path, ca
     assert err.splitlines()[-1] == f"ucal: 1 of 1 cells left out are not on {tmp_path / 'pending'}: {NOCELL}"
     assert not stale.exists()
 
+    # a row about another miss of the cell excuses nothing
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"ucal:miss:ageing/{NOCELL}/A/cell_fall")) == 1
+    capsys.readouterr()
+
     assert char(tmp_path, release_path, pending_file(tmp_path, f"fresh:liberty:{NOCELL}/tt/present")) == 0
     assert f"{NOCELL} is left out and stands on {tmp_path / 'pending'} as fresh:liberty:{NOCELL}/tt/present" in capsys.readouterr().err
 
@@ -194,21 +238,24 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
 
 @pytest.mark.parametrize("key, stands", [
     (f"fresh:liberty:{INVERTER}/tt/present", True),
-    (f"ucal:miss:leakage-{INVERTER}", True),
-    (f"ucal:miss:{INVERTER}_truth", True),
-    (f"ucal:miss:{INVERTER}", True),
-    (f"ucal:miss:X{INVERTER}", False),
-    (f"ucal:miss:{INVERTER}X", False),
-    (f"ucal:miss:{INVERTER[:-1]}L", False),
+    (f"*:liberty:{INVERTER}/tt/present", True),
+    (f"FRESH:LIBERTY:{INVERTER}/TT/PRESENT", True),
+    (f"fresh:liberty:{INVERTER}/ff/present", False),
+    (f"fresh:liberty:X{INVERTER}/tt/present", False),
+    (f"fresh:liberty:{INVERTER}X/tt/present", False),
+    (f"fresh:arcs:{INVERTER}/tt/present", False),
+    (f"ucal:miss:sweep/{INVERTER}", False),
+    (f"ucal:miss:ageing/{INVERTER}/A/cell_fall", False),
+    (f"ucal:miss:{INVERTER}", False),
     ("ucal:unbuilt:aged-view", False),
 ])
-def test_a_row_stands_for_a_cell_that_its_key_names(key, stands):
-    assert pending.stands_for(key, INVERTER) is stands
+def test_only_signoff_s_row_for_the_cell_at_the_corner_excuses_it(key, stands):
+    assert pending.excuses(key, INVERTER, "tt") is stands
 
 
 def test_the_record_keeps_the_counts_of_the_runs(tmp_path, capsys):
     release_path = small_release(tmp_path, [INVERTER, NOCELL])
-    pending = pending_file(tmp_path, f"ucal:miss:{NOCELL}")
+    pending = pending_file(tmp_path, f"fresh:liberty:{NOCELL}/tt/present")
     record = tmp_path / "build" / "lib" / "fresh" / "run.tt.json"
     assert char(tmp_path, release_path, pending) == 0
     first = json.loads(record.read_text())
@@ -228,6 +275,17 @@ def test_make_stops_when_a_cell_is_left_out():
 
 
 # every path that leaves a cell out removes its old file
+
+def test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists(small, tmp_path, shared_cache):
+    build = build_with(tmp_path, shared_cache)
+    dropped, other_corner = plant(build, "NAND2xp5_ASAP7_75t_R"), build / "lib" / "fresh" / "NAND2xp5_ASAP7_75t_R.ff.lib"
+    other_corner.write_text(STALE)
+    run.characterise(small, "fresh", "tt", build, cells=[INVERTER])
+    assert dropped.exists()
+    run.characterise(small, "fresh", "tt", build)
+    assert not dropped.exists() and other_corner.exists()
+    assert (build / "lib" / "fresh" / f"{INVERTER}.tt.lib").exists()
+
 
 def test_a_cell_that_fails_before_simulation_keeps_no_old_file(small, tmp_path):
     build = tmp_path / "build"

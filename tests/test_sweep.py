@@ -8,7 +8,7 @@ import pytest
 from ucal import cli, config
 from ucal.char import run, sweep
 from ucal.errors import Refused, UcalError
-from ucal.pending import stands_for
+from ucal.pending import excuses
 from ucal.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,11 +141,16 @@ def test_a_failed_cell_on_the_pending_list_does_not_fail_the_sweep(tmp_path, cla
     assert capsys.readouterr().out.startswith(f"{INVERTER}: failed (stands on the pending list), leakage: ")
 
 
-def test_a_row_stands_for_the_cell_its_key_names():
-    keys = ["ucal:miss:sweep/INVx11_ASAP7_75t_R", "fresh:liberty:NAND2xp5_ASAP7_75t_R/tt/present"]
-    assert not any(stands_for(key, INVERTER) for key in keys)
-    assert stands_for(keys[0], "INVx11_ASAP7_75t_R")
-    assert stands_for(keys[1], "NAND2xp5_ASAP7_75t_R")
+@pytest.mark.parametrize("key, stands", [
+    (f"ucal:miss:sweep/{INVERTER}", True),
+    (f"UCAL:MISS:SWEEP/{INVERTER}", True),
+    ("ucal:miss:sweep/INVx11_ASAP7_75t_R", False),
+    (f"ucal:miss:sweep/{INVERTER}/leakage", False),
+    (f"fresh:liberty:{INVERTER}/tt/present", False),
+    (f"ucal:miss:ageing/{INVERTER}", False),
+])
+def test_only_the_sweep_s_row_for_the_cell_excuses_it(key, stands):
+    assert excuses(key, INVERTER) is stands
 
 
 @pytest.mark.parametrize("name, message", [

@@ -29,19 +29,19 @@ def _char(args):
         write_text(record, json.dumps(fields, indent=1) + "\n")
     print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache, {len(left_out)} cells left out")
-    return _left_out(sorted(left_out), args.pending)
+    return _left_out(sorted(left_out), args.pending, args.corner)
 
 
-def _left_out(cells, pending):
+def _left_out(cells, pending, corner):
     """Exit 0 when every cell left out stands on the pending list; print which do."""
-    from .pending import read, stands_for
+    from .pending import excuses, read
 
     if not cells:
         return 0
     rows = read(pending)
     unlisted = []
     for cell in cells:
-        keys = [row.key for row in rows if stands_for(row.key, cell)]
+        keys = [row.key for row in rows if excuses(row.key, cell, corner)]
         if not keys:
             unlisted.append(cell)
         shown = f"stands on {pending} as {', '.join(keys)}" if keys else f"is not on {pending}"

@@ -14,6 +14,7 @@ LOCK_NAME = "ucal.lock"
 
 _serial = itertools.count()
 _held: dict[Path, int] = {}
+_locks: dict[Path, int] = {}
 
 
 class Unwritable(UcalError):
@@ -96,9 +97,15 @@ def hold(build):
         os.close(handle)
         raise Unwritable(f"{lock}: cannot lock the build folder ({error.strerror or error})") from None
 
-    _held[folder] = 1
+    _held[folder], _locks[folder] = 1, handle
     try:
         yield folder
     finally:
-        del _held[folder]
+        del _held[folder], _locks[folder]
         os.close(handle)
+
+
+def lock_descriptors() -> tuple[int, ...]:
+    """The open locks of the build folders this process holds. Programs that a run starts inherit them, so a run
+    killed with its ngspice runs still going keeps its folder until they end too."""
+    return tuple(_locks.values())

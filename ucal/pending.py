@@ -68,9 +68,13 @@ def _text(path, data):
     return text
 
 
-def stands_for(key, cell):
-    """Whether a row's key names the cell, as signoff's fresh:liberty:CELL/tt/present does."""
-    return re.search(rf"(?<![A-Za-z0-9]){re.escape(cell)}(?![A-Za-z0-9])", key) is not None
+def excuses(key, cell, corner=None):
+    """Whether a row excuses a cell that a run left out. For ucal char at a corner that is signoff's own row for the
+    cell, NAME:liberty:CELL/CORNER/present, and for the kit sweep (no corner) it is ucal:miss:sweep/CELL. A row about
+    anything else of the cell, such as an ageing miss, excuses nothing."""
+    if corner is None:
+        return key.lower() == f"ucal:miss:sweep/{cell}".lower()
+    return re.fullmatch(rf"[\w*-]+:liberty:{re.escape(cell)}/{re.escape(corner)}/present", key, re.IGNORECASE) is not None
 
 
 def check(path):

@@ -225,7 +225,10 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         out = make_folder(out or build / "lib" / view)
         targets = {entry.name: out / f"{entry.name}.{corner.name}.lib" for entry in entries}
         misses = out / f"misses.{corner.name}.txt"
-        for path in [*targets.values(), misses]:
+        # A run of the whole release also removes the files of cells that it no longer lists, since merge takes
+        # every per-cell file of the folder.
+        dropped = [] if cells else [path for path in out.glob(f"*.{corner.name}.lib") if path not in targets.values()]
+        for path in [*targets.values(), misses, *dropped]:
             remove(path)
 
         # netlists

@@ -10,7 +10,7 @@ from pathlib import Path
 from ..config import CellEntry
 from ..errors import Refused, UcalError
 from ..files import hold, make_folder, remove, write_text
-from ..pending import read as read_pending, stands_for
+from ..pending import excuses, read as read_pending
 from ..report import commit
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
@@ -143,7 +143,7 @@ def _swept(kit, corner, build, cells, rows, workers, partial, progress, started)
     outcomes = []
     for flavour, name in cells:
         outcome, reason = judged[name]
-        listed = outcome == "failed" and any(stands_for(row.key, name) for row in rows)
+        listed = outcome == "failed" and any(excuses(row.key, name) for row in rows)
         outcomes.append(Outcome(name, flavour, outcome, reason, listed))
     return Sweep(corner.name, outcomes, partial, workers, progress.jobs, progress.cached, time.monotonic() - started)
 

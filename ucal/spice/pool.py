@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ucal.errors import UcalError
-from ucal.files import Unwritable, make_folder, write_text
+from ucal.files import Unwritable, lock_descriptors, make_folder, write_text
 from ucal.spice.cache import Cache, job_key
 
 _NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
@@ -211,7 +211,8 @@ class Pool:
                 if self._stop.is_set():
                     return None
                 process = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=deck.parent, env=_environment(),
-                                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+                                           stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
+                                           pass_fds=lock_descriptors())
                 self._running.add(process)
             try:
                 return process.wait()

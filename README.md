@@ -13,7 +13,7 @@ make test
 
 `make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the release (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. `make test` does the same, then runs pytest and `signoff run signoff/fresh.toml`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
 
-`ucal char` exits non-zero when a cell is left out and does not stand on `signoff/pending` by name, so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
+`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
 
 ## Tools
 
