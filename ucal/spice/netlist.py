@@ -144,12 +144,28 @@ def devices(subcircuits, cell: str) -> list[Device]:
     return result
 
 
-def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None) -> str:
+class InstanceOffset:
+    """A threshold shift as BSIM-CMG's instance offset: delvtrand=-SHIFT on the device's own line.
+
+    DELVTRAND enters the gate drive, so a negative value raises the threshold magnitude of either polarity.
+    Another way of shifting (a source in series with the gate) would return more than one line here.
+    """
+
+    name = "delvtrand"
+
+    def lines(self, words: list[str], shift: float) -> list[str]:
+        return [" ".join(words + [f"delvtrand={-shift:.12g}"])]
+
+
+INSTANCE_OFFSET = InstanceOffset()
+
+
+def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None, method=INSTANCE_OFFSET) -> str:
     """The cell's parasitic subcircuits and then the cell itself, in ngspice syntax.
 
     Transistors become OSDI instances (M4 -> N4) without W=, because BSIM-CMG sizes
-    a device by nfin. A device named in shifts gets delvtrand=-SHIFT, which raises
-    its threshold magnitude by SHIFT volts for either polarity.
+    a device by nfin. A device named in shifts gets its threshold magnitude raised by
+    SHIFT volts, for either polarity, by the method given. A shift of zero leaves the line as it is.
     """
     shifts = dict(shifts or {})
     mosfets = _mosfets(subcircuits, cell)
@@ -185,8 +201,9 @@ def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None) -> s
             if words[0][0] in "mM":
                 device = words[0]
                 words = ["N" + device[1:]] + [word for word in words[1:] if not word.lower().startswith("w=")]
-                if device in shifts:
-                    words.append(f"delvtrand={-shifts[device]:.12g}")
+                if shifts.get(device):
+                    out += method.lines(words, shifts[device])
+                    continue
             out.append(" ".join(words))
         blocks.append("\n".join(out))
     return "\n\n".join(blocks) + "\n"
