@@ -1,15 +1,19 @@
 # Ucal release and tests. `make` characterises and merges; `make test` adds pytest and signoff.
 PYTHON ?= python3
 VENV := .venv
-UCAL := $(VENV)/bin/ucal
+# Run as a module from the project's root, so that a copy of the project (signoff's faults) runs its own code.
+UCAL := $(VENV)/bin/python -m ucal.cli
 WORKERS ?= 2
 CORNER := tt
 VIEW := fresh
+STRESS := eol
+STRESS_FILE := stress/$(STRESS).toml
+LABEL := $(CORNER)_$(STRESS)
 
 KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
 KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
 
-.PHONY: all install release merge test pytest signoff kit-round-trip report samples sweep clean
+.PHONY: all install release fresh stressed merge merge-stressed netlists test pytest signoff kit-round-trip report samples sweep clean
 
 all: release
 
@@ -21,13 +25,32 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-release: install
-	$(UCAL) char --view $(VIEW) --corner $(CORNER) --workers $(WORKERS)
-	$(UCAL) check --corner $(CORNER) build/lib/$(VIEW)/*.$(CORNER).lib
+release: fresh stressed
+
+fresh: install
+	$(UCAL) char --view fresh --corner $(CORNER) --workers $(WORKERS)
+	$(UCAL) check --corner $(CORNER) build/lib/fresh/*.$(CORNER).lib
 	$(MAKE) merge
 
 merge: install
 	$(UCAL) lib merge --name ucal_$(VIEW)_$(CORNER) -o build/lib/ucal_$(VIEW)_$(CORNER).lib build/lib/$(VIEW)/*.$(CORNER).lib
+
+# The aged and state views under the committed stress file, which must be what its derivation writes now. Their
+# files are checked against fresh, and the ageing misses must stand on signoff/pending exactly as the check prints them.
+stressed: fresh
+	$(UCAL) stress derive --check --corner $(CORNER) --workers $(WORKERS) -o $(STRESS_FILE)
+	$(UCAL) char --view aged --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
+	$(UCAL) char --view state --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
+	$(UCAL) check --corner $(CORNER) --fresh build/lib/fresh --pending signoff/pending build/lib/aged/*.$(LABEL).lib build/lib/state/*.$(LABEL).lib
+	$(MAKE) merge-stressed netlists
+
+merge-stressed: install
+	$(UCAL) lib merge --name ucal_aged_$(LABEL) -o build/lib/ucal_aged_$(LABEL).lib build/lib/aged/*.$(LABEL).lib
+	$(UCAL) lib merge --name ucal_state_$(LABEL) -o build/lib/ucal_state_$(LABEL).lib build/lib/state/*.$(LABEL).lib
+
+# Every corner of signoff/aged.toml must have every cell's netlist before signoff runs.
+netlists: install
+	$(UCAL) netlists signoff/aged.toml
 
 test: release pytest signoff kit-round-trip
 
@@ -36,6 +59,7 @@ pytest: install
 
 signoff: release
 	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
 
 # The kit's TT libraries of the three flavours must read back unchanged after writing.
 kit-round-trip: install

@@ -153,7 +153,8 @@ def leakage_run(spreads=(1e-15, 2e-15), outs=(0.7, 0.0), passes=decks.PASSES, su
     for at, out in enumerate(outs):
         for ground, spread, offset in zip(decks.GROUNDS, spreads, (0, 1e-14)):
             values |= {f"supply_{ground}_{at}": supply + offset, f"spread_{ground}_{at}": spread, f"pins_{ground}_{at}": 1e-12 * at,
-                       f"out_{ground}_{at}": out, f"passes_{ground}_{at}": passes}
+                       f"out_{ground}_{at}": out, f"passes_{ground}_{at}": passes, f"pins_spread_{ground}_{at}": 0.0,
+                       f"low_{ground}_{at}": 2e-12, f"low_spread_{ground}_{at}": 1e-16}
     return values
 
 

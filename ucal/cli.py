@@ -1,7 +1,9 @@
 """The ucal command."""
 
 import argparse
+import itertools
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -10,26 +12,41 @@ from . import config
 from .errors import UcalError
 
 
+def _stress(release, path):
+    """The stress file at path, with its cells and devices checked against the kit; None without a path."""
+    from .char.run import kit_cell
+    from .spice.stress import load
+
+    return load(path, lambda cell: kit_cell(release.kit, cell)) if path else None
+
+
 def _char(args):
     from .char.run import Progress, characterise
+    from .char.views import View
     from .files import hold, remove, write_text
     from .report import commit
 
     release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    stress = _stress(release, args.stress)
+    view = View(args.view, args.corner, stress)
     with hold(args.build):
-        record = Path(args.build, "lib", args.view, f"run.{args.corner}.json")
+        record = view.folder(args.build) / f"run.{view.label}.json"
         remove(record)
         started, progress = time.monotonic(), Progress("char")
-        left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=progress)
+        left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=progress,
+                                stress=stress)
         seconds = time.monotonic() - started
         progress.finish()
-        fields = {"view": args.view, "corner": args.corner, "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
+        fields = {"view": args.view, "corner": args.corner, "stress": stress and stress.name, "signoff_corner": view.signoff_corner,
+                  "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
                   "runs": progress.jobs, "cached": progress.cached, "failed": progress.failed,
                   "cells": args.cells or [cell.name for cell in release.cells], "left_out": sorted(left_out)}
         write_text(record, json.dumps(fields, indent=1) + "\n")
-    print(f"characterised {args.view} at {args.corner} on {args.workers} workers in {seconds:.0f} s: "
+    print(f"characterised {args.view} at {view.signoff_corner} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache, {len(left_out)} cells left out")
-    return _left_out(sorted(left_out), args.pending, args.corner)
+    return _left_out(sorted(left_out), args.pending, view.signoff_corner)
 
 
 def _left_out(cells, pending, corner):
@@ -69,6 +86,67 @@ def _sweep(args):
     if result.unlisted:
         print(f"ucal: {len(result.unlisted)} failed cells do not stand on {args.pending}: {', '.join(result.unlisted)}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _derive(args):
+    from .char.derive import derive
+    from .char.run import Progress
+    from .files import write_text
+    from .spice.stress import text
+
+    release = config.load(args.release)
+    output = Path(args.output)
+    if args.check:
+        committed = _stress(release, output)
+        args.name, args.pmos, args.nmos = committed.name, committed.shift["p"], committed.shift["n"]
+    elif None in (args.name, args.pmos, args.nmos):
+        raise UcalError("ucal stress derive needs --name, --pmos and --nmos, or --check with the file to compare")
+    for polarity, volts in (("pmos", args.pmos), ("nmos", args.nmos)):
+        if not math.isfinite(volts) or volts < 0:
+            raise UcalError(f"--{polarity} {volts:g}: a shift is a finite number of volts, not negative")
+    command = f"ucal stress derive --name {args.name} --pmos {args.pmos:g} --nmos {args.nmos:g} -o {args.output}"
+    progress = Progress("stress")
+    stress = derive(release, args.corner, args.build, args.name, {"p": args.pmos, "n": args.nmos}, cells=args.cells or None,
+                    workers=args.workers, progress=progress, path=output)
+    written = text(stress, command)
+    if not args.check:
+        write_text(output, written)
+        _stress(release, output)
+        print(f"wrote {output}: {len(stress.cells)} cells, {sum(len(cell.devices) for cell in stress.cells.values())} devices stressed")
+        return 0
+    try:
+        committed = output.read_text()
+    except OSError as error:
+        raise UcalError(f"{output}: {error.strerror}") from None
+    if committed != written:
+        pairs = itertools.zip_longest(committed.splitlines(), written.splitlines())
+        line = next((number for number, (mine, theirs) in enumerate(pairs, 1) if mine != theirs), len(written.splitlines()))
+        raise UcalError(f"{output} line {line} differs from what `{command}` writes now; run it to renew the file")
+    print(f"{output} is what `{command}` writes now")
+    return 0
+
+
+def _netlists(args):
+    """Every corner of a signoff configuration has a netlist for every cell, where its netlist pattern says."""
+    import tomllib
+
+    path = Path(args.config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UcalError(f"{path}: {error}") from None
+    library = data.get("library", {})
+    pattern, cells = library.get("netlist"), library.get("cells")
+    corners = [corner.get("name") for corner in data.get("corner", [])]
+    if not isinstance(pattern, str) or not isinstance(cells, list) or not cells or not corners or not all(isinstance(name, str) for name in corners):
+        raise UcalError(f"{path}: needs [library] netlist and cells, and named [[corner]] entries")
+    missing = [path_ for corner in corners for cell in cells if not (path_ := Path(pattern.format(corner=corner, cell=cell))).is_file()]
+    if missing:
+        raise UcalError(f"{path}: {len(missing)} netlists are missing, first {missing[0]}")
+    print(f"{path}: {len(corners) * len(cells)} netlists present ({len(corners)} corners, {len(cells)} cells)")
     return 0
 
 
@@ -173,8 +251,23 @@ def parser():
 
     char = _simulating(commands.add_parser("char", help="characterise a view at a corner"),
                        "the list on which a cell left out may stand", "only these cells of the release")
-    char.add_argument("--view", default="fresh")
+    char.add_argument("--view", default="fresh", help="fresh, aged (the shift on every PMOS) or state (on the devices the stress file lists)")
+    char.add_argument("--stress", help="the stress file of the aged and state views")
     char.set_defaults(run=_char)
+
+    stress = commands.add_parser("stress", help="stress files").add_subparsers(dest="action", required=True)
+    derive = stress.add_parser("derive", help="write a stress file from a DC operating point of each fresh netlist, every input held low")
+    derive.add_argument("--release", default="cells/release.toml")
+    derive.add_argument("--corner", default="tt")
+    derive.add_argument("--build", default="build")
+    derive.add_argument("--workers", type=int, default=2)
+    derive.add_argument("cells", nargs="*", help="only these cells of the release")
+    derive.add_argument("--name", help="the stress's name, which goes into every corner and file name it makes")
+    derive.add_argument("--pmos", type=float, help="threshold shift of a PMOS in volts")
+    derive.add_argument("--nmos", type=float, help="threshold shift of an NMOS in volts")
+    derive.add_argument("-o", "--output", required=True)
+    derive.add_argument("--check", action="store_true", help="write nothing, and fail unless the file is what it would write from the file's own name and shifts")
+    derive.set_defaults(run=_derive)
 
     sweep = _simulating(commands.add_parser("sweep", help="truth table and leakage of every kit cell, in .op runs; pass, refused or failed a cell"),
                         "failed cells that stand here by name do not fail the sweep", "only these kit cells")
@@ -209,6 +302,10 @@ def parser():
     check.add_argument("--corner", default="tt")
     check.add_argument("files", nargs="+")
     check.set_defaults(run=_check)
+
+    netlists = commands.add_parser("netlists", help="fail unless every corner of a signoff configuration has every cell's netlist")
+    netlists.add_argument("config")
+    netlists.set_defaults(run=_netlists)
 
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")

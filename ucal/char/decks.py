@@ -38,6 +38,7 @@ PULL_DECADES = 12
 PASSES = 8
 RESOLUTION = 1e-3  # of the supply's part, the least change of a state that ageing was found to make
 GROUNDS = ("vss", "vdd")
+FIGURES = ("supply", "spread", "pins", "pins_spread", "low", "low_spread", "out", "passes")
 
 
 def template(name):
@@ -327,16 +328,27 @@ def storage_values(setup, table, values):
 
 @dataclasses.dataclass(frozen=True)
 class Leakage:
-    """One state's leakage in watts: from the supply, from the inputs held high, and the spread of its Newton passes."""
+    """One state's leakage in watts on one ground: from the supply, from the inputs held high, and the spread of its
+    Newton passes. low is the part of the supply's power that leaves through the inputs held low (gate tunnelling),
+    and grounds holds the figures of every ground that solved the state, this one among them."""
 
     vector: dict
     supply: float
     pins: float
     spread: float
+    ground: str = "vss"
+    low: float = 0.0
+    pins_spread: float = 0.0
+    low_spread: float = 0.0
+    grounds: dict = dataclasses.field(default_factory=dict, compare=False)
 
     @property
     def total(self):
         return self.supply + self.pins
+
+    def figures(self):
+        return {"supply": self.supply, "pins": self.pins, "low": self.low, "spread": self.spread,
+                "pins_spread": self.pins_spread, "low_spread": self.low_spread}
 
 
 def leakage_job(setup, states):
@@ -345,18 +357,21 @@ def leakage_job(setup, states):
     to the last bit, while one at the supply's level is read only to the rounding of the nodes near it. Each solve is a
     dc sweep of PASSES points on a source that no element sees, so it gets PASSES - 1 Newton passes more."""
     vdd = setup.vdd
-    names = [f"{kind}_{ground}" for ground in GROUNDS for kind in ("supply", "spread", "pins", "out", "passes")]
+    names = [f"{kind}_{ground}" for ground in GROUNDS for kind in FIGURES]
     made, prints, measures = _results(names, len(states))
     base = {"vss": 0.0, "vdd": -vdd}
     supply = {"vdd": "-i(vvdd)", "vss": " + ".join(["i(vvss)"] + [f"i(v{node(pin)})" for pin in setup.inputs])}
     runs = []
     for at, vector in enumerate(states):
         high = " + ".join(f"i(v{node(pin)})" for pin, bit in vector.items() if bit)
+        low = " + ".join(f"i(v{node(pin)})" for pin, bit in vector.items() if not bit)
         runs += _alter(setup, vector)
         for ground in GROUNDS:
             runs += [f"alter vbase {base[ground]:g}", f"dc vpass 1 {PASSES} 1", f"let supply = {vdd:g} * ({supply[ground]})",
-                     f"let pins = -{vdd:g} * ({high})" if high else "let pins = 0 * v(pass)"]
+                     f"let pins = -{vdd:g} * ({high})" if high else "let pins = 0 * v(pass)",
+                     f"let low = {vdd:g} * ({low})" if low else "let low = 0 * v(pass)"]
             figures = {"supply": "mean(supply)", "spread": "vecmax(supply) - vecmin(supply)", "pins": "mean(pins)",
+                       "pins_spread": "vecmax(pins) - vecmin(pins)", "low": "mean(low)", "low_spread": "vecmax(low) - vecmin(low)",
                        "out": f"mean(v({node(setup.output)}) - v(vss))", "passes": "length(supply)"}
             runs += [f"let unknown1.{kind}_{ground}[{at}] = {value}" for kind, value in figures.items()] + ["destroy"]
     inputs = "\n".join(f"v{node(pin)} {node(pin)} base 0" for pin in setup.inputs)
@@ -379,7 +394,8 @@ def leakage_values(setup, table, values):
             if level(volts, setup.vdd) != outputs[setup.output]:
                 reasons.append(f"{setup.output} stood at {volts:.3g} V with ground at {ground.upper()}, not at its truth-table level")
                 continue
-            runs[ground] = Leakage(vector, values[f"supply_{ground}_{at}"], values[f"pins_{ground}_{at}"], values[f"spread_{ground}_{at}"])
+            figures = {kind: values[f"{kind}_{ground}_{at}"] for kind in ("supply", "pins", "spread", "low", "pins_spread", "low_spread")}
+            runs[ground] = Leakage(vector, ground=ground, grounds=runs, **figures)
         if not runs:
             misses.append(f"no operating point when {state}: {'; '.join(reasons)}")
             continue

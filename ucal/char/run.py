@@ -1,6 +1,7 @@
 """Characterisation of a view: netlists, truth tables, arcs, then every table in one pool."""
 
 import dataclasses
+import json
 import sys
 import time
 from pathlib import Path
@@ -12,6 +13,8 @@ from ..spice import netlist as netlists
 from ..spice.pool import Pool
 from . import decks, header as headers, logic
 from .library import cell_group, library_group, write_library
+from .logic import term
+from .views import View
 
 SETTLE_ATTEMPTS = 3
 SUPPLIES = ("VDD", "VSS")
@@ -60,9 +63,29 @@ def signal_pins(cell, ports, directions):
     return inputs, outputs[0]
 
 
+def kit_cell(kit, cell):
+    """(inputs, transistor names) of a kit cell, for reading a stress file. A cell the kit lacks is an error."""
+    subcircuits = netlists.read_kit(kit.netlist_of(cell))
+    if cell not in subcircuits:
+        raise UcalError(f"{kit.netlist_of(cell)} has no subcircuit {cell}")
+    macro = read_lef(kit.path(kit.lef, cell), cell)
+    inputs, _ = signal_pins(cell, netlists.ports(subcircuits, cell), macro.directions)
+    return inputs, [device.name for device in netlists.devices(subcircuits, cell)]
+
+
+def _netlist_text(entry, source, subcircuits, view):
+    shifts = view.shifts(entry.name, netlists.devices(subcircuits, entry.name))
+    title = f"* {entry.name} from {source.name}, {view.name} view"
+    if view.stress:
+        shifted = " ".join(f"{name}+{volts * 1e3:g}mV" for name, volts in shifts.items()) or "no device"
+        title += f" under stress {view.stress.name} ({view.stress.path.name}): {shifted}"
+    return title + "\n" + netlists.extract(subcircuits, entry.name, shifts)
+
+
 def operating_point(kit, entry, corner, view, folder):
     """The cell's netlist in folder and what its .op decks share, with no grid. A cell is refused by its pins before
-    anything is written."""
+    anything is written. view is a View, or the name of an unstressed one."""
+    view = view if isinstance(view, View) else View(view, corner.name)
     source = kit.netlist_of(entry.name)
     subcircuits = netlists.read_kit(source)
     ports = netlists.ports(subcircuits, entry.name)
@@ -70,18 +93,19 @@ def operating_point(kit, entry, corner, view, folder):
     inputs, output = signal_pins(entry.name, ports, macro.directions)
 
     netlist = make_folder(folder) / f"{entry.name}.sp"
-    write_text(netlist, f"* {entry.name} from {source.name}, {view} view\n" + netlists.extract(subcircuits, entry.name))
+    write_text(netlist, _netlist_text(entry, source, subcircuits, view))
 
     shipped = shipped_header(kit.path(corner.header, entry.name))
     head = headers.read(shipped, corner.header)
-    setup = decks.Setup(entry.name, view, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, output, head.vdd, head.temperature,
+    setup = decks.Setup(entry.name, view.tag, netlist.resolve(), kit.path(corner.models).resolve(), ports, inputs, output, head.vdd, head.temperature,
                         head.thresholds, None)
     return Cell(entry, setup, macro.area, [], [], None, shipped)
 
 
 def prepare(release, entry, corner, view, build):
-    """The cell's netlist for this view and what its decks share, on the release's grid."""
-    cell = operating_point(release.kit, entry, corner, view, Path(build) / "netlists" / corner.name)
+    """The cell's netlist for this view, written where signoff reads it, and what its decks share, on the release's grid."""
+    view = view if isinstance(view, View) else View(view, corner.name)
+    cell = operating_point(release.kit, entry, corner, view, view.netlists(build))
     cell.setup.first_load = entry.first_load_ff * 1e-15
     cell.slews = [slew * 1e-12 for slew in release.slews_of(entry)]
     cell.loads = [load * 1e-15 for load in release.loads_ff(entry)]
@@ -206,29 +230,40 @@ def _capacitances(cells, results):
                 cell.capacitance.setdefault(arc.pin, {}).setdefault(kind, []).append(farads)
 
 
-def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None):
-    """Write one Liberty file a cell for the view and corner. Returns {cell: [misses]} of the cells left out.
+def leakage_record(view, cell):
+    """Each state's leakage parts on every ground that solved it, beside the Liberty file, for the ageing checks."""
+    states = [{"when": term(cell.setup.inputs, state.vector), "ground": state.ground,
+               "grounds": {ground: found.figures() for ground, found in state.grounds.items()}} for state in cell.leakage]
+    fields = {"cell": cell.setup.cell, "view": view.name, "corner": view.signoff_corner, "unit": "W", "states": states}
+    return json.dumps(fields, indent=1) + "\n"
 
-    The build folder is held for the whole run. The old file of every cell of the run is removed
+
+def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None, stress=None):
+    """Write one Liberty file a cell for the view and corner, with its leakage record beside it. Returns {cell: [misses]}
+    of the cells left out.
+
+    The build folder is held for the whole run. The old files of every cell of the run are removed
     before the first netlist is read, so a cell left out, or a run cut short, keeps no file of an earlier run.
     """
     build = Path(build)
     release.kit.check()
     if corner_name not in release.corners:
         raise UcalError(f"no corner {corner_name} in the release (it has {', '.join(release.corners)})")
-    if view != "fresh":
-        raise UcalError(f"view {view} is not built yet; fresh is")
+    view = View(view, corner_name, stress)
     corner = release.corners[corner_name]
     entries = [release.cell(name) for name in cells] if cells else release.cells
 
     with hold(build):
-        out = make_folder(out or build / "lib" / view)
-        targets = {entry.name: out / f"{entry.name}.{corner.name}.lib" for entry in entries}
-        misses = out / f"misses.{corner.name}.txt"
+        out = make_folder(out or view.folder(build))
+        targets = {entry.name: out / view.library(build, entry.name).name for entry in entries}
+        records = {entry.name: out / view.leakage_record(build, entry.name).name for entry in entries}
+        misses = out / f"misses.{view.label}.txt"
         # A run of the whole release also removes the files of cells that it no longer lists, since merge takes
         # every per-cell file of the folder.
-        dropped = [] if cells else [path for path in out.glob(f"*.{corner.name}.lib") if path not in targets.values()]
-        for path in [*targets.values(), misses, *dropped]:
+        kept = {*targets.values(), *records.values()}
+        dropped = [] if cells else [path for pattern in (f"*.{view.label}.lib", f"*.{view.label}.leakage.json")
+                                    for path in out.glob(pattern) if path not in kept]
+        for path in [*targets.values(), *records.values(), misses, *dropped]:
             remove(path)
 
         # netlists
@@ -261,9 +296,10 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
                 left_out[cell.entry.name] = cell.misses
                 continue
             try:
-                library = library_group(f"ucal_{view}_{corner.name}_{cell.entry.name}", cell.header)
+                library = library_group(view.library_name(cell.entry.name), cell.header)
                 cell_group(library, cell)
                 write_library(library, targets[cell.entry.name])
+                write_text(records[cell.entry.name], leakage_record(view, cell))
             except Unwritable:
                 raise
             except UcalError as error:
@@ -272,5 +308,5 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         write_text(misses, "".join(f"{name}: {reason}\n" for name, reasons in sorted(left_out.items()) for reason in reasons))
     for name, reasons in sorted(left_out.items()):
         verb = "refused" if name in refused else "left out"
-        print(f"{verb} {name} ({view}, {corner.name}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)
+        print(f"{verb} {name} ({view.name}, {view.signoff_corner}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)
     return left_out

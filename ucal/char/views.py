@@ -1,0 +1,64 @@
+"""Views of the release and the names of what each makes: netlist folders, per-cell files, libraries and signoff corners."""
+
+import dataclasses
+from pathlib import Path
+
+from ..errors import UcalError
+
+STRESSED = ("aged", "state")
+VIEWS = ("fresh", *STRESSED)
+
+
+@dataclasses.dataclass(frozen=True)
+class View:
+    """One view at one of the release's corners. A stressed view carries its stress's name in every name it makes, so
+    that two stresses never write over each other (tt_aged_eol, build/netlists/tt_aged_eol, ucal_aged_tt_eol_CELL)."""
+
+    name: str
+    corner: str
+    stress: object = None  # ucal.spice.stress.Stress, for aged and state
+
+    def __post_init__(self):
+        if self.name not in VIEWS:
+            raise UcalError(f"no view {self.name}; the views are {', '.join(VIEWS)}")
+        if self.name in STRESSED and self.stress is None:
+            raise UcalError(f"the {self.name} view needs a stress file (--stress)")
+        if self.name == "fresh" and self.stress is not None:
+            raise UcalError("the fresh view takes no stress file")
+
+    @property
+    def label(self):
+        """The corner in file names: tt, or tt_eol under stress eol."""
+        return f"{self.corner}_{self.stress.name}" if self.stress else self.corner
+
+    @property
+    def signoff_corner(self):
+        return f"{self.corner}_{self.name}_{self.stress.name}" if self.stress else self.corner
+
+    @property
+    def tag(self):
+        """The view in deck and run names."""
+        return f"{self.name}_{self.stress.name}" if self.stress else self.name
+
+    @property
+    def merged_name(self):
+        return f"ucal_{self.name}_{self.label}"
+
+    def library_name(self, cell):
+        return f"{self.merged_name}_{cell}"
+
+    def folder(self, build):
+        return Path(build) / "lib" / self.name
+
+    def library(self, build, cell):
+        return self.folder(build) / f"{cell}.{self.label}.lib"
+
+    def leakage_record(self, build, cell):
+        return self.folder(build) / f"{cell}.{self.label}.leakage.json"
+
+    def netlists(self, build):
+        return Path(build) / "netlists" / self.signoff_corner
+
+    def shifts(self, cell, devices):
+        """{device: volts} of the cell's transistors in this view."""
+        return self.stress.shifts(self.name, cell, devices) if self.stress else {}
