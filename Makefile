@@ -44,7 +44,8 @@ stressed: fresh
 	$(UCAL) check --corner $(CORNER) --fresh build/lib/fresh --pending signoff/pending build/lib/aged/*.$(LABEL).lib build/lib/state/*.$(LABEL).lib
 	$(MAKE) merge-stressed netlists
 
-merge-stressed: install
+# No install step, so that a fault's copy of the project and its build merges again with the copy's own code.
+merge-stressed:
 	$(UCAL) lib merge --name ucal_aged_$(LABEL) -o build/lib/ucal_aged_$(LABEL).lib build/lib/aged/*.$(LABEL).lib
 	$(UCAL) lib merge --name ucal_state_$(LABEL) -o build/lib/ucal_state_$(LABEL).lib build/lib/state/*.$(LABEL).lib
 

@@ -215,7 +215,8 @@ def lone_job(cell, name, vector):
     deck = deck.replace("@PORTS@", " ".join(port.lower() for port in setup.ports)).replace("@NAME@", setup.cell)
     deck = deck.replace("@PINS@", " + ".join(f"-{0.7 * bit:g} * i(v{pin.lower()})" for pin, bit in vector.items()))
     deck = deck.replace("@ALL@", " + ".join(f"i(v{pin.lower()})" for pin in vector))
-    return Job(name, deck, ["supply", "pins"])
+    deck = deck.replace("@LOW@", " + ".join(f"i(v{pin.lower()})" for pin, bit in vector.items() if not bit) or "0")
+    return Job(name, deck, ["supply", "pins", "low"])
 
 
 def test_leakage_counts_the_inputs_and_matches_a_lone_instance(release, tmp_path):
@@ -232,6 +233,22 @@ def test_leakage_counts_the_inputs_and_matches_a_lone_instance(release, tmp_path
     assert high.pins == pytest.approx(lone.values["pins"], rel=1e-3)
     assert high.supply == pytest.approx(lone.values["supply"], rel=1e-3)
     assert high.total == pytest.approx(lone.values["supply"] + lone.values["pins"], rel=1e-3)
+
+
+def test_the_current_into_the_low_inputs_is_kept_apart_and_matches_a_lone_instance(release, tmp_path):
+    """Review finding E4: with every input of AOI22xp5 low, the on PMOS leak a few picoamperes through their gates
+    into the inputs, inside the supply's part."""
+    cell = kit_cell(release, "AOI22xp5_ASAP7_75t_R", tmp_path)
+    pool = pool_in(release, tmp_path)
+    run.truth_tables([cell], pool)
+    run.leakages([cell], pool)
+    assert cell.misses == []
+    low = next(state for state in cell.leakage if not any(state.vector.values()))
+    [lone] = pool.run([lone_job(cell, "lone.low", low.vector)])
+    assert not lone.error
+    assert low.pins == 0 and 0 < low.low < low.supply
+    assert low.low == pytest.approx(lone.values["low"], rel=1e-3)
+    assert low.supply == pytest.approx(lone.values["supply"], rel=1e-3)
 
 
 def test_a_flip_flop_is_refused_by_name_and_a_combinational_cell_in_the_same_run_is_written(release, tmp_path):

@@ -218,7 +218,7 @@ def test_the_aged_view_writes_its_netlist_where_signoff_reads_it_with_the_shift_
     stress = read(release, ROOT / "stress" / "eol.toml")
     assert run.characterise(small, "aged", "tt", tmp_path, cells=[INVERTER], stress=stress) == {}
     lines = (tmp_path / "netlists" / "tt_aged_eol" / f"{INVERTER}.sp").read_text().splitlines()
-    assert lines[0].endswith("aged view under stress eol (eol.toml): M1+50mV")
+    assert lines[0].endswith(", stress eol (eol.toml): M1+50mV")
     shifted = [line.split()[0] for line in lines if line.endswith("delvtrand=-0.05")]
     assert shifted == ["N1"] and [device.polarity for device in devices(release, INVERTER) if device.name == "M1"] == ["p"]
     library = (tmp_path / "lib" / "aged" / f"{INVERTER}.tt_eol.lib").read_text()

@@ -76,9 +76,11 @@ def kit_cell(kit, cell):
 def _netlist_text(entry, source, subcircuits, view):
     shifts = view.shifts(entry.name, netlists.devices(subcircuits, entry.name))
     title = f"* {entry.name} from {source.name}, {view.name} view"
+    # The title leaves the stressed view's name out, so a state view that shifts the same devices as the aged view
+    # hits the aged view's cached runs.
     if view.stress:
         shifted = " ".join(f"{name}+{volts * 1e3:g}mV" for name, volts in shifts.items()) or "no device"
-        title += f" under stress {view.stress.name} ({view.stress.path.name}): {shifted}"
+        title = f"* {entry.name} from {source.name}, stress {view.stress.name} ({view.stress.path.name}): {shifted}"
     return title + "\n" + netlists.extract(subcircuits, entry.name, shifts)
 
 

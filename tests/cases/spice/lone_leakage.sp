@@ -1,4 +1,5 @@
-* one state of a cell on its own: the power from the supply, read back through VSS, and from each input
+* one state of a cell on its own: the power from the supply, read back through VSS, from each input held high,
+* and the supply's power that leaves through the inputs held low
 .include "@MODELS@"
 .include "@CELL@"
 .temp 25
@@ -19,5 +20,7 @@ let supply = 0.7 * (i(vvss) + @ALL@)
 print supply
 let pins = @PINS@
 print pins
+let low = 0.7 * (@LOW@)
+print low
 .endc
 .end

@@ -1,6 +1,6 @@
 # Ucal
 
-Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds the fresh view at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 as support cells for ABC. The aged, state and scaled views, the derate SDC and the downstream timing checks come later, and each stands on `signoff/pending` until it is built.
+Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds three views at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 as support cells for ABC: fresh, aged (a 50 mV rise of every PMOS threshold) and state (the same rise on the devices that the held input state stresses), the last two under the stress file `stress/eol.toml`. The scaled view, the derate SDC and the downstream timing checks come later, and each stands on `signoff/pending` until it is built.
 
 ## Set-up and run
 
@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the release (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. `make test` does the same, then runs pytest and `signoff run signoff/fresh.toml`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
+`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
 
-`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
+`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
 
 ## Tools
 
@@ -33,11 +33,13 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | Path | Holds |
 |---|---|
 | `cells/release.toml` | cells, grid, corner and the kit's file patterns |
+| `stress/` | stress files: the threshold shift of each polarity, and each cell's held state and stressed devices |
 | `ucal/decks/` | the ngspice deck templates |
 | `ucal/char/` | truth tables, arcs, measurement and Liberty assembly |
 | `ucal/spice/` | netlist preparation, the job pool and its cache |
 | `ucal/liberty/` | grammar, parser, writer, tables, merge and subset |
-| `signoff/` | `fresh.toml` and the list of open items, `pending` |
+| `signoff/` | `fresh.toml`, `aged.toml` and the list of open items, `pending` |
+| `tests/faults/` | the planted faults of `signoff/aged.toml`, one patch each |
 | `doc/` | the method and the design review's table |
 | `reports/` | short reports, each naming the run that made it, and Liberty samples in `reports/samples/` that `make samples` copies from the build and `signoff` holds equal to it |
 
@@ -46,7 +48,10 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | Command | Does |
 |---|---|
 | `ucal char [CELL...]` | characterise the release, or some of its cells, into `build/lib/fresh/`, and fail when a cell left out does not stand on `signoff/pending` |
-| `ucal check FILE...` | round trip, header, size and table shape of written Liberty |
+| `ucal char --view aged --stress stress/eol.toml` | the same for the aged view (or `--view state`), into `build/lib/aged/CELL.tt_eol.lib`, with each netlist in `build/netlists/tt_aged_eol/` |
+| `ucal stress derive --name N --pmos V --nmos V -o FILE` | write a stress file from an operating point of each fresh netlist with every input low; `--check` compares the file with what it would write |
+| `ucal netlists CONFIG` | fail unless every corner of a signoff configuration has every cell's netlist |
+| `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending` |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
