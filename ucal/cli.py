@@ -103,18 +103,42 @@ def _fmt_check(files):
 
 
 def _check(args):
+    from .ageing import compare
     from .check import Headers, check_file
+    from .pending import read
 
     headers = Headers(config.load(args.release), args.corner)
-    misses = []
+    rows = read(args.pending) if args.fresh else []
+    misses, comparisons = [], []
     for file in args.files:
         found = check_file(file, headers)
+        if args.fresh:
+            comparisons.append(compare(file, args.fresh, args.corner))
+            # The checked file's own read miss is in both lists, so it is shown once
+            shown = {str(miss) for miss in found}
+            found += [miss for miss in comparisons[-1].misses if str(miss) not in shown]
         for miss in found:
             print(miss)
         misses += found
     count = len(args.files)
     print(f"checked {count} file{'s' * (count != 1)} at {args.corner}: {len(misses)} misses")
-    return 1 if misses else 0
+    if not args.fresh:
+        return 1 if misses else 0
+    return 1 if _ageing(comparisons, rows, args) or misses else 0
+
+
+def _ageing(comparisons, rows, args):
+    """Print the ageing rows against the pending list; the number of lines that fail."""
+    from .ageing import judge
+
+    lines = judge(comparisons, rows, args.pending)
+    for line, _ in lines:
+        print(line)
+    failed = sum(fails for _, fails in lines)
+    found = sum(len(comparison.findings) for comparison in comparisons)
+    print(f"compared {len(comparisons)} file{'s' * (len(comparisons) != 1)} with {args.fresh}: {found} ageing rows, "
+          f"{failed} lines against {args.pending} that fail")
+    return failed
 
 
 def _merge(args):
@@ -204,9 +228,11 @@ def parser():
     report.add_argument("-o", "--output")
     report.set_defaults(run=_report)
 
-    check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape")
+    check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape, and monotone ageing with --fresh")
     check.add_argument("--release", default="cells/release.toml")
     check.add_argument("--corner", default="tt")
+    check.add_argument("--fresh", help="the fresh view's folder; compare each file and its leakage record with the fresh ones of its cell")
+    check.add_argument("--pending", default="signoff/pending", help="the list on which each ageing row must stand, with --fresh")
     check.add_argument("files", nargs="+")
     check.set_defaults(run=_check)
 

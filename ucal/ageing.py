@@ -1,0 +1,428 @@
+"""Monotone ageing: an aged or state view against the fresh view of its cell, as rows of the pending list."""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+import math
+import re
+from decimal import Decimal
+from pathlib import Path
+
+import numpy as np
+
+from .check import Miss, read
+from .errors import UcalError
+from .liberty.model import Group
+from .liberty.table import Table, templates
+from .pending import FAMILIES
+
+PREFIX = "ucal:miss:ageing/"
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
+FIELDS = ("supply", "pins", "low", "spread", "pins_spread", "low_spread")
+PART_NAMES = {"channel": "channel", "low": "low-input", "pins": "high-input"}
+EXPONENTS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
+LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
+
+
+@dataclasses.dataclass(frozen=True)
+class Finding:
+    """One row for the pending list: an invariant that the build misses."""
+
+    corner: str
+    cell: str
+    key: str
+    reason: str
+
+    def __str__(self):
+        return f"{self.key} {self.reason}"
+
+
+@dataclasses.dataclass
+class Comparison:
+    """What one file gave against the fresh view. Any miss means the comparison did not run in full."""
+
+    file: str
+    cell: str
+    corner: str | None = None
+    findings: list[Finding] = dataclasses.field(default_factory=list)
+    misses: list[Miss] = dataclasses.field(default_factory=list)
+
+
+def figure(x: float) -> str:
+    """Four significant digits without an exponent, so that a rerun writes the same text."""
+    return format(Decimal(format(float(x) + 0.0, ".4g")), "f")
+
+
+# states
+
+def state(when: str | None) -> tuple[tuple[str, int], ...]:
+    """The input levels of a when, sorted by pin; a when that is not a product of literals raises."""
+    text = (when or "").strip()
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1].strip()
+    if text in ("", "1"):
+        return ()
+    levels: dict[str, int] = {}
+    for part in text.split("&"):
+        found = LITERAL.fullmatch(part)
+        if not found:
+            raise UcalError(f'when "{when}" is not a product of inputs and their negations')
+        pin, level = found[2], 0 if found[1] else 1
+        if levels.setdefault(pin, level) != level:
+            raise UcalError(f'when "{when}" holds {pin} both high and low')
+    return tuple(sorted(levels.items()))
+
+
+def state_key(levels) -> str:
+    return ".".join(f"{pin}-{level}" for pin, level in levels) or "any"
+
+
+def state_text(levels) -> str:
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
+
+
+def _when(levels) -> str:
+    return f" when {state_text(levels)}" if levels else ""
+
+
+def leakage_path(path) -> Path:
+    """The leakage record beside a per-cell Liberty file, CELL.LABEL.leakage.json beside CELL.LABEL.lib."""
+    path = Path(path)
+    return path.with_name(path.name.removesuffix(".lib") + ".leakage.json")
+
+
+def _finding(comparison: Comparison, place: str, reason: str, file: str) -> None:
+    key = f"{PREFIX}{comparison.corner}/{comparison.cell}/{place}"
+    if not FAMILIES.fullmatch(key):
+        comparison.misses.append(Miss(file, "ageing", f"the key {key}", "a key of the pending list", cell=comparison.cell))
+        return
+    comparison.findings.append(Finding(comparison.corner, comparison.cell, key, reason))
+
+
+# one file
+
+def compare(path, fresh_folder, corner: str) -> Comparison:
+    """Compare an aged or state per-cell file, and its leakage record, with the fresh ones of its cell at corner."""
+    path = Path(path)
+    cell = path.name.split(".")[0]
+    fresh = Path(fresh_folder) / f"{cell}.{corner}.lib"
+    comparison = Comparison(str(path), cell)
+
+    # The signoff corner of the rows comes from the record, so without it there is nothing to key them by.
+    try:
+        aged_record = record(leakage_path(path), cell)
+    except UcalError as error:
+        comparison.misses.append(_unread(leakage_path(path), error, cell))
+        return comparison
+    comparison.corner = aged_record.corner
+
+    _compare_tables(comparison, path, fresh)
+
+    # leakage
+    try:
+        fresh_record = record(leakage_path(fresh), cell)
+    except UcalError as error:
+        comparison.misses.append(_unread(leakage_path(fresh), error, cell))
+        return comparison
+    if fresh_record.corner != corner:
+        comparison.misses.append(Miss(str(leakage_path(fresh)), "ageing", f"corner {fresh_record.corner}", f"corner {corner}", cell=cell))
+        return comparison
+    compare_leakage(comparison, aged_record, fresh_record, str(leakage_path(path)))
+    return comparison
+
+
+def _unread(path, error, cell) -> Miss:
+    return Miss(str(path), "ageing", str(error), "a leakage record of the cell", cell=cell)
+
+
+# delay and transition
+
+def _compare_tables(comparison: Comparison, path: Path, fresh: Path) -> None:
+    source = str(path)
+    misses = comparison.misses
+
+    # both libraries
+    libraries = []
+    for file in (path, fresh):
+        library, unread = read(file)
+        misses += unread
+        libraries.append(library)
+    if None in libraries:
+        return
+    try:
+        aged_cell, fresh_cell = (_cell(library, comparison.cell) for library in libraries)
+        units = [_units(library) for library in libraries]
+        if units[0] != units[1]:
+            raise UcalError(f"units of {figure(units[0][0])} ps and {figure(units[0][1])} fF against the fresh view's "
+                            f"{figure(units[1][0])} ps and {figure(units[1][1])} fF")
+        known = [templates(library) for library in libraries]
+        aged_arcs = _arcs(aged_cell)
+        fresh_arcs = _arcs(fresh_cell)
+    except UcalError as error:
+        misses.append(Miss(source, "ageing", str(error), f"tables comparable with {fresh}", cell=comparison.cell))
+        return
+    time, load = units[0]
+
+    # arcs of one view only
+    for arc in [arc for arc in aged_arcs if arc not in fresh_arcs]:
+        misses.append(Miss(source, "ageing", "an arc that the fresh view lacks", f"the arcs of {fresh}", cell=comparison.cell, arc=_arc(arc)))
+    for arc in [arc for arc in fresh_arcs if arc not in aged_arcs]:
+        misses.append(Miss(source, "ageing", "no such arc", f"every arc of {fresh}", cell=comparison.cell, arc=_arc(arc)))
+
+    for arc, fresh_timing in fresh_arcs.items():
+        if arc not in aged_arcs:
+            continue
+        for kind in TABLE_KINDS:
+            place = dict(cell=comparison.cell, arc=_arc(arc), table=kind)
+            groups = [timing.groups(kind) for timing in (aged_arcs[arc], fresh_timing)]
+            if groups == [[], []]:
+                continue
+            if [len(found) for found in groups] != [1, 1]:
+                counts = " and ".join(str(len(found)) for found in groups)
+                misses.append(Miss(source, "ageing", f"{counts} tables in the aged and the fresh view", "one in each", **place))
+                continue
+            try:
+                aged_table, fresh_table = (_table(found[0], table_templates) for found, table_templates in zip(groups, known))
+                axes = _same_index(aged_table, fresh_table)
+            except UcalError as error:
+                misses.append(Miss(source, "ageing", str(error), f"the index of {fresh}", **place))
+                continue
+            _compare_table(comparison, arc, kind, aged_table[1], fresh_table[1], axes, time, load, source)
+
+
+def _cell(library: Group, name: str) -> Group:
+    cells = library.groups("cell")
+    if [cell.name for cell in cells] != [name]:
+        found = ", ".join(cell.name or "?" for cell in cells) or "no cell"
+        raise UcalError(f"{found} in library {library.name}, not the one cell {name}")
+    return cells[0]
+
+
+def _units(library: Group) -> tuple[float, float]:
+    """Picoseconds in one time unit and femtofarads in one load unit."""
+    time = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnum]?)s\s*", library.get("time_unit") or "")
+    loads = library.attributes("capacitive_load_unit")
+    load = None
+    if loads and len(loads[0].values) == 2:
+        load = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnum]?)f\s*", " ".join(value.text for value in loads[0].values), re.IGNORECASE)
+    if not time or not load:
+        raise UcalError(f"library {library.name} has no time_unit or capacitive_load_unit that we read")
+    return float(time[1]) * 10.0 ** (EXPONENTS[time[2]] + 12), float(load[1]) * 10.0 ** (EXPONENTS[load[2].lower()] + 15)
+
+
+def _arcs(cell: Group) -> dict[tuple, Group]:
+    """Timing groups by output pin, related pin and input state."""
+    arcs = {}
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            arc = (pin.name, timing.get("related_pin") or "?", state(timing.get("when")))
+            if arc in arcs:
+                raise UcalError(f"two timing groups of {_arc(arc)}")
+            arcs[arc] = timing
+    return arcs
+
+
+def _arc(arc: tuple) -> str:
+    output, related, levels = arc
+    return f"{related} to {output}{_when(levels)}"
+
+
+def _table(group: Group, known: dict[str, Group]) -> tuple[tuple, Table]:
+    """The axes' variables and the table; a table that is not over slew and load raises."""
+    template = known.get(group.name) if group.name else None
+    variables = tuple(template.get(f"variable_{number}") if template else None for number in (1, 2))
+    table = Table.from_group(group, known)
+    if table.index_2 is None or sorted(AXES.get(variable, "?") for variable in variables) != ["load", "slew"]:
+        raise UcalError(f"{group.kind} ({group.name or ''}) is not a table over {' and '.join(AXES)}")
+    return variables, table
+
+
+def _same_index(aged: tuple, fresh: tuple) -> tuple[str, str]:
+    """Slew or load for each axis, when both views index their tables alike."""
+    (aged_variables, aged_table), (fresh_variables, fresh_table) = aged, fresh
+    if aged_variables != fresh_variables:
+        raise UcalError(f"variables {', '.join(aged_variables)}, the fresh view {', '.join(fresh_variables)}")
+    for axis in ("index_1", "index_2"):
+        mine, theirs = getattr(aged_table, axis), getattr(fresh_table, axis)
+        if mine.shape != theirs.shape or not np.array_equal(mine, theirs):
+            raise UcalError(f"{axis} ({_listed(mine)}), the fresh view ({_listed(theirs)})")
+    return tuple(AXES[variable] for variable in aged_variables)
+
+
+def _listed(index) -> str:
+    return ", ".join(f"{x:g}" for x in index)
+
+
+def _compare_table(comparison, arc, kind, aged: Table, fresh: Table, axes, time, load, source) -> None:
+    below, worst = 0, None
+    for row in range(fresh.values.shape[0]):
+        for column in range(fresh.values.shape[1]):
+            if aged.values[row, column] < fresh.values[row, column]:
+                below += 1
+                gap = fresh.values[row, column] - aged.values[row, column]
+                if worst is None or gap > worst[0]:
+                    worst = (gap, row, column)
+    if not below:
+        return
+
+    _, row, column = worst
+    at = dict(zip(axes, (aged.index_1[row], aged.index_2[column])))
+    output, related, levels = arc
+    reason = (f"{kind} of {related} to {output}{_when(levels)}: {below} of {fresh.values.size} entries below fresh, "
+              f"worst at {figure(at['slew'] * time)} ps and {figure(at['load'] * load)} fF: "
+              f"{figure(aged.values[row, column] * time)} ps aged, {figure(fresh.values[row, column] * time)} ps fresh")
+    _finding(comparison, f"{related}_to_{output}/{state_key(levels)}/{kind}", reason, source)
+
+
+# leakage
+
+@dataclasses.dataclass
+class Record:
+    corner: str
+    states: dict[tuple, dict[str, dict[str, float]]]
+
+
+def record(path, cell: str) -> Record:
+    """The leakage record of a cell in one view; anything missing or garbled raises."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise UcalError(f"no file ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise UcalError("not UTF-8 text") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise UcalError(f"not JSON ({error.msg} at line {error.lineno}, column {error.colno})") from None
+    if not isinstance(data, dict):
+        raise UcalError("not a JSON object")
+    if data.get("cell") != cell:
+        raise UcalError(f"the record of cell {data.get('cell')!r}")
+    if data.get("unit") != "W":
+        raise UcalError(f"unit {data.get('unit')!r}, not W")
+    corner = data.get("corner")
+    if not isinstance(corner, str) or not corner:
+        raise UcalError("no corner")
+    entries = data.get("states")
+    if not isinstance(entries, list) or not entries:
+        raise UcalError("no states")
+
+    states = {}
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or not isinstance(entry.get("when"), str):
+            raise UcalError(f"state {number} without a when")
+        levels = state(entry["when"])
+        if levels in states:
+            raise UcalError(f'state "{entry["when"]}" twice')
+        grounds = entry.get("grounds")
+        if not isinstance(grounds, dict):
+            raise UcalError(f'state "{entry["when"]}" without grounds')
+        states[levels] = {name: _figures(figures, f'state "{entry["when"]}" on {name}') for name, figures in grounds.items()}
+    return Record(corner, states)
+
+
+def _figures(figures, where: str) -> dict[str, float]:
+    if not isinstance(figures, dict):
+        raise UcalError(f"{where} holds no figures")
+    found = {}
+    for name in FIELDS:
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise UcalError(f"{where}: {name} is {json.dumps(value)}, not a number")
+        if name.endswith("spread") and value < 0:
+            raise UcalError(f"{where}: {name} is negative")
+        found[name] = float(value)
+    return found
+
+
+def ground(aged: dict, fresh: dict) -> str | None:
+    """The ground solved in both views whose supply spreads add up least; on a tie the first by name."""
+    common = sorted(aged.keys() & fresh.keys())
+    if not common:
+        return None
+    return min(common, key=lambda name: (aged[name]["spread"] + fresh[name]["spread"], name))
+
+
+def parts(figures: dict[str, float]) -> dict[str, tuple[float, float]]:
+    """Each part's power and spread on one ground.
+
+    The record holds no spread of the channel part, so we bound it by the sum of the supply's and the low inputs'
+    spreads, which holds whatever the passes did.
+    """
+    return {
+        "channel": (figures["supply"] - figures["low"], figures["spread"] + figures["low_spread"]),
+        "low": (figures["low"], figures["low_spread"]),
+        "pins": (figures["pins"], figures["pins_spread"]),
+    }
+
+
+def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source: str) -> None:
+    cell = comparison.cell
+
+    # states of one record only
+    for levels in [levels for levels in aged.states if levels not in fresh.states]:
+        comparison.misses.append(Miss(source, "ageing", "a state that the fresh record lacks", "the states of the fresh record",
+                                      cell=cell, index=f"leakage{_when(levels)}"))
+    for levels in [levels for levels in fresh.states if levels not in aged.states]:
+        comparison.misses.append(Miss(source, "ageing", "no such state", "every state of the fresh record",
+                                      cell=cell, index=f"leakage{_when(levels)}"))
+
+    for levels, fresh_grounds in fresh.states.items():
+        if levels not in aged.states:
+            continue
+        aged_grounds = aged.states[levels]
+        chosen = ground(aged_grounds, fresh_grounds)
+        if chosen is None:
+            solved = f"aged on {', '.join(sorted(aged_grounds)) or 'none'}, fresh on {', '.join(sorted(fresh_grounds)) or 'none'}"
+            comparison.misses.append(Miss(source, "ageing", f"grounds solved {solved}", "a ground solved in both views",
+                                          cell=cell, index=f"leakage{_when(levels)}"))
+            continue
+        aged_parts, fresh_parts = parts(aged_grounds[chosen]), parts(fresh_grounds[chosen])
+        for part, words in PART_NAMES.items():
+            (aged_power, aged_spread), (fresh_power, fresh_spread) = aged_parts[part], fresh_parts[part]
+            rise, tolerance = aged_power - fresh_power, aged_spread + fresh_spread
+            if rise <= tolerance:
+                continue
+            reason = (f"{words} leakage{_when(levels)} on {chosen}: {figure(aged_power * 1e12)} pW aged, "
+                      f"{figure(fresh_power * 1e12)} pW fresh, {figure(rise * 1e12)} pW above, "
+                      f"past the tolerance of {figure(tolerance * 1e12)} pW")
+            _finding(comparison, f"leakage/{state_key(levels)}/{part}", reason, source)
+
+
+# the pending list
+
+def judge(comparisons: list[Comparison], rows, pending) -> list[tuple[str, bool]]:
+    """Each line to print and whether it fails: the rows found, each on the list with exactly its reason or not, then
+    the list's rows of the corners compared that the build no longer shows. The rows of a cell whose comparison did
+    not run in full are not held stale, because that comparison fails already."""
+    lines = []
+    found: dict[str, Finding] = {}
+    for comparison in comparisons:
+        for finding in comparison.findings:
+            known = found.setdefault(finding.key, finding)
+            if known.reason != finding.reason:
+                lines.append((f"{finding.key} is found twice with different reasons: {known.reason}; {finding.reason}", True))
+
+    listed = {row.key: row for row in rows if row.key.lower().startswith(PREFIX)}
+    for key, finding in found.items():
+        row = listed.get(key)
+        if row is None:
+            lines.append((f"not on {pending}: {finding}", True))
+        elif row.reason != finding.reason:
+            lines.append((f"{pending}:{row.line}: {key} stands with another reason: {row.reason}; the build shows: {finding.reason}", True))
+        else:
+            lines.append((f"{pending}:{row.line}: {finding}", False))
+
+    # A cell whose record was unread has no corner, so its rows are left alone at every corner.
+    corners = {comparison.corner.lower() for comparison in comparisons if comparison.corner}
+    unfinished = {((comparison.corner or "").lower(), comparison.cell.lower()) for comparison in comparisons if comparison.misses}
+    for key, row in listed.items():
+        corner, _, rest = key[len(PREFIX):].lower().partition("/")
+        cell = rest.partition("/")[0]
+        if key in found or corner not in corners or {(corner, cell), ("", cell)} & unfinished:
+            continue
+        lines.append((f"{pending}:{row.line}: {key} stands on the list but the build no longer shows it", True))
+    return lines
