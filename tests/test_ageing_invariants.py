@@ -47,6 +47,12 @@ def figures(build, view, when, name, **changes):
     path.write_text(json.dumps(data))
 
 
+def both(build, view, when, **changes):
+    """Change the figures of one state on both grounds of a record, which then agree."""
+    for name in ("vss", "vdd"):
+        figures(build, view, when, name, **changes)
+
+
 def run(build):
     return compare(aged(build), build / "fresh", "tt")
 
@@ -131,10 +137,12 @@ TOLERANCES = {"channel": 0.8e-15, "low": 0.3e-15, "pins": 0.3e-15}
 
 
 def leakage_case(build):
-    """State A & B on vss with a low-input part, and spreads that make vss the ground of both views."""
+    """State A & B with a low-input part, the same on both grounds, and spreads that make vss the ground of both views."""
     fresh = dict(supply=30e-12, low=2e-12, pins=1e-13, spread=2e-16, low_spread=1e-16, pins_spread=1e-16)
-    figures(build, "fresh", "A & B", "vss", **fresh)
-    figures(build, "aged", "A & B", "vss", **{**fresh, "spread": 3e-16, "low_spread": 2e-16, "pins_spread": 2e-16})
+    both(build, "fresh", "A & B", **fresh)
+    both(build, "aged", "A & B", **{**fresh, "spread": 3e-16, "low_spread": 2e-16, "pins_spread": 2e-16})
+    for view in ("fresh", "aged"):
+        figures(build, view, "A & B", "vdd", spread=5e-16)
     return fresh
 
 
@@ -144,16 +152,30 @@ def test_leakage_part_past_its_tolerance(build, part, margin, listed):
     fresh = leakage_case(build)
     rise = TOLERANCES[part] + margin
     if part == "channel":
-        figures(build, "aged", "A & B", "vss", supply=fresh["supply"] + rise)
+        both(build, "aged", "A & B", supply=fresh["supply"] + rise)
     else:
-        figures(build, "aged", "A & B", "vss", **{part: fresh[part] + rise})
+        both(build, "aged", "A & B", **{part: fresh[part] + rise})
     found = rows(build, f"{KEY}/leakage/A-1.B-1")
     assert list(found) == ([f"{KEY}/leakage/A-1.B-1/{part}"] if listed else [])
 
 
+@pytest.mark.parametrize("view", ["aged", "fresh"])
+@pytest.mark.parametrize("margin, listed", [(1e-17, True), (-1e-17, False)])
+def test_the_grounds_difference_of_either_view_adds_to_the_tolerance(build, view, margin, listed):
+    """The other ground's solve of the state lies 0.05 pW from the chosen one, in the aged or the fresh view."""
+    fresh = leakage_case(build)
+    apart = 5e-14
+    rise = TOLERANCES["low"] + apart + margin
+    both(build, "aged", "A & B", low=fresh["low"] + rise)
+    moved = fresh["low"] + rise + apart if view == "aged" else fresh["low"] - apart
+    figures(build, view, "A & B", "vdd", low=moved)
+    found = rows(build, f"{KEY}/leakage/A-1.B-1")
+    assert list(found) == ([f"{KEY}/leakage/A-1.B-1/low"] if listed else [])
+
+
 def test_leakage_reason_of_the_channel(build):
     fresh = leakage_case(build)
-    figures(build, "aged", "A & B", "vss", supply=fresh["supply"] + 1e-12)
+    both(build, "aged", "A & B", supply=fresh["supply"] + 1e-12)
     assert rows(build, f"{KEY}/leakage/A-1.B-1") == {f"{KEY}/leakage/A-1.B-1/channel": (
         "channel leakage when A & B on vss: 29 pW aged, 28 pW fresh, 1 pW above, past the tolerance of 0.0008 pW")}
 
@@ -169,11 +191,11 @@ def test_leakage_reason_of_the_channel(build):
 def test_ground_with_the_least_sum_of_spreads(build, spreads, chosen):
     aged_vss, aged_vdd, fresh_vss, fresh_vdd = spreads
     figures(build, "aged", "A & B", "vss", spread=aged_vss, low=1.0e-12)
-    figures(build, "aged", "A & B", "vdd", spread=aged_vdd, low=2.0e-12)
+    figures(build, "aged", "A & B", "vdd", spread=aged_vdd, low=1.01e-12)
     figures(build, "fresh", "A & B", "vss", spread=fresh_vss)
     figures(build, "fresh", "A & B", "vdd", spread=fresh_vdd)
     (reason,) = rows(build, f"{KEY}/leakage/A-1.B-1").values()
-    above = {"vss": "1 pW above", "vdd": "2 pW above"}[chosen]
+    above = {"vss": "1 pW above", "vdd": "1.01 pW above"}[chosen]
     assert f"on {chosen}:" in reason and above in reason
 
 

@@ -346,17 +346,24 @@ def ground(aged: dict, fresh: dict) -> str | None:
     return min(common, key=lambda name: (aged[name]["spread"] + fresh[name]["spread"], name))
 
 
-def parts(figures: dict[str, float]) -> dict[str, tuple[float, float]]:
-    """Each part's power and spread on one ground.
-
-    The record holds no spread of the channel part, so we bound it by the sum of the supply's and the low inputs'
-    spreads, which holds whatever the passes did.
-    """
+def _split(figures: dict[str, float]) -> dict[str, tuple[float, float]]:
+    """Each part's power and spread on one ground. The record holds no spread of the channel part, so we bound it by
+    the sum of the supply's and the low inputs' spreads, which holds whatever the passes did."""
     return {
         "channel": (figures["supply"] - figures["low"], figures["spread"] + figures["low_spread"]),
         "low": (figures["low"], figures["low_spread"]),
         "pins": (figures["pins"], figures["pins_spread"]),
     }
+
+
+def parts(grounds: dict[str, dict], chosen: str) -> dict[str, tuple[float, float]]:
+    """Each part's power on the chosen ground, and how finely one view reads it: the spread of its passes there, and
+    how far the other ground's solve of the same state lies from it. The two grounds solve a state apart, so their
+    difference is a repeated run (review findings E2 and E3)."""
+    mine = _split(grounds[chosen])
+    others = [_split(figures) for name, figures in grounds.items() if name != chosen]
+    return {part: (power, spread + max((abs(other[part][0] - power) for other in others), default=0.0))
+            for part, (power, spread) in mine.items()}
 
 
 def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source: str) -> None:
@@ -380,7 +387,7 @@ def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source:
             comparison.misses.append(Miss(source, "ageing", f"grounds solved {solved}", "a ground solved in both views",
                                           cell=cell, index=f"leakage{_when(levels)}"))
             continue
-        aged_parts, fresh_parts = parts(aged_grounds[chosen]), parts(fresh_grounds[chosen])
+        aged_parts, fresh_parts = parts(aged_grounds, chosen), parts(fresh_grounds, chosen)
         for part, words in PART_NAMES.items():
             (aged_power, aged_spread), (fresh_power, fresh_spread) = aged_parts[part], fresh_parts[part]
             rise, tolerance = aged_power - fresh_power, aged_spread + fresh_spread
