@@ -1,10 +1,11 @@
 Design review
 =============
 
-Two rounds of findings on the plan of Ucal are kept here. The first came from three readers who had only the
-statement of work and the plan, the second from one reader of the plan and the specification, with nothing
-simulated. Each row below says which test or run of this repository covers the fix, and what was run here to show a
-case where that was needed. A row whose part is not built yet says so, and that part stands on ``signoff/pending``
+The findings on the plan of Ucal and on its later parts are kept here. The first review came from three readers who
+had only the statement of work and the plan, the second from one reader of the plan and the specification, with
+nothing simulated, and the review of the ageing parts from one reader with short ngspice probes. Later sections
+hold the cases found in use and the reviews of later work. Each row below says which test or run of this repository
+covers the fix, and what was run here to show a case where that was needed. A row whose part is not built yet says so, and that part stands on ``signoff/pending``
 with the rule in its reason.
 
 First review
@@ -26,7 +27,8 @@ First review
      - The key is the SHA-256 of the deck with every ``.include`` and ``.lib`` expanded recursively, the OSDI bytes,
        the worker's ``.spiceinit`` and the output of ``ngspice -v``.
      - ``tests/test_pool.py``: ``test_change_in_included_file_is_a_miss`` and
-       ``test_key_covers_osdi_spiceinit_and_version``. The NMOS fault itself comes with the aged view.
+       ``test_key_covers_osdi_spiceinit_and_version``. The NMOS fault (``shift_nmos`` in ``signoff/aged.toml``),
+       planted in a copy of the project and its build, fails ``tests/test_ageing_cases.py`` on its measured delay.
    * - R2
      - One derate per cell and output edge, while OpenSTA picks ``-rise`` and ``-fall`` by the related pin's edge,
        so the large factor of AOI22xp5 would land on arcs that did not age.
@@ -39,14 +41,15 @@ First review
      - high
      - The aged netlists are also written under ``tt_scaled``, and ``make`` checks that every corner of
        ``signoff/aged.toml`` has every cell's netlist before ``signoff run``.
-     - Not built yet (``ucal:unbuilt:scaled-view``).
+     - ``ucal netlists signoff/aged.toml`` runs in ``make`` for the aged and state corners. The scaled corner is not
+       built yet (``ucal:unbuilt:scaled-view``).
    * - R4
      - Merge, parsing the per-cell file and writing it with the same patched writer, swapped the index back, so the
        index-swap fault was not caught.
      - high
      - ``signoff`` reads per-cell files at tt and ``tt_scaled`` and merged files at ``tt_aged`` and ``tt_state``.
-     - ``signoff/fresh.toml`` reads the per-cell files. The fault and ``signoff/aged.toml`` are not built yet
-       (``ucal:unbuilt:fault-index-swap``).
+     - ``signoff/fresh.toml`` reads the per-cell files and ``signoff/aged.toml`` the merged aged and state
+       libraries. The scaled corner and the fault are not built yet (``ucal:unbuilt:fault-index-swap``).
    * - R5
      - A cell missing from one view breaks linking downstream, a dropped support cell leaves ABC without gates, and
        a dropped arc makes OpenSTA skip paths silently.
@@ -100,7 +103,8 @@ First review
      - Tables are written as simulated and never clamped. Each such entry will stand on the pending list with its
        values, and the derate keeps the worst ratio as measured.
      - ``tests/test_ageing_cases.py`` runs the case (320 ps, 0.36 fF: Y falls in 38.9 ps fresh and 34.0 ps aged on
-       2026-12-19). The invariant check is not built yet (``ucal:unbuilt:monotone-ageing``).
+       2026-12-19). ``ucal check --fresh`` lists every such table, and ``tests/test_ageing_invariants.py`` holds it
+       just past its limit. The rows stand on ``signoff/pending`` as the build prints them.
    * - R12
      - With every input low, single-stage cells have every PMOS under stress, so their state view equals the aged
        view.
@@ -141,6 +145,59 @@ Second review
      - There is no wider bound. Every arc is held to 5% or 2 ps at its worst unseen point, and an arc that misses
        leaves its cell out of the scaled view and stands on the list with its error. ``signoff/fresh.toml`` sets no
        ``models.wider``. Not built yet (``ucal:unbuilt:ratio-fit``).
+
+Review of the ageing parts
+--------------------------
+
+The findings D1 to D5 came from one more reviewer of the plan before the ageing parts were filed, with short ngspice
+probes of AOI22xp5 and MAJIxp5. The plan took their fixes, and each row says what of it is built and where it is
+covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The aged/fresh ratio of MAJIxp5 B rising with A=1, C=0 blows up and changes sign where the fresh delay
+       crosses zero (0.54 ps fresh, -7.69 ps aged at 320 ps and 0.72 fF).
+     - high
+     - Fit the aged-minus-fresh difference, and take derates only over points where both delays exceed 2 ps.
+     - Not built yet (``ucal:unbuilt:ratio-fit``, ``ucal:unbuilt:derate-sdc``). The aged view's own tables are
+       written as simulated, negative delays included, and ``signoff``'s arcs check at ``tt_aged_eol`` holds them.
+   * - D2
+     - The scaled view kept fresh leakage while ``signoff`` judges it against the aged netlist.
+     - high
+     - The scaled leakage of each state is fresh times the ratio of a direct aged run of that state.
+     - Not built yet (``ucal:unbuilt:scaled-view``). The aged view's own per-state leakage comes from direct runs
+       on the aged netlist, and ``signoff`` holds three of its states to a factor of 1.35 at ``tt_aged_eol``.
+   * - D3
+     - Aged leakage rises in some states through gate tunnelling into the low inputs, and the supply reading is
+       coarser than the check.
+     - medium
+     - The leakage record keeps the channel, the low inputs and the high inputs apart, and the invariant takes its
+       tolerance from each view's spread and the difference of its two grounds.
+     - ``tests/test_ageing_invariants.py``: a part just past and just inside its tolerance, for each part. The
+       rows of the build stand on ``signoff/pending``. With every input of AOI22xp5 low, the low-input part is
+       3.385 pW fresh and 3.807 pW aged in the build of ``reports/aged_tt.md``.
+   * - D4
+     - A derate from the worst ratio was held to the timed-path bound as if it were a model.
+     - medium
+     - The derate is a bound: early-derated paths must be no later than the aged library, late ones no earlier.
+     - Not built yet (``ucal:unbuilt:derate-sdc``, ``ucal:unbuilt:downstream``).
+   * - D5
+     - Netlists, corners and libraries were named without the stress, so a second duration would overwrite the
+       first.
+     - medium
+     - The stress's name goes into every corner, netlist folder, file and library name.
+     - ``tests/test_stress.py``: ``test_the_stress_name_goes_into_every_corner_folder_and_library_name`` and
+       ``test_the_aged_view_writes_its_netlist_where_signoff_reads_it_with_the_shift_on_each_pmos``;
+       ``signoff/aged.toml`` reads ``tt_aged_eol`` and ``tt_state_eol``. The proof of a further duration on a
+       sample of unseen points comes with the ratio fit.
 
 Cases found in use
 ------------------
@@ -271,22 +328,28 @@ are the ones that write the library, and the difference is named.
      - high
      - The note gives both the spread and the difference between the grounds. In the sweep's own decks the two
        grounds of every AOI22xp5 state agree within 0.047% and of every OAI22xp5 state within 0.048%. The reviewer's
-       probe read the currents in another way (see E11), which was not rerun here. Open for the aged invariant, which
-       takes its tolerance from these figures.
-     - the leakage runs of ``reports/kit_sweep.md``, read from the build's cache.
+       probe read the currents in another way (see E11), which was not rerun here. The aged invariant takes each
+       view's tolerance from both figures: the spread on the ground it compares on and the distance to the other
+       ground's solve.
+     - the leakage runs of ``reports/kit_sweep.md``, read from the build's cache;
+       ``tests/test_ageing_invariants.py``: ``test_the_grounds_difference_of_either_view_adds_to_the_tolerance``.
    * - E3
      - Taking the ground with the least spread prefers a reading that happens to repeat, and a fresh and an aged run
        of one state may take different grounds.
      - medium
-     - Not changed here. The aged invariant will compare a state on one ground in both views. Open.
-     - none yet
+     - The views still write the ground of least spread. The aged invariant compares a state on one ground in both
+       views, the one solved in both whose spreads add up least.
+     - ``tests/test_ageing_invariants.py``: ``test_ground_with_the_least_sum_of_spreads`` (unequal spreads in both
+       orders) and ``test_no_common_ground_fails``.
    * - E4
      - The inputs' part counts only inputs held high, so the current into the low inputs, which ageing raises, is
        inside the supply part and not apart.
      - medium
-     - Not changed here. The issue asks for the power of each source, which this is. The current into the low
-       inputs is left to the aged invariant. Open.
-     - none yet
+     - The leakage run also reads the current into the inputs held low, which the leakage record keeps apart, and
+       the aged invariant compares the channel, the low inputs and the high inputs each on its own.
+     - ``tests/test_operating_point.py``:
+       ``test_the_current_into_the_low_inputs_is_kept_apart_and_matches_a_lone_instance``;
+       ``tests/test_ageing_invariants.py``: ``test_leakage_part_past_its_tolerance``.
    * - E5
      - A pulled start that falls back on a transient could make a combinational cell look as if it held state, and a
        refusal fails nothing.

@@ -248,9 +248,153 @@ of the current batch of the pool (the truth tables, then the leakage or the tabl
 failed, and the cell of the last run. A last line gives the totals, which
 ``build/lib/fresh/run.tt.json`` also keeps.
 
+Ageing
+------
+
+The end-of-life views model bias temperature instability as a rise of the threshold voltage of the stressed
+transistors. Everything else about a cell stays as it is in the fresh view: the same netlist with its parasitics, the
+same decks, the same grid. A view only changes which devices carry a shift.
+
+Threshold shift
+~~~~~~~~~~~~~~~
+
+A shifted device gets the BSIM-CMG instance parameter ``delvtrand=-SHIFT`` on its own line. DELVTRAND enters the
+model's gate drive, and a negative value raises the magnitude of the threshold of either polarity. The shift is
+written by one method object (``ucal.spice.netlist.InstanceOffset``), so that another way of placing it, such as a
+source in series with the gate, could take its place without touching the views. A shift of zero leaves the device
+line as it is.
+
+``tests/test_threshold_shift.py`` proves the shift on one ``pmos_rvt`` and one ``nmos_rvt`` of the TT card, each with
+nfin 3, written through the same code as every cell. The gate is swept at \|Vds\| = 0.7 V in 3 mV steps, and the
+gate voltage is read where the drain current crosses 300 nA, fresh and shifted. The sweep is repeated from eight
+starting points an eighth of a step apart. The eight shifts give the extraction's noise (their standard deviation),
+and the test passes when the mean shift is 50 mV within five times that noise. A noise under 1 nV is treated as no
+spread at all, and the test then fails as undecided rather than pass on a zero tolerance. A step that divides 50 mV
+is avoided, because the fresh and the shifted crossings then fall at the same place between two points and their
+interpolation errors cancel (at 1, 2.5, 5 and 10 mV the eight shifts agreed within 0.1 uV). The run of the test at
+commit 240569d on 2026-12-20 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - \|Vgs\| at 300 nA, fresh
+     - shifted
+     - Mean shift
+     - Noise
+     - Tolerance
+   * - pmos_rvt, nfin 3
+     - 0.23107 V
+     - 0.28107 V
+     - 49.9999 mV
+     - 0.0181 mV
+     - 0.0906 mV
+   * - nmos_rvt, nfin 3
+     - 0.24669 V
+     - 0.29669 V
+     - 50.0000 mV
+     - 0.0213 mV
+     - 0.1067 mV
+
+The same test also shifts both devices through a stress file with 50 mV on PMOS and none on NMOS. The PMOS must move
+by 50 mV and the NMOS by nothing, each within the tolerance of its own direct measurement above, so a shift of the
+wrong sign or on the wrong polarity fails it.
+
+Stress files
+~~~~~~~~~~~~
+
+A stress file (``stress/eol.toml`` for the first release) gives the stress's name, the shift of each polarity
+(``shift_v = { pmos = 0.05, nmos = 0 }``) and, for each cell, the held input state and the transistors that it
+stresses. ``ucal stress derive`` writes the file. It solves the fresh netlist of each cell at its held state (every
+input low in the first release) and lists each PMOS whose source is more than VDD/2 above its gate and each NMOS whose
+gate is more than VDD/2 above its source. The source of a PMOS is taken as the higher of its two channel terminals
+and that of an NMOS as the lower, whichever the kit's netlist writes first. The file says which command wrote it, and
+``make`` fails when the committed file differs from what that command writes now. A stress file that names an
+unknown cell or transistor, has a negative or missing shift, or holds a garbled line fails with the file and line.
+
+With every input low, all PMOS of AOI22xp5, OAI211xp5, MAJIxp5, INVx1 and NAND2xp5 are on, so their state view
+shifts the same devices as the aged view. XNOR2xp5 leaves M9 off (its gate is driven by the inner inverter, which is
+high), and BUFx8 stresses only M10 and M11 of its ten PMOS, because the first stage holds the output stage's PMOS off.
+BUFx8 also lists the eight NMOS of its output stage, which carry no shift under this stress because its NMOS shift is
+zero.
+
+Views
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Shifted devices
+     - signoff corner and netlists
+     - Per-cell file and library
+   * - fresh
+     - none
+     - ``tt``, the kit's netlists
+     - ``build/lib/fresh/CELL.tt.lib``, ``ucal_fresh_tt_CELL``
+   * - aged
+     - every PMOS (uniform stress)
+     - ``tt_aged_eol``, ``build/netlists/tt_aged_eol/CELL.sp``
+     - ``build/lib/aged/CELL.tt_eol.lib``, ``ucal_aged_tt_eol_CELL``
+   * - state
+     - the devices the stress file lists
+     - ``tt_state_eol``, ``build/netlists/tt_state_eol/CELL.sp``
+     - ``build/lib/state/CELL.tt_eol.lib``, ``ucal_state_tt_eol_CELL``
+
+The aged view stands for the representative transistor of the cross-layer ageing paper (Oboril and Tahoori,
+"Cross-Layer Approaches for an Aging-Aware Design Space Exploration for Microprocessors", Section II), one
+transistor whose stress stands for the average of a block, placed on every PMOS. The state view instead places the
+shift where one held state puts it. The stress's name goes into every corner, folder and library name, so a second
+stress never writes over the first. Each view's cells are merged into ``build/lib/ucal_aged_tt_eol.lib`` and
+``build/lib/ucal_state_tt_eol.lib``, and ``signoff/aged.toml`` judges the merged files on the very netlists that
+``ucal char`` wrote. The first line of each such netlist names the stress and every shifted device
+(``M4+50mV M5+50mV ...``), and leaves the view's name out, so that a state view that shifts the same devices as the
+aged view is served from the aged view's cached runs.
+
+For example, AOI22xp5 with A2 = 1 and B1 = B2 = 0, at 320 ps and 0.36 fF: when A1 falls, Y rises through the weaker
+PMOS in 64.26 ps aged against 41.63 ps fresh. When A1 rises, Y falls in 34.03 ps aged against 38.91 ps fresh, because
+the weaker pull-up fights the pull-down for less time. Both views of AOI22xp5 give these figures, since every PMOS is
+stressed in its held state.
+
+Ageing invariants
+~~~~~~~~~~~~~~~~~
+
+``ucal check --fresh build/lib/fresh`` holds each aged and state file to its fresh file. Every delay and transition
+entry of the aged view must be at least the fresh one. A table with entries below fresh is reported once, with the
+number of such entries and the worst one (the largest fresh minus aged), its slew and load and both values. Every
+state's leakage must not rise. The leakage record beside each Liberty file (``CELL.tt_eol.leakage.json``) keeps each
+state's figures on each ground that solved it, and the check compares a state on one ground in both views, the one
+solved in both with the least spread. It compares three parts apart: the channel (the supply's part less what leaves
+through the inputs held low), the current into the inputs held low (gate tunnelling from the on PMOS, which ageing
+raises), and the power of the inputs held high. A part is above fresh when it rises by more than how finely the two
+views read it. For each view that is the spread of its eight passes on the chosen ground and the distance to the
+other ground's solve of the same state, which is a second run of the state from scratch.
+
+The entries are written as simulated and never clamped. Each miss stands on ``signoff/pending`` as a row
+``ucal:miss:ageing/CORNER/CELL/...`` with its values, and ``make`` fails when the rows printed by the check and the rows
+on the list differ in either direction, so the list follows the build.
+
+Faults
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault (``tests/faults/``)
+     - Caught by, in ``signoff/aged.toml``
+   * - ``shift_sign.patch``: ``delvtrand=+SHIFT``
+     - ``tests/test_threshold_shift.py``, which measures -50.000 mV
+   * - ``shift_nmos.patch``: the stress file's PMOS shift lands on NMOS
+     - ``tests/test_ageing_cases.py``: AOI22xp5 A1 to Y rising at 320 ps and 0.36 fF is 0.84 times fresh, where
+       above 1.3 times is wanted
+   * - ``merge_fresh.patch``: merge takes AOI22xp5 of the aged view from the fresh view
+     - ``signoff``'s arcs check of AOI22xp5 at ``tt_aged_eol``
+
 Results of the first release
 ----------------------------
 
 ``reports/fresh_tt.md`` gives the figures of the run that made it: the median error against the kit's tables, the
 worst delay or slew against ``signoff``'s own ngspice runs, the characterisation time on two workers and the size
-of each file.
+of each file. ``reports/aged_tt.md`` gives the aged and state views' ratios to fresh by cell and input edge, their
+leakage change, their time on two workers and their invariant misses, and compares one aged delay with a deck
+written by hand.
