@@ -225,3 +225,37 @@ def test_the_aged_view_writes_its_netlist_where_signoff_reads_it_with_the_shift_
     assert f"library (ucal_aged_tt_eol_{INVERTER})" in library
     record = json.loads((tmp_path / "lib" / "aged" / f"{INVERTER}.tt_eol.leakage.json").read_text())
     assert record["corner"] == "tt_aged_eol" and [state["when"] for state in record["states"]] == ["!A", "A"]
+
+
+# netlists of a signoff configuration
+
+def signoff_config(tmp_path, cells):
+    path = tmp_path / "aged.toml"
+    path.write_text(f'[[corner]]\nname = "tt_aged_eol"\n[[corner]]\nname = "tt_state_eol"\n[library]\ncells = {cells!r}\n'
+                    f'netlist = "{tmp_path}/netlists/{{corner}}/{{cell}}.sp"\n'.replace("'", '"'))
+    return path
+
+
+def test_netlists_pass_when_every_corner_has_every_cell(capsys, tmp_path):
+    for corner in ("tt_aged_eol", "tt_state_eol"):
+        for cell in (AOI22, INVERTER):
+            (tmp_path / "netlists" / corner).mkdir(parents=True, exist_ok=True)
+            (tmp_path / "netlists" / corner / f"{cell}.sp").write_text("* netlist\n")
+    assert cli.main(["netlists", str(signoff_config(tmp_path, [AOI22, INVERTER]))]) == 0
+    assert "4 netlists present" in capsys.readouterr().out
+
+
+def test_netlists_fail_on_one_missing_and_name_it(capsys, tmp_path):
+    for corner in ("tt_aged_eol", "tt_state_eol"):
+        (tmp_path / "netlists" / corner).mkdir(parents=True)
+        (tmp_path / "netlists" / corner / f"{AOI22}.sp").write_text("* netlist\n")
+    (tmp_path / "netlists" / "tt_aged_eol" / f"{INVERTER}.sp").write_text("* netlist\n")
+    code = cli.main(["netlists", str(signoff_config(tmp_path, [AOI22, INVERTER]))])
+    one_line(capsys, code, "1 netlists are missing", f"tt_state_eol/{INVERTER}.sp")
+
+
+@pytest.mark.parametrize("text, words", [("[library\n", "aged.toml"), ("[library]\ncells = []\n", "needs [library] netlist")])
+def test_netlists_fail_on_a_garbled_or_empty_configuration(capsys, tmp_path, text, words):
+    path = tmp_path / "aged.toml"
+    path.write_text(text)
+    one_line(capsys, cli.main(["netlists", str(path)]), words)

@@ -129,15 +129,8 @@ def _derive(args):
 
 def _netlists(args):
     """Every corner of a signoff configuration has a netlist for every cell, where its netlist pattern says."""
-    import tomllib
-
     path = Path(args.config)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UcalError(f"{path}: {error}") from None
+    data = config.read_toml(path)
     library = data.get("library", {})
     pattern, cells = library.get("netlist"), library.get("cells")
     corners = [corner.get("name") for corner in data.get("corner", [])]

@@ -80,14 +80,22 @@ def _patterns(release, where):
             raise UcalError(f"{where} {place}: {error}") from None
 
 
-def load(path):
+def read_toml(path):
+    """A TOML file's tables; an unreadable or garbled file is an error that names it."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise UcalError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise UcalError(f"{path}: not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         raise UcalError(f"{path}: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
     where = str(path)
     kit_table = _need(data, "kit", dict, where)
     kit = Kit(*(_need(kit_table, key, kind, f"{where} [kit]") for key, kind in
