@@ -280,10 +280,15 @@ def test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_list
     build = build_with(tmp_path, shared_cache)
     dropped, other_corner = plant(build, "NAND2xp5_ASAP7_75t_R"), build / "lib" / "fresh" / "NAND2xp5_ASAP7_75t_R.ff.lib"
     other_corner.write_text(STALE)
+    netlists = [build / "netlists" / "tt" / "NAND2xp5_ASAP7_75t_R.sp", build / "netlists" / "tt" / "operating_point" / "NAND2xp5_ASAP7_75t_R.sp"]
+    for path in netlists:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(STALE)
     run.characterise(small, "fresh", "tt", build, cells=[INVERTER])
-    assert dropped.exists()
+    assert dropped.exists() and all(path.exists() for path in netlists)
     run.characterise(small, "fresh", "tt", build)
     assert not dropped.exists() and other_corner.exists()
+    assert not any(path.exists() for path in netlists) and (build / "netlists" / "tt" / f"{INVERTER}.sp").exists()
     assert (build / "lib" / "fresh" / f"{INVERTER}.tt.lib").exists()
 
 

@@ -265,6 +265,10 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         kept = {*targets.values(), *records.values()}
         dropped = [] if cells else [path for pattern in (f"*.{view.label}.lib", f"*.{view.label}.leakage.json")
                                     for path in out.glob(pattern) if path not in kept]
+        # signoff simulates whatever netlist it finds for a cell, so those of dropped cells go too
+        listed = {f"{entry.name}.sp" for entry in entries}
+        folder = view.netlists(build)
+        dropped += [] if cells else [path for path in [*folder.glob("*.sp"), *folder.glob("operating_point/*.sp")] if path.name not in listed]
         for path in [*targets.values(), *records.values(), misses, *dropped]:
             remove(path)
 
