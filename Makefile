@@ -13,7 +13,7 @@ LABEL := $(CORNER)_$(STRESS)
 KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
 KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
 
-.PHONY: all install release fresh stressed merge merge-stressed netlists test pytest signoff kit-round-trip report samples sweep clean
+.PHONY: all install release fresh stressed merge merge-stressed netlists test pytest signoff kit-round-trip report report-aged samples sweep clean
 
 all: release
 
@@ -68,6 +68,11 @@ kit-round-trip: install
 
 report: install
 	$(UCAL) report $(VIEW) $(CORNER) -o reports/$(VIEW)_$(CORNER).md
+
+# The aged and state views against fresh, with one delay simulated again by a hand-written deck. It reads signoff's
+# report of signoff/aged.toml, so it runs after `signoff run signoff/aged.toml` and fails when that report is older.
+report-aged: install
+	$(UCAL) report aged $(CORNER) --stress $(STRESS_FILE) -o reports/aged_$(CORNER).md
 
 # Truth table and leakage of every cell in the kit's three netlists, and its report.
 sweep: install

@@ -211,13 +211,18 @@ def _subset(args):
 
 def _report(args):
     from .char.sweep import RECORD, report
+    from .char.views import STRESSED
     from .files import write_text
     from .report import summary
 
-    if args.view == "sweep":
-        text = report(Path(args.build) / RECORD, args.corner)
-    elif not args.corner:
+    if args.view != "sweep" and not args.corner:
         raise UcalError(f"ucal report {args.view} needs a corner")
+    if args.view in STRESSED:
+        text = _stressed_report(args)
+    elif args.stress:
+        raise UcalError(f"ucal report {args.view} takes no stress file")
+    elif args.view == "sweep":
+        text = report(Path(args.build) / RECORD, args.corner)
     else:
         text = summary(args.view, args.corner, args.build)
     if args.output:
@@ -225,6 +230,19 @@ def _report(args):
     else:
         print(text, end="")
     return 0
+
+
+def _stressed_report(args):
+    """The aged and state views against fresh, in one report."""
+    from .aged_report import report
+
+    if not args.stress:
+        raise UcalError(f"ucal report {args.view} needs the stress file of its views (--stress)")
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    command = f"ucal report {args.view} {args.corner} --stress {args.stress}" + f" -o {args.output}" * bool(args.output)
+    return report(release, args.corner, _stress(release, args.stress), args.build, args.pending, args.deck, command)
 
 
 def _pending(args):
@@ -291,10 +309,14 @@ def parser():
     subset.set_defaults(run=_subset)
 
     report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
-    report.add_argument("view", help="a view, or sweep for the last kit sweep")
+    report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views")
     report.add_argument("corner", nargs="?")
     report.add_argument("--build", default="build")
     report.add_argument("-o", "--output")
+    report.add_argument("--stress", help="the stress file of the aged and state views")
+    report.add_argument("--release", default="cells/release.toml", help="the release, for the aged and state report")
+    report.add_argument("--pending", default="signoff/pending", help="the list whose ageing misses the aged and state report counts")
+    report.add_argument("--deck", default="tests/cases/spice/aoi22_aged_a1.sp", help="the hand-written deck of the second simulation")
     report.set_defaults(run=_report)
 
     check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape")
