@@ -49,6 +49,7 @@ def test_a_good_file_reads_with_its_shifts_held_states_and_devices(release):
     ("unknown_cell", ":9:", ["unknown cell NOCELL_ASAP7_75t_R"]),
     ("unknown_device", ":11:", ["INVx1_ASAP7_75t_R has no transistor M9"]),
     ("negative_shift", ":3:", ["pmos shift -0.04 V is negative"]),
+    ("millivolt_shift", ":3:", ["pmos shift 40 V is not below 0.5 V"]),
     ("missing_shift", ":3:", ["no nmos shift"]),
     ("no_shift", "", ["shift_v is missing"]),
     ("garbled", "line 10", ["garbled.toml"]),
@@ -196,9 +197,24 @@ def test_char_with_a_faulty_stress_file_names_the_file(capsys, tmp_path):
              "unknown_device.toml:11")
 
 
-def test_derive_refuses_a_negative_shift(capsys, tmp_path):
-    code = cli.main(["stress", "derive", "--name", "x", "--pmos", "-0.05", "--nmos", "0", "-o", str(tmp_path / "x.toml"), "--build", str(tmp_path)])
-    one_line(capsys, code, "--pmos")
+@pytest.mark.parametrize("pmos", ["-0.05", "0.5", "nan"])
+def test_derive_refuses_a_shift_below_zero_or_at_its_cap(capsys, tmp_path, pmos):
+    code = cli.main(["stress", "derive", "--name", "x", "--pmos", pmos, "--nmos", "0", "-o", str(tmp_path / "x.toml"), "--build", str(tmp_path)])
+    one_line(capsys, code, f"--pmos {float(pmos):g}")
+    assert not (tmp_path / "x.toml").exists()
+
+
+def test_every_release_cell_s_aged_netlist_shifts_exactly_its_pmos_and_the_state_view_the_listed_ones(release):
+    """The L and SL cells' PMOS (pmos_lvt, pmos_slvt) are shifted as the R cells' are."""
+    stress = read(release, ROOT / "stress" / "eol.toml")
+    for entry in release.cells:
+        found = devices(release, entry.name)
+        pmos = {device.name for device in found if device.polarity == "p"}
+        assert {device.model.split("_")[0] for device in found} == {"pmos", "nmos"}, entry.name
+        text = netlist.extract(netlist.read_kit(release.kit.netlist_of(entry.name)), entry.name, stress.shifts("aged", entry.name, found))
+        assert {"M" + line.split()[0][1:] for line in text.splitlines() if line.endswith("delvtrand=-0.05")} == pmos, entry.name
+        listed = {name for name in stress.cells[entry.name].devices if name in pmos}
+        assert set(stress.shifts("state", entry.name, found)) == listed, entry.name
 
 
 def test_derive_check_fails_on_a_file_that_differs_and_names_its_line(capsys, tmp_path, release):

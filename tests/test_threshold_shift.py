@@ -97,18 +97,27 @@ def test_a_zero_spread_is_undecided():
         made([SHIFT] * 8).within(SHIFT)
 
 
-def test_a_spread_under_a_nanovolt_counts_as_zero():
+def test_a_spread_under_a_microvolt_counts_as_zero():
     unit = threshold.ZERO_SPREAD / statistics.stdev(SPREAD)
     assert noisy(SHIFT, 1.01 * unit).within(SHIFT)
     with pytest.raises(UcalError, match="undecided"):
         noisy(SHIFT, 0.99 * unit).within(SHIFT)
 
 
-def test_a_tolerance_as_large_as_the_shift_is_undecided():
-    unit = SHIFT / (threshold.SIGMAS * statistics.stdev(SPREAD))
+def test_a_tolerance_just_past_its_cap_is_undecided():
+    unit = threshold.MAX_TOLERANCE / (threshold.SIGMAS * statistics.stdev(SPREAD))
     assert noisy(SHIFT, 0.99 * unit).within(SHIFT)
-    with pytest.raises(UcalError, match="cannot tell a shift from none"):
+    with pytest.raises(UcalError, match="too noisy"):
         noisy(SHIFT, 1.01 * unit).within(SHIFT)
+
+
+def test_a_tolerance_as_large_as_the_shift_is_undecided():
+    """A shift of 0.5 mV, so that the tolerance reaches it below the cap."""
+    small = 0.0005
+    unit = small / (threshold.SIGMAS * statistics.stdev(SPREAD))
+    assert noisy(small, 0.99 * unit).within(small)
+    with pytest.raises(UcalError, match="cannot tell a shift from none"):
+        noisy(small, 1.01 * unit).within(small)
 
 
 def test_the_message_gives_the_shift_the_noise_and_the_tolerance_in_mv():

@@ -93,7 +93,7 @@ def _derive(args):
     from .char.derive import derive
     from .char.run import Progress
     from .files import write_text
-    from .spice.stress import text
+    from .spice.stress import MAX_SHIFT, text
 
     release = config.load(args.release)
     output = Path(args.output)
@@ -103,8 +103,8 @@ def _derive(args):
     elif None in (args.name, args.pmos, args.nmos):
         raise UcalError("ucal stress derive needs --name, --pmos and --nmos, or --check with the file to compare")
     for polarity, volts in (("pmos", args.pmos), ("nmos", args.nmos)):
-        if not math.isfinite(volts) or volts < 0:
-            raise UcalError(f"--{polarity} {volts:g}: a shift is a finite number of volts, not negative")
+        if not math.isfinite(volts) or not 0 <= volts < MAX_SHIFT:
+            raise UcalError(f"--{polarity} {volts:g}: a shift is a number of volts from 0 up to {MAX_SHIFT:g}")
     command = f"ucal stress derive --name {args.name} --pmos {args.pmos:g} --nmos {args.nmos:g} -o {args.output}"
     progress = Progress("stress")
     stress = derive(release, args.corner, args.build, args.name, {"p": args.pmos, "n": args.nmos}, cells=args.cells or None,

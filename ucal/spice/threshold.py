@@ -25,8 +25,11 @@ STEP = 0.003  # volts
 OFFSETS = tuple(range(8))  # eighths of a step added to the start of the sweep
 MEASURES = [f"vgate_{offset}" for offset in OFFSETS]
 SIGMAS = 5
-# Gate voltages are printed to 0.1 uV, so a spread under a nanovolt is the rounding of equal shifts.
-ZERO_SPREAD = 1e-9  # volts
+# Gate voltages are printed to 0.1 uV, so a spread under ten times that says nothing of the extraction. A 3 mV step
+# gives about 20 uV, and a step that divides the shift (5 mV) about 0.01 uV.
+ZERO_SPREAD = 1e-6  # volts
+# A noise so large that the tolerance passes a shift off by more than this proves too little.
+MAX_TOLERANCE = 1e-3  # volts
 
 
 @dataclasses.dataclass(frozen=True)
@@ -111,6 +114,9 @@ class Shift:
             raise UcalError(f"undecided: the {len(OFFSETS)} step offsets measured the same shift "
                             f"{self.value * 1e3:.4f} mV, so the tolerance would be zero")
         tolerance = SIGMAS * self.noise
+        if tolerance > MAX_TOLERANCE:
+            raise UcalError(f"undecided: the tolerance {tolerance * 1e3:.4f} mV is above {MAX_TOLERANCE * 1e3:g} mV, "
+                            "so the extraction is too noisy to prove the shift")
         if tolerance >= abs(self.value):
             raise UcalError(f"undecided: the tolerance {tolerance * 1e3:.4f} mV is not below the measured shift "
                             f"{self.value * 1e3:.4f} mV, so it cannot tell a shift from none")
