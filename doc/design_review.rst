@@ -199,6 +199,110 @@ covered.
        ``signoff/aged.toml`` reads ``tt_aged_eol`` and ``tt_state_eol``. The proof of a further duration on a
        sample of unseen points comes with the ratio fit.
 
+Review of the aged and state views
+---------------------------------
+
+Before the aged and state views were merged, their method note went to one reviewer, who had only the issue, the plan
+and the note, and who ran short ngspice probes of its own. The reviewer reproduced the threshold test's figures to the
+fourth digit and the AOI22xp5 delays within 0.9%, and found that with the shift on every NMOS instead, Y rises in
+0.84 times the fresh delay (the issue expected it nearly unchanged). Its findings and what was done with each are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - A1
+     - A cell that passes in one build and fails in the next could leave its old per-cell file and leakage record,
+       which merge and the ageing check would take. An empty merge or a check of no pairs could pass.
+     - high
+     - Already so: every run removes the files of its cells before the first netlist is read, and a run of the whole
+       release also removes those of cells it no longer lists, netlists included. A pattern that matches no file
+       reaches ``ucal lib merge`` and ``ucal check`` as a name that does not exist, which fails.
+     - ``tests/test_safe_runs.py``: ``test_a_cell_that_fails_before_simulation_keeps_no_old_file`` and
+       ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``.
+   * - A2
+     - A fault could be caught by an earlier ``make`` step, or missed when its test reads the copied build.
+     - high
+     - Already so: the NMOS and sign faults run one test each, which simulate through Ucal's own netlist code and
+       print the value. The merge fault's build runs the merge recipe alone, which has no prerequisite, and
+       ``fails`` names the arcs of AOI22xp5 at ``tt_aged_eol``.
+     - ``signoff/aged.toml``, faults check.
+   * - A3
+     - Pruning the cells that miss ``signoff`` automatically would swallow the merge fault.
+     - high
+     - Nothing prunes automatically. A cell left out stands on the list by ``signoff``'s own row, which only a person
+       writes, and an arcs miss can never stand on it.
+     - ``ucal pending`` in CI.
+   * - A4
+     - The eight passes of a solve often repeat exactly, so the tolerance rests on the two grounds' distance, and a
+       rise equal to the sum of both views' distances sits on the limit.
+     - medium
+     - Kept. Each view's tolerance is its spread plus its grounds' distance, summed over both views, so a rise that
+       two independent solves of one state cannot tell apart is not a miss. A tolerance of zero lists every rise,
+       which is stricter, not a pass. The note states the rule.
+     - ``tests/test_ageing_invariants.py``: ``test_the_grounds_difference_of_either_view_adds_to_the_tolerance``.
+   * - A5
+     - The delay invariant has no noise floor, so entries near a crossing decide the rows, and BUFx8's state view
+       was a second known case that the plan did not name.
+     - medium
+     - Kept without a floor, because the issue allows no entry below fresh. The rows follow the build, so a change of
+       options renews them. The note names the BUFx8 and XNOR2xp5 cases.
+     - the method note; the rows on ``signoff/pending``.
+   * - A6
+     - A stress file could miss a release cell, skip a pin, or give a shift that is NaN, a bool or in millivolts.
+     - medium
+     - A missing cell fails the state view by name, ``held`` must name each input exactly once, and a shift must
+       be a finite number of volts from 0 up to 0.5 V.
+     - ``tests/test_stress.py``: ``test_a_faulty_stress_file_fails_with_its_file_and_line`` (the millivolt case
+       added), ``test_the_state_view_of_a_cell_the_file_lacks_is_an_error``.
+   * - A7
+     - L and SL cells use ``pmos_lvt`` and ``pmos_slvt``, which a match on the RVT name would leave unshifted.
+     - medium
+     - Polarity is read from the model name's prefix, and every release cell's aged netlist must shift exactly its
+       PMOS. The threshold test itself runs on the RVT devices only.
+     - ``tests/test_stress.py``:
+       ``test_every_release_cell_s_aged_netlist_shifts_exactly_its_pmos_and_the_state_view_the_listed_ones``.
+   * - A8
+     - The aged ``signoff`` run might empty the fresh run's folder.
+     - medium
+     - No change: each configuration writes its own folder (``build/signoff/fresh``, ``build/signoff/aged``).
+     - none needed
+   * - A9
+     - The second simulation and the view times had no plan, and a swapped edge is visible only where the edges
+       differ.
+     - medium
+     - The report compares AOI22xp5 A1 at 320 ps and 0.36 fF, where the edges differ by a factor of 1.9, and gives
+       each view's runs from the cache beside its time. The test holds both edges within 1%. The product's deck
+       starts the second edge before the inner node of AOI22xp5 has fully settled, which makes the aged Y rise 0.6%
+       shorter than from a settled start, so the test stands 0.12% inside its limit.
+     - ``tests/test_aged_report.py``; ``reports/aged_tt.md``.
+   * - A10
+     - Rows keyed without the side state would overwrite one another, and tables of different index could be
+       compared by position.
+     - low
+     - Already so: the key holds the arc's state, and a table whose index differs between the views fails.
+     - ``tests/test_ageing_invariants.py``.
+   * - A11
+     - The threshold test's floor of 1 nV let a step that divides the shift pass as decided, and the tolerance had
+       no cap.
+     - low
+     - The floor is 1 uV and the tolerance must be at most 1 mV.
+     - ``tests/test_threshold_shift.py``: ``test_a_spread_under_a_microvolt_counts_as_zero`` and
+       ``test_a_tolerance_just_past_its_cap_is_undecided``.
+   * - A12
+     - The plan still names ``tt_aged`` without the stress, expects MAJIxp5's state view to differ, and
+       ``reports/aged_tt.md`` carries no stress name.
+     - low
+     - The method note gives the names with the stress and the measured stress of MAJIxp5 (every PMOS). The plan is
+       a shared document and was not edited here. The report's name is the issue's.
+     - the method note.
+
 Cases found in use
 ------------------
 

@@ -268,8 +268,9 @@ line as it is.
 nfin 3, written through the same code as every cell. The gate is swept at \|Vds\| = 0.7 V in 3 mV steps, and the
 gate voltage is read where the drain current crosses 300 nA, fresh and shifted. The sweep is repeated from eight
 starting points an eighth of a step apart. The eight shifts give the extraction's noise (their standard deviation),
-and the test passes when the mean shift is 50 mV within five times that noise. A noise under 1 nV is treated as no
-spread at all, and the test then fails as undecided rather than pass on a zero tolerance. A step that divides 50 mV
+and the test passes when the mean shift is 50 mV within five times that noise. A noise under 1 uV (ten times the
+0.1 uV to which the gate voltages are printed) is treated as no spread at all, and a tolerance above 1 mV as too
+coarse to prove anything. Either way the test fails as undecided rather than pass. A step that divides 50 mV
 is avoided, because the fresh and the shifted crossings then fall at the same place between two points and their
 interpolation errors cancel (at 1, 2.5, 5 and 10 mV the eight shifts agreed within 0.1 uV). The run of the test at
 commit 240569d on 2026-12-20 gave:
@@ -369,6 +370,13 @@ through the inputs held low), the current into the inputs held low (gate tunnell
 raises), and the power of the inputs held high. A part is above fresh when it rises by more than how finely the two
 views read it. For each view that is the spread of its eight passes on the chosen ground and the distance to the
 other ground's solve of the same state, which is a second run of the state from scratch.
+
+Most misses are the falling outputs that a PMOS-only shift speeds up, and the current into the inputs held low,
+which rises in every cell (in AOI22xp5 with every input low, from 3.385 pW to 3.807 pW). Two cases are rising
+outputs. XNOR2xp5's A and B arcs to a rising Y are faster aged at large slews (14.6 ps against 20.03 ps at 320 ps and
+0.36 fF), and in BUFx8's state view, where only the first stage's PMOS is shifted, Y rises faster at 55 of its 56
+points, because the first stage falls against a weaker pull-up. There is no noise floor, so an entry a hair below
+fresh is a miss too.
 
 The entries are written as simulated and never clamped. Each miss stands on ``signoff/pending`` as a row
 ``ucal:miss:ageing/CORNER/CELL/...`` with its values, and ``make`` fails when the rows printed by the check and the rows
