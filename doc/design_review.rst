@@ -200,7 +200,7 @@ covered.
        sample of unseen points comes with the ratio fit.
 
 Review of the aged and state views
----------------------------------
+----------------------------------
 
 Before the aged and state views were merged, their method note went to one reviewer, who had only the issue, the plan
 and the note, and who ran short ngspice probes of its own. The reviewer reproduced the threshold test's figures to the
