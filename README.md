@@ -56,6 +56,7 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
 | `ucal report fresh tt` | the short report of the last characterisation and signoff run |
+| `ucal report aged tt --stress stress/eol.toml` | the report of the aged and state views against fresh, with a hand-written second simulation of one aged arc; `make report-aged` writes it to `reports/aged_tt.md` after `signoff run signoff/aged.toml` |
 | `ucal sweep [CELL...]` | truth table and leakage of every kit cell, or of some, in `.op` runs; one line a cell: pass, refused or failed |
 | `ucal report sweep` | the report of the last whole sweep, for `reports/kit_sweep.md` |
 | `ucal pending` | print `signoff/pending`; fail if an accuracy gate stands on it |
