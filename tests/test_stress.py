@@ -270,7 +270,8 @@ def test_netlists_fail_on_one_missing_and_name_it(capsys, tmp_path):
     one_line(capsys, code, "1 netlists are missing", f"tt_state_eol/{INVERTER}.sp")
 
 
-@pytest.mark.parametrize("text, words", [("[library\n", "aged.toml"), ("[library]\ncells = []\n", "needs [library] netlist")])
+@pytest.mark.parametrize("text, words", [("[library\n", "aged.toml"), ("[library]\ncells = []\n", "needs [library] netlist"),
+                                         ('[[corner]]\nname = "tt"\n[library]\ncells = ["X"]\nnetlist = "{view}/{cell}.sp"\n', "{view}")])
 def test_netlists_fail_on_a_garbled_or_empty_configuration(capsys, tmp_path, text, words):
     path = tmp_path / "aged.toml"
     path.write_text(text)

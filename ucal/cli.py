@@ -129,6 +129,8 @@ def _derive(args):
 
 def _netlists(args):
     """Every corner of a signoff configuration has a netlist for every cell, where its netlist pattern says."""
+    from .kit import fill
+
     path = Path(args.config)
     data = config.read_toml(path)
     library = data.get("library", {})
@@ -136,7 +138,8 @@ def _netlists(args):
     corners = [corner.get("name") for corner in data.get("corner", [])]
     if not isinstance(pattern, str) or not isinstance(cells, list) or not cells or not corners or not all(isinstance(name, str) for name in corners):
         raise UcalError(f"{path}: needs [library] netlist and cells, and named [[corner]] entries")
-    missing = [path_ for corner in corners for cell in cells if not (path_ := Path(pattern.format(corner=corner, cell=cell))).is_file()]
+    expected = [Path(fill(pattern, {"corner": corner, "cell": cell})) for corner in corners for cell in cells]
+    missing = [netlist for netlist in expected if not netlist.is_file()]
     if missing:
         raise UcalError(f"{path}: {len(missing)} netlists are missing, first {missing[0]}")
     print(f"{path}: {len(corners) * len(cells)} netlists present ({len(corners)} corners, {len(cells)} cells)")
