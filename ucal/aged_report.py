@@ -2,7 +2,6 @@
 
 import dataclasses
 import datetime
-import json
 import math
 import statistics
 from pathlib import Path
@@ -18,6 +17,7 @@ from .files import hold
 from .liberty.parser import parse_file
 from .liberty.table import Table, templates
 from .pending import read as read_pending
+from .report import read_json
 from .spice.pool import Job, Pool
 
 # A ratio of two delays near zero says nothing about a path, so points at or under this are left out of the ratios.
@@ -44,15 +44,6 @@ class Point:
 SECOND = Point("AOI22xp5_ASAP7_75t_R", "A1", frozenset({"A2", "!B1", "!B2"}), 320e-12, 0.36e-15,
                (("delay_y_fall", "cell_fall", "A1 rising, Y falling"), ("delay_y_rise", "cell_rise", "A1 falling, Y rising")),
                (("y_high", 1.0), ("y_low", 0.0)))
-
-
-def read_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror} ({what})") from None
-    except json.JSONDecodeError as error:
-        raise UcalError(f"{path}: not JSON ({what}): {error}") from None
 
 
 # ratios

@@ -20,7 +20,7 @@ class ArcError:
         return 100 * (self.table_ps / self.ngspice_ps - 1)
 
 
-def _load(path, what):
+def read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
     except OSError as error:
@@ -67,8 +67,8 @@ def commit():
 def summary(view, corner, build="build", signoff_name=None):
     """The report's text, in Markdown, from the build's characterisation record and signoff's report."""
     build = Path(build)
-    record = _load(build / "lib" / view / f"run.{corner}.json", "written by ucal char")
-    report = _load(build / "signoff" / (signoff_name or view) / "report.json", "written by signoff run")
+    record = read_json(build / "lib" / view / f"run.{corner}.json", "written by ucal char")
+    report = read_json(build / "signoff" / (signoff_name or view) / "report.json", "written by signoff run")
     verdict = report.get("verdict")
     if not verdict:
         raise UcalError("the signoff report has no verdict")
