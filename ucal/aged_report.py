@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .ageing import read_record, state
 from .char import header as headers
 from .char.decks import SETTLED
 from .char.library import TABLE_KINDS
@@ -34,14 +35,14 @@ class Point:
 
     cell: str
     pin: str
-    when: frozenset
+    when: str
     slew: float
     load: float
     delays: tuple  # (measure, table kind, edges in words)
     rails: tuple  # (measure, level as a fraction of the supply)
 
 
-SECOND = Point("AOI22xp5_ASAP7_75t_R", "A1", frozenset({"A2", "!B1", "!B2"}), 320e-12, 0.36e-15,
+SECOND = Point("AOI22xp5_ASAP7_75t_R", "A1", "A2 & !B1 & !B2", 320e-12, 0.36e-15,
                (("delay_y_fall", "cell_fall", "A1 rising, Y falling"), ("delay_y_rise", "cell_rise", "A1 falling, Y rising")),
                (("y_high", 1.0), ("y_low", 0.0)))
 
@@ -88,11 +89,7 @@ class Library:
     cell: str
     header: headers.Header
     body: object  # the cell's Group
-    arcs: dict  # (output, pin, literals of when) -> Arc
-
-
-def literals(when):
-    return frozenset(part.strip() for part in when.split("&")) if when and when.strip() != "1" else frozenset()
+    arcs: dict  # (output, pin, levels of when) -> Arc
 
 
 def read_library(path, cell):
@@ -112,7 +109,7 @@ def read_library(path, cell):
             continue
         for timing in output.groups("timing"):
             arc = _arc(path, cell, output.name, timing, known)
-            arcs[arc.output, arc.pin, literals(arc.when)] = arc
+            arcs[arc.output, arc.pin, state(arc.when)] = arc
     if not arcs:
         raise UcalError(f"{path}: {cell} has no timing arc")
     return Library(path, cell, head, body, arcs)
@@ -207,20 +204,17 @@ def cell_leakage(library):
 
 
 def state_leakage(path, cell):
-    """{literals of the state: (when, watts)} of a leakage record, each the supply and the high inputs on its own ground."""
-    record = read_json(path, "written by ucal char")
-    if not isinstance(record, dict) or record.get("cell") != cell:
-        raise UcalError(f"{path}: not the leakage record of {cell}")
-    found = {}
+    """{levels of the state: (when, watts)} of a leakage record, each the supply and the high inputs on its own ground."""
+    data = read_json(path, "written by ucal char")
     try:
-        for state in record["states"]:
-            figures = state["grounds"][state["ground"]]
-            found[literals(state["when"])] = (state["when"], float(figures["supply"]) + float(figures["pins"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise UcalError(f"{path}: a state lacks its leakage figures ({error})") from None
-    if not found:
-        raise UcalError(f"{path}: no leakage state")
-    return found
+        found = read_record(data, cell)
+        missing = [when for levels, when in found.whens.items() if found.chosen[levels] not in found.states[levels]]
+        if missing:
+            raise UcalError(f'state "{missing[0]}" takes its value from a ground that it does not hold')
+    except UcalError as error:
+        raise UcalError(f"{path}: {error}") from None
+    return {levels: (found.whens[levels], grounds[found.chosen[levels]]["supply"] + grounds[found.chosen[levels]]["pins"])
+            for levels, grounds in found.states.items()}
 
 
 def leakage(fresh, aged, fresh_record, aged_record):
@@ -335,9 +329,9 @@ def grid_value(library, arc, kind):
 
 def second(release, corner, view, build, deck, library):
     """(arc, [(edges, library seconds, deck seconds)]) of the hand-written deck run once on the view's netlist."""
-    arcs = [arc for arc in library.arcs.values() if arc.pin == SECOND.pin and literals(arc.when) == SECOND.when]
+    arcs = [arc for arc in library.arcs.values() if arc.pin == SECOND.pin and state(arc.when) == state(SECOND.when)]
     if not arcs:
-        raise UcalError(f"{library.path}: no arc {SECOND.pin} when {' & '.join(sorted(SECOND.when))}, which the second simulation runs")
+        raise UcalError(f"{library.path}: no arc {SECOND.pin} when {SECOND.when}, which the second simulation runs")
     netlist = view.netlists(build) / f"{SECOND.cell}.sp"
     if not netlist.is_file():
         raise UcalError(f"{netlist}: no such netlist, which the second simulation runs")

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .char.decks import LEAKAGE_FIGURES
 from .check import Miss, read
 from .errors import UcalError
 from .liberty.model import Group
@@ -20,7 +21,6 @@ from .pending import FAMILIES
 PREFIX = "ucal:miss:ageing/"
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
-FIELDS = ("supply", "pins", "low", "spread", "pins_spread", "low_spread")
 PART_NAMES = {"channel": "channel", "low": "low-input", "pins": "high-input"}
 EXPONENTS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
 LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
@@ -282,6 +282,8 @@ def _compare_table(comparison, arc, kind, aged: Table, fresh: Table, axes, time,
 class Record:
     corner: str
     states: dict[tuple, dict[str, dict[str, float]]]
+    whens: dict[tuple, str] = dataclasses.field(default_factory=dict)  # each state's when as written
+    chosen: dict[tuple, str] = dataclasses.field(default_factory=dict)  # the ground of each state's Liberty value
 
 
 def record(path, cell: str) -> Record:
@@ -297,6 +299,11 @@ def record(path, cell: str) -> Record:
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise UcalError(f"not JSON ({error.msg} at line {error.lineno}, column {error.colno})") from None
+    return read_record(data, cell)
+
+
+def read_record(data, cell: str) -> Record:
+    """The record in a file's JSON data; anything missing or garbled raises."""
     if not isinstance(data, dict):
         raise UcalError("not a JSON object")
     if data.get("cell") != cell:
@@ -310,7 +317,7 @@ def record(path, cell: str) -> Record:
     if not isinstance(entries, list) or not entries:
         raise UcalError("no states")
 
-    states = {}
+    states, whens, chosen = {}, {}, {}
     for number, entry in enumerate(entries, 1):
         if not isinstance(entry, dict) or not isinstance(entry.get("when"), str):
             raise UcalError(f"state {number} without a when")
@@ -321,14 +328,15 @@ def record(path, cell: str) -> Record:
         if not isinstance(grounds, dict):
             raise UcalError(f'state "{entry["when"]}" without grounds')
         states[levels] = {name: _figures(figures, f'state "{entry["when"]}" on {name}') for name, figures in grounds.items()}
-    return Record(corner, states)
+        whens[levels], chosen[levels] = entry["when"], entry.get("ground")
+    return Record(corner, states, whens, chosen)
 
 
 def _figures(figures, where: str) -> dict[str, float]:
     if not isinstance(figures, dict):
         raise UcalError(f"{where} holds no figures")
     found = {}
-    for name in FIELDS:
+    for name in LEAKAGE_FIGURES:
         value = figures.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise UcalError(f"{where}: {name} is {json.dumps(value)}, not a number")

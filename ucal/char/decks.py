@@ -38,6 +38,8 @@ PULL_DECADES = 12
 PASSES = 8
 RESOLUTION = 1e-3  # of the supply's part, the least change of a state that ageing was found to make
 GROUNDS = ("vss", "vdd")
+# what the leakage record keeps of each state on each ground
+LEAKAGE_FIGURES = ("supply", "pins", "low", "spread", "pins_spread", "low_spread")
 FIGURES = ("supply", "spread", "pins", "pins_spread", "low", "low_spread", "out", "passes")
 
 
@@ -347,8 +349,7 @@ class Leakage:
         return self.supply + self.pins
 
     def figures(self):
-        return {"supply": self.supply, "pins": self.pins, "low": self.low, "spread": self.spread,
-                "pins_spread": self.pins_spread, "low_spread": self.low_spread}
+        return {kind: getattr(self, kind) for kind in LEAKAGE_FIGURES}
 
 
 def leakage_job(setup, states):
@@ -394,7 +395,7 @@ def leakage_values(setup, table, values):
             if level(volts, setup.vdd) != outputs[setup.output]:
                 reasons.append(f"{setup.output} stood at {volts:.3g} V with ground at {ground.upper()}, not at its truth-table level")
                 continue
-            figures = {kind: values[f"{kind}_{ground}_{at}"] for kind in ("supply", "pins", "spread", "low", "pins_spread", "low_spread")}
+            figures = {kind: values[f"{kind}_{ground}_{at}"] for kind in LEAKAGE_FIGURES}
             runs[ground] = Leakage(vector, ground=ground, grounds=runs, **figures)
         if not runs:
             misses.append(f"no operating point when {state}: {'; '.join(reasons)}")
