@@ -236,8 +236,8 @@ below.
    * - A3
      - Pruning the cells that miss ``signoff`` automatically would swallow the merge fault.
      - high
-     - Nothing prunes automatically. A cell left out stands on the list by ``signoff``'s own row, which only a person
-       writes, and an arcs miss can never stand on it.
+     - Nothing prunes automatically. A cell left out stands on the list by ``signoff``'s own row, which no build
+       step writes, and an arcs miss can never stand on it.
      - ``ucal pending`` in CI.
    * - A4
      - The eight passes of a solve often repeat exactly, so the tolerance rests on the two grounds' distance, and a

@@ -405,4 +405,4 @@ Results of the first release
 worst delay or slew against ``signoff``'s own ngspice runs, the characterisation time on two workers and the size
 of each file. ``reports/aged_tt.md`` gives the aged and state views' ratios to fresh by cell and input edge, their
 leakage change, their time on two workers and their invariant misses, and compares one aged delay with a deck
-written by hand.
+written apart from the deck templates.

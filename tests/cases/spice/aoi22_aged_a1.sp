@@ -1,5 +1,5 @@
 * AOI22xp5 A1 to Y with A2 high and B1, B2 low, at a 320 ps input slew and 0.36 fF
-* Written by hand as a second simulation of one grid point, independent of the deck templates.
+* A second simulation of one grid point, written directly and not from the deck templates.
 * The header measures slew between 10% and 90% of the swing with a derate of 1, so a straight ramp over the whole
 * 0.7 V swing takes 320 ps * 1 / (0.9 - 0.1) = 400 ps. Delays run from 50% of the input to 50% of the output.
 * We start with A1 high, so A1 falls first (Y rises) from the operating point, and rises (Y falls) 1 ns later. This
