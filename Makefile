@@ -13,7 +13,7 @@ LABEL := $(CORNER)_$(STRESS)
 KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
 KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
 
-.PHONY: all install release fresh stressed merge merge-stressed netlists test pytest signoff kit-round-trip report report-aged samples sweep clean
+.PHONY: all install release fresh stressed scaled scaled-libs derate merge merge-stressed netlists test pytest signoff kit-round-trip report report-aged report-scaled samples sweep clean
 
 all: release
 
@@ -25,7 +25,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-release: fresh stressed
+release: fresh stressed scaled derate
 
 fresh: install
 	$(UCAL) char --view fresh --corner $(CORNER) --workers $(WORKERS)
@@ -42,7 +42,22 @@ stressed: fresh
 	$(UCAL) char --view aged --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
 	$(UCAL) char --view state --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
 	$(UCAL) check --corner $(CORNER) --fresh build/lib/fresh --pending signoff/pending build/lib/aged/*.$(LABEL).lib build/lib/state/*.$(LABEL).lib
-	$(MAKE) merge-stressed netlists
+	$(MAKE) merge-stressed
+
+# The scaled view: ratios fitted on the training sub-grid and judged at every unseen point, then the fresh files
+# scaled for the cells that pass. Its files are checked against the gate and, like the aged ones, against fresh.
+scaled: stressed
+	$(UCAL) fit --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
+	$(MAKE) scaled-libs
+	$(UCAL) check --corner $(CORNER) --unseen build/ratios --fresh build/lib/fresh --pending signoff/pending build/lib/scaled/*.$(LABEL).lib
+	$(MAKE) netlists
+
+# No install step, so that a fault's copy of the project and its build scales again with the copy's own code.
+scaled-libs:
+	$(UCAL) scaled --stress $(STRESS_FILE) --corner $(CORNER)
+
+derate: scaled
+	$(UCAL) derate --stress $(STRESS_FILE) --corner $(CORNER)
 
 # No install step, so that a fault's copy of the project and its build merges again with the copy's own code.
 merge-stressed:
@@ -54,6 +69,7 @@ netlists: install
 	$(UCAL) netlists signoff/aged.toml
 
 test: release pytest signoff kit-round-trip
+	$(MAKE) report-scaled SCALED_REPORT=build/reports/scaled_$(CORNER).md
 
 pytest: install
 	$(VENV)/bin/python -m pytest -q
@@ -74,6 +90,13 @@ report: install
 # report of signoff/aged.toml, so it runs after `signoff run signoff/aged.toml` and fails when that report is older.
 report-aged: install
 	$(UCAL) report aged $(CORNER) --stress $(STRESS_FILE) -o reports/aged_$(CORNER).md
+
+# Error histograms against the kit and at the unseen points, the derates and every miss. It reads signoff's
+# reference.tt.csv, so it runs after `signoff run signoff/fresh.toml` and fails when that file is older than the library.
+SCALED_REPORT ?= reports/scaled_$(CORNER).md
+
+report-scaled: install
+	$(UCAL) report scaled $(CORNER) --stress $(STRESS_FILE) -o $(SCALED_REPORT)
 
 # Truth table and leakage of every cell in the kit's three netlists, and its report.
 sweep: install

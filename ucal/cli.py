@@ -22,7 +22,7 @@ def _stress(release, path):
 
 def _char(args):
     from .char.run import Progress, characterise
-    from .char.views import View
+    from .char.views import SIMULATED, View
     from .files import hold, remove, write_text
     from .report import commit
 
@@ -31,6 +31,8 @@ def _char(args):
         raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
     stress = _stress(release, args.stress)
     view = View(args.view, args.corner, stress)
+    if args.view not in SIMULATED:
+        raise UcalError(f"the {args.view} view is not characterised: ucal fit and ucal scaled make it from the fresh view")
     with hold(args.build):
         record = view.folder(args.build) / f"run.{view.label}.json"
         remove(record)
@@ -127,6 +129,59 @@ def _derive(args):
     return 0
 
 
+def _fit(args):
+    from .aging.run import fit, run_path
+    from .char.run import Progress
+    from .char.views import View
+    from .files import write_text
+    from .report import commit
+
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    stress = _stress(release, args.stress)
+    view = View("scaled", args.corner, stress)
+    started, progress = time.monotonic(), Progress("fit")
+    outcomes = fit(release, args.corner, stress, args.build, workers=args.workers, cells=args.cells or None, progress=progress)
+    seconds = time.monotonic() - started
+    progress.finish()
+    for name, outcome in outcomes.items():
+        if outcome.passed is None:
+            print(f"{name}: not fitted: {outcome.reasons[0]}" + f" (and {len(outcome.reasons) - 1} more)" * (len(outcome.reasons) > 1))
+        else:
+            print(f"{name}: {'passed' if outcome.passed else 'missed'}, worst unseen point {outcome.worst.text()}")
+    fields = {"view": "scaled", "corner": args.corner, "stress": stress.name, "signoff_corner": view.signoff_corner, "commit": commit(),
+              "workers": args.workers, "seconds": round(seconds, 1), "runs": progress.jobs, "cached": progress.cached,
+              "failed": progress.failed, "cells": list(outcomes),
+              "passed": sorted(name for name, outcome in outcomes.items() if outcome.passed),
+              "left_out": sorted(name for name, outcome in outcomes.items() if not outcome.passed)}
+    write_text(run_path(args.build, view), json.dumps(fields, indent=1) + "\n")
+    print(f"fitted the ratios of {len(outcomes)} cells under stress {stress.name} on {args.workers} workers in {seconds:.0f} s: "
+          f"{progress.jobs} runs, {progress.cached} from the cache; {len(fields['passed'])} cells pass the unseen-point gate")
+    return 0
+
+
+def _scaled(args):
+    from .aging.scaled import rows, scale_view
+    from .char.views import View
+    from .pending import read
+
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    stress = _stress(release, args.stress)
+    view = View("scaled", args.corner, stress)
+    written = scale_view(release, args.corner, stress, args.build, cells=args.cells or None)
+    lines = rows(written, view.signoff_corner, read(args.pending), args.pending)
+    for line, _ in lines:
+        print(line)
+    failed = sum(fails for _, fails in lines)
+    kept = [item.cell for item in written if item.passed]
+    print(f"wrote the scaled view of {len(kept)} of {len(written)} cells into {view.folder(args.build)}; "
+          f"{len(written) - len(kept)} left out, {failed} lines against {args.pending} that fail")
+    return 1 if failed else 0
+
+
 def _netlists(args):
     """Every corner of a signoff configuration has a netlist for every cell, where its netlist pattern says."""
     from .kit import fill
@@ -178,6 +233,7 @@ def _fmt_check(files):
 
 def _check(args):
     from .ageing import compare
+    from .aging.scaled import check_unseen
     from .check import Headers, check_file
     from .pending import read
 
@@ -186,6 +242,8 @@ def _check(args):
     misses, comparisons = [], []
     for file in args.files:
         found = check_file(file, headers)
+        if args.unseen:
+            found += check_unseen(file, args.unseen)
         if args.fresh:
             comparisons.append(compare(file, args.fresh, args.corner))
             # The checked file's own read miss is in both lists, so it is shown once
@@ -311,6 +369,23 @@ def parser():
                         "failed cells that stand here by name do not fail the sweep", "only these kit cells")
     sweep.set_defaults(run=_sweep)
 
+    fit = commands.add_parser("fit", help="fit the aged-minus-fresh difference of every table on a training sub-grid, write the ratio "
+                                          "tables, and judge the fit at every unseen point")
+    for option, default in (("--release", "cells/release.toml"), ("--corner", "tt"), ("--build", "build")):
+        fit.add_argument(option, default=default)
+    fit.add_argument("--workers", type=int, default=2)
+    fit.add_argument("cells", nargs="*", help="only these cells of the release")
+    fit.add_argument("--stress", required=True, help="the stress file whose aged view the ratios model")
+    fit.set_defaults(run=_fit)
+    scaled = commands.add_parser("scaled", help="write the scaled view from the fresh view and the ratio tables, for the cells whose fit passed")
+    scaled.add_argument("--release", default="cells/release.toml")
+    scaled.add_argument("--corner", default="tt")
+    scaled.add_argument("--build", default="build")
+    scaled.add_argument("--stress", required=True)
+    scaled.add_argument("--pending", default="signoff/pending", help="the list on which each cell left out must stand")
+    scaled.add_argument("cells", nargs="*", help="only these cells of the release")
+    scaled.set_defaults(run=_scaled)
+
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
     fmt = lib.add_parser("fmt", help="parse and write a file again")
     fmt.add_argument("files", nargs="+")
@@ -344,6 +419,7 @@ def parser():
     check.add_argument("--corner", default="tt")
     check.add_argument("--fresh", help="the fresh view's folder; compare each file and its leakage record with the fresh ones of its cell")
     check.add_argument("--pending", default="signoff/pending", help="the list on which each ageing row must stand, with --fresh")
+    check.add_argument("--unseen", help="the folder of the ratio fit's records; each scaled file must pass the unseen-point gate on all of its tables")
     check.add_argument("files", nargs="+")
     check.set_defaults(run=_check)
 

@@ -14,7 +14,7 @@ from ..spice.pool import Pool
 from . import decks, header as headers, logic
 from .library import cell_group, library_group, write_library
 from .logic import term
-from .views import View
+from .views import SIMULATED, View
 
 SETTLE_ATTEMPTS = 3
 SUPPLIES = ("VDD", "VSS")
@@ -104,10 +104,11 @@ def operating_point(kit, entry, corner, view, folder):
     return Cell(entry, setup, macro.area, [], [], None, shipped)
 
 
-def prepare(release, entry, corner, view, build):
-    """The cell's netlist for this view, written where signoff reads it, and what its decks share, on the release's grid."""
+def prepare(release, entry, corner, view, build, folder=None):
+    """The cell's netlist for this view, written where signoff reads it (or in folder), and what its decks share, on
+    the release's grid."""
     view = view if isinstance(view, View) else View(view, corner.name)
-    cell = operating_point(release.kit, entry, corner, view, view.netlists(build))
+    cell = operating_point(release.kit, entry, corner, view, folder or view.netlists(build))
     cell.setup.first_load = entry.first_load_ff * 1e-15
     cell.slews = [slew * 1e-12 for slew in release.slews_of(entry)]
     cell.loads = [load * 1e-15 for load in release.loads_ff(entry)]
@@ -185,35 +186,40 @@ def leakages(cells, pool, progress=None):
 
 
 def _measure(cells, pool, progress):
-    """Every delay, slew, capacitance and leakage figure of the cells, rerunning points whose output had not settled."""
+    """Every delay, slew, capacitance and leakage figure of the cells."""
     leakages(cells, pool, progress)
-    pending = []
-    for cell in cells:
-        for arc in cell.arcs:
-            pending += [(cell, arc, slew, load) for slew in cell.slews for load in cell.loads]
+    jobs = [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
+    _capacitances(cells, pool.run(jobs, progress))
+    points = [(cell, arc, slew, load) for cell in cells for arc in cell.arcs for slew in cell.slews for load in cell.loads]
+    for (cell, arc, slew, load), found in zip(points, delays(points, pool, progress)):
+        for kind, value in (found or {}).items():
+            cell.tables.setdefault((arc, kind), {})[slew, load] = value
+
+
+def delays(points, pool, progress=None):
+    """{table kind: seconds} of each (cell, arc, slew, load) point, in order, or None for a point that failed or never
+    settled, which adds a miss to its cell. A point whose output had not settled is run again with a longer window,
+    up to SETTLE_ATTEMPTS times."""
+    found, pending = [None] * len(points), list(range(len(points)))
     for attempt in range(SETTLE_ATTEMPTS):
-        jobs = [decks.delay_job(cell.setup, arc, slew, load, attempt) for cell, arc, slew, load in pending]
-        if attempt == 0:
-            jobs += [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
-        results = pool.run(jobs, progress)
+        jobs = [decks.delay_job(points[at][0].setup, *points[at][1:], attempt) for at in pending]
         unsettled = []
-        for (cell, arc, slew, load), result in zip(pending, results):
+        for at, result in zip(pending, pool.run(jobs, progress)):
+            cell, arc, slew, load = points[at]
             if result.error:
                 cell.misses.append(f"{arc.pin} to {arc.output} when {arc.when}: {result.error}")
                 continue
-            found = decks.delay_values(cell.setup, arc, result.values)
-            if isinstance(found, str):
+            values = decks.delay_values(cell.setup, arc, result.values)
+            if isinstance(values, str):
                 if attempt + 1 == SETTLE_ATTEMPTS:
-                    cell.misses.append(f"{arc.pin} when {arc.when} at {slew * 1e12:g} ps, {load * 1e15:g} fF: {found}; see {result.deck_path}")
-                unsettled.append((cell, arc, slew, load))
+                    cell.misses.append(f"{arc.pin} when {arc.when} at {slew * 1e12:g} ps, {load * 1e15:g} fF: {values}; see {result.deck_path}")
+                unsettled.append(at)
                 continue
-            for kind, value in found.items():
-                cell.tables.setdefault((arc, kind), {})[slew, load] = value
-        if attempt == 0:
-            _capacitances(cells, results[len(pending):])
+            found[at] = values
         pending = unsettled
         if not pending:
             break
+    return found
 
 
 def _capacitances(cells, results):
@@ -248,6 +254,8 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
     before the first netlist is read, so a cell left out, or a run cut short, keeps no file of an earlier run.
     """
     build = Path(build)
+    if view not in SIMULATED:
+        raise UcalError(f"the {view} view is not characterised: ucal fit and ucal scaled make it from the fresh view")
     release.kit.check()
     if corner_name not in release.corners:
         raise UcalError(f"no corner {corner_name} in the release (it has {', '.join(release.corners)})")

@@ -6,7 +6,9 @@ from pathlib import Path
 from ..errors import UcalError
 
 STRESSED = ("aged", "state")
-VIEWS = ("fresh", *STRESSED)
+SIMULATED = ("fresh", *STRESSED)
+# The scaled view is made from the fresh one by a fitted ratio, and judged on the aged view's netlists.
+VIEWS = (*SIMULATED, "scaled")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -21,7 +23,7 @@ class View:
     def __post_init__(self):
         if self.name not in VIEWS:
             raise UcalError(f"no view {self.name}; the views are {', '.join(VIEWS)}")
-        if self.name in STRESSED and self.stress is None:
+        if self.name != "fresh" and self.stress is None:
             raise UcalError(f"the {self.name} view needs a stress file (--stress)")
         if self.name == "fresh" and self.stress is not None:
             raise UcalError("the fresh view takes no stress file")
@@ -60,5 +62,7 @@ class View:
         return Path(build) / "netlists" / self.signoff_corner
 
     def shifts(self, cell, devices):
-        """{device: volts} of the cell's transistors in this view."""
-        return self.stress.shifts(self.name, cell, devices) if self.stress else {}
+        """{device: volts} of the cell's transistors in this view; the scaled view's netlists are the aged ones."""
+        if not self.stress:
+            return {}
+        return self.stress.shifts("aged" if self.name == "scaled" else self.name, cell, devices)

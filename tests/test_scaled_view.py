@@ -1,0 +1,155 @@
+"""The scaled view: unseen-point records, the gate on written files, and the rows of cells left out."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ucal import cli
+from ucal.aging import fit as fitting
+from ucal.aging.run import record_text
+from ucal.aging.scaled import Written, check_unseen, judged, read_unseen, rows
+from ucal.errors import UcalError
+from ucal.pending import Row
+
+CASES = Path(__file__).parent / "cases" / "aging"
+CELL = "INVx1_ASAP7_75t_R"
+SLEWS, LOADS = [10.0, 20.0, 40.0], [1.0, 2.0, 4.0, 8.0]
+KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def points(error=0.5):
+    """Every unseen point of the case's one arc, each with the same error in picoseconds."""
+    found = []
+    grid = [(SLEWS[row], LOADS[column]) for row, column in fitting.unseen(SLEWS, LOADS)]
+    middle = [(slew, load) for slew in fitting.midpoints(SLEWS) for load in fitting.midpoints(LOADS)]
+    for kind in KINDS:
+        for at, places in (("grid", grid), ("midpoint", middle)):
+            for slew, load in places:
+                found.append({"arc": "A to Y", "pin": "Y", "related_pin": "A", "when": "", "table": kind, "at": at, "slew_ps": slew,
+                              "load_ff": load, "fresh_ps": 20.0, "aged_ps": 24.0, "scaled_ps": 24.0 + error, "library_ps": 24.0 + error,
+                              "error_ps": error, "limit_ps": 2.0})
+    return found
+
+
+def record(found=None, **changes):
+    fields = {"cell": CELL, "corner": "tt_scaled_eol", "stress": "eol", "unit": "ps", "gate": {"share": 0.05, "floor_ps": 2.0},
+              "slews_ps": SLEWS, "loads_ff": LOADS, "trained": {"slews_ps": [10.0, 40.0], "loads_ff": [1.0, 4.0, 8.0]},
+              "points": points() if found is None else found, "passed": True,
+              "runs": {"training": 6, "leakage": 1, "truth": 2, "unseen": 6, "midpoint_aged": 6, "midpoint_fresh": 6, "direct": 16}}
+    return fields | changes
+
+
+@pytest.fixture
+def scaled(tmp_path):
+    """A scaled file of the case cell in lib/, and its record in ratios/."""
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "ratios").mkdir()
+    shutil.copy(CASES / "fresh_3x4.lib", tmp_path / "lib" / f"{CELL}.tt_eol.lib")
+    return tmp_path
+
+
+def write_record(folder, fields):
+    path = folder / "ratios" / f"{CELL}.tt_eol.unseen.json"
+    path.write_text(record_text(fields) if isinstance(fields, dict) and "points" in fields else json.dumps(fields))
+    return path
+
+
+# records
+
+def test_a_record_reads_back(scaled):
+    unseen = read_unseen(write_record(scaled, record()), CELL)
+    assert unseen.corner == "tt_scaled_eol" and len(unseen.points) == 4 * (6 + 6)
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"cell": "NAND2xp5_ASAP7_75t_R"}, "not the unseen-point record of"),
+    ({"points": []}, "no unseen points"),
+    ({"unit": "ns"}, "needs a corner and unit ps"),
+    ({"slews_ps": "10, 20"}, "lists of numbers"),
+    ({"runs": {"training": -1}}, "no counts of runs"),
+])
+def test_a_garbled_record_fails(scaled, fields, message):
+    path = scaled / "ratios" / "record.json"
+    path.write_text(json.dumps(record() | fields))
+    with pytest.raises(UcalError, match=message):
+        read_unseen(path, CELL)
+
+
+@pytest.mark.parametrize("field, value", [("aged_ps", None), ("aged_ps", "24"), ("at", "corner"), ("table", "rise_power"), ("scaled_ps", float("nan"))])
+def test_a_garbled_point_fails(scaled, field, value):
+    found = points()
+    found[3][field] = value
+    path = scaled / "ratios" / "record.json"
+    path.write_text(json.dumps(record(found)))
+    with pytest.raises(UcalError, match="point 4 lacks or garbles"):
+        read_unseen(path, CELL)
+
+
+def test_a_missing_or_unreadable_record_fails(scaled):
+    with pytest.raises(UcalError, match="no unseen-point record"):
+        read_unseen(scaled / "ratios" / "none.json", CELL)
+    (scaled / "ratios" / "bad.json").write_text("{")
+    with pytest.raises(UcalError, match="not a JSON record"):
+        read_unseen(scaled / "ratios" / "bad.json", CELL)
+
+
+def test_the_verdict_is_recomputed_from_the_points(scaled):
+    """A record that says it passed, with one point 2.001 ps off against a 2 ps limit, misses."""
+    found = points()
+    found[5] |= {"scaled_ps": 26.001}
+    passed, worst = judged(read_unseen(write_record(scaled, record(found, passed=True)), CELL))
+    assert not passed and worst.scaled_ps == 26.001
+
+
+# the gate on a written file
+
+def test_a_file_whose_every_unseen_point_passes(scaled):
+    write_record(scaled, record(points(error=2.0)))
+    assert check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios") == []
+
+
+def test_a_point_just_past_the_gate_fails_the_file(scaled):
+    found = points()
+    found[-1] |= {"scaled_ps": 26.001}
+    write_record(scaled, record(found))
+    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    assert len(misses) == 1 and "fall_transition" in str(misses[0]) and "past the limit 2 ps" in str(misses[0])
+
+
+def test_a_record_that_lacks_points_fails_the_file(scaled):
+    write_record(scaled, record([point for point in points() if not (point["table"] == "cell_fall" and point["at"] == "midpoint")]))
+    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    assert [miss.table for miss in misses] == ["cell_fall"] and "0 midpoint" in str(misses[0])
+
+
+def test_a_file_without_its_record_fails(scaled):
+    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    assert len(misses) == 1 and "no unseen-point record" in str(misses[0])
+
+
+def test_ucal_check_fails_on_a_scaled_file_that_misses_the_gate(scaled, capsys):
+    found = points()
+    found[0] |= {"scaled_ps": 30.0}
+    write_record(scaled, record(found))
+    code = cli.main(["check", "--unseen", str(scaled / "ratios"), str(scaled / "lib" / f"{CELL}.tt_eol.lib")])
+    assert code == 1 and "unseen" in capsys.readouterr().out
+
+
+# rows of cells left out
+
+def test_a_cell_left_out_must_stand_on_the_list_with_its_reason():
+    reason = "left out of the scaled view: A to Y cell_rise at 10 ps, 1 fF (grid): scaled 9 ps, aged 12 ps, error 3 ps past the limit 2 ps"
+    key = f"aged:liberty:{CELL}/tt_scaled_eol/present"
+    left_out = [Written(CELL, False, reason)]
+    assert rows(left_out, "tt_scaled_eol", [Row(7, key, reason)], "pending") == [(f"pending:7: {key} {reason}", False)]
+    assert rows(left_out, "tt_scaled_eol", [], "pending")[0][1] is True
+    assert rows(left_out, "tt_scaled_eol", [Row(7, key, reason.replace("12 ps", "13 ps"))], "pending")[0][1] is True
+
+
+def test_a_row_for_a_cell_in_the_scaled_view_is_stale():
+    key = f"aged:liberty:{CELL}/tt_scaled_eol/present"
+    lines = rows([Written(CELL, True)], "tt_scaled_eol", [Row(3, key, "left out of the scaled view: an old miss")], "pending")
+    assert lines == [(f"pending:3: {key} stands on the list but {CELL} is in the scaled view", True)]
+    assert rows([Written(CELL, True)], "tt_scaled_eol", [], "pending") == []

@@ -1,0 +1,210 @@
+"""The scaled view: fresh files times their ratio tables, for the cells whose fit passed the unseen-point gate."""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+from ..ageing import _arcs, _cell
+from ..char.library import TABLE_KINDS
+from ..char.views import View
+from ..check import Miss, read
+from ..errors import UcalError
+from ..files import Unwritable, hold, make_folder, remove
+from ..liberty.scale import scale_file
+from . import fit as fitting
+from .run import arc_text, leakage_path, misses_path, ratio_path, unseen_path
+
+# the signoff configuration that judges the stressed views, whose row for a cell left out is NAME:liberty:CELL/CORNER/present
+SIGNOFF_NAME = "aged"
+POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps")
+
+
+# unseen records
+
+@dataclasses.dataclass
+class Unseen:
+    cell: str
+    corner: str
+    slews: list
+    loads: list
+    points: list  # fitting.Point
+    runs: dict
+
+
+def read_unseen(path, cell) -> Unseen:
+    """The unseen-point record of a cell; anything missing or garbled raises with the file's name."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except OSError as error:
+        raise UcalError(f"{path}: no unseen-point record ({error.strerror}); run ucal fit first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise UcalError(f"{path}: not a JSON record ({error})") from None
+    if not isinstance(data, dict) or data.get("cell") != cell:
+        raise UcalError(f"{path}: not the unseen-point record of {cell}")
+    if not isinstance(data.get("corner"), str) or data.get("unit") != "ps":
+        raise UcalError(f"{path}: needs a corner and unit ps")
+    slews, loads = data.get("slews_ps"), data.get("loads_ff")
+    if not _numbers(slews) or not _numbers(loads):
+        raise UcalError(f"{path}: slews_ps and loads_ff must be lists of numbers")
+    entries = data.get("points")
+    if not isinstance(entries, list) or not entries:
+        raise UcalError(f"{path}: no unseen points")
+    points = [_point(entry, path, number) for number, entry in enumerate(entries, 1)]
+    runs = data.get("runs")
+    if not isinstance(runs, dict) or not all(_number(value) and value >= 0 for value in runs.values()):
+        raise UcalError(f"{path}: no counts of runs")
+    return Unseen(cell, data["corner"], slews, loads, points, runs)
+
+
+def _number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _numbers(values) -> bool:
+    return isinstance(values, list) and bool(values) and all(_number(value) for value in values)
+
+
+def _point(entry, path, number) -> fitting.Point:
+    if not isinstance(entry, dict):
+        raise UcalError(f"{path}: point {number} is not an object")
+    bad = [name for name in POINT_FIELDS if not _number(entry.get(name))]
+    texts = [name for name in ("arc", "table", "at") if not isinstance(entry.get(name), str)]
+    if bad or texts or entry["at"] not in ("grid", "midpoint") or entry["table"] not in TABLE_KINDS:
+        raise UcalError(f"{path}: point {number} lacks or garbles {', '.join(bad + texts) or 'its table or place'}")
+    return fitting.Point(entry["arc"], entry["table"], entry["at"], *(float(entry[name]) for name in POINT_FIELDS))
+
+
+def judged(unseen: Unseen):
+    """(passed, worst point): the gate recomputed from each point's values, never from the record's verdict."""
+    worst = fitting.worst(unseen.points)
+    return worst.passed, worst
+
+
+# the gate on written files
+
+def check_unseen(path, folder) -> list[Miss]:
+    """A scaled per-cell file must have an unseen-point record that covers every table of every arc on the whole
+    unseen set, with every point within the gate."""
+    path = Path(path)
+    cell, _, label = path.name.removesuffix(".lib").partition(".")
+    record = Path(folder) / f"{cell}.{label}.unseen.json"
+    library, misses = read(path)
+    if library is None:
+        return misses
+    try:
+        unseen = read_unseen(record, cell)
+        arcs = _arcs(_cell(library, cell))
+    except UcalError as error:
+        return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
+
+    grid = len(unseen.slews) * len(unseen.loads)
+    trained = len(fitting.trained(unseen.slews)) * len(fitting.trained(unseen.loads))
+    wanted = {"grid": grid - trained, "midpoint": (len(unseen.slews) - 1) * (len(unseen.loads) - 1)}
+    for key, timing in arcs.items():
+        for kind in TABLE_KINDS:
+            if not timing.groups(kind):
+                continue
+            found = [point for point in unseen.points if point.arc == arc_text(key) and point.table == kind]
+            counts = {place: sum(point.at == place for point in found) for place in wanted}
+            if counts != wanted:
+                shown = ", ".join(f"{counts[place]} {place}" for place in wanted)
+                misses.append(Miss(str(path), "unseen", f"{shown} points in {record}", ", ".join(f"{count} {place}" for place, count in wanted.items()),
+                                   cell=cell, arc=arc_text(key), table=kind))
+                continue
+            worst = fitting.worst(found)
+            if not worst.passed:
+                misses.append(Miss(str(path), "unseen", worst.text(), "every unseen point within 5% or 2 ps", cell=cell, arc=arc_text(key), table=kind))
+    return misses
+
+
+# the scaled view
+
+@dataclasses.dataclass
+class Written:
+    cell: str
+    passed: bool
+    reason: str = ""  # why a cell is left out
+
+    @property
+    def row(self):
+        return None if self.passed else self.reason
+
+
+def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]:
+    """Write the scaled file of every cell whose fit passed, with its aged leakage record beside it, and remove the
+    files of every other cell, so that none of an earlier run survives."""
+    build = Path(build)
+    view, fresh = View("scaled", corner_name, stress), View("fresh", corner_name)
+    entries = [release.cell(name) for name in cells] if cells else release.cells
+    found = []
+    with hold(build):
+        folder = make_folder(view.folder(build))
+        targets = {entry.name: (view.library(build, entry.name), view.leakage_record(build, entry.name)) for entry in entries}
+        stale = [path for path in [*folder.glob(f"*.{view.label}.lib"), *folder.glob(f"*.{view.label}.leakage.json")]
+                 if not cells and path not in {target for pair in targets.values() for target in pair}]
+        for path in [*stale, *(target for pair in targets.values() for target in pair)]:
+            remove(path)
+
+        left_out = _fit_misses(misses_path(build, view))
+        for entry in entries:
+            name = entry.name
+            if name in left_out:
+                found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
+                continue
+            passed, worst = judged(read_unseen(unseen_path(build, view, name), name))
+            if not passed:
+                found.append(Written(name, False, f"left out of the scaled view: {worst.text()}"))
+                continue
+            library, record = targets[name]
+            scale_file(fresh.library(build, name), ratio_path(build, view, name), library, view.library_name(name))
+            _copy(leakage_path(build, view, name), record)
+            found.append(Written(name, True))
+    return found
+
+
+def _fit_misses(path) -> dict:
+    """{cell: first reason} of the cells that the fit left out, from its misses file, which must be there."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise UcalError(f"{path}: no record of the fit's misses ({error.strerror}); run ucal fit first") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        cell, colon, reason = line.partition(": ")
+        if not colon or not cell or not reason:
+            raise UcalError(f"{path}:{number}: not a line of CELL: REASON")
+        found.setdefault(cell, reason)
+    return found
+
+
+def _copy(source, target):
+    try:
+        shutil.copyfile(source, target)
+    except OSError as error:
+        raise Unwritable(f"{target}: cannot copy {source} ({error.strerror or error})") from None
+
+
+def rows(written: list[Written], corner: str, pending_rows, pending) -> list[tuple[str, bool]]:
+    """Each line to print and whether it fails: a cell left out must stand on the list under signoff's row for it,
+    with exactly its reason, and a row for a cell that is written is stale."""
+    listed = {row.key.lower(): row for row in pending_rows}
+    lines = []
+    for item in written:
+        key = f"{SIGNOFF_NAME}:liberty:{item.cell}/{corner}/present"
+        row = listed.get(key.lower())
+        if item.passed:
+            if row is not None:
+                lines.append((f"{pending}:{row.line}: {key} stands on the list but {item.cell} is in the scaled view", True))
+            continue
+        if row is None:
+            lines.append((f"not on {pending}: {key} {item.reason}", True))
+        elif row.reason != item.reason:
+            lines.append((f"{pending}:{row.line}: {key} stands with another reason: {row.reason}; the build shows: {item.reason}", True))
+        else:
+            lines.append((f"{pending}:{row.line}: {key} {item.reason}", False))
+    return lines
