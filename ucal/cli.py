@@ -229,6 +229,20 @@ def _subset(args):
     return 0
 
 
+def _scale(args):
+    from .liberty.scale import scale_file
+
+    scale_file(args.file, args.ratio, args.output, args.name)
+    return 0
+
+
+def _edit(args):
+    from .liberty.edit import edit_file
+
+    edit_file(args.file, args.output, args.set, args.delete)
+    return 0
+
+
 def _report(args):
     from .char.sweep import RECORD, report
     from .char.views import STRESSED
@@ -327,6 +341,18 @@ def parser():
     subset.add_argument("cells", nargs="+")
     subset.add_argument("-o", "--output", required=True)
     subset.set_defaults(run=_subset)
+    scale = lib.add_parser("scale", help="multiply every delay, slew and leakage by its ratio in a ratio library on the same index")
+    scale.add_argument("file")
+    scale.add_argument("ratio")
+    scale.add_argument("-o", "--output", required=True)
+    scale.add_argument("--name", required=True, help="the scaled library's name")
+    scale.set_defaults(run=_scale)
+    edit = lib.add_parser("edit", help="set or delete simple attributes by group path, such as cell(X)/pin(Y)/max_capacitance")
+    edit.add_argument("file")
+    edit.add_argument("-o", "--output", required=True)
+    edit.add_argument("--set", action="append", default=[], metavar="PATH=VALUE", help="replace the attribute, or add it at the end of its group")
+    edit.add_argument("--delete", action="append", default=[], metavar="PATH")
+    edit.set_defaults(run=_edit)
 
     report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
     report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views")
