@@ -272,6 +272,25 @@ def _pending(args):
     return 0
 
 
+def _derate(args):
+    from .aging.derate import FLOOR_PS, derate
+    from .files import hold
+
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    stress = _stress(release, args.stress)
+    cells = [release.cell(name).name for name in args.cells] or [cell.name for cell in release.cells]
+    with hold(args.build):
+        result = derate(args.build, args.corner, stress.name, cells)
+    for found in result.derates:
+        print(f"{found.cell} {found.edge}: late {found.late_factor} ({found.late}), early {found.early_factor} ({found.early}), "
+              f"{found.points} points")
+    print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells)} cell{'s' * (len(cells) != 1)}, "
+          f"{len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
+    return 0
+
+
 def _simulating(command, pending, cells):
     """The options of a command that runs ngspice on a build folder."""
     command.add_argument("--release", default="cells/release.toml")
@@ -354,6 +373,13 @@ def parser():
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")
     pending.set_defaults(run=_pending)
+    derate = commands.add_parser("derate", help="write the SDC of cell delay derates of a stress from the fresh view and its ratio tables")
+    derate.add_argument("--stress", required=True, help="the stress file, read for its name")
+    derate.add_argument("--corner", default="tt")
+    derate.add_argument("--build", default="build")
+    derate.add_argument("--release", default="cells/release.toml")
+    derate.add_argument("cells", nargs="*", help="only these cells of the release")
+    derate.set_defaults(run=_derate)
     return top
 
 

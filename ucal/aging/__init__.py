@@ -1,0 +1,1 @@
+"""Derates and other views of ageing built on the fresh view."""

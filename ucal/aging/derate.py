@@ -1,0 +1,250 @@
+"""Cell delay derates of a stress for STA, one late and one early factor per cell and input edge."""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from pathlib import Path
+
+from ..ageing import _arc, _arcs, _cell, _same_index, _table, _units, figure
+from ..errors import UcalError
+from ..files import make_folder, remove, write_text
+from ..liberty.model import number_text
+from ..liberty.parser import parse_file
+from ..liberty.table import templates
+
+# Delays at or under the floor are left out, because the ratio of two delays near zero says nothing about a path.
+FLOOR_PS = 2.0
+EDGES = ("rise", "fall")
+DELAYS = ("cell_rise", "cell_fall")
+PLACES = Decimal("0.0001")
+
+# The input edge whose class each delay table joins, by timing_sense
+CLASSES = {
+    "positive_unate": {"cell_rise": ("rise",), "cell_fall": ("fall",)},
+    "negative_unate": {"cell_rise": ("fall",), "cell_fall": ("rise",)},
+    "non_unate": {"cell_rise": EDGES, "cell_fall": EDGES},
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    cell: str
+    arc: str
+    table: str
+    slew_ps: float
+    load_ff: float
+    fresh_ps: float
+    ratio: float
+    edges: tuple = ()  # the input edges whose classes hold the point
+
+    @property
+    def aged_ps(self):
+        return self.fresh_ps * self.ratio
+
+    @property
+    def counted(self):
+        return self.fresh_ps > FLOOR_PS and self.aged_ps > FLOOR_PS
+
+    def where(self):
+        return {"arc": self.arc, "table": self.table, "slew_ps": _figure(self.slew_ps), "load_ff": _figure(self.load_ff)}
+
+    def left_out(self):
+        return {"cell": self.cell, **self.where(), "fresh_ps": _figure(self.fresh_ps), "aged_ps": _figure(self.aged_ps)}
+
+    def __str__(self):
+        return f"{self.arc}, {self.table}, {figure(self.slew_ps)} ps, {figure(self.load_ff)} fF"
+
+
+@dataclasses.dataclass(frozen=True)
+class Derate:
+    cell: str
+    edge: str
+    late: Point
+    early: Point
+    points: int
+
+    @property
+    def late_factor(self):
+        return outward(self.late.ratio, ROUND_CEILING)
+
+    @property
+    def early_factor(self):
+        return outward(self.early.ratio, ROUND_FLOOR)
+
+    def record(self):
+        return {"cell": self.cell, "edge": self.edge, "late": self.late.ratio, "early": self.early.ratio, "points": self.points,
+                "late_at": self.late.where(), "early_at": self.early.where()}
+
+
+def _figure(x: float) -> float:
+    """Five significant digits, as the Liberty files hold them."""
+    return float(number_text(x, 5))
+
+
+def outward(ratio: float, rounding) -> Decimal:
+    """A factor to four decimals, from the ratio's shortest text so that 1.1 stays 1.1000 rounded either way."""
+    return Decimal(repr(float(ratio))).quantize(PLACES, rounding=rounding)
+
+
+# paths
+
+def fresh_path(build, cell, corner) -> Path:
+    return Path(build) / "lib" / "fresh" / f"{cell}.{corner}.lib"
+
+
+def ratio_path(build, cell, label) -> Path:
+    return Path(build) / "ratios" / f"{cell}.{label}.ratio.lib"
+
+
+def outputs(build, label) -> tuple[Path, Path]:
+    folder = Path(build) / "sdc"
+    return folder / f"derate_{label}.sdc", folder / f"derate_{label}.json"
+
+
+# points of one cell
+
+def points(fresh_file, ratio_file, cell) -> list[Point]:
+    """Every delay grid point of the cell's arcs, with its ratio; anything unmatched or unread raises."""
+    fresh_file, ratio_file = Path(fresh_file), Path(ratio_file)
+    fresh, ratio = parse_file(fresh_file), parse_file(ratio_file)
+    whole = f"cell {cell}"
+    fresh_cell = _in(fresh_file, whole, lambda: _cell(fresh, cell))
+    ratio_cell = _in(ratio_file, whole, lambda: _cell(ratio, cell))
+    time, load = _in(fresh_file, whole, lambda: _units(fresh))
+    fresh_templates = _in(fresh_file, whole, lambda: templates(fresh))
+    ratio_templates = _in(ratio_file, whole, lambda: templates(ratio))
+    fresh_arcs = _in(fresh_file, whole, lambda: _arcs(fresh_cell))
+    ratio_arcs = _in(ratio_file, whole, lambda: _arcs(ratio_cell))
+
+    # arcs of one file only
+    for arc in fresh_arcs:
+        if arc not in ratio_arcs:
+            raise UcalError(f"{ratio_file}: cell {cell} has no arc {_arc(arc)}, which {fresh_file} has")
+    for arc in ratio_arcs:
+        if arc not in fresh_arcs:
+            raise UcalError(f"{ratio_file}: cell {cell} has an arc {_arc(arc)} that {fresh_file} lacks")
+
+    found = []
+    for arc, timing in fresh_arcs.items():
+        name = _arc(arc)
+        senses = [group.get("timing_sense") for group in (timing, ratio_arcs[arc])]
+        if senses[0] not in CLASSES:
+            raise UcalError(f"{fresh_file}: cell {cell}, arc {name} has timing_sense {senses[0]}, not one of {', '.join(CLASSES)}")
+        if senses[1] != senses[0]:
+            raise UcalError(f"{ratio_file}: cell {cell}, arc {name} has timing_sense {senses[1]}, and {senses[0]} in {fresh_file}")
+        for kind in DELAYS:
+            place = f"cell {cell}, arc {name}, {kind}"
+            groups = [group.groups(kind) for group in (timing, ratio_arcs[arc])]
+            if len(groups[0]) != 1:
+                raise UcalError(f"{fresh_file}: {place}: {len(groups[0])} tables, not one")
+            if len(groups[1]) != 1:
+                raise UcalError(f"{ratio_file}: {place}: {len(groups[1])} tables, not one")
+            fresh_table = _in(fresh_file, place, lambda: _table(groups[0][0], fresh_templates))
+            ratio_table = _in(ratio_file, place, lambda: _table(groups[1][0], ratio_templates))
+            axes = _in(ratio_file, place, lambda: _same_index(ratio_table, fresh_table))
+            edges = CLASSES[senses[0]][kind]
+            found += _grid(cell, name, kind, edges, fresh_table[1], ratio_table[1], axes, time, load)
+    return found
+
+
+def _in(path, place, read):
+    """read(), with an error named by the file and the place in it."""
+    try:
+        return read()
+    except UcalError as error:
+        raise UcalError(f"{path}: {place}: {error}") from None
+
+
+def _grid(cell, arc, kind, edges, fresh, ratio, axes, time, load) -> list[Point]:
+    found = []
+    for row in range(fresh.values.shape[0]):
+        for column in range(fresh.values.shape[1]):
+            at = dict(zip(axes, (fresh.index_1[row], fresh.index_2[column])))
+            found.append(Point(cell, arc, kind, at["slew"] * time, at["load"] * load,
+                               float(fresh.values[row, column]) * time, float(ratio.values[row, column]), edges))
+    return found
+
+
+# classes
+
+def pick(counted: list[Point]) -> tuple[Point, Point]:
+    """The points of the largest and the smallest ratio; on a tie the first found."""
+    late = early = counted[0]
+    for point in counted[1:]:
+        if point.ratio > late.ratio:
+            late = point
+        if point.ratio < early.ratio:
+            early = point
+    return late, early
+
+
+def classes(cell, fresh_file, ratio_file) -> tuple[list[Derate], list[Point]]:
+    """The cell's rise and fall derates and the points left out; a class with no point above the floor raises."""
+    found = points(fresh_file, ratio_file, cell)
+    derates = []
+    for edge in EDGES:
+        members = [point for point in found if edge in point.edges]
+        counted = [point for point in members if point.counted]
+        if not counted:
+            raise UcalError(f"{ratio_file}: cell {cell}, {edge} edge: none of {len(members)} points has fresh and aged "
+                            f"delay above {FLOOR_PS:g} ps")
+        late, early = pick(counted)
+        derates.append(Derate(cell, edge, late, early, len(counted)))
+    return derates, [point for point in found if not point.counted]
+
+
+# the SDC and its record
+
+@dataclasses.dataclass
+class Result:
+    sdc: Path
+    record: Path
+    derates: list[Derate]
+    left_out: list[Point]
+
+
+def derate(build, corner: str, stress: str, cells: list[str]) -> Result:
+    """Write the derate SDC and its record for the cells from their fresh and ratio files. The files of an earlier run
+    are removed first, and nothing is written unless every cell gives both classes."""
+    label = f"{corner}_{stress}"
+    sdc, record = outputs(build, label)
+    remove(sdc)
+    remove(record)
+
+    derates, left_out = [], []
+    for cell in cells:
+        fresh, ratio = fresh_path(build, cell, corner), ratio_path(build, cell, label)
+        for path in (fresh, ratio):
+            if not path.is_file():
+                raise UcalError(f"{path}: no such file, so {cell} has no derate")
+        found, unused = classes(cell, fresh, ratio)
+        derates += found
+        left_out += unused
+
+    sources = f"{fresh_path(build, 'CELL', corner)} and {ratio_path(build, 'CELL', label)}"
+    make_folder(sdc.parent)
+    write_text(sdc, sdc_text(derates, left_out, sources, cells))
+    data = {"corner": corner, "stress": stress, "floor_ps": FLOOR_PS, "sdc": str(sdc),
+            "classes": [found.record() for found in derates], "left_out": [point.left_out() for point in left_out]}
+    write_text(record, json.dumps(data, indent=1) + "\n")
+    return Result(sdc, record, derates, left_out)
+
+
+def sdc_text(derates, left_out, sources, cells) -> str:
+    lines = [f"# Written by ucal derate from {sources} of the cells {', '.join(cells)}. Do not edit.",
+             "",
+             "# factors rounded outward to 4 decimals, late up and early down, so rounding never tightens a bound"]
+    for found in derates:
+        if found.edge == EDGES[0]:
+            lines += ["", f"# {found.cell}"]
+        target = f"[get_lib_cells */{found.cell}]"
+        lines.append(f"set_timing_derate -cell_delay -late -{found.edge} {found.late_factor} {target}")
+        lines.append(f"set_timing_derate -cell_delay -early -{found.edge} {found.early_factor} {target}")
+
+    # points left out
+    lines += ["", f"# points left out, fresh or aged delay at or under {FLOOR_PS:g} ps: {len(left_out) or 'none'}"]
+    for point in left_out:
+        lines.append(f"# {point.cell}, {point}: fresh {figure(point.fresh_ps)} ps, aged {figure(point.aged_ps)} ps")
+    return "\n".join(lines) + "\n"
