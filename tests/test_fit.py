@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ucal.aging import fit as fitting
-from ucal.aging.run import Plan, fit_table, read_fresh
+from ucal.aging.run import Plan, by_cell, fit_table, read_fresh
 from ucal.errors import UcalError
 from ucal.liberty.table import Table
 
@@ -124,6 +124,38 @@ def test_no_point_is_an_error():
         fitting.worst([])
 
 
+@pytest.mark.parametrize("at", [0, 1])
+def test_a_point_that_is_not_a_number_is_an_error_wherever_it_stands(at):
+    found = [point(100.0, 101.0), point(100.0, 101.0)]
+    found[at] = point(100.0, float("nan"))
+    with pytest.raises(UcalError, match="not a number"):
+        fitting.worst(found)
+
+
+def test_a_midpoint_is_judged_on_the_table_lookup_too():
+    """The fit is 1 ps off and the scaled table's lookup 2.5 ps off a 10 ps aged run: the lookup decides."""
+    middle = fitting.Point("A to Y", "cell_rise", "midpoint", 15, 1.5, 8.0, 10.0, 11.0, 12.5)
+    assert middle.error_ps == 2.5 and not middle.passed
+    assert "12.5 ps from the table" in middle.text()
+
+
+def test_the_runs_of_two_cells_with_the_same_arc_are_kept_apart():
+    """INVx1 and BUFx8 both have the arc A to Y; a run of one must never stand for the other."""
+    class Setup:
+        def __init__(self, cell):
+            self.cell = cell
+
+    class Cell:
+        def __init__(self, cell):
+            self.setup = Setup(cell)
+
+    key = ("Y", "A", ())
+    points = [(Cell("INVx1_ASAP7_75t_R"), None, 20e-12, 1e-15), (Cell("BUFx8_ASAP7_75t_SL"), None, 20e-12, 1e-15)]
+    values = by_cell(points, [("unseen", key)] * 2, [{"cell_rise": 1e-12}, {"cell_rise": 2e-12}])
+    assert values["INVx1_ASAP7_75t_R"]["unseen", key, 20.0, 1.0] == {"cell_rise": 1e-12}
+    assert values["BUFx8_ASAP7_75t_SL"]["unseen", key, 20.0, 1.0] == {"cell_rise": 2e-12}
+
+
 # one table fitted from a case file, checked at one midpoint by hand
 
 def test_one_midpoint_against_a_hand_calculation():
@@ -152,8 +184,11 @@ def test_one_midpoint_against_a_hand_calculation():
     # at 15 ps and 1.5 fF the trained difference is linear, so the fit gives 0.1 * 15 + 0.5 * 1.5 = 2.25 ps
     found = next(found for found in points if found.at == "midpoint" and (found.slew_ps, found.load_ff) == (15.0, 1.5))
     assert found.scaled_ps == pytest.approx(30 + 2.25)
-    assert found.error_ps == pytest.approx(36 - 32.25)
-    assert not found.passed  # 3.75 ps against a limit of 2 ps
+    # the scaled table there is the mean of its four corners, fresh 15.1, 17.2, 18.3 and 20.5 plus the fit's 2.25 ps
+    assert found.library_ps == pytest.approx((15.1 + 17.2 + 18.3 + 20.5) / 4 + 2.25)
+    # the larger miss of the two, against the aged run's 36 ps, is the table's: 36 - 20.025
+    assert found.error_ps == pytest.approx(15.975)
+    assert not found.passed
     # at the trained 40 ps, 8 fF the ratio is (41.4 + 4 + 4) / 41.4
     assert ratios[2, 3] == pytest.approx(49.4 / 41.4)
     assert sum(found.at == "grid" for found in points) == 12 - 6

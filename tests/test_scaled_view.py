@@ -11,6 +11,8 @@ from ucal.aging import fit as fitting
 from ucal.aging.run import record_text
 from ucal.aging.scaled import Written, check_unseen, judged, read_unseen, rows
 from ucal.errors import UcalError
+from ucal.liberty.parser import parse_file
+from ucal.liberty.table import Table, templates
 from ucal.pending import Row
 
 CASES = Path(__file__).parent / "cases" / "aging"
@@ -19,23 +21,33 @@ SLEWS, LOADS = [10.0, 20.0, 40.0], [1.0, 2.0, 4.0, 8.0]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
+def file_values():
+    """{kind: Table} of the case file, which stands in for a scaled file."""
+    library = parse_file(CASES / "fresh_3x4.lib")
+    timing = library.groups("cell")[0].find("pin", "Y").groups("timing")[0]
+    return {kind: Table.from_group(timing.groups(kind)[0], templates(library)) for kind in KINDS}
+
+
 def points(error=0.5):
-    """Every unseen point of the case's one arc, each with the same error in picoseconds."""
+    """Every unseen point of the case's one arc. At a grid point the scaled value is the file's entry and the aged
+    value lies error ps below it; at a midpoint both come from the table lookup."""
     found = []
     grid = [(SLEWS[row], LOADS[column]) for row, column in fitting.unseen(SLEWS, LOADS)]
     middle = [(slew, load) for slew in fitting.midpoints(SLEWS) for load in fitting.midpoints(LOADS)]
-    for kind in KINDS:
+    for kind, table in file_values().items():
         for at, places in (("grid", grid), ("midpoint", middle)):
             for slew, load in places:
+                scaled = table.at(slew, load)
                 found.append({"arc": "A to Y", "pin": "Y", "related_pin": "A", "when": "", "table": kind, "at": at, "slew_ps": slew,
-                              "load_ff": load, "fresh_ps": 20.0, "aged_ps": 24.0, "scaled_ps": 24.0 + error, "library_ps": 24.0 + error,
+                              "load_ff": load, "fresh_ps": 20.0, "aged_ps": scaled - error, "scaled_ps": scaled, "library_ps": scaled,
                               "error_ps": error, "limit_ps": 2.0})
     return found
 
 
 def record(found=None, **changes):
-    fields = {"cell": CELL, "corner": "tt_scaled_eol", "stress": "eol", "unit": "ps", "gate": {"share": 0.05, "floor_ps": 2.0},
-              "slews_ps": SLEWS, "loads_ff": LOADS, "trained": {"slews_ps": [10.0, 40.0], "loads_ff": [1.0, 4.0, 8.0]},
+    fields = {"cell": CELL, "corner": "tt_scaled_eol", "stress": "eol", "unit": "ps", "fresh_sha256": "0" * 64, "stress_sha256": "1" * 64,
+              "gate": {"share": 0.05, "floor_ps": 2.0}, "slews_ps": SLEWS, "loads_ff": LOADS,
+              "trained": {"slews_ps": [10.0, 40.0], "loads_ff": [1.0, 4.0, 8.0]},
               "points": points() if found is None else found, "passed": True,
               "runs": {"training": 6, "leakage": 1, "truth": 2, "unseen": 6, "midpoint_aged": 6, "midpoint_fresh": 6, "direct": 16}}
     return fields | changes
@@ -69,6 +81,7 @@ def test_a_record_reads_back(scaled):
     ({"unit": "ns"}, "needs a corner and unit ps"),
     ({"slews_ps": "10, 20"}, "lists of numbers"),
     ({"runs": {"training": -1}}, "no counts of runs"),
+    ({"fresh_sha256": "abc"}, "SHA-256 of the fresh file"),
 ])
 def test_a_garbled_record_fails(scaled, fields, message):
     path = scaled / "ratios" / "record.json"
@@ -98,9 +111,9 @@ def test_a_missing_or_unreadable_record_fails(scaled):
 def test_the_verdict_is_recomputed_from_the_points(scaled):
     """A record that says it passed, with one point 2.001 ps off against a 2 ps limit, misses."""
     found = points()
-    found[5] |= {"scaled_ps": 26.001}
+    found[5] |= {"aged_ps": found[5]["scaled_ps"] - 2.001}
     passed, worst = judged(read_unseen(write_record(scaled, record(found, passed=True)), CELL))
-    assert not passed and worst.scaled_ps == 26.001
+    assert not passed and worst.error_ps == pytest.approx(2.001)
 
 
 # the gate on a written file
@@ -112,16 +125,33 @@ def test_a_file_whose_every_unseen_point_passes(scaled):
 
 def test_a_point_just_past_the_gate_fails_the_file(scaled):
     found = points()
-    found[-1] |= {"scaled_ps": 26.001}
+    found[-1] |= {"library_ps": found[-1]["aged_ps"] + 2.001}  # a midpoint, off by its table lookup alone
     write_record(scaled, record(found))
     misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
     assert len(misses) == 1 and "fall_transition" in str(misses[0]) and "past the limit 2 ps" in str(misses[0])
 
 
+def test_a_record_whose_scaled_values_are_not_the_files_fails_it(scaled):
+    """A scaled file written by other ratios than the record judged, such as an inverted one, is not the one judged."""
+    found = points()
+    found[0] |= {"scaled_ps": found[0]["scaled_ps"] * 1.001, "aged_ps": found[0]["scaled_ps"] * 1.001}
+    write_record(scaled, record(found))
+    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    assert len(misses) == 1 and "the file's own value there" in str(misses[0])
+
+
+def test_a_record_with_a_point_moved_off_the_grid_fails_the_file(scaled):
+    found = points()
+    found[0] |= {"load_ff": found[0]["load_ff"] * 1.01}
+    write_record(scaled, record(found))
+    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    assert len(misses) == 1 and "the 12 unseen points of its grid" in str(misses[0])
+
+
 def test_a_record_that_lacks_points_fails_the_file(scaled):
     write_record(scaled, record([point for point in points() if not (point["table"] == "cell_fall" and point["at"] == "midpoint")]))
     misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
-    assert [miss.table for miss in misses] == ["cell_fall"] and "0 midpoint" in str(misses[0])
+    assert [miss.table for miss in misses] == ["cell_fall"] and "6 points in" in str(misses[0])
 
 
 def test_a_file_without_its_record_fails(scaled):
@@ -131,7 +161,7 @@ def test_a_file_without_its_record_fails(scaled):
 
 def test_ucal_check_fails_on_a_scaled_file_that_misses_the_gate(scaled, capsys):
     found = points()
-    found[0] |= {"scaled_ps": 30.0}
+    found[0] |= {"aged_ps": found[0]["scaled_ps"] - 3.0}
     write_record(scaled, record(found))
     code = cli.main(["check", "--unseen", str(scaled / "ratios"), str(scaled / "lib" / f"{CELL}.tt_eol.lib")])
     assert code == 1 and "unseen" in capsys.readouterr().out

@@ -90,7 +90,8 @@ class Point:
 
     @property
     def error_ps(self) -> float:
-        return abs(self.scaled_ps - self.aged_ps)
+        """The larger miss of the fit and of the scaled table's lookup, which differ only between grid points."""
+        return max(abs(self.scaled_ps - self.aged_ps), abs(self.library_ps - self.aged_ps))
 
     @property
     def limit_ps(self) -> float:
@@ -106,20 +107,23 @@ class Point:
         return self.error_ps <= self.limit_ps
 
     def text(self) -> str:
+        lookup = f", {self.library_ps:.4g} ps from the table" if self.at == "midpoint" else ""
         return (f"{self.arc} {self.table} at {self.slew_ps:g} ps, {self.load_ff:g} fF ({self.at}): "
-                f"scaled {self.scaled_ps:.4g} ps, aged {self.aged_ps:.4g} ps, error {self.error_ps:.3g} ps "
+                f"scaled {self.scaled_ps:.4g} ps{lookup}, aged {self.aged_ps:.4g} ps, error {self.error_ps:.3g} ps "
                 f"{'within' if self.passed else 'past'} the limit {self.limit_ps:.3g} ps")
 
 
 def worst(points) -> Point:
-    """The point with the largest error against its limit; on a tie the first. No point is an error."""
+    """The point with the largest error against its limit; on a tie the first. No point, or one that is not a number,
+    is an error."""
     points = list(points)
     if not points:
         raise UcalError("no unseen point to judge")
+    for point in points:
+        if not math.isfinite(point.share):
+            raise UcalError(f"{point.arc} {point.table} at {point.slew_ps:g} ps, {point.load_ff:g} fF: an unseen point is not a number")
     found = points[0]
     for point in points[1:]:
         if point.share > found.share:
             found = point
-    if not math.isfinite(found.share):
-        raise UcalError(f"{found.arc} {found.table}: an unseen point is not a number")
     return found

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import copy
 import dataclasses
+import hashlib
 import json
 from pathlib import Path
 
@@ -292,11 +293,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
                                           ("midpoint_aged", aged_cell, arc_plan.midpoints), ("midpoint_fresh", fresh_cell, arc_plan.midpoints)):
                     points += [(cell, arc_plan.arc, slew, load) for slew, load in at]
                     purposes += [(purpose, arc_plan.key)] * len(at)
-        found = delays(points, pool, progress)
-        values = {}
-        for (cell, _, slew, load), (purpose, key), result in zip(points, purposes, found):
-            if result is not None:
-                values.setdefault(cell.setup.cell, {})[purpose, key, round(_ps(slew), 9), round(_ff(load), 9)] = result
+        values = by_cell(points, purposes, delays(points, pool, progress))
 
         # ratio files and records
         for entry, fresh, aged_cell, fresh_cell in prepared:
@@ -313,6 +310,16 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
                 outcome.reasons.append(str(error))
         write_text(misses_path(build, view), "".join(f"{cell}: {reason}\n" for cell, outcome in outcomes.items() for reason in outcome.reasons))
     return outcomes
+
+
+def by_cell(points, purposes, found) -> dict:
+    """{cell: {(purpose, arc, slew ps, load ff): figures}} of the runs that gave figures. Cells are kept apart because
+    two cells can have the same arc (A to Y of INVx1 and of BUFx8)."""
+    values = {}
+    for (cell, _, slew, load), (purpose, key), result in zip(points, purposes, found):
+        if result is not None:
+            values.setdefault(cell.setup.cell, {})[purpose, key, round(_ps(slew), 9), round(_ff(load), 9)] = result
+    return values
 
 
 def _plans(fresh: Fresh, aged_cell) -> dict:
@@ -357,6 +364,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     outcome.passed, outcome.worst = all(point.passed for point in points), worst
     record = {
         "cell": entry.name, "corner": view.signoff_corner, "stress": view.stress.name, "unit": "ps",
+        "fresh_sha256": digest(fresh.path), "stress_sha256": digest(view.stress.path),
         "gate": {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS},
         "slews_ps": [_number(slew * fresh.time_ps) for slew in fresh.table(next(iter(plans)), TABLE_KINDS[0])[1].index_1],
         "loads_ff": [_number(load * fresh.load_ff) for load in fresh.table(next(iter(plans)), TABLE_KINDS[0])[1].index_2],
@@ -366,6 +374,14 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     slews, loads = record["slews_ps"], record["loads_ff"]
     record["trained"] = {"slews_ps": [slews[at] for at in fitting.trained(slews)], "loads_ff": [loads[at] for at in fitting.trained(loads)]}
     write_text(unseen_path(build, view, entry.name), record_text(record))
+
+
+def digest(path) -> str:
+    """The SHA-256 of a file, which ties a record to the fresh file and stress file it was fitted from."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror}") from None
 
 
 def record_text(record) -> str:

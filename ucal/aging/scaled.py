@@ -15,8 +15,9 @@ from ..check import Miss, read
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.scale import scale_file
+from ..liberty.table import Table, templates
 from . import fit as fitting
-from .run import arc_text, leakage_path, misses_path, ratio_path, unseen_path
+from .run import arc_text, digest, leakage_path, misses_path, ratio_path, unseen_path
 
 # the signoff configuration that judges the stressed views, whose row for a cell left out is NAME:liberty:CELL/CORNER/present
 SIGNOFF_NAME = "aged"
@@ -33,6 +34,8 @@ class Unseen:
     loads: list
     points: list  # fitting.Point
     runs: dict
+    fresh_sha256: str
+    stress_sha256: str
 
 
 def read_unseen(path, cell) -> Unseen:
@@ -58,7 +61,10 @@ def read_unseen(path, cell) -> Unseen:
     runs = data.get("runs")
     if not isinstance(runs, dict) or not all(_number(value) and value >= 0 for value in runs.values()):
         raise UcalError(f"{path}: no counts of runs")
-    return Unseen(cell, data["corner"], slews, loads, points, runs)
+    hashes = [data.get(name) for name in ("fresh_sha256", "stress_sha256")]
+    if not all(isinstance(value, str) and len(value) == 64 for value in hashes):
+        raise UcalError(f"{path}: needs the SHA-256 of the fresh file and the stress file it was fitted from")
+    return Unseen(cell, data["corner"], slews, loads, points, runs, *hashes)
 
 
 def _number(value) -> bool:
@@ -102,24 +108,54 @@ def check_unseen(path, folder) -> list[Miss]:
     except UcalError as error:
         return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
 
-    grid = len(unseen.slews) * len(unseen.loads)
-    trained = len(fitting.trained(unseen.slews)) * len(fitting.trained(unseen.loads))
-    wanted = {"grid": grid - trained, "midpoint": (len(unseen.slews) - 1) * (len(unseen.loads) - 1)}
+    known = templates(library)
     for key, timing in arcs.items():
         for kind in TABLE_KINDS:
             if not timing.groups(kind):
                 continue
+            place = dict(cell=cell, arc=arc_text(key), table=kind)
             found = [point for point in unseen.points if point.arc == arc_text(key) and point.table == kind]
-            counts = {place: sum(point.at == place for point in found) for place in wanted}
-            if counts != wanted:
-                shown = ", ".join(f"{counts[place]} {place}" for place in wanted)
-                misses.append(Miss(str(path), "unseen", f"{shown} points in {record}", ", ".join(f"{count} {place}" for place, count in wanted.items()),
-                                   cell=cell, arc=arc_text(key), table=kind))
+            try:
+                table = Table.from_group(timing.groups(kind)[0], known)
+            except UcalError as error:
+                misses.append(Miss(str(path), "unseen", str(error), "a table over slew and load", **place))
+                continue
+            wanted = expected(table.index_1, table.index_2)
+            have = sorted((point.at, point.slew_ps, point.load_ff) for point in found)
+            if not _same_points(have, wanted):
+                misses.append(Miss(str(path), "unseen", f"{len(have)} points in {record}", f"the {len(wanted)} unseen points of its grid", **place))
+                continue
+            if (wrong := _unlike_file(table, found)) is not None:
+                misses.append(Miss(str(path), "unseen", f"{wrong.scaled_ps:.5g} ps in {record} at {wrong.slew_ps:g} ps, {wrong.load_ff:g} fF",
+                                   f"the file's own value there, {table.at(wrong.slew_ps, wrong.load_ff):.5g} ps", **place))
                 continue
             worst = fitting.worst(found)
             if not worst.passed:
-                misses.append(Miss(str(path), "unseen", worst.text(), "every unseen point within 5% or 2 ps", cell=cell, arc=arc_text(key), table=kind))
+                misses.append(Miss(str(path), "unseen", worst.text(), "every unseen point within 5% or 2 ps", **place))
     return misses
+
+
+def expected(slews, loads) -> list[tuple]:
+    """(place, slew, load) of every unseen point of a grid, sorted."""
+    grid = [("grid", float(slews[row]), float(loads[column])) for row, column in fitting.unseen(slews, loads)]
+    middle = [("midpoint", slew, load) for slew in fitting.midpoints(slews) for load in fitting.midpoints(loads)]
+    return sorted(grid + middle)
+
+
+def _same_points(have, wanted) -> bool:
+    """The same places and points, to the six digits that a record keeps."""
+    return len(have) == len(wanted) and all(
+        mine[0] == theirs[0] and math.isclose(mine[1], theirs[1], rel_tol=1e-5) and math.isclose(mine[2], theirs[2], rel_tol=1e-5)
+        for mine, theirs in zip(have, wanted))
+
+
+def _unlike_file(table, points):
+    """The first unseen grid point whose scaled value in the record is not the file's entry there, to the five
+    significant digits that the file keeps; None when all agree. The scaled file is in picoseconds."""
+    for point in points:
+        if point.at == "grid" and not math.isclose(table.at(point.slew_ps, point.load_ff), point.scaled_ps, rel_tol=1e-4, abs_tol=1e-4):
+            return point
+    return None
 
 
 # the scaled view
@@ -156,7 +192,9 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
             if name in left_out:
                 found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
                 continue
-            passed, worst = judged(read_unseen(unseen_path(build, view, name), name))
+            unseen = read_unseen(unseen_path(build, view, name), name)
+            _current(unseen, fresh.library(build, name), stress, unseen_path(build, view, name))
+            passed, worst = judged(unseen)
             if not passed:
                 found.append(Written(name, False, f"left out of the scaled view: {worst.text()}"))
                 continue
@@ -165,6 +203,14 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
             _copy(leakage_path(build, view, name), record)
             found.append(Written(name, True))
     return found
+
+
+def _current(unseen, fresh_file, stress, record):
+    """A record fitted from another fresh file or stress file is stale, and its ratios must not scale this one."""
+    if digest(fresh_file) != unseen.fresh_sha256:
+        raise UcalError(f"{record}: fitted from another {fresh_file} than the one there now; run ucal fit again")
+    if digest(stress.path) != unseen.stress_sha256:
+        raise UcalError(f"{record}: fitted under another {stress.path} than the one there now; run ucal fit again")
 
 
 def _fit_misses(path) -> dict:
