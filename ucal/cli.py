@@ -237,6 +237,10 @@ def _report(args):
 
     if args.view != "sweep" and not args.corner:
         raise UcalError(f"ucal report {args.view} needs a corner")
+    if args.view == "scaled":
+        return _scaled_report(args)
+    if args.figures:
+        raise UcalError(f"ucal report {args.view} draws no figures (--figures)")
     if args.view in STRESSED:
         text = _stressed_report(args)
     elif args.stress:
@@ -263,6 +267,28 @@ def _stressed_report(args):
         raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
     command = f"ucal report {args.view} {args.corner} --stress {args.stress}" + f" -o {args.output}" * bool(args.output)
     return report(release, args.corner, _stress(release, args.stress), args.build, args.pending, args.deck, command)
+
+
+def _scaled_report(args):
+    """The scaled view's fit at unseen points and its derates, the fresh view against the kit, and the misses of every
+    view. With -o, the misses are printed too."""
+    from .files import write_text
+    from .scaled_report import report
+
+    if not args.stress:
+        raise UcalError("ucal report scaled needs the stress file of its view (--stress)")
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    command = f"ucal report scaled {args.corner} --stress {args.stress}" + f" -o {args.output}" * bool(args.output)
+    text, misses = report(release, args.corner, _stress(release, args.stress), args.build, args.figures, command)
+    if not args.output:
+        print(text, end="")
+        return 0
+    write_text(args.output, text)
+    for line in misses or ["no cell was left out of any view"]:
+        print(line)
+    return 0
 
 
 def _pending(args):
@@ -329,11 +355,13 @@ def parser():
     subset.set_defaults(run=_subset)
 
     report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
-    report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views")
+    report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views, "
+                                     "and scaled that of the scaled view with the misses of every view")
     report.add_argument("corner", nargs="?")
     report.add_argument("--build", default="build")
     report.add_argument("-o", "--output")
-    report.add_argument("--stress", help="the stress file of the aged and state views")
+    report.add_argument("--stress", help="the stress file of the aged, state and scaled views")
+    report.add_argument("--figures", help="the folder of the scaled report's histograms (default BUILD/reports)")
     report.add_argument("--release", default="cells/release.toml", help="the release, for the aged and state report")
     report.add_argument("--pending", default="signoff/pending", help="the list whose ageing misses the aged and state report counts")
     report.add_argument("--deck", default="tests/cases/spice/aoi22_aged_a1.sp", help="the hand-written deck of the second simulation")

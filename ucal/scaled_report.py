@@ -1,0 +1,577 @@
+"""The report of the scaled view: its fit at unseen points, the derates, the fresh view against the kit, and every miss."""
+
+import collections
+import csv
+import dataclasses
+import datetime
+import io
+import math
+import statistics
+from pathlib import Path
+
+from matplotlib import style
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from .aged_report import figure, run_record
+from .char.sweep import _plain
+from .char.views import View
+from .errors import UcalError
+from .files import make_folder, replace
+from .report import read_json
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+GATE = {"share": 0.05, "floor_ps": 2.0}
+KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+POINT_NUMBERS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps", "error_ps", "limit_ps")
+PURPOSES = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fresh", "direct")
+TRAINING = ("training", "leakage", "truth")
+# The histograms keep a fixed range so that two runs can be set side by side. Values beyond it go into the end bins
+# and are counted on the panel.
+KIT_RANGE = 20.0  # percent
+UNSEEN_RANGE = 2.0  # limits
+SIZE = (10, 7)
+DPI = 100
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+# fresh view against the kit
+
+@dataclasses.dataclass(frozen=True)
+class KitError:
+    cell: str
+    arc: str
+    table: str
+    index: str
+    own: float
+    kit: float
+
+    @property
+    def percent(self):
+        # A kit delay can be negative (MAJIxp5 B falling near 320 ps), so we divide by its size to keep the sign of own - kit
+        return 100 * (self.own - self.kit) / abs(self.kit)
+
+
+def kit_errors(path, fresh_folder, corner):
+    """Every table entry of signoff's reference file, which must be newer than every fresh per-cell file."""
+    path, fresh_folder = Path(path), Path(fresh_folder)
+    libraries = sorted(fresh_folder.glob(f"*.{corner}.lib"))
+    if not libraries:
+        raise UcalError(f"{fresh_folder}: no fresh per-cell file *.{corner}.lib, so {path} has nothing to stand for")
+    try:
+        text, written = path.read_text(encoding="utf-8"), path.stat().st_mtime
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror} (written by signoff run signoff/fresh.toml)") from None
+    except UnicodeDecodeError:
+        raise UcalError(f"{path}: not UTF-8 text") from None
+    if newer := [library.name for library in libraries if library.stat().st_mtime > written]:
+        raise UcalError(f"{path} is older than {', '.join(newer[:3])}" + f" and {len(newer) - 3} more" * (len(newer) > 3)
+                        + ": run signoff again before the report")
+
+    lines = text.splitlines()
+    if not lines or next(csv.reader(lines[:1])) != list(KIT_COLUMNS):
+        raise UcalError(f"{path} line 1: not the columns {','.join(KIT_COLUMNS)}")
+    found = [kit_row(path, line_number, line) for line_number, line in enumerate(lines[1:], 2)]
+    if not found:
+        raise UcalError(f"{path}: no rows")
+    if missing := [kind for kind in KINDS if not any(error.table == kind for error in found)]:
+        raise UcalError(f"{path}: no {missing[0]} row")
+    return found
+
+
+def kit_row(path, line_number, line):
+    fields = next(csv.reader([line]), [])
+    if len(fields) != len(KIT_COLUMNS):
+        raise UcalError(f"{path} line {line_number}: {len(fields)} columns, not {len(KIT_COLUMNS)}")
+    row = dict(zip(KIT_COLUMNS, fields))
+    if row["table"] not in KINDS:
+        raise UcalError(f"{path} line {line_number}: table {row['table']!r} is not one of {', '.join(KINDS)}")
+    values = {}
+    for name in ("own_ps", "kit_ps"):
+        try:
+            values[name] = float(row[name])
+        except ValueError:
+            raise UcalError(f"{path} line {line_number}: {name} {row[name]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise UcalError(f"{path} line {line_number}: {name} is {row[name]}")
+    if values["kit_ps"] == 0:
+        raise UcalError(f"{path} line {line_number}: the kit's value is 0 ps, so its error has no percent")
+    return KitError(row["cell"], row["arc"], row["table"], row["index"], values["own_ps"], values["kit_ps"])
+
+
+@dataclasses.dataclass(frozen=True)
+class KitFigures:
+    kind: str
+    entries: int
+    median: float
+    median_size: float
+    largest: KitError
+
+
+def kit_figures(errors):
+    """Per table kind: the median error, the median of its size, and the entry furthest from the kit."""
+    found = []
+    for kind in KINDS:
+        chosen = [error for error in errors if error.table == kind]
+        found.append(KitFigures(kind, len(chosen), statistics.median(error.percent for error in chosen),
+                                statistics.median(abs(error.percent) for error in chosen), max(chosen, key=lambda error: abs(error.percent))))
+    return found
+
+
+# unseen points
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    arc: str
+    table: str
+    at: str
+    slew_ps: float
+    load_ff: float
+    fresh_ps: float
+    aged_ps: float
+    scaled_ps: float
+    library_ps: float
+    error_ps: float
+    limit_ps: float
+
+    @property
+    def ratio(self):
+        return self.error_ps / self.limit_ps
+
+    @property
+    def signed(self):
+        return (self.scaled_ps - self.aged_ps) / self.limit_ps
+
+    @property
+    def passed(self):
+        return self.error_ps <= self.limit_ps
+
+    @property
+    def place(self):
+        return f"{self.arc} {self.table} at {self.slew_ps:g} ps, {self.load_ff:g} fF"
+
+    @property
+    def miss(self):
+        return (f"{self.place}: scaled {figure(self.scaled_ps)} ps, aged {figure(self.aged_ps)} ps, "
+                f"error {figure(self.error_ps)} ps past the limit {figure(self.limit_ps)} ps")
+
+
+@dataclasses.dataclass(frozen=True)
+class Fit:
+    cell: str
+    path: Path
+    points: tuple
+    runs: dict
+
+    @property
+    def passed(self):
+        return all(point.passed for point in self.points)
+
+    @property
+    def worst(self):
+        return worst(self.points)
+
+
+def worst(points):
+    """The point furthest past its limit, as error over limit; on a tie the first."""
+    return max(points, key=lambda point: point.ratio)
+
+
+def read_point(entry, number):
+    if not isinstance(entry, dict):
+        raise UcalError(f"point {number} is not an object")
+    for name in ("arc", "table", "at"):
+        if not isinstance(entry.get(name), str) or not entry[name]:
+            raise UcalError(f"point {number} has no {name}")
+    if entry["table"] not in KINDS:
+        raise UcalError(f"point {number}: table {entry['table']!r} is not one of {', '.join(KINDS)}")
+    if entry["at"] not in ("grid", "midpoint"):
+        raise UcalError(f"point {number}: at {entry['at']!r} is neither grid nor midpoint")
+    for name in POINT_NUMBERS:
+        if name not in entry:
+            raise UcalError(f"point {number} ({entry['arc']} {entry['table']}) has no {name}")
+        if not is_number(entry[name]):
+            raise UcalError(f"point {number} ({entry['arc']} {entry['table']}): {name} is {entry[name]!r}, not a number")
+    point = Point(entry["arc"], entry["table"], entry["at"], *(float(entry[name]) for name in POINT_NUMBERS))
+    check_gate(point, number)
+    return point
+
+
+def check_gate(point, number):
+    """The point's error and limit must be those of its own values under the gate. Values in a record are rounded, so
+    we allow 1% of the limit between them, which is far below any change of a verdict that matters."""
+    limit = max(GATE["share"] * abs(point.aged_ps), GATE["floor_ps"])
+    error = abs(point.scaled_ps - point.aged_ps)
+    if abs(point.limit_ps - limit) > 0.01 * limit:
+        raise UcalError(f"point {number} ({point.place}): limit_ps {point.limit_ps:g} is not the gate's {limit:g}")
+    if abs(point.error_ps - error) > 0.01 * limit:
+        raise UcalError(f"point {number} ({point.place}): error_ps {point.error_ps:g} is not |scaled_ps - aged_ps| = {error:g}")
+
+
+def read_fit(path, cell, corner, stress):
+    """A cell's unseen-point record; anything missing or garbled raises with the file's name."""
+    data = read_json(path, "written by ucal fit")
+    try:
+        return _fit(data, path, cell, corner, stress)
+    except UcalError as error:
+        raise UcalError(f"{path}: {error}") from None
+
+
+def _fit(data, path, cell, corner, stress):
+    if not isinstance(data, dict):
+        raise UcalError("not a JSON object")
+    if data.get("cell") != cell:
+        raise UcalError(f"the record of cell {data.get('cell')!r}, not {cell}")
+    wanted = {"corner": f"{corner}_scaled_{stress}", "stress": stress, "unit": "ps"}
+    for name, value in wanted.items():
+        if data.get(name) != value:
+            raise UcalError(f"{name} {data.get(name)!r}, not {value}")
+    if data.get("gate") != GATE:
+        raise UcalError(f"gate {data.get('gate')!r}, not {GATE}")
+    entries = data.get("points")
+    if not isinstance(entries, list) or not entries:
+        raise UcalError("no points")
+    points = tuple(read_point(entry, number) for number, entry in enumerate(entries, 1))
+    runs = data.get("runs")
+    if not isinstance(runs, dict):
+        raise UcalError("no runs")
+    for name in PURPOSES:
+        if not is_count(runs.get(name)):
+            raise UcalError(f"runs {name} is {runs.get(name)!r}, not a count")
+    if runs["direct"] == 0:
+        raise UcalError("runs direct is 0")
+    fit = Fit(cell, Path(path), points, {name: runs[name] for name in PURPOSES})
+    if data.get("passed") is not fit.passed:
+        raise UcalError(f"passed is {data.get('passed')!r}, and its points say {fit.passed}")
+    return fit
+
+
+def fit_record(path, cells):
+    """The fit's run record, which must name its commit and every cell it was asked for."""
+    record = read_json(path, "written by ucal fit")
+    if not isinstance(record, dict):
+        raise UcalError(f"{path}: not a run record")
+    if not isinstance(record.get("commit"), str) or not record["commit"]:
+        raise UcalError(f"{path} has no commit")
+    if not is_number(record.get("seconds")):
+        raise UcalError(f"{path} has no seconds")
+    for name in ("runs", "cached"):
+        value = record.get(name)
+        if not (is_count(value) or isinstance(value, dict) and value and all(is_count(each) for each in value.values())):
+            raise UcalError(f"{path}: {name} is {value!r}, not a count or counts by purpose")
+    if not isinstance(record.get("cells"), list) or not all(isinstance(cell, str) for cell in record["cells"]):
+        raise UcalError(f"{path} has no cells")
+    if missing := [cell for cell in cells if cell not in record["cells"]]:
+        raise UcalError(f"{path}: the last fit ran {len(record['cells'])} cells and not {', '.join(missing)}: run the whole fit")
+    return record
+
+
+def total(value):
+    return sum(value.values()) if isinstance(value, dict) else value
+
+
+def fits(folder, label, corner, stress, cells):
+    """Every cell's unseen-point record. A record of a cell outside the fit is stale and fails."""
+    folder = Path(folder)
+    if stale := sorted(path for path in folder.glob(f"*.{label}.unseen.json") if path.name.split(".")[0] not in cells):
+        raise UcalError(f"{stale[0]}: a record of a cell outside the last fit, left from an earlier run")
+    return [read_fit(folder / f"{cell}.{label}.unseen.json", cell, corner, stress) for cell in cells]
+
+
+# derates
+
+@dataclasses.dataclass(frozen=True)
+class Derate:
+    cell: str
+    edge: str
+    late: float
+    early: float
+    points: int
+    late_at: str
+    early_at: str
+
+
+def derates(path, corner, stress, cells):
+    """(classes, points left out) of the derate record; every cell must have a class for each input edge."""
+    data = read_json(path, "written by ucal derate")
+    try:
+        return _derates(data, corner, stress, cells)
+    except UcalError as error:
+        raise UcalError(f"{path}: {error}") from None
+
+
+def _derates(data, corner, stress, cells):
+    if not isinstance(data, dict):
+        raise UcalError("not a JSON object")
+    for name, value in (("corner", corner), ("stress", stress)):
+        if data.get(name) != value:
+            raise UcalError(f"{name} {data.get(name)!r}, not {value}")
+    entries = data.get("classes")
+    if not isinstance(entries, list) or not entries:
+        raise UcalError("no classes")
+    classes = [derate_class(entry, number) for number, entry in enumerate(entries, 1)]
+    if missing := [(cell, edge) for cell in cells for edge in ("rise", "fall")
+                   if not any((found.cell, found.edge) == (cell, edge) for found in classes)]:
+        raise UcalError(f"no class of {missing[0][0]} with its inputs {missing[0][1]}ing")
+    left_out = data.get("left_out")
+    if not isinstance(left_out, list) or not all(isinstance(entry, dict) and isinstance(entry.get("cell"), str) for entry in left_out):
+        raise UcalError("no list of the points left out")
+    return classes, left_out
+
+
+def derate_class(entry, number):
+    if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str):
+        raise UcalError(f"class {number} names no cell")
+    if entry.get("edge") not in ("rise", "fall"):
+        raise UcalError(f"class {number} ({entry['cell']}): edge {entry.get('edge')!r} is neither rise nor fall")
+    where = f"class {number} ({entry['cell']} {entry['edge']})"
+    for name in ("late", "early"):
+        if not is_number(entry.get(name)) or entry[name] <= 0:
+            raise UcalError(f"{where}: {name} is {entry.get(name)!r}, not a factor")
+    if not is_count(entry.get("points")) or not entry["points"]:
+        raise UcalError(f"{where}: points is {entry.get('points')!r}, not a count")
+    return Derate(entry["cell"], entry["edge"], entry["late"], entry["early"], entry["points"],
+                  derate_place(entry.get("late_at"), f"{where} late_at"), derate_place(entry.get("early_at"), f"{where} early_at"))
+
+
+def derate_place(place, where):
+    if not isinstance(place, dict) or not all(isinstance(place.get(name), str) for name in ("arc", "table")) \
+            or not all(is_number(place.get(name)) for name in ("slew_ps", "load_ff")):
+        raise UcalError(f"{where} is not an arc, table, slew_ps and load_ff")
+    return f"{place['arc']} {place['table']} at {place['slew_ps']:g} ps, {place['load_ff']:g} fF"
+
+
+# misses
+
+@dataclasses.dataclass(frozen=True)
+class Miss:
+    view: str
+    corner: str
+    cell: str
+    reason: str
+
+    @property
+    def line(self):
+        return f"{self.cell} is left out of the {self.view} view ({self.corner}): {self.reason}"
+
+
+def view_misses(build, view, record):
+    """The cells that a characterisation left out, each with its reasons; the list must agree with its run record."""
+    path = view.folder(build) / f"misses.{view.label}.txt"
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise UcalError(f"{path}: {error.strerror} (written by ucal char)") from None
+    except UnicodeDecodeError:
+        raise UcalError(f"{path}: not UTF-8 text") from None
+    found = []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        cell, colon, reason = line.partition(": ")
+        if not colon or not cell or " " in cell or not reason.strip():
+            raise UcalError(f"{path} line {line_number}: not a cell and its reason")
+        found.append(Miss(view.name, view.signoff_corner, cell, reason))
+    listed, left_out = {miss.cell for miss in found}, set(record["left_out"])
+    if listed != left_out:
+        odd = sorted(listed ^ left_out)[0]
+        raise UcalError(f"{path}: {odd} is {'listed' if odd in listed else 'not listed'}, "
+                        f"and {'not left out' if odd in listed else 'left out'} in run.{view.label}.json")
+    return found
+
+
+# figures
+
+def save(drawing, path):
+    """Write the PNG whole, with no software or time stamp, so that the same figures give the same bytes."""
+    FigureCanvasAgg(drawing)
+    buffer = io.BytesIO()
+    drawing.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None})
+    return replace(path, lambda stream: stream.write(buffer.getvalue()), binary=True)
+
+
+def histograms(path, title, label, series, bound, bins, unit="", noun="points", gate=None):
+    """One panel a table kind; series is {kind: [(legend, values)]}, with values beyond +-bound counted into the end bins."""
+    edges = [-bound + 2 * bound * step / bins for step in range(bins + 1)]
+    with style.context("default"):
+        drawn = Figure(figsize=SIZE)
+        panels = drawn.subplots(2, 2)
+        for panel, kind in zip(panels.flat, KINDS):
+            groups = series[kind]
+            values = [[min(max(value, -bound), bound) for value in found] for _, found in groups]
+            legends = [legend for legend, _ in groups]
+            panel.hist(values, bins=edges, stacked=True, label=legends)
+            beyond = sum(abs(value) > bound for _, found in groups for value in found)
+            entries = sum(len(found) for _, found in groups)
+            panel.set_title(f"{kind} ({entries} {noun}" + f", {beyond} beyond ±{bound:g}{unit}" * bool(beyond) + ")", fontsize=10)
+            panel.set_xlim(-bound, bound)
+            panel.set_xlabel(label, fontsize=9)
+            panel.set_ylabel(noun, fontsize=9)
+            for line in gate or ():
+                panel.axvline(line, color="black", linestyle="--", linewidth=0.8)
+            if len(groups) > 1:
+                panel.legend(fontsize=8)
+        drawn.suptitle(title)
+        drawn.tight_layout()
+        return save(drawn, path)
+
+
+def kit_histogram(path, errors, corner):
+    series = {kind: [("entries", [error.percent for error in errors if error.table == kind])] for kind in KINDS}
+    return histograms(path, f"Fresh view at {corner} against the kit's tables", "(own - kit) / |kit|, %", series, KIT_RANGE, 40,
+                      unit="%", noun="entries")
+
+
+def unseen_histogram(path, found, label):
+    series = {kind: [(legend, [point.signed for fit in found for point in fit.points if point.table == kind and point.at == at])
+                     for at, legend in (("grid", "untrained grid points"), ("midpoint", "midpoints"))] for kind in KINDS}
+    return histograms(path, f"Scaled view at {label} against aged runs at unseen points",
+                      "(scaled - aged) / limit, limit = max(5% of aged, 2 ps)", series, UNSEEN_RANGE, 40, gate=(-1, 1))
+
+
+# report
+
+def report(release, corner, stress, build="build", figures=None, command=None):
+    """(text in Markdown, miss lines) of the scaled view under the stress, from the build's records."""
+    build = Path(build)
+    figures = Path(figures) if figures is not None else build / "reports"
+    label = f"{corner}_{stress.name}"
+    names = [cell.name for cell in release.cells]
+
+    # view records and misses
+    views = [View("fresh", corner), View("aged", corner, stress), View("state", corner, stress)]
+    records = {view.name: run_record(build, view, names) for view in views}
+    misses = [miss for view in views for miss in view_misses(build, view, records[view.name])]
+
+    # fit and derates
+    fitted = [cell for cell in names if cell not in records["fresh"]["left_out"]]
+    ratios = build / "ratios"
+    fit = fit_record(ratios / f"run.{label}.json", fitted)
+    found = fits(ratios, label, corner, stress.name, fit["cells"])
+    scaled_corner = f"{corner}_scaled_{stress.name}"
+    misses += [Miss("scaled", scaled_corner, each.cell, each.worst.miss) for each in found if not each.passed]
+    derate_path = build / "sdc" / f"derate_{label}.json"
+    classes, left_out = derates(derate_path, corner, stress.name, fit["cells"])
+
+    # fresh view against the kit
+    reference = build / "signoff" / "fresh" / "models" / f"reference.{corner}.csv"
+    errors = kit_errors(reference, views[0].folder(build), corner)
+
+    # figures
+    make_folder(figures)
+    drawn = [("fresh view against the kit's tables", kit_histogram(figures / f"kit_error.{corner}.png", errors, corner)),
+             ("scaled view against aged runs at unseen points", unseen_histogram(figures / f"unseen_error.{label}.png", found, scaled_corner))]
+
+    command = command or f"ucal report scaled {corner} --stress {stress.path}"
+    directs = sum(each.runs["direct"] for each in found)
+    trained = sum(each.runs[name] for each in found for name in TRAINING)
+    overall = worst([each.worst for each in found])
+    lines = [
+        f"# Scaled view at {corner} under stress {stress.name}",
+        "",
+        f"Generated by `{command}` on {datetime.date.today().isoformat()} from the fit run of commit {fit['commit']}, "
+        f"with the fresh, aged and state views of commits {records['fresh']['commit']}, {records['aged']['commit']} and {records['state']['commit']}.",
+        "",
+        "The scaled view is the fresh library multiplied by a ratio table on each arc, so the end-of-life library costs a "
+        "fraction of a full characterisation. We fit the aged-minus-fresh difference of each arc and table on a training "
+        "sub-grid (both ends of each axis and every other interior point) and interpolate it linearly in slew and load. "
+        "The fit is then judged at every grid point it did not train on and at the midpoint of every interval, all simulated "
+        f"directly on the aged netlist. A point passes when |scaled - aged| is at most {GATE['share']:.0%} of the aged value "
+        f"or {GATE['floor_ps']:g} ps, whichever is larger, and a cell with any point past its limit is left out of the scaled view.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| cells in the scaled view | {sum(each.passed for each in found)} of {len(found)} |",
+        f"| worst unseen point, error over limit | {overall.ratio:.3f}, {cell_of(found, overall)} {overall.place} |",
+        f"| training cost against the direct aged view | {trained} of {directs} ngspice runs ({trained / directs:.1%}) |",
+        f"| derate points left out | {len(left_out)} |",
+        f"| cells left out, counted in each view | {len({(miss.view, miss.cell) for miss in misses})} |",
+    ]
+    lines += figures_text(drawn) + kit_text(kit_figures(errors), reference) + unseen_text(found) + cost_text(found)
+    lines += derate_text(classes, left_out, derate_path) + runs_text(fit, records, found) + misses_text(misses)
+    return "\n".join(lines) + "\n", [miss.line for miss in misses]
+
+
+def cell_of(found, point):
+    return next(each.cell for each in found if point in each.points)
+
+
+def figures_text(drawn):
+    lines = ["", "## Figures", "", "The histograms are drawn in the build and are not committed.", "", "| Histogram | File |", "|---|---|"]
+    return lines + [f"| {what} | {path} |" for what, path in drawn]
+
+
+def kit_text(found, reference):
+    lines = ["", "## Fresh view against the kit", "",
+             f"The error of every table entry is (own - kit) / |kit|, from signoff's reference file {reference}. "
+             "We divide by the size of the kit's value because a few kit delays are negative.", "",
+             "| Table | Entries | Median error | Median absolute error | Largest absolute error | At |", "|---|---|---|---|---|---|"]
+    for each in found:
+        largest = each.largest
+        lines.append(f"| {each.kind} | {each.entries} | {each.median:+.2f}% | {each.median_size:.2f}% | {largest.percent:+.2f}% "
+                     f"({figure(largest.own)} ps against {figure(largest.kit)} ps) | {largest.cell} {largest.arc} index {largest.index} |")
+    return lines
+
+
+def unseen_text(found):
+    lines = ["", "## Worst unseen point of each cell", "",
+             "The worst point is the one with the largest error over its limit. At a midpoint the scaled value is the fresh run "
+             "there plus the fitted difference, and the library's bilinear lookup is given beside it without being judged.", "",
+             "| Cell | Arc | Table | At | Slew (ps) | Load (fF) | Aged (ps) | Scaled (ps) | Library (ps) | Error (ps) | Limit (ps) | Passed |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for each in found:
+        point = each.worst
+        lines.append(f"| {each.cell} | {point.arc} | {point.table} | {point.at} | {point.slew_ps:g} | {point.load_ff:g} | {figure(point.aged_ps)} | "
+                     f"{figure(point.scaled_ps)} | {figure(point.library_ps)} | {figure(point.error_ps)} | {figure(point.limit_ps)} | "
+                     f"{'yes' if point.passed else 'no'} |")
+    return lines
+
+
+def cost_text(found):
+    lines = ["", "## Training cost", "",
+             "The scaled view needs the training runs, one leakage run of every state and the truth table on the aged netlist. "
+             "The unseen and midpoint runs only judge the fit. Direct is the run count of a full aged characterisation of the cell.", "",
+             "| Cell | Training | Leakage | Truth | Unseen grid | Midpoint aged | Midpoint fresh | Direct | Training share |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, runs in [(each.cell, each.runs) for each in found] + [("all", {purpose: sum(each.runs[purpose] for each in found) for purpose in PURPOSES})]:
+        share = sum(runs[purpose] for purpose in TRAINING) / runs["direct"]
+        lines.append(f"| {name} | " + " | ".join(str(runs[purpose]) for purpose in PURPOSES) + f" | {share:.1%} |")
+    return lines
+
+
+def derate_text(classes, left_out, path):
+    lines = ["", "## Derates", "",
+             f"Each class is a cell and the edge of its input. Late is the largest aged/fresh delay ratio of the class and early "
+             f"the smallest, over the points where the fresh and the aged delay both exceed {GATE['floor_ps']:g} ps, from {path}.", "",
+             "| Cell | Input edge | Late | Early | Points | Late at | Early at |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {each.cell} | {each.edge} | {each.late:.4f} | {each.early:.4f} | {each.points} | {each.late_at} | {each.early_at} |" for each in classes]
+    tally = collections.Counter(entry["cell"] for entry in left_out)
+    by_cell = ", ".join(f"{points} in {cell}" for cell, points in tally.items())
+    counted = f"{len(left_out)} point was" if len(left_out) == 1 else f"{len(left_out)} points were"
+    listed = f" ({by_cell}), and the SDC lists them in a comment block." if left_out else "."
+    lines += ["", f"{counted} left out of the derates{listed}"]
+    return lines
+
+
+def runs_text(fit, records, found):
+    failed = [each.cell for each in found if not each.passed]
+    lines = ["", "## Runs", "", "| Run | Commit | Time | ngspice runs | From the cache | Cells left out |", "|---|---|---|---|---|---|",
+             f"| fit | {fit['commit']} | {fit['seconds']:.0f} s | {total(fit['runs'])} | {total(fit['cached'])} | {', '.join(failed) or 'none'} |"]
+    for name, record in records.items():
+        lines.append(f"| {name} | {record['commit']} | {record['seconds']:.0f} s | {record['runs']} | {record['cached']} | "
+                     f"{', '.join(record['left_out']) or 'none'} |")
+    return lines
+
+
+def misses_text(misses):
+    lines = ["", "## Misses", ""]
+    if not misses:
+        return lines + ["No cell was left out of any view."]
+    lines += ["Every cell left out of a view, with what was measured. A cell left out of the scaled view is given with its worst unseen point.",
+              "", "| View | Corner | Cell | Measured |", "|---|---|---|---|"]
+    return lines + [f"| {miss.view} | {miss.corner} | {miss.cell} | {_plain(miss.reason)} |" for miss in misses]
