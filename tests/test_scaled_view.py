@@ -80,7 +80,9 @@ def test_a_record_reads_back(scaled):
     ({"points": []}, "no unseen points"),
     ({"unit": "ns"}, "needs a corner and unit ps"),
     ({"slews_ps": "10, 20"}, "lists of numbers"),
-    ({"runs": {"training": -1}}, "no counts of runs"),
+    ({"runs": {"training": -1}}, "runs must count training"),
+    ({"runs": record()["runs"] | {"direct": 0}}, "direct above zero"),
+    ({"gate": {"share": 0.1, "floor_ps": 2.0}}, "a gate other than 5% or 2 ps"),
     ({"fresh_sha256": "abc"}, "SHA-256 of the fresh file"),
 ])
 def test_a_garbled_record_fails(scaled, fields, message):
@@ -112,8 +114,10 @@ def test_the_verdict_is_recomputed_from_the_points(scaled):
     """A record that says it passed, with one point 2.001 ps off against a 2 ps limit, misses."""
     found = points()
     found[5] |= {"aged_ps": found[5]["scaled_ps"] - 2.001}
-    passed, worst = judged(read_unseen(write_record(scaled, record(found, passed=True)), CELL))
+    passed, worst = judged(read_unseen(write_record(scaled, record(found, passed=False)), CELL))
     assert not passed and worst.error_ps == pytest.approx(2.001)
+    with pytest.raises(UcalError, match="passed is true, and its points say false"):
+        read_unseen(write_record(scaled, record(found, passed=True)), CELL)
 
 
 # the gate on a written file

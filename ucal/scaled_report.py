@@ -14,6 +14,9 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .aged_report import figure, run_record
+from .aging import fit as fitting
+from .aging.run import RUNS as PURPOSES
+from .aging.scaled import read_unseen
 from .char.sweep import _plain
 from .char.views import View
 from .errors import UcalError
@@ -21,10 +24,8 @@ from .files import make_folder, replace
 from .report import read_json
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-GATE = {"share": 0.05, "floor_ps": 2.0}
+GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-POINT_NUMBERS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps", "error_ps", "limit_ps")
-PURPOSES = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fresh", "direct")
 TRAINING = ("training", "leakage", "truth")
 # The histograms keep a fixed range so that two runs can be set side by side. Values beyond it go into the end bins
 # and are counted on the panel.
@@ -128,42 +129,6 @@ def kit_figures(errors):
 # unseen points
 
 @dataclasses.dataclass(frozen=True)
-class Point:
-    arc: str
-    table: str
-    at: str
-    slew_ps: float
-    load_ff: float
-    fresh_ps: float
-    aged_ps: float
-    scaled_ps: float
-    library_ps: float
-    error_ps: float
-    limit_ps: float
-
-    @property
-    def ratio(self):
-        return self.error_ps / self.limit_ps
-
-    @property
-    def signed(self):
-        return (self.scaled_ps - self.aged_ps) / self.limit_ps
-
-    @property
-    def passed(self):
-        return self.error_ps <= self.limit_ps
-
-    @property
-    def place(self):
-        return f"{self.arc} {self.table} at {self.slew_ps:g} ps, {self.load_ff:g} fF"
-
-    @property
-    def miss(self):
-        return (f"{self.place}: scaled {figure(self.scaled_ps)} ps, aged {figure(self.aged_ps)} ps, "
-                f"error {figure(self.error_ps)} ps past the limit {figure(self.limit_ps)} ps")
-
-
-@dataclasses.dataclass(frozen=True)
 class Fit:
     cell: str
     path: Path
@@ -176,81 +141,17 @@ class Fit:
 
     @property
     def worst(self):
-        return worst(self.points)
-
-
-def worst(points):
-    """The point furthest past its limit, as error over limit; on a tie the first."""
-    return max(points, key=lambda point: point.ratio)
-
-
-def read_point(entry, number):
-    if not isinstance(entry, dict):
-        raise UcalError(f"point {number} is not an object")
-    for name in ("arc", "table", "at"):
-        if not isinstance(entry.get(name), str) or not entry[name]:
-            raise UcalError(f"point {number} has no {name}")
-    if entry["table"] not in KINDS:
-        raise UcalError(f"point {number}: table {entry['table']!r} is not one of {', '.join(KINDS)}")
-    if entry["at"] not in ("grid", "midpoint"):
-        raise UcalError(f"point {number}: at {entry['at']!r} is neither grid nor midpoint")
-    for name in POINT_NUMBERS:
-        if name not in entry:
-            raise UcalError(f"point {number} ({entry['arc']} {entry['table']}) has no {name}")
-        if not is_number(entry[name]):
-            raise UcalError(f"point {number} ({entry['arc']} {entry['table']}): {name} is {entry[name]!r}, not a number")
-    point = Point(entry["arc"], entry["table"], entry["at"], *(float(entry[name]) for name in POINT_NUMBERS))
-    check_gate(point, number)
-    return point
-
-
-def check_gate(point, number):
-    """The point's error and limit must be those of its own values under the gate. Values in a record are rounded, so
-    we allow 1% of the limit between them, which is far below any change of a verdict that matters."""
-    limit = max(GATE["share"] * abs(point.aged_ps), GATE["floor_ps"])
-    error = abs(point.scaled_ps - point.aged_ps)
-    if abs(point.limit_ps - limit) > 0.01 * limit:
-        raise UcalError(f"point {number} ({point.place}): limit_ps {point.limit_ps:g} is not the gate's {limit:g}")
-    if abs(point.error_ps - error) > 0.01 * limit:
-        raise UcalError(f"point {number} ({point.place}): error_ps {point.error_ps:g} is not |scaled_ps - aged_ps| = {error:g}")
+        return fitting.worst(self.points)
 
 
 def read_fit(path, cell, corner, stress):
-    """A cell's unseen-point record; anything missing or garbled raises with the file's name."""
-    data = read_json(path, "written by ucal fit")
-    try:
-        return _fit(data, path, cell, corner, stress)
-    except UcalError as error:
-        raise UcalError(f"{path}: {error}") from None
-
-
-def _fit(data, path, cell, corner, stress):
-    if not isinstance(data, dict):
-        raise UcalError("not a JSON object")
-    if data.get("cell") != cell:
-        raise UcalError(f"the record of cell {data.get('cell')!r}, not {cell}")
-    wanted = {"corner": f"{corner}_scaled_{stress}", "stress": stress, "unit": "ps"}
+    """A cell's unseen-point record, read as the scaled view reads it, and of the corner and stress reported on."""
+    unseen = read_unseen(path, cell)
+    wanted = {"corner": f"{corner}_scaled_{stress}", "stress": stress}
     for name, value in wanted.items():
-        if data.get(name) != value:
-            raise UcalError(f"{name} {data.get(name)!r}, not {value}")
-    if data.get("gate") != GATE:
-        raise UcalError(f"gate {data.get('gate')!r}, not {GATE}")
-    entries = data.get("points")
-    if not isinstance(entries, list) or not entries:
-        raise UcalError("no points")
-    points = tuple(read_point(entry, number) for number, entry in enumerate(entries, 1))
-    runs = data.get("runs")
-    if not isinstance(runs, dict):
-        raise UcalError("no runs")
-    for name in PURPOSES:
-        if not is_count(runs.get(name)):
-            raise UcalError(f"runs {name} is {runs.get(name)!r}, not a count")
-    if runs["direct"] == 0:
-        raise UcalError("runs direct is 0")
-    fit = Fit(cell, Path(path), points, {name: runs[name] for name in PURPOSES})
-    if data.get("passed") is not fit.passed:
-        raise UcalError(f"passed is {data.get('passed')!r}, and its points say {fit.passed}")
-    return fit
+        if getattr(unseen, name) != value:
+            raise UcalError(f"{path}: {name} {getattr(unseen, name)!r}, not {value}")
+    return Fit(cell, Path(path), tuple(unseen.points), unseen.runs)
 
 
 def fit_record(path, cells):
@@ -454,7 +355,7 @@ def report(release, corner, stress, build="build", figures=None, command=None):
     fit = fit_record(ratios / f"run.{label}.json", fitted)
     found = fits(ratios, label, corner, stress.name, fit["cells"])
     scaled_corner = f"{corner}_scaled_{stress.name}"
-    misses += [Miss("scaled", scaled_corner, each.cell, each.worst.miss) for each in found if not each.passed]
+    misses += [Miss("scaled", scaled_corner, each.cell, each.worst.text()) for each in found if not each.passed]
     derate_path = build / "sdc" / f"derate_{label}.json"
     classes, left_out = derates(derate_path, corner, stress.name, fit["cells"])
 
@@ -470,7 +371,7 @@ def report(release, corner, stress, build="build", figures=None, command=None):
     command = command or f"ucal report scaled {corner} --stress {stress.path}"
     directs = sum(each.runs["direct"] for each in found)
     trained = sum(each.runs[name] for each in found for name in TRAINING)
-    overall = worst([each.worst for each in found])
+    overall = fitting.worst([each.worst for each in found])
     lines = [
         f"# Scaled view at {corner} under stress {stress.name}",
         "",
@@ -487,7 +388,7 @@ def report(release, corner, stress, build="build", figures=None, command=None):
         "| Figure | Value |",
         "|---|---|",
         f"| cells in the scaled view | {sum(each.passed for each in found)} of {len(found)} |",
-        f"| worst unseen point, error over limit | {overall.ratio:.3f}, {cell_of(found, overall)} {overall.place} |",
+        f"| worst unseen point, error over limit | {overall.share:.3f}, {cell_of(found, overall)} {overall.arc} {overall.table} at {overall.slew_ps:g} ps, {overall.load_ff:g} fF |",
         f"| training cost against the direct aged view | {trained} of {directs} ngspice runs ({trained / directs:.1%}) |",
         f"| derate points left out | {len(left_out)} |",
         f"| cells left out, counted in each view | {len({(miss.view, miss.cell) for miss in misses})} |",
@@ -521,7 +422,8 @@ def kit_text(found, reference):
 def unseen_text(found):
     lines = ["", "## Worst unseen point of each cell", "",
              "The worst point is the one with the largest error over its limit. At a midpoint the scaled value is the fresh run "
-             "there plus the fitted difference, and the library's bilinear lookup is given beside it without being judged.", "",
+             "there plus the fitted difference, and the library value is the scaled table's bilinear lookup there. Both are "
+             "judged, and the error is the larger of the two misses.", "",
              "| Cell | Arc | Table | At | Slew (ps) | Load (fF) | Aged (ps) | Scaled (ps) | Library (ps) | Error (ps) | Limit (ps) | Passed |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in found:

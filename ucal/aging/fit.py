@@ -98,6 +98,12 @@ class Point:
         return limit(self.aged_ps)
 
     @property
+    def signed(self) -> float:
+        """The larger miss over its limit, with its sign (scaled above aged is positive)."""
+        value = max((self.scaled_ps, self.library_ps), key=lambda value: abs(value - self.aged_ps))
+        return (value - self.aged_ps) / self.limit_ps
+
+    @property
     def share(self) -> float:
         """The error over its limit; above 1 the point misses."""
         return self.error_ps / self.limit_ps

@@ -23,7 +23,8 @@ from ..spice.pool import Pool
 from . import fit as fitting
 
 RATIO_DIGITS = 7
-PURPOSES = ("training", "unseen", "midpoint_aged", "midpoint_fresh")
+# what the runs of a cell's fit were for; direct is what a direct aged view of the cell runs
+RUNS = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fresh", "direct")
 
 
 # names

@@ -17,7 +17,7 @@ from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.scale import scale_file
 from ..liberty.table import Table, templates
 from . import fit as fitting
-from .run import arc_text, digest, leakage_path, misses_path, ratio_path, unseen_path
+from .run import RUNS, arc_text, digest, leakage_path, misses_path, ratio_path, unseen_path
 
 # the signoff configuration that judges the stressed views, whose row for a cell left out is NAME:liberty:CELL/CORNER/present
 SIGNOFF_NAME = "aged"
@@ -30,6 +30,7 @@ POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "libra
 class Unseen:
     cell: str
     corner: str
+    stress: str
     slews: list
     loads: list
     points: list  # fitting.Point
@@ -59,16 +60,26 @@ def read_unseen(path, cell) -> Unseen:
         raise UcalError(f"{path}: no unseen points")
     points = [_point(entry, path, number) for number, entry in enumerate(entries, 1)]
     runs = data.get("runs")
-    if not isinstance(runs, dict) or not all(_number(value) and value >= 0 for value in runs.values()):
-        raise UcalError(f"{path}: no counts of runs")
+    if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS) or not all(_count(runs[name]) for name in RUNS) or not runs["direct"]:
+        raise UcalError(f"{path}: runs must count {', '.join(RUNS)}, direct above zero")
+    if data.get("gate") != {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}:
+        raise UcalError(f"{path}: a gate other than {fitting.GATE_SHARE:.0%} or {fitting.GATE_FLOOR_PS:g} ps")
+    if not isinstance(data.get("stress"), str) or data.get("passed") not in (True, False):
+        raise UcalError(f"{path}: needs its stress and its verdict")
+    if data["passed"] is not all(point.passed for point in points):
+        raise UcalError(f"{path}: passed is {json.dumps(data['passed'])}, and its points say {json.dumps(not data['passed'])}")
     hashes = [data.get(name) for name in ("fresh_sha256", "stress_sha256")]
     if not all(isinstance(value, str) and len(value) == 64 for value in hashes):
         raise UcalError(f"{path}: needs the SHA-256 of the fresh file and the stress file it was fitted from")
-    return Unseen(cell, data["corner"], slews, loads, points, runs, *hashes)
+    return Unseen(cell, data["corner"], data["stress"], slews, loads, points, runs, *hashes)
 
 
 def _number(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _count(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
 def _numbers(values) -> bool:
@@ -86,7 +97,7 @@ def _point(entry, path, number) -> fitting.Point:
 
 
 def judged(unseen: Unseen):
-    """(passed, worst point): the gate recomputed from each point's values, never from the record's verdict."""
+    """(passed, worst point): the gate recomputed from each point's values."""
     worst = fitting.worst(unseen.points)
     return worst.passed, worst
 
