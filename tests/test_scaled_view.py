@@ -130,7 +130,7 @@ def test_a_file_whose_every_unseen_point_passes(scaled):
 def test_a_point_just_past_the_gate_fails_the_file(scaled):
     found = points()
     found[-1] |= {"library_ps": found[-1]["aged_ps"] + 2.001}  # a midpoint, off by its table lookup alone
-    write_record(scaled, record(found))
+    write_record(scaled, record(found, passed=False))
     misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
     assert len(misses) == 1 and "fall_transition" in str(misses[0]) and "past the limit 2 ps" in str(misses[0])
 
@@ -166,7 +166,7 @@ def test_a_file_without_its_record_fails(scaled):
 def test_ucal_check_fails_on_a_scaled_file_that_misses_the_gate(scaled, capsys):
     found = points()
     found[0] |= {"aged_ps": found[0]["scaled_ps"] - 3.0}
-    write_record(scaled, record(found))
+    write_record(scaled, record(found, passed=False))
     code = cli.main(["check", "--unseen", str(scaled / "ratios"), str(scaled / "lib" / f"{CELL}.tt_eol.lib")])
     assert code == 1 and "unseen" in capsys.readouterr().out
 
