@@ -305,5 +305,17 @@ def test_the_command_prints_a_line_a_class_and_a_summary(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith(f"{CELL} rise: late 1.3500 (A to Y when B, cell_fall, 20 ps, 1.44 fF), early 0.9500")
     assert lines[1].startswith(f"{CELL} fall: late 1.3000")
-    assert lines[2] == f"wrote {folder / SDC} and {folder / RECORD}: 2 classes of 1 cell, 2 points left out at or under 2 ps"
+    assert lines[2] == f"wrote {folder / SDC} and {folder / RECORD}: 2 classes of 1 cells, 0 cells left out of the scaled view, 2 points left out at or under 2 ps"
     assert len(lines) == 3
+
+
+def test_a_cell_left_out_of_the_scaled_view_gets_no_derate(tmp_path, capsys):
+    """Its ratios missed the unseen-point gate, so they must not reach STA either; the SDC says why."""
+    folder = build(tmp_path)
+    scaled = folder / "lib" / "scaled" / f"{CELL}.tt_eol.lib"
+    scaled.unlink()
+    assert run(tmp_path, folder, CELL) == 0
+    out = capsys.readouterr().out
+    assert f"{CELL}: no derate, left out of the scaled view (no {scaled})" in out
+    text = (folder / SDC).read_text()
+    assert "set_timing_derate" not in text and f"# {CELL}: no {scaled}" in text

@@ -370,8 +370,15 @@ def _pending(args):
     return 0
 
 
+def _unscaled(build, view, cells):
+    """{cell: why} of the cells that have no file in the scaled view, which get no derate, because their fit did not
+    run or missed the unseen-point gate."""
+    return {cell: f"no {view.library(build, cell)}" for cell in cells if not view.library(build, cell).is_file()}
+
+
 def _derate(args):
     from .aging.derate import FLOOR_PS, derate
+    from .char.views import View
     from .files import hold
 
     release = config.load(args.release)
@@ -380,12 +387,15 @@ def _derate(args):
     stress = _stress(release, args.stress)
     cells = [release.cell(name).name for name in args.cells] or [cell.name for cell in release.cells]
     with hold(args.build):
-        result = derate(args.build, args.corner, stress.name, cells)
+        unscaled = _unscaled(args.build, View("scaled", args.corner, stress), cells)
+        result = derate(args.build, args.corner, stress.name, [cell for cell in cells if cell not in unscaled], unscaled)
     for found in result.derates:
         print(f"{found.cell} {found.edge}: late {found.late_factor} ({found.late}), early {found.early_factor} ({found.early}), "
               f"{found.points} points")
-    print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells)} cell{'s' * (len(cells) != 1)}, "
-          f"{len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
+    for cell, why in unscaled.items():
+        print(f"{cell}: no derate, left out of the scaled view ({why})")
+    print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells) - len(unscaled)} cells, "
+          f"{len(unscaled)} cells left out of the scaled view, {len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
     return 0
 
 

@@ -8,6 +8,7 @@ from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from ..ageing import _arc, _arcs, _cell, _same_index, _table, _units, figure
+from ..char.views import View
 from ..errors import UcalError
 from ..files import make_folder, remove, write_text
 from ..liberty.model import number_text
@@ -91,7 +92,7 @@ def outward(ratio: float, rounding) -> Decimal:
 # paths
 
 def fresh_path(build, cell, corner) -> Path:
-    return Path(build) / "lib" / "fresh" / f"{cell}.{corner}.lib"
+    return View("fresh", corner).library(build, cell)
 
 
 def ratio_path(build, cell, label) -> Path:
@@ -205,9 +206,11 @@ class Result:
     left_out: list[Point]
 
 
-def derate(build, corner: str, stress: str, cells: list[str]) -> Result:
+def derate(build, corner: str, stress: str, cells: list[str], unscaled: dict | None = None) -> Result:
     """Write the derate SDC and its record for the cells from their fresh and ratio files. The files of an earlier run
-    are removed first, and nothing is written unless every cell gives both classes."""
+    are removed first, and nothing is written unless every cell gives both classes. unscaled holds {cell: why} of the
+    cells left out of the scaled view, which get no derate, because their ratios missed the unseen-point gate."""
+    unscaled = unscaled or {}
     label = f"{corner}_{stress}"
     sdc, record = outputs(build, label)
     remove(sdc)
@@ -225,14 +228,15 @@ def derate(build, corner: str, stress: str, cells: list[str]) -> Result:
 
     sources = f"{fresh_path(build, 'CELL', corner)} and {ratio_path(build, 'CELL', label)}"
     make_folder(sdc.parent)
-    write_text(sdc, sdc_text(derates, left_out, sources, cells))
-    data = {"corner": corner, "stress": stress, "floor_ps": FLOOR_PS, "sdc": str(sdc),
+    write_text(sdc, sdc_text(derates, left_out, sources, cells, unscaled))
+    data = {"corner": corner, "stress": stress, "floor_ps": FLOOR_PS, "sdc": str(sdc), "unscaled": unscaled,
             "classes": [found.record() for found in derates], "left_out": [point.left_out() for point in left_out]}
     write_text(record, json.dumps(data, indent=1) + "\n")
     return Result(sdc, record, derates, left_out)
 
 
-def sdc_text(derates, left_out, sources, cells) -> str:
+def sdc_text(derates, left_out, sources, cells, unscaled=None) -> str:
+    unscaled = unscaled or {}
     lines = [f"# Written by ucal derate from {sources} of the cells {', '.join(cells)}. Do not edit.",
              "",
              "# factors rounded outward to 4 decimals, late up and early down, so rounding never tightens a bound"]
@@ -243,7 +247,9 @@ def sdc_text(derates, left_out, sources, cells) -> str:
         lines.append(f"set_timing_derate -cell_delay -late -{found.edge} {found.late_factor} {target}")
         lines.append(f"set_timing_derate -cell_delay -early -{found.edge} {found.early_factor} {target}")
 
-    # points left out
+    # cells and points left out
+    lines += ["", f"# cells left out of the scaled view, with no derate: {len(unscaled) or 'none'}"]
+    lines += [f"# {cell}: {why}" for cell, why in unscaled.items()]
     lines += ["", f"# points left out, fresh or aged delay at or under {FLOOR_PS:g} ps: {len(left_out) or 'none'}"]
     for point in left_out:
         lines.append(f"# {point.cell}, {point}: fresh {figure(point.fresh_ps)} ps, aged {figure(point.aged_ps)} ps")

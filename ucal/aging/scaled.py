@@ -197,7 +197,7 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
         for path in [*stale, *(target for pair in targets.values() for target in pair)]:
             remove(path)
 
-        left_out = _fit_misses(misses_path(build, view))
+        left_out = fit_misses(misses_path(build, view))
         for entry in entries:
             name = entry.name
             if name in left_out:
@@ -224,7 +224,7 @@ def _current(unseen, fresh_file, stress, record):
         raise UcalError(f"{record}: fitted under another {stress.path} than the one there now; run ucal fit again")
 
 
-def _fit_misses(path) -> dict:
+def fit_misses(path) -> dict:
     """{cell: first reason} of the cells that the fit left out, from its misses file, which must be there."""
     try:
         text = Path(path).read_text()
