@@ -10,10 +10,11 @@ from pathlib import Path
 import pytest
 
 from ucal import config, scaled_report
+from ucal.aging import fit as fitting
+from ucal.aging.fit import Point
 from ucal.char import run
 from ucal.cli import main
 from ucal.errors import UcalError
-from ucal.scaled_report import Point
 from ucal.spice.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,19 +66,21 @@ def unseen(build, cell):
 
 # worst point and gate
 
-def point(error, limit=2.0, table="cell_rise"):
-    return Point("A to Y", table, "grid", 10, 0.72, 9.0, 20.0, 20.0 + error, 20.0 + error, error, limit)
+def point(error, aged=20.0, table="cell_rise"):
+    return Point("A to Y", table, "grid", 10, 0.72, 9.0, aged, aged + error, aged + error)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_worst_point_is_picked_in_either_order(order):
-    points = [point(1.9, limit=2.0), point(3.0, limit=5.0, table="cell_fall")]
+    """1.9 ps against a 2 ps limit is worse than 3 ps against 5 ps."""
+    points = [point(1.9), point(3.0, aged=100.0, table="cell_fall")]
     chosen = [points[index] for index in order]
-    assert scaled_report.worst(chosen) is points[0]
+    assert fitting.worst(chosen) is points[0]
+    assert scaled_report.Fit(CELLS[0], Path("record.json"), tuple(chosen), {}).worst is points[0]
 
 
 @pytest.mark.parametrize("scaled, passed", [(105.0, True), (105.01, False)])
-def test_a_point_just_past_its_limit_misses(build, stress, scaled, passed):
+def test_a_point_just_past_its_limit_misses(build, scaled, passed):
     """The cell_fall point of INVx1 is aged 100 ps, so its limit is 5 ps."""
     path = unseen(build, CELLS[0])
 
@@ -90,24 +93,35 @@ def test_a_point_just_past_its_limit_misses(build, stress, scaled, passed):
     assert fit.passed is passed
     assert fit.worst.table == "cell_fall"
     if not passed:
-        assert fit.worst.miss == "A to Y cell_fall at 160 ps, 11.52 fF: scaled 105.0 ps, aged 100.0 ps, error 5.010 ps past the limit 5.000 ps"
+        assert fit.worst.text() == "A to Y cell_fall at 160 ps, 11.52 fF (grid): scaled 105 ps, aged 100 ps, error 5.01 ps past the limit 5 ps"
+
+
+@pytest.mark.parametrize("library, passed", [(168.0, True), (168.01, False)])
+def test_a_midpoint_whose_table_lookup_misses_is_a_miss(build, release, stress, library, passed):
+    """The fall_transition midpoint of INVx1 is aged 160 ps, so its limit is 8 ps. The fit is 2 ps off there, and the
+    scaled table's lookup is moved to just within and just past the limit."""
+    path = unseen(build, CELLS[0])
+
+    def change(data):
+        data["points"][2].update(library_ps=library, error_ps=round(library - 160.0, 4))
+        data["passed"] = passed
+
+    edit(path, change)
+    text, misses = make_report(build, release, stress)
+    row = f"| {CELLS[0]} | A to Y | fall_transition | midpoint | 240 | 69.12 | 160.0 | 158.0 | 168.0 | {'8.000' if passed else '8.010'} | 8.000 |"
+    assert f"{row} {'yes' if passed else 'no'} |" in text
+    scaled_misses = [line for line in misses if "scaled view" in line]
+    if passed:
+        assert [line.split(" is left out")[0] for line in scaled_misses] == [CELLS[1]]
+    else:
+        assert scaled_misses[0] == (f"{CELLS[0]} is left out of the scaled view (tt_scaled_eol): A to Y fall_transition at 240 ps, 69.12 fF "
+                                    "(midpoint): scaled 158 ps, 168 ps from the table, aged 160 ps, error 8.01 ps past the limit 8 ps")
 
 
 def test_a_record_whose_verdict_disagrees_with_its_points_fails(build):
     path = unseen(build, CELLS[1])
     edit(path, lambda data: data.update(passed=True))
-    with pytest.raises(UcalError, match=re.escape(f"{path}: passed is True, and its points say False")):
-        scaled_report.read_fit(path, CELLS[1], "tt", "eol")
-
-
-@pytest.mark.parametrize("field, value, message", [
-    ("limit_ps", 4.0, "limit_ps 4 is not the gate's 2"),
-    ("error_ps", 0.5, r"error_ps 0.5 is not \|scaled_ps - aged_ps\| = 2.01"),
-])
-def test_a_point_whose_error_or_limit_is_not_the_gates_fails(build, field, value, message):
-    path = unseen(build, CELLS[1])
-    edit(path, lambda data: data["points"][1].update({field: value}))
-    with pytest.raises(UcalError, match=f"point 2 \\(A to Y when B cell_fall at 320 ps, 0.72 fF\\): {message}"):
+    with pytest.raises(UcalError, match=re.escape(f"{path}: passed is true, and its points say false")):
         scaled_report.read_fit(path, CELLS[1], "tt", "eol")
 
 
@@ -174,6 +188,7 @@ def test_the_report_of_a_small_build(build, release, stress):
     text, misses = make_report(build, release, stress)
     assert "from the fit run of commit 4444444, with the fresh, aged and state views of commits 1111111, 2222222 and 3333333." in text
     assert "| cells in the scaled view | 1 of 2 |" in text
+    assert "| worst unseen point, error over limit | 1.005, NAND2xp5_ASAP7_75t_R A to Y when B cell_fall at 320 ps, 0.72 fF |" in text
     assert "| training cost against the direct aged view | 72 of 189 ngspice runs (38.1%) |" in text
     assert "| INVx1_ASAP7_75t_R | A to Y | cell_fall | grid | 160 | 11.52 | 100.0 | 103.0 | 103.0 | 3.000 | 5.000 | yes |" in text
     assert "| NAND2xp5_ASAP7_75t_R | A to Y when B | cell_fall | grid | 320 | 0.72 | 40.00 | 42.01 | 42.01 | 2.010 | 2.000 | no |" in text
@@ -184,8 +199,8 @@ def test_the_report_of_a_small_build(build, release, stress):
     assert f"| {build / 'reports' / 'unseen_error.tt_eol.png'} |" in text
     assert misses == [
         "INVx1_ASAP7_75t_R is left out of the state view (tt_state_eol): truth table: Y stands at 0.351 V for A; see build/run/state/INVx1_ASAP7_75t_R.truth.sp",
-        "NAND2xp5_ASAP7_75t_R is left out of the scaled view (tt_scaled_eol): A to Y when B cell_fall at 320 ps, 0.72 fF: scaled 42.01 ps, "
-        "aged 40.00 ps, error 2.010 ps past the limit 2.000 ps",
+        "NAND2xp5_ASAP7_75t_R is left out of the scaled view (tt_scaled_eol): A to Y when B cell_fall at 320 ps, 0.72 fF (grid): "
+        "scaled 42.01 ps, aged 40 ps, error 2.01 ps past the limit 2 ps",
     ]
 
 
@@ -198,11 +213,14 @@ def test_the_histograms_are_png_and_the_same_on_a_second_run(build, release, str
 
 
 @pytest.mark.parametrize("path, change, message", [
-    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.update(points=[]), ": no points"),
-    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["points"][2].pop("aged_ps"),
-     ": point 3 (A to Y fall_transition) has no aged_ps"),
-    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["gate"].update(share=0.1), ": gate "),
-    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["runs"].pop("truth"), ": runs truth is None, not a count"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.update(points=[]), ": no unseen points"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["points"][2].pop("aged_ps"), ": point 3 lacks or garbles aged_ps"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["gate"].update(share=0.1), ": a gate other than 5% or 2 ps"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["runs"].pop("truth"),
+     ": runs must count training, leakage, truth, unseen, midpoint_aged, midpoint_fresh, direct, direct above zero"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.pop("stress_sha256"),
+     ": needs the SHA-256 of the fresh file and the stress file it was fitted from"),
+    ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.update(stress="bol"), ": stress 'bol', not eol"),
     ("sdc/derate_tt_eol.json", lambda data: data.pop("classes"), ": no classes"),
     ("sdc/derate_tt_eol.json", lambda data: data["classes"].pop(3), ": no class of NAND2xp5_ASAP7_75t_R with its inputs falling"),
     ("sdc/derate_tt_eol.json", lambda data: data["classes"][0].pop("early"), ": class 1 (INVx1_ASAP7_75t_R rise): early is None, not a factor"),
@@ -217,7 +235,7 @@ def test_a_garbled_input_fails(build, release, stress, path, change, message):
 
 @pytest.mark.parametrize("path, message", [
     ("ratios/run.tt_eol.json", "No such file or directory (written by ucal fit)"),
-    ("ratios/NAND2xp5_ASAP7_75t_R.tt_eol.unseen.json", "No such file or directory (written by ucal fit)"),
+    ("ratios/NAND2xp5_ASAP7_75t_R.tt_eol.unseen.json", "no unseen-point record (No such file or directory); run ucal fit first"),
     ("sdc/derate_tt_eol.json", "No such file or directory (written by ucal derate)"),
     ("lib/state/run.tt_eol.json", "No such file or directory (written by ucal char)"),
     ("lib/aged/misses.tt_eol.txt", "No such file or directory (written by ucal char)"),
@@ -225,6 +243,13 @@ def test_a_garbled_input_fails(build, release, stress, path, change, message):
 def test_a_missing_input_fails(build, release, stress, path, message):
     (build / path).unlink()
     with pytest.raises(UcalError, match=re.escape(f"{build / path}: {message}")):
+        make_report(build, release, stress)
+
+
+def test_a_record_that_is_not_json_fails(build, release, stress):
+    path = unseen(build, CELLS[1])
+    path.write_text(path.read_text()[:-3])
+    with pytest.raises(UcalError, match=re.escape(f"{path}: not a JSON record (")):
         make_report(build, release, stress)
 
 
