@@ -14,6 +14,7 @@ from ucal.aging import fit as fitting
 from ucal.aging.fit import Point
 from ucal.char import run
 from ucal.cli import main
+from ucal.aging.run import digest
 from ucal.errors import UcalError
 from ucal.spice.stress import load
 
@@ -36,13 +37,15 @@ def stress(release):
 
 @pytest.fixture
 def build(tmp_path):
-    """The case build with signoff's reference file newer than the fresh per-cell files, of which only the times are read."""
+    """The case build with signoff's reference file newer than the fresh per-cell files, of which only the times and
+    hashes are read. Each record is given the hashes of its fresh file and of the committed stress file."""
     build = tmp_path / "build"
     shutil.copytree(CASES / "build", build)
     for cell in CELLS:
         library = build / "lib" / "fresh" / f"{cell}.tt.lib"
         library.write_text(f"library (ucal_fresh_tt_{cell}) {{\n}}\n")
         os.utime(library, (1_000_000_000, 1_000_000_000))
+        edit(unseen(build, cell), lambda data: data.update(fresh_sha256=digest(library), stress_sha256=digest(ROOT / "stress" / "eol.toml")))
     reference = build / "signoff" / "fresh" / "models" / "reference.tt.csv"
     reference.parent.mkdir(parents=True)
     shutil.copy(CSV, reference)
@@ -76,7 +79,7 @@ def test_the_worst_point_is_picked_in_either_order(order):
     points = [point(1.9), point(3.0, aged=100.0, table="cell_fall")]
     chosen = [points[index] for index in order]
     assert fitting.worst(chosen) is points[0]
-    assert scaled_report.Fit(CELLS[0], Path("record.json"), tuple(chosen), {}).worst is points[0]
+    assert scaled_report.Fit(CELLS[0], Path("record.json"), tuple(chosen), {}, "0" * 64, "1" * 64).worst is points[0]
 
 
 @pytest.mark.parametrize("scaled, passed", [(105.0, True), (105.01, False)])
@@ -202,6 +205,15 @@ def test_the_report_of_a_small_build(build, release, stress):
         "NAND2xp5_ASAP7_75t_R is left out of the scaled view (tt_scaled_eol): A to Y when B cell_fall at 320 ps, 0.72 fF (grid): "
         "scaled 42.01 ps, aged 40 ps, error 2.01 ps past the limit 2 ps",
     ]
+
+
+def test_a_record_fitted_from_another_fresh_file_fails(build, release, stress):
+    """A fresh view characterised again after the fit leaves its ratios stale, and the report must not show them."""
+    library = build / "lib" / "fresh" / f"{CELLS[0]}.tt.lib"
+    library.write_text(library.read_text() + "\n")
+    os.utime(library, (1_000_000_000, 1_000_000_000))
+    with pytest.raises(UcalError, match=f"fitted from another {re.escape(str(library))} than the one there now"):
+        make_report(build, release, stress)
 
 
 def test_the_histograms_are_png_and_the_same_on_a_second_run(build, release, stress):

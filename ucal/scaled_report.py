@@ -16,7 +16,7 @@ from matplotlib.figure import Figure
 from .aged_report import figure, run_record
 from .aging import fit as fitting
 from .aging.run import RUNS as PURPOSES
-from .aging.scaled import read_unseen
+from .aging.scaled import current, read_unseen
 from .char.sweep import _plain
 from .char.views import View
 from .errors import UcalError
@@ -134,6 +134,8 @@ class Fit:
     path: Path
     points: tuple
     runs: dict
+    fresh_sha256: str
+    stress_sha256: str
 
     @property
     def passed(self):
@@ -151,7 +153,7 @@ def read_fit(path, cell, corner, stress):
     for name, value in wanted.items():
         if getattr(unseen, name) != value:
             raise UcalError(f"{path}: {name} {getattr(unseen, name)!r}, not {value}")
-    return Fit(cell, Path(path), tuple(unseen.points), unseen.runs)
+    return Fit(cell, Path(path), tuple(unseen.points), unseen.runs, unseen.fresh_sha256, unseen.stress_sha256)
 
 
 def fit_record(path, cells):
@@ -354,6 +356,8 @@ def report(release, corner, stress, build="build", figures=None, command=None):
     ratios = build / "ratios"
     fit = fit_record(ratios / f"run.{label}.json", fitted)
     found = fits(ratios, label, corner, stress.name, fit["cells"])
+    for each in found:
+        current(each, views[0].library(build, each.cell), stress.path, each.path)
     scaled_corner = f"{corner}_scaled_{stress.name}"
     misses += [Miss("scaled", scaled_corner, each.cell, each.worst.text()) for each in found if not each.passed]
     derate_path = build / "sdc" / f"derate_{label}.json"

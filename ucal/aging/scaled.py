@@ -204,7 +204,7 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
                 found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
                 continue
             unseen = read_unseen(unseen_path(build, view, name), name)
-            _current(unseen, fresh.library(build, name), stress, unseen_path(build, view, name))
+            current(unseen, fresh.library(build, name), stress.path, unseen_path(build, view, name))
             passed, worst = judged(unseen)
             if not passed:
                 found.append(Written(name, False, f"left out of the scaled view: {worst.text()}"))
@@ -216,12 +216,12 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
     return found
 
 
-def _current(unseen, fresh_file, stress, record):
+def current(unseen, fresh_file, stress_file, record):
     """A record fitted from another fresh file or stress file is stale, and its ratios must not scale this one."""
     if digest(fresh_file) != unseen.fresh_sha256:
         raise UcalError(f"{record}: fitted from another {fresh_file} than the one there now; run ucal fit again")
-    if digest(stress.path) != unseen.stress_sha256:
-        raise UcalError(f"{record}: fitted under another {stress.path} than the one there now; run ucal fit again")
+    if digest(stress_file) != unseen.stress_sha256:
+        raise UcalError(f"{record}: fitted under another {stress_file} than the one there now; run ucal fit again")
 
 
 def fit_misses(path) -> dict:
