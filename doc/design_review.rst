@@ -509,3 +509,103 @@ are the ones that write the library, and the difference is named.
      - low
      - Both counts are given.
      - the method note.
+
+Review of the scaled view and derates
+-------------------------------------
+
+Before the scaled view was built, its plan went to one reviewer, who had only the issue and the plan. The reviewer ran
+OpenSTA 3.1.0 on INVx1 and BUFx8 and a read-only pass over the fresh and aged tables of the build, and no ngspice.
+``set_timing_derate -cell_delay -late -rise 2.0 [get_lib_cells */INVx1_ASAP7_75t_R]`` doubled the arc of a rising A
+(13.102 to 26.204 ps) and left the arc of a falling A at 14.442 ps, and the plan's fit came within 0.751 of the gate at
+every untrained grid point. Its findings and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - B1
+     - The gate on written files trusted the record: one passing point a table, a stored verdict or error that
+       disagrees with the values, or a NaN after the first point would pass.
+     - high
+     - The check rebuilds the unseen set from the file's own index and wants exactly it, recomputes every error and
+       limit from the aged and scaled values, fails on any value that is not a number, wants a verdict that agrees
+       with the points, and compares the file's entry at each untrained grid point with the record.
+     - ``tests/test_scaled_view.py`` and ``tests/test_fit.py``.
+   * - B2
+     - A fault's build that also ran the checks or the fit would fail before ``signoff`` judged a value.
+     - high
+     - ``make scaled-libs`` runs ``ucal scaled`` alone, with no install, check or simulation.
+     - ``signoff/aged.toml``, faults check.
+   * - B3
+     - Nothing tied a ratio file to the fresh file and stress it was fitted from, and old files could survive.
+     - medium
+     - Each record holds the SHA-256 of its fresh file and stress file, and ``ucal scaled`` and the report refuse a
+       record whose files have changed. The fit removes its cells' files before any run, and ``ucal scaled`` removes
+       every scaled file before it writes the cells that pass.
+     - ``tests/test_scaled_report.py``: ``test_a_record_fitted_from_another_fresh_file_fails``.
+   * - B4
+     - The derate's source was not fixed, and a cell that missed the gate would still get derates.
+     - medium
+     - The derates come from the fitted ratios, the same ageing as the scaled view, and a cell with no scaled file gets
+       no derate and is named in the SDC.
+     - ``tests/test_derate.py``: ``test_a_cell_left_out_of_the_scaled_view_gets_no_derate``.
+   * - B5
+     - A failed or unsettled run at a training or unseen point had no rule.
+     - medium
+     - Such a run leaves its cell out of the fit with its reason, and the cell must stand on the list, like any cell
+       left out. No point is skipped.
+     - ``ucal/aging/run.py``, ``fit``.
+   * - B6
+     - At a midpoint the gate measured the fit alone, while STA reads the scaled table's lookup, which a curved aged
+       table could put past the limit (up to 0.79 of it from interpolation alone, MAJIxp5 B cell_fall at 320 ps).
+     - medium
+     - Both are judged. A midpoint's error is the larger of the fit's miss and the lookup's miss.
+     - ``tests/test_fit.py``: ``test_a_midpoint_is_judged_on_the_table_lookup_too``.
+   * - B7
+     - The scaled view keeps the fresh pin capacitance, which the shift moves by up to 2.5% (AOI22xp5).
+     - medium
+     - Kept, because the issue scales the delay, slew and leakage only, and ``signoff`` passes the capacitance at
+       ``tt_scaled_eol``. The method note says so.
+     - the method note.
+   * - B8
+     - The plan named no tests for the gate's limits, the training points, the interpolation, scale and edit.
+     - medium
+     - Each has its tests.
+     - ``tests/test_fit.py``, ``tests/test_liberty_scale.py``, ``tests/test_liberty_edit.py``.
+   * - B9
+     - The reason of a cell's row has to match exactly, so its number format must be fixed.
+     - low
+     - One function writes it (``Point.text``).
+     - ``tests/test_scaled_view.py``.
+   * - B10
+     - The counts 36 and 42 hold for 7 x 8 only.
+     - low
+     - Every count is derived from the grid.
+     - ``tests/test_fit.py``: the refined grids.
+   * - B11
+     - The plan's examples disagreed with its rules and the build.
+     - low
+     - The records and the report take their figures from the runs.
+     - ``reports/scaled_tt.md``.
+   * - B12
+     - Proving the fit costs more than the direct view, and the plan did not say so.
+     - low
+     - The report gives the proving runs beside the training share.
+     - ``reports/scaled_tt.md``.
+   * - B13
+     - Slews are never derated, a cell name that matches nothing only warns in OpenSTA, and near-floor points give
+       extreme early factors (XNOR2xp5 rise 0.288).
+     - low
+     - The STA test fails on any warning, and the method note states the other two.
+     - ``tests/test_derate_sta.py``.
+   * - B14
+     - The report's figures and names would collide under a second stress, and the reference file's age is a weak
+       test.
+     - low
+     - The PNG of the unseen points carries the stress's label. The age test is kept as the issue asks.
+     - ``tests/test_scaled_report.py``.

@@ -27,6 +27,7 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TRAINING = ("training", "leakage", "truth")
+PROVING = ("unseen", "midpoint_aged", "midpoint_fresh")
 # The histograms keep a fixed range so that two runs can be set side by side. Values beyond it go into the end bins
 # and are counted on the panel.
 KIT_RANGE = 20.0  # percent
@@ -334,7 +335,7 @@ def unseen_histogram(path, found, label):
     series = {kind: [(legend, [point.signed for fit in found for point in fit.points if point.table == kind and point.at == at])
                      for at, legend in (("grid", "untrained grid points"), ("midpoint", "midpoints"))] for kind in KINDS}
     return histograms(path, f"Scaled view at {label} against aged runs at unseen points",
-                      "(scaled - aged) / limit, limit = max(5% of aged, 2 ps)", series, UNSEEN_RANGE, 40, gate=(-1, 1))
+                      "(scaled - aged) / limit at the larger miss, limit = max(5% of aged, 2 ps)", series, UNSEEN_RANGE, 40, gate=(-1, 1))
 
 
 # report
@@ -444,16 +445,20 @@ def cost_text(found):
              "The unseen and midpoint runs only judge the fit. Direct is the run count of a full aged characterisation of the cell.", "",
              "| Cell | Training | Leakage | Truth | Unseen grid | Midpoint aged | Midpoint fresh | Direct | Training share |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for name, runs in [(each.cell, each.runs) for each in found] + [("all", {purpose: sum(each.runs[purpose] for each in found) for purpose in PURPOSES})]:
+    everything = {purpose: sum(each.runs[purpose] for each in found) for purpose in PURPOSES}
+    for name, runs in [(each.cell, each.runs) for each in found] + [("all", everything)]:
         share = sum(runs[purpose] for purpose in TRAINING) / runs["direct"]
         lines.append(f"| {name} | " + " | ".join(str(runs[purpose]) for purpose in PURPOSES) + f" | {share:.1%} |")
+    proving = sum(everything[purpose] for purpose in PROVING)
+    lines += ["", f"Proving the fit takes {proving} runs more ({', '.join(PROVING)}), {proving / everything['direct']:.2f} times the direct view."]
     return lines
 
 
 def derate_text(classes, left_out, path):
     lines = ["", "## Derates", "",
              f"Each class is a cell and the edge of its input. Late is the largest aged/fresh delay ratio of the class and early "
-             f"the smallest, over the points where the fresh and the aged delay both exceed {GATE['floor_ps']:g} ps, from {path}.", "",
+             f"the smallest, over the points where the fresh and the aged delay both exceed {GATE['floor_ps']:g} ps, from {path}. "
+             "The table gives the ratios as measured, and the SDC rounds them outward to four decimals (late up, early down).", "",
              "| Cell | Input edge | Late | Early | Points | Late at | Early at |", "|---|---|---|---|---|---|---|"]
     lines += [f"| {each.cell} | {each.edge} | {each.late:.4f} | {each.early:.4f} | {each.points} | {each.late_at} | {each.early_at} |" for each in classes]
     tally = collections.Counter(entry["cell"] for entry in left_out)
