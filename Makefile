@@ -86,7 +86,7 @@ kit-round-trip: install
 report: install
 	$(UCAL) report $(VIEW) $(CORNER) -o reports/$(VIEW)_$(CORNER).md
 
-# The aged and state views against fresh, with one delay simulated again by a hand-written deck. It reads signoff's
+# The aged and state views against fresh, with one delay simulated again by a deck written apart from the templates. It reads signoff's
 # report of signoff/aged.toml, so it runs after `signoff run signoff/aged.toml` and fails when that report is older.
 report-aged: install
 	$(UCAL) report aged $(CORNER) --stress $(STRESS_FILE) -o reports/aged_$(CORNER).md

@@ -559,7 +559,7 @@ every untrained grid point. Its findings and what was done with each are below.
      - medium
      - Such a run leaves its cell out of the fit with its reason, and the cell must stand on the list, like any cell
        left out. No point is skipped.
-     - ``ucal/aging/run.py``, ``fit``.
+     - ``tests/test_scaled_view.py``: ``test_a_failed_run_leaves_its_cell_out_of_the_fit_and_the_scaled_view``.
    * - B6
      - At a midpoint the gate measured the fit alone, while STA reads the scaled table's lookup, which a curved aged
        table could put past the limit (up to 0.79 of it from interpolation alone, MAJIxp5 B cell_fall at 320 ps).

@@ -397,6 +397,71 @@ Faults
        above 1.3 times is wanted
    * - ``merge_fresh.patch``: merge takes AOI22xp5 of the aged view from the fresh view
      - ``signoff``'s arcs check of AOI22xp5 at ``tt_aged_eol``
+   * - ``inverted_ratio.patch``: scale divides every table by its ratio
+     - ``signoff``'s arcs check of AOI22xp5 at ``tt_scaled_eol``
+   * - ``index_swap.patch``: the writer swaps index_1 and index_2 of every non-square template and re-cuts the values
+     - ``signoff``'s arcs check of AOI22xp5 at ``tt_scaled_eol``, on the per-cell file that the fault's build writes
+
+The scaled view and the derates
+------------------------------
+
+The aged view costs a whole characterisation. The scaled view makes the end-of-life library from the fresh one and a
+ratio table for each arc, fitted on a few aged runs. For each arc and table kind we fit the aged-minus-fresh
+difference, not the ratio, because a delay near zero makes the ratio swing or change sign. The training sub-grid is
+chosen by value on each axis, both ends and every other interior point (5, 20, 80 and 320 ps, and the first, third,
+fifth, seventh and eighth load), so it follows the grid when refinement adds a point. The fitted difference anywhere is
+the bilinear interpolation of the trained differences, linear in slew and in load. The ratio table is then
+(fresh + fitted difference) / fresh at every point of the fresh grid, so that ``ucal lib scale`` gives exactly fresh
+plus the fitted difference there. A fresh entry of zero has no ratio, and its cell is left out.
+
+Each state's leakage ratio comes from one ``.op`` run of every state on the aged netlist, over the fresh file's value
+of the state, and ``cell_leakage_power`` takes the ratio of the means. The pin capacitance stays fresh, because the
+scaled view scales the timing and the leakage only. In the aged view of the release build the shift moves a pin's
+capacitance by at most 2.5% (AOI22xp5 A1 falling, 0.4828 fF aged against 0.4952 fF fresh), well inside the factor of
+1.35 to which ``signoff`` holds it.
+
+``ucal fit --stress stress/eol.toml`` writes the aged netlists under ``build/netlists/tt_scaled_eol/``, so that
+``signoff`` holds the scaled files to the aged transistors, and runs the training points, the leakage and the truth
+table on them. It then proves the fit at every unseen point, all simulated directly. These are the 36 grid points that
+were not trained and the 42 midpoints of every slew interval by every load interval, the last ones included, where
+the fresh netlist is run too. At an untrained grid point the scaled value is the scaled table's entry. At a midpoint
+it is judged twice, as the fresh run there plus the fitted difference and as the scaled table's bilinear lookup, which
+is what STA reads, and the larger miss counts. A point passes when it is within 5% of the aged run or 2 ps, whichever
+is larger. There is no wider bound for any class of arc, and an arc that misses anywhere leaves its whole cell out.
+
+The fit writes, for each cell, the ratio file ``build/ratios/CELL.tt_eol.ratio.lib`` (a Liberty library on the fresh
+file's templates), the aged leakage record, and the record of every unseen point with both values, which also holds the
+SHA-256 of the fresh file and the stress file it was fitted from. ``ucal scaled`` scales each cell that passes into
+``build/lib/scaled/CELL.tt_eol.lib``, refuses a record whose fresh or stress file has changed since, and removes the
+files of every other cell. A cell left out must stand on ``signoff/pending`` under ``signoff``'s row
+``aged:liberty:CELL/tt_scaled_eol/present``, with the arc, the point and both values as its reason. ``ucal check
+--unseen build/ratios`` then holds every written file to its record: the record must hold exactly the unseen points of
+the file's grid, its scaled values must be the file's entries, and every point must pass. This is the accuracy gate,
+and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
+list beside the aged ones.
+
+In the fit run of the release every cell passed. The largest error against its limit was 0.836, NAND2xp5 B falling
+with A high at the midpoint of 240 ps and 1.08 fF, where the aged run gives 41.87 ps and the scaled table 40.12 ps
+(``reports/scaled_tt.md`` names the run). Every cell's worst point is a midpoint at 240 ps, and the table's lookup
+misses more than the fit there, because the delay bends between 160 and 320 ps. Making a ratio table costs the
+training runs, 35.8% of the direct view's runs. Proving it costs 2.08 times the direct view, since the midpoints are run
+on both netlists.
+
+``ucal derate`` writes ``build/sdc/derate_tt_eol.sdc`` from the same ratios. OpenSTA picks ``-rise`` and ``-fall`` by
+the edge of the related pin, so a class is one cell and one input edge. A positive unate arc puts its ``cell_rise``
+in the rising class, a negative unate arc its ``cell_fall``, and a non-unate arc both. For each class the late derate is
+the largest ratio of its arcs and grid points, and the early derate the smallest, both taken as measured and never
+clamped to 1, and rounded outward to four decimals. Only points where the fresh and the aged delay both exceed 2 ps
+count, and those left out are listed in the SDC and the report (ten points of MAJIxp5, whose B arc falls through zero).
+Derates are written for cells of the scaled view only. An early derate can be far below 1 where a falling output gets
+faster at a large slew (0.288 for XNOR2xp5's rising inputs), and no transition is derated, since
+``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in OpenSTA, so the
+test that reads the SDC into ``sta`` fails on any warning.
+
+``ucal report scaled tt --stress stress/eol.toml`` draws two sets of histograms into ``build/reports/``, the fresh
+view's error against the kit's tables from ``signoff``'s ``reference.tt.csv`` (which must be newer than every fresh
+file) and the scaled view's error at the unseen points, by table kind. It lists every cell left out of any view with
+what was measured, and gives the derates, the training cost and the runs that made them.
 
 Results of the first release
 ----------------------------
@@ -405,4 +470,5 @@ Results of the first release
 worst delay or slew against ``signoff``'s own ngspice runs, the characterisation time on two workers and the size
 of each file. ``reports/aged_tt.md`` gives the aged and state views' ratios to fresh by cell and input edge, their
 leakage change, their time on two workers and their invariant misses, and compares one aged delay with a deck
-written apart from the deck templates.
+written apart from the deck templates. ``reports/scaled_tt.md`` gives the scaled view's worst unseen point of every
+cell, the training cost, the derates and the fresh view's error against the kit.

@@ -187,3 +187,39 @@ def test_a_row_for_a_cell_in_the_scaled_view_is_stale():
     lines = rows([Written(CELL, True)], "tt_scaled_eol", [Row(3, key, "left out of the scaled view: an old miss")], "pending")
     assert lines == [(f"pending:3: {key} stands on the list but {CELL} is in the scaled view", True)]
     assert rows([Written(CELL, True)], "tt_scaled_eol", [], "pending") == []
+
+
+# a cell whose fit cannot finish
+
+def test_a_failed_run_leaves_its_cell_out_of_the_fit_and_the_scaled_view(tmp_path, monkeypatch):
+    """One training run of INVx1 fails: no ratio or record is written, no point gets a default, and the cell must
+    stand on the list with the failed run as its reason. The truth table and leakage run in ngspice; the delays are
+    made up, because only the failed one matters here."""
+    from ucal import config
+    from ucal.aging import run as fitting_run
+    from ucal.aging.scaled import scale_view
+    from ucal.char.run import kit_cell
+    from ucal.spice.stress import load
+
+    root = Path(__file__).resolve().parents[1]
+    release = config.load(root / "cells" / "release.toml")
+    stress = load(root / "stress" / "eol.toml", lambda cell: kit_cell(release.kit, cell))
+    build = tmp_path / "build"
+    (build / "lib" / "fresh").mkdir(parents=True)
+    shutil.copy(root / "reports" / "samples" / f"{CELL}.tt.lib", build / "lib" / "fresh")
+
+    def delays(points, pool, progress=None):
+        cell = points[0][0]
+        cell.misses.append("A to Y when : ngspice stopped (made up for this test)")
+        kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        return [None] + [{kind: 10e-12 for kind in kinds} for _ in points[1:]]
+
+    monkeypatch.setattr(fitting_run, "delays", delays)
+    outcomes = fitting_run.fit(release, "tt", stress, build, cells=[CELL])
+    assert outcomes[CELL].passed is None and "ngspice stopped" in outcomes[CELL].reasons[0]
+    assert not list((build / "ratios").glob("*.ratio.lib")) and not list((build / "ratios").glob("*.unseen.json"))
+
+    written = scale_view(release, "tt", stress, build, cells=[CELL])
+    assert [item.passed for item in written] == [False]
+    assert written[0].reason.startswith("left out of the scaled view because its fit did not run: A to Y when : ngspice stopped")
+    assert not (build / "lib" / "scaled" / f"{CELL}.tt_eol.lib").exists()

@@ -120,10 +120,19 @@ def test_the_stress_name_goes_into_every_corner_folder_and_library_name():
     assert other.netlists("build") != aged.netlists("build") and other.library("build", AOI22) != aged.library("build", AOI22)
 
 
-@pytest.mark.parametrize("name, stress, words", [("aged", None, "needs a stress file"), ("fresh", "x", "takes no stress"), ("scaled", None, "no view scaled")])
+@pytest.mark.parametrize("name, stress, words", [("aged", None, "needs a stress file"), ("fresh", "x", "takes no stress"),
+                                                  ("scaled", None, "needs a stress file"), ("worn", "x", "no view worn")])
 def test_a_view_without_its_stress_or_of_an_unknown_name_is_refused(name, stress, words):
     with pytest.raises(UcalError, match=words):
         View(name, "tt", Stress("x", {}, {}, Path("x")) if stress else None)
+
+
+def test_the_scaled_view_is_not_characterised(capsys):
+    """It is made from the fresh view by ucal fit and ucal scaled, and its netlists are the aged view's."""
+    root = Path(__file__).resolve().parents[1]
+    code = cli.main(["char", "--view", "scaled", "--stress", str(root / "stress" / "eol.toml"), "--release", str(root / "cells" / "release.toml")])
+    assert code == 1
+    assert capsys.readouterr().err.strip() == "ucal: the scaled view is not characterised: ucal fit and ucal scaled make it from the fresh view"
 
 
 # derivation

@@ -494,7 +494,7 @@ def parser():
     report.add_argument("--figures", help="the folder of the scaled report's histograms (default BUILD/reports)")
     report.add_argument("--release", default="cells/release.toml", help="the release, for the aged and state report")
     report.add_argument("--pending", default="signoff/pending", help="the list whose ageing misses the aged and state report counts")
-    report.add_argument("--deck", default="tests/cases/spice/aoi22_aged_a1.sp", help="the hand-written deck of the second simulation")
+    report.add_argument("--deck", default="tests/cases/spice/aoi22_aged_a1.sp", help="the deck of the second simulation, written apart from the templates")
     report.set_defaults(run=_report)
 
     check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape, and monotone ageing with --fresh")

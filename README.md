@@ -1,6 +1,6 @@
 # Ucal
 
-Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds three views at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 as support cells for ABC: fresh, aged (a 50 mV rise of every PMOS threshold) and state (the same rise on the devices that the held input state stresses), the last two under the stress file `stress/eol.toml`. The scaled view, the derate SDC and the downstream timing checks come later, and each stands on `signoff/pending` until it is built.
+Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds three views at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 as support cells for ABC: fresh, aged (a 50 mV rise of every PMOS threshold) and state (the same rise on the devices that the held input state stresses), the last two under the stress file `stress/eol.toml`. A fourth view, scaled, is the fresh library times a ratio table on each arc, fitted on a training sub-grid of aged runs and proven against direct aged runs at every point the fit did not see, and an SDC of timing derates gives STA the same ageing as one late and one early factor per cell and input edge. The downstream timing checks come later, and stand on `signoff/pending` until they are built.
 
 ## Set-up and run
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
+`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. Then it fits the ratio tables (`ucal fit`), writes the scaled view's per-cell files for the cells that pass the unseen-point gate (`ucal scaled`), checks every written scaled file against that gate and against fresh, and writes `build/sdc/derate_tt_eol.sdc` (`ucal derate`). `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, and writes the scaled view's report with its histograms into `build/reports/`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
 
 `ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
 
@@ -20,9 +20,9 @@ make test
 | Tool | Used for |
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` and `7nm_TT.pm` |
-| Python 3.11 or newer, with venv | Ucal itself; `lark` and `numpy` come from PyPI into `.venv` |
+| Python 3.11 or newer, with venv | Ucal itself; `lark`, `numpy` and `matplotlib` come from PyPI into `.venv` |
 | `signoff` | the project's sign-off of the written libraries |
-| OpenSTA and Yosys | read the libraries inside `signoff run` |
+| OpenSTA and Yosys | read the libraries inside `signoff run`; a test reads the derate SDC into `sta` |
 
 The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW_HOME/platforms/asap7` for the shipped Liberty headers and the LEF. Nothing from it is copied into the repository.
 
@@ -37,7 +37,8 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal/decks/` | the ngspice deck templates |
 | `ucal/char/` | truth tables, arcs, measurement and Liberty assembly |
 | `ucal/spice/` | netlist preparation, the job pool and its cache |
-| `ucal/liberty/` | grammar, parser, writer, tables, merge and subset |
+| `ucal/liberty/` | grammar, parser, writer, tables, merge, subset, scale and edit |
+| `ucal/aging/` | the ratio fit and its unseen-point gate, the scaled view and the derates |
 | `signoff/` | `fresh.toml`, `aged.toml` and the list of open items, `pending` |
 | `tests/faults/` | the planted faults of `signoff/aged.toml`, one patch each |
 | `doc/` | the method and the design review's table |
@@ -51,12 +52,18 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal char --view aged --stress stress/eol.toml` | the same for the aged view (or `--view state`), into `build/lib/aged/CELL.tt_eol.lib`, with each netlist in `build/netlists/tt_aged_eol/` |
 | `ucal stress derive --name N --pmos V --nmos V -o FILE` | write a stress file from an operating point of each fresh netlist with every input low; `--check` compares the file with what it would write |
 | `ucal netlists CONFIG` | fail unless every corner of a signoff configuration has every cell's netlist |
-| `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending` |
+| `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending`; with `--unseen build/ratios`, the unseen-point gate of each scaled file |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
+| `ucal lib scale FRESH RATIO -o OUT --name NAME` | multiply each arc's delay and slew tables by its ratio table on the same index, and each state's leakage by its ratio |
+| `ucal lib edit FILE -o OUT --set PATH=VALUE --delete PATH` | set or delete an attribute by group path, such as `cell(X)/pin(Y)/max_capacitance` |
+| `ucal fit --stress stress/eol.toml` | run the aged training points, write the ratio tables to `build/ratios/`, and judge the fit at every unseen point |
+| `ucal scaled --stress stress/eol.toml` | write the scaled view of the cells whose fit passed into `build/lib/scaled/`, and fail when a cell left out does not stand on `signoff/pending` as `aged:liberty:CELL/tt_scaled_eol/present` with its reason |
+| `ucal derate --stress stress/eol.toml` | write `build/sdc/derate_tt_eol.sdc`, a late and an early `set_timing_derate` for each cell and input edge |
+| `ucal report scaled tt --stress stress/eol.toml` | the scaled view's report, with histograms of the fresh error against the kit and of the scaled error at unseen points; `make report-scaled` writes it to `reports/scaled_tt.md` after `signoff run signoff/fresh.toml` |
 | `ucal report fresh tt` | the short report of the last characterisation and signoff run |
-| `ucal report aged tt --stress stress/eol.toml` | the report of the aged and state views against fresh, with a hand-written second simulation of one aged arc; `make report-aged` writes it to `reports/aged_tt.md` after `signoff run signoff/aged.toml` |
+| `ucal report aged tt --stress stress/eol.toml` | the report of the aged and state views against fresh, with a second simulation of one aged arc by a deck written apart from the templates; `make report-aged` writes it to `reports/aged_tt.md` after `signoff run signoff/aged.toml` |
 | `ucal sweep [CELL...]` | truth table and leakage of every kit cell, or of some, in `.op` runs; one line a cell: pass, refused or failed |
 | `ucal report sweep` | the report of the last whole sweep, for `reports/kit_sweep.md` |
 | `ucal pending` | print `signoff/pending`; fail if an accuracy gate stands on it |
