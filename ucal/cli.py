@@ -129,18 +129,24 @@ def _derive(args):
     return 0
 
 
-def _fit(args):
-    from .aging.run import fit, run_path
-    from .char.run import Progress
+def _scaled_view(args):
+    """(release, stress, the scaled View) of a command on the scaled view at a corner of the release."""
     from .char.views import View
-    from .files import write_text
-    from .report import commit
 
     release = config.load(args.release)
     if args.corner not in release.corners:
         raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
     stress = _stress(release, args.stress)
-    view = View("scaled", args.corner, stress)
+    return release, stress, View("scaled", args.corner, stress)
+
+
+def _fit(args):
+    from .aging.run import fit, run_path
+    from .char.run import Progress
+    from .files import write_text
+    from .report import commit
+
+    release, stress, view = _scaled_view(args)
     started, progress = time.monotonic(), Progress("fit")
     outcomes = fit(release, args.corner, stress, args.build, workers=args.workers, cells=args.cells or None, progress=progress)
     seconds = time.monotonic() - started
@@ -163,14 +169,9 @@ def _fit(args):
 
 def _scaled(args):
     from .aging.scaled import rows, scale_view
-    from .char.views import View
     from .pending import read
 
-    release = config.load(args.release)
-    if args.corner not in release.corners:
-        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
-    stress = _stress(release, args.stress)
-    view = View("scaled", args.corner, stress)
+    release, stress, view = _scaled_view(args)
     written = scale_view(release, args.corner, stress, args.build, cells=args.cells or None)
     lines = rows(written, view.signoff_corner, read(args.pending), args.pending)
     for line, _ in lines:
@@ -378,16 +379,12 @@ def _unscaled(build, view, cells):
 
 def _derate(args):
     from .aging.derate import FLOOR_PS, derate
-    from .char.views import View
     from .files import hold
 
-    release = config.load(args.release)
-    if args.corner not in release.corners:
-        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
-    stress = _stress(release, args.stress)
+    release, stress, view = _scaled_view(args)
     cells = [release.cell(name).name for name in args.cells] or [cell.name for cell in release.cells]
     with hold(args.build):
-        unscaled = _unscaled(args.build, View("scaled", args.corner, stress), cells)
+        unscaled = _unscaled(args.build, view, cells)
         result = derate(args.build, args.corner, stress.name, [cell for cell in cells if cell not in unscaled], unscaled)
     for found in result.derates:
         print(f"{found.cell} {found.edge}: late {found.late_factor} ({found.late}), early {found.early_factor} ({found.early}), "

@@ -230,5 +230,5 @@ def _cells(library: Group, place: _Place, side: str) -> dict:
 def scale_file(path, ratio_path, out, name: str) -> Group:
     library, ratios = parse_file(path), parse_file(ratio_path)
     scaled = scale(library, ratios, name, sources=(str(path), str(ratio_path)))
-    write_file(scaled, out)
+    write_file(scaled, out, f"Written by ucal lib scale from {path} times {ratio_path}. Do not edit.")
     return scaled
