@@ -440,12 +440,12 @@ the file's grid, its scaled values must be the file's entries, and every point m
 and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
 list beside the aged ones.
 
-In the fit run of the release every cell passed. The largest error against its limit was 0.836, NAND2xp5 B falling
-with A high at the midpoint of 240 ps and 1.08 fF, where the aged run gives 41.87 ps and the scaled table 40.12 ps
-(``reports/scaled_tt.md`` names the run). Every cell's worst point is a midpoint at 240 ps, and the table's lookup
+In the fit run of the CI build of commit 58f0c37 (``reports/scaled_tt.md``) every cell passed. The largest error
+against its limit was 0.836, NAND2xp5 B falling with A high at the midpoint of 240 ps and 1.08 fF, where the aged run
+gives 41.87 ps and the scaled table 40.12 ps. Every cell's worst point is a midpoint at 240 ps, and the table's lookup
 misses more than the fit there, because the delay bends between 160 and 320 ps. Making a ratio table costs the
-training runs, 35.8% of the direct view's runs. Proving it costs 2.08 times the direct view, since the midpoints are run
-on both netlists.
+training runs, 35.8% of the direct view's runs in that run. Proving it costs 2.08 times the direct view, since the
+midpoints are run on both netlists.
 
 ``ucal derate`` writes ``build/sdc/derate_tt_eol.sdc`` from the same ratios. OpenSTA picks ``-rise`` and ``-fall`` by
 the edge of the related pin, so a class is one cell and one input edge. A positive unate arc puts its ``cell_rise``
