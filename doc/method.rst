@@ -452,7 +452,8 @@ the edge of the related pin, so a class is one cell and one input edge. A positi
 in the rising class, a negative unate arc its ``cell_fall``, and a non-unate arc both. For each class the late derate is
 the largest ratio of its arcs and grid points, and the early derate the smallest, both taken as measured and never
 clamped to 1, and rounded outward to four decimals. Only points where the fresh and the aged delay both exceed 2 ps
-count, and those left out are listed in the SDC and the report (ten points of MAJIxp5, whose B arc falls through zero).
+count, and those left out are listed in the SDC and the report (ten points of MAJIxp5, whose falling delays cross
+zero at large slews).
 Derates are written for cells of the scaled view only. An early derate can be far below 1 where a falling output gets
 faster at a large slew (0.288 for XNOR2xp5's rising inputs), and no transition is derated, since
 ``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in OpenSTA, so the

@@ -156,7 +156,7 @@ def test_the_runs_of_two_cells_with_the_same_arc_are_kept_apart():
     assert values["BUFx8_ASAP7_75t_SL"]["unseen", key, 20.0, 1.0] == {"cell_rise": 2e-12}
 
 
-# one table fitted from a case file, checked at one midpoint by hand
+# one table fitted from a case file, checked at one midpoint against a hand calculation
 
 def test_one_midpoint_against_a_hand_calculation():
     """The case's cell_rise is 3 x 4 (slews 10, 20, 40 ps; loads 1, 2, 4, 8 fF). Training: slews 10 and 40, loads 1,

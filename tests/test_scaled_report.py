@@ -1,4 +1,4 @@
-"""The scaled report on a hand-made build of two cells, one of which misses the unseen-point gate."""
+"""The scaled report on a small build made for these tests, of two cells, one of which misses the unseen-point gate."""
 
 import json
 import os
