@@ -8,7 +8,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from ..ageing import _arcs, _cell, _table, _units, state
+from ..ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
 from ..char.header import read as read_header
 from ..char.library import TABLE_KINDS, group, simple
 from ..char.run import delays, leakage_record, leakages, prepare, truth_tables
@@ -62,6 +62,7 @@ class Fresh:
     time_ps: float
     load_ff: float
     watts: float  # one leakage_power unit
+    templates: dict
 
     def table(self, key, kind) -> tuple[str, Table]:
         """The template name and table of one kind of an arc, over slew and load in that order."""
@@ -72,10 +73,6 @@ class Fresh:
         if variables != ("input_net_transition", "total_output_net_capacitance"):
             raise UcalError(f"{self.path}: {arc_text(key)} {kind} is indexed by {', '.join(variables)}, not slew then load")
         return found[0].name, table
-
-    @property
-    def templates(self):
-        return templates(self.library)
 
     def leakage(self) -> dict:
         """{state: (when, watts)} of every leakage_power group."""
@@ -97,15 +94,9 @@ def read_fresh(path, cell) -> Fresh:
         body = _cell(library, cell)
         time_ps, load_ff = _units(library)
         watts = read_header(library, str(path)).leakage_power
-        return Fresh(Path(path), library, body, _arcs(body), time_ps, load_ff, watts)
+        return Fresh(Path(path), library, body, _arcs(body), time_ps, load_ff, watts, templates(library))
     except UcalError as error:
         raise UcalError(f"{path}: {error}") from None
-
-
-def arc_text(key) -> str:
-    output, related, levels = key
-    when = " & ".join(pin if level else f"!{pin}" for pin, level in levels)
-    return f"{related} to {output}" + f" when {when}" * bool(when)
 
 
 def arc_key(arc) -> tuple:
@@ -181,7 +172,7 @@ def fit_table(fresh: Fresh, key, kind, table: Table, arc_plan: Plan, values):
     where = f"{fresh.path}: {arc_text(key)} {kind}"
 
     def aged(purpose, slew_ps, load_ff):
-        return _ps(values[purpose, key, slew_ps, load_ff][kind])
+        return _ps(values[point_key(purpose, key, slew_ps, load_ff)][kind])
 
     # fit
     difference = [[aged("training", slews_ps[row], loads_ff[column]) - fresh_ps[row, column] for column in columns] for row in rows]
@@ -199,7 +190,7 @@ def fit_table(fresh: Fresh, key, kind, table: Table, arc_plan: Plan, values):
                                     library.values[row, column]))
     for slew in fitting.midpoints(slews_ps):
         for load in fitting.midpoints(loads_ff):
-            base = _ps(values["midpoint_fresh", key, slew, load][kind])
+            base = _ps(values[point_key("midpoint_fresh", key, slew, load)][kind])
             points.append(fitting.Point(arc_text(key), kind, "midpoint", slew, load, base, aged("midpoint_aged", slew, load),
                                         base + fit.at(slew, load), library.at(slew, load)))
     return ratios, points
@@ -319,8 +310,14 @@ def by_cell(points, purposes, found) -> dict:
     values = {}
     for (cell, _, slew, load), (purpose, key), result in zip(points, purposes, found):
         if result is not None:
-            values.setdefault(cell.setup.cell, {})[purpose, key, round(_ps(slew), 9), round(_ff(load), 9)] = result
+            values.setdefault(cell.setup.cell, {})[point_key(purpose, key, _ps(slew), _ff(load))] = result
     return values
+
+
+def point_key(purpose, key, slew_ps, load_ff) -> tuple:
+    """The key of a run's figures: its purpose, arc and point, rounded so that a point computed twice, in seconds or
+    in picoseconds, finds the same entry."""
+    return purpose, key, round(slew_ps, 9), round(load_ff, 9)
 
 
 def _plans(fresh: Fresh, aged_cell) -> dict:
@@ -334,17 +331,8 @@ def _plans(fresh: Fresh, aged_cell) -> dict:
     return {key: plan(fresh, key, mine[key]) for key in fresh.arcs}
 
 
-class _Values(dict):
-    """Run figures keyed by purpose, arc and the point in picoseconds and femtofarads, rounded so that a point
-    computed twice finds the same entry."""
-
-    def __getitem__(self, key):
-        purpose, arc, slew, load = key
-        return super().__getitem__((purpose, arc, round(slew, 9), round(load, 9)))
-
-
 def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
-    body, output, points = fit_cell(fresh, plans, _Values(values))
+    body, output, points = fit_cell(fresh, plans, values)
     aged_leakage = {tuple(sorted(found.vector.items())): found.total for found in aged_cell.leakage}
     library = ratio_library(fresh, f"ucal_ratio_{view.label}_{entry.name}", body, output, aged_leakage)
     write_file(library, ratio_path(build, view, entry.name),
@@ -353,23 +341,24 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
 
     worst = fitting.worst(points)
     arcs = len(plans)
-    grid = len(fresh.table(next(iter(plans)), TABLE_KINDS[0])[1].values.flat)
+    _, grid = fresh.table(next(iter(plans)), TABLE_KINDS[0])
     outcome.runs = {
         "training": sum(len(arc_plan.training) for arc_plan in plans.values()), "leakage": 1, "truth": 2,
         "unseen": sum(len(arc_plan.unseen) for arc_plan in plans.values()),
         "midpoint_aged": sum(len(arc_plan.midpoints) for arc_plan in plans.values()),
         "midpoint_fresh": sum(len(arc_plan.midpoints) for arc_plan in plans.values()),
         # a direct view: every grid point and one capacitance run an arc, the leakage run, truth table and storage check
-        "direct": arcs * grid + arcs + 1 + 2,
+        "direct": arcs * grid.values.size + arcs + 1 + 2,
     }
     outcome.passed, outcome.worst = all(point.passed for point in points), worst
+    keys = {arc_text(key): key for key in plans}
     record = {
         "cell": entry.name, "corner": view.signoff_corner, "stress": view.stress.name, "unit": "ps",
         "fresh_sha256": digest(fresh.path), "stress_sha256": digest(view.stress.path),
         "gate": {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS},
-        "slews_ps": [_number(slew * fresh.time_ps) for slew in fresh.table(next(iter(plans)), TABLE_KINDS[0])[1].index_1],
-        "loads_ff": [_number(load * fresh.load_ff) for load in fresh.table(next(iter(plans)), TABLE_KINDS[0])[1].index_2],
-        "points": [_point(point, plans) for point in points],
+        "slews_ps": [_number(slew * fresh.time_ps) for slew in grid.index_1],
+        "loads_ff": [_number(load * fresh.load_ff) for load in grid.index_2],
+        "points": [_point(point, keys) for point in points],
         "passed": outcome.passed, "runs": outcome.runs,
     }
     slews, loads = record["slews_ps"], record["loads_ff"]
@@ -396,10 +385,9 @@ def _number(value):
     return float(f"{value:.6g}")
 
 
-def _point(point, plans):
-    key = next(key for key in plans if arc_text(key) == point.arc)
-    output, related, levels = key
-    return {"arc": point.arc, "pin": output, "related_pin": related, "when": " & ".join(pin if level else f"!{pin}" for pin, level in levels),
+def _point(point, keys):
+    output, related, levels = keys[point.arc]
+    return {"arc": point.arc, "pin": output, "related_pin": related, "when": state_text(levels),
             "table": point.table, "at": point.at, "slew_ps": _number(point.slew_ps), "load_ff": _number(point.load_ff),
             "fresh_ps": _number(point.fresh_ps), "aged_ps": _number(point.aged_ps), "scaled_ps": _number(point.scaled_ps),
             "library_ps": _number(point.library_ps), "error_ps": _number(point.error_ps), "limit_ps": _number(point.limit_ps)}
