@@ -15,6 +15,7 @@ from ucal.aging.fit import Point
 from ucal.char import run
 from ucal.cli import main
 from ucal.aging.run import digest
+from ucal.aging.scaled import Unseen
 from ucal.errors import UcalError
 from ucal.spice.stress import load
 
@@ -79,7 +80,7 @@ def test_the_worst_point_is_picked_in_either_order(order):
     points = [point(1.9), point(3.0, aged=100.0, table="cell_fall")]
     chosen = [points[index] for index in order]
     assert fitting.worst(chosen) is points[0]
-    assert scaled_report.Fit(CELLS[0], Path("record.json"), tuple(chosen), {}, "0" * 64, "1" * 64).worst is points[0]
+    assert Unseen(Path("record.json"), CELLS[0], "tt_scaled_eol", "eol", [], [], chosen, {}, "0" * 64, "1" * 64).worst is points[0]
 
 
 @pytest.mark.parametrize("scaled, passed", [(105.0, True), (105.01, False)])

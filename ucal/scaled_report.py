@@ -16,7 +16,7 @@ from matplotlib.figure import Figure
 from .aged_report import figure, run_record
 from .aging import fit as fitting
 from .aging.run import RUNS as PURPOSES
-from .aging.scaled import current, read_unseen
+from .aging.scaled import current, is_count, is_number, read_unseen
 from .char.sweep import _plain
 from .char.views import View
 from .errors import UcalError
@@ -34,14 +34,6 @@ KIT_RANGE = 20.0  # percent
 UNSEEN_RANGE = 2.0  # limits
 SIZE = (10, 7)
 DPI = 100
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def is_count(value):
-    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
 # fresh view against the kit
@@ -129,24 +121,6 @@ def kit_figures(errors):
 
 # unseen points
 
-@dataclasses.dataclass(frozen=True)
-class Fit:
-    cell: str
-    path: Path
-    points: tuple
-    runs: dict
-    fresh_sha256: str
-    stress_sha256: str
-
-    @property
-    def passed(self):
-        return all(point.passed for point in self.points)
-
-    @property
-    def worst(self):
-        return fitting.worst(self.points)
-
-
 def read_fit(path, cell, corner, stress):
     """A cell's unseen-point record, read as the scaled view reads it, and of the corner and stress reported on."""
     unseen = read_unseen(path, cell)
@@ -154,7 +128,7 @@ def read_fit(path, cell, corner, stress):
     for name, value in wanted.items():
         if getattr(unseen, name) != value:
             raise UcalError(f"{path}: {name} {getattr(unseen, name)!r}, not {value}")
-    return Fit(cell, Path(path), tuple(unseen.points), unseen.runs, unseen.fresh_sha256, unseen.stress_sha256)
+    return unseen
 
 
 def fit_record(path, cells):

@@ -28,6 +28,7 @@ POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "libra
 
 @dataclasses.dataclass
 class Unseen:
+    path: Path
     cell: str
     corner: str
     stress: str
@@ -37,6 +38,14 @@ class Unseen:
     runs: dict
     fresh_sha256: str
     stress_sha256: str
+
+    @property
+    def worst(self) -> fitting.Point:
+        return fitting.worst(self.points)
+
+    @property
+    def passed(self) -> bool:
+        return self.worst.passed
 
 
 def read_unseen(path, cell) -> Unseen:
@@ -60,7 +69,7 @@ def read_unseen(path, cell) -> Unseen:
         raise UcalError(f"{path}: no unseen points")
     points = [_point(entry, path, number) for number, entry in enumerate(entries, 1)]
     runs = data.get("runs")
-    if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS) or not all(_count(runs[name]) for name in RUNS) or not runs["direct"]:
+    if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS) or not all(is_count(runs[name]) for name in RUNS) or not runs["direct"]:
         raise UcalError(f"{path}: runs must count {', '.join(RUNS)}, direct above zero")
     if data.get("gate") != {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}:
         raise UcalError(f"{path}: a gate other than {fitting.GATE_SHARE:.0%} or {fitting.GATE_FLOOR_PS:g} ps")
@@ -71,25 +80,25 @@ def read_unseen(path, cell) -> Unseen:
     hashes = [data.get(name) for name in ("fresh_sha256", "stress_sha256")]
     if not all(isinstance(value, str) and len(value) == 64 for value in hashes):
         raise UcalError(f"{path}: needs the SHA-256 of the fresh file and the stress file it was fitted from")
-    return Unseen(cell, data["corner"], data["stress"], slews, loads, points, runs, *hashes)
+    return Unseen(path, cell, data["corner"], data["stress"], slews, loads, points, runs, *hashes)
 
 
-def _number(value) -> bool:
+def is_number(value) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def _count(value) -> bool:
+def is_count(value) -> bool:
     return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
 def _numbers(values) -> bool:
-    return isinstance(values, list) and bool(values) and all(_number(value) for value in values)
+    return isinstance(values, list) and bool(values) and all(is_number(value) for value in values)
 
 
 def _point(entry, path, number) -> fitting.Point:
     if not isinstance(entry, dict):
         raise UcalError(f"{path}: point {number} is not an object")
-    bad = [name for name in POINT_FIELDS if not _number(entry.get(name))]
+    bad = [name for name in POINT_FIELDS if not is_number(entry.get(name))]
     texts = [name for name in ("arc", "table", "at") if not isinstance(entry.get(name), str)]
     if bad or texts or entry["at"] not in ("grid", "midpoint") or entry["table"] not in TABLE_KINDS:
         raise UcalError(f"{path}: point {number} lacks or garbles {', '.join(bad + texts) or 'its table or place'}")
@@ -98,7 +107,7 @@ def _point(entry, path, number) -> fitting.Point:
 
 def judged(unseen: Unseen):
     """(passed, worst point): the gate recomputed from each point's values."""
-    worst = fitting.worst(unseen.points)
+    worst = unseen.worst
     return worst.passed, worst
 
 
