@@ -126,6 +126,43 @@ def test_corrupt_entry_is_removed_and_rerun(pool, tmp_path, garbage):
     assert json.loads(path.read_text())["values"] == good.values
 
 
+@pytest.mark.parametrize("field, edit", [
+    ("values", lambda values: {**values, "delay": values["delay"] * 5.465}),
+    ("values", lambda values: {**values, "spare": 1.0}),
+    ("job", lambda job: "rc.other"),
+])
+def test_an_entry_whose_values_were_edited_is_dropped_and_rerun(pool, tmp_path, field, edit):
+    [good] = pool.run([rc_job("rc.edited")])
+    [path] = entries(tmp_path / "cache")
+    entry = json.loads(path.read_text())
+    entry[field] = edit(entry[field])
+    path.write_text(json.dumps(entry, indent=1))
+
+    [result] = pool.run([rc_job("rc.edited")])
+    assert not result.cached
+    assert result.values == good.values
+    assert json.loads(path.read_text())["values"] == good.values
+
+
+def test_a_failure_whose_reason_was_edited_is_dropped_and_rerun(pool, tmp_path):
+    job = Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])
+    [failed] = pool.run([job])
+    [path] = entries(tmp_path / "cache")
+    entry = json.loads(path.read_text())
+    entry["failed"] = "rc.missing failed: nothing at all"
+    path.write_text(json.dumps(entry, indent=1))
+
+    [again] = pool.run([job])
+    assert not again.cached and again.error == failed.error
+
+
+def test_a_cache_entry_that_is_a_folder_stops_the_pool_before_any_run(pool, tmp_path):
+    folder = tmp_path / "cache" / "ab" / f"{'ab' * 32}.json"
+    folder.mkdir(parents=True)
+    with pytest.raises(UcalError, match=f"{folder}: a cache entry that is not a file"):
+        pool.prepare()
+
+
 def test_entry_without_a_requested_measure_is_rerun(pool):
     pool.run([Job("rc.part", case("rc.sp", r=1000), ["delay"])])
     [result] = pool.run([rc_job("rc.part")])
@@ -177,41 +214,65 @@ def test_cache_load_without_entry(tmp_path):
 # failed runs
 
 def assert_failed(result, *words):
+    """A run that failed now: its error names the job and no path, and where() names its deck."""
     assert result.values is None
     assert not result.cached
-    assert str(result.deck_path) in result.error
+    assert result.job.name in result.error
+    assert str(result.deck_path.parent) not in result.error
+    assert str(result.deck_path) in result.where()
     for word in words:
         assert word in result.error
 
 
-def test_missing_measure_fails_and_is_not_cached(pool, tmp_path):
+def assert_failed_from_the_cache(pool, job, first):
+    """A rerun of a failed job reports the same error from the cache, and runs nothing."""
+    for path in (first.deck_path, first.log_path):
+        if path is not None:
+            path.unlink()
+    [again] = pool.run([job])
+    assert again.values is None and again.cached
+    assert again.error == first.error
+    assert again.where() == "from the cache"
+    assert not first.deck_path.exists()
+
+
+def test_missing_measure_fails_and_the_failure_is_cached(pool, tmp_path):
     job = Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])
     [result] = pool.run([job])
-    assert_failed(result, "measure absent missing", str(result.log_path))
+    assert_failed(result, "measure absent missing")
+    assert str(result.log_path) in result.where()
     assert result.log_path.is_file()
-    assert entries(tmp_path / "cache") == []
+    [entry] = entries(tmp_path / "cache")
+    assert json.loads(entry.read_text())["failed"] == result.error
+    assert_failed_from_the_cache(pool, job, result)
 
-    [again] = pool.run([job])
-    assert_failed(again, "absent")
+
+def test_a_cached_failure_is_not_taken_for_a_job_that_wants_other_measures(pool, tmp_path):
+    [failed] = pool.run([Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])])
+    assert failed.error is not None
+    [result] = pool.run([rc_job("rc.other")])
+    assert result.error is None and not result.cached
+    assert result.values["delay"] == pytest.approx(rc_delay(1000), rel=0.01)
 
 
 def test_failed_measure_fails(pool, tmp_path):
-    [result] = pool.run([Job("rc.never", case("never.sp"), ["delay"])])
-    assert_failed(result, "measure delay failed", str(result.log_path))
-    assert entries(tmp_path / "cache") == []
+    job = Job("rc.never", case("never.sp"), ["delay"])
+    [result] = pool.run([job])
+    assert_failed(result, "measure delay failed")
+    assert_failed_from_the_cache(pool, job, result)
 
 
 def test_bad_line_fails(pool, tmp_path):
-    [result] = pool.run([Job("divider.bad", case("bad_line.sp"), ["v(out)"])])
-    assert_failed(result, "exit code 1", "qbroken", str(result.log_path))
-    assert entries(tmp_path / "cache") == []
+    job = Job("divider.bad", case("bad_line.sp"), ["v(out)"])
+    [result] = pool.run([job])
+    assert_failed(result, "exit code 1", "qbroken")
+    assert_failed_from_the_cache(pool, job, result)
 
 
 def test_unknown_command_fails_despite_exit_code_zero(pool, tmp_path):
     [result] = pool.run([Job("divider.command", case("unknown_command.sp"), ["v(out)"])])
-    assert_failed(result, "nocommand", str(result.log_path))
+    assert_failed(result, "nocommand")
     assert "exit code" not in result.error
-    assert entries(tmp_path / "cache") == []
 
 
 def test_a_deck_whose_parts_are_judged_by_its_measures_passes_an_error_line(pool, tmp_path):
@@ -225,14 +286,20 @@ def test_a_deck_whose_parts_are_judged_still_fails_on_a_missing_measure_or_exit_
                                 Job("divider.parts.bad", case("bad_line.sp"), ["v(out)"], parts_judged=True)])
     assert_failed(missing, "measure v(in) missing")
     assert_failed(broken, "exit code 1")
-    assert entries(tmp_path / "cache") == []
 
 
-def test_missing_include_fails(pool, tmp_path):
+def test_missing_include_fails_and_is_not_cached(pool, tmp_path):
     [result] = pool.run([Job("divider.absent", case("missing_include.sp", cases=CASES), ["v(out)"])])
     assert_failed(result, "absent.inc")
     assert result.deck_path.read_text() == case("missing_include.sp", cases=CASES)
     assert result.log_path is None
+    assert entries(tmp_path / "cache") == []
+
+
+def test_a_run_killed_from_outside_is_not_cached(pool, tmp_path, monkeypatch):
+    monkeypatch.setattr(Pool, "_ngspice", lambda self, deck, log: (log.write_text("killed\n"), -9)[1])
+    [result] = pool.run([rc_job("rc.killed")])
+    assert_failed(result, "exit code -9")
     assert entries(tmp_path / "cache") == []
 
 

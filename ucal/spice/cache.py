@@ -6,6 +6,7 @@ import hashlib
 import json
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from ucal.errors import UcalError
@@ -79,6 +80,46 @@ def job_key(deck: str, folder: Path, osdi: list[bytes], spiceinit: str, version:
     return digest.hexdigest()
 
 
+@dataclass(frozen=True)
+class Entry:
+    """What a cached run gave: its measured values, or the reason it failed and the measures it was judged on."""
+
+    values: dict[str, float] | None = None
+    failure: str | None = None
+    judged: tuple[str, ...] = ()
+
+
+def _digest(body: dict) -> str:
+    text = json.dumps(body, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _entry(data: bytes, key: str) -> Entry:
+    """The entry in a file's bytes; anything garbled, or a digest that its body no longer gives, raises ValueError."""
+    body = json.loads(data.decode("utf-8"))
+    if not isinstance(body, dict):
+        raise ValueError
+    digest = body.pop("digest", None)
+    if body.get("key") != key or digest != _digest(body):
+        raise ValueError
+
+    # a failed run
+    if "failed" in body:
+        reason, judged = body["failed"], body.get("judged")
+        if not isinstance(reason, str) or not reason or not isinstance(judged, list) or not all(isinstance(name, str) for name in judged):
+            raise ValueError
+        return Entry(failure=reason, judged=tuple(judged))
+
+    # measured values
+    values = body["values"]
+    if not isinstance(values, dict):
+        raise ValueError
+    for value in values.values():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError
+    return Entry(values={name: float(value) for name, value in values.items()})
+
+
 class Cache:
     def __init__(self, folder: Path):
         self.folder = Path(folder)
@@ -86,11 +127,24 @@ class Cache:
     def path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
 
-    def load(self, key: str) -> dict[str, float] | None:
-        """Stored values, or None when there is no usable entry.
+    def check(self) -> None:
+        """Make the folder, and fail on anything in an entry's place that is not a file, before a run removes anything."""
+        make_folder(self.folder)
+        try:
+            for shard in self.folder.iterdir():
+                if not shard.is_dir():
+                    continue
+                for path in shard.iterdir():
+                    if path.suffix == ".json" and not path.is_file():
+                        raise UcalError(f"{path}: a cache entry that is not a file; remove it or give another --build")
+        except OSError as error:
+            raise UcalError(f"{error.filename or self.folder}: cannot read the cache ({error.strerror or error})") from None
 
-        An entry file that can't be parsed is removed, so the job runs again. Anything
-        else in its place (a folder, a file we may not read) is an error that names it.
+    def load(self, key: str) -> Entry | None:
+        """The stored entry, or None when there is no usable one.
+
+        An entry that can't be parsed, or whose digest its values no longer give, is removed, so the job
+        runs again. Anything else in its place (a folder, a file we may not read) is an error that names it.
         """
         path = self.path(key)
         try:
@@ -101,14 +155,7 @@ class Cache:
             raise UcalError(f"{path}: cannot read the cache entry ({error.strerror or error})") from None
 
         try:
-            entry = json.loads(data.decode("utf-8"))
-            values = entry["values"]
-            if entry["key"] != key or not isinstance(values, dict):
-                raise ValueError
-            for name, value in values.items():
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise ValueError
-            return {name: float(value) for name, value in values.items()}
+            return _entry(data, key)
         except (ValueError, KeyError, TypeError):
             self._drop(path)
             return None
@@ -120,8 +167,15 @@ class Cache:
             raise UcalError(f"{path}: cannot remove the unreadable cache entry ({error.strerror or error})") from None
 
     def store(self, key: str, job: str, values: dict[str, float]) -> Path:
-        """Write the entry under a temporary name and rename it into place."""
+        return self._write(key, {"key": key, "job": job, "values": values})
+
+    def store_failure(self, key: str, job: str, reason: str, measures: list[str]) -> Path:
+        """A run that ngspice finished but that gave no usable values, so that a rerun reports it without running it."""
+        return self._write(key, {"key": key, "job": job, "failed": reason, "judged": list(measures)})
+
+    def _write(self, key: str, body: dict) -> Path:
+        """Write the entry with its digest under a temporary name and rename it into place."""
         path = self.path(key)
-        text = json.dumps({"key": key, "job": job, "values": values}, indent=1, allow_nan=False)
+        text = json.dumps({**body, "digest": _digest(body)}, indent=1, allow_nan=False)
         make_folder(path.parent)
         return write_text(path, text + "\n", sync=True)

@@ -41,12 +41,21 @@ class Job:
 
 @dataclass
 class Result:
+    """A job's values, or its error. The error names the job and what went wrong, and no path, so that it reads the
+    same on every rerun and from the cache; where() gives the deck and log of a run that happened now."""
+
     job: Job
     values: dict[str, float] | None
     error: str | None
     cached: bool
     deck_path: Path | None
     log_path: Path | None
+
+    def where(self) -> str:
+        if self.cached:
+            return "from the cache"
+        files = [str(path) for path in (self.deck_path, self.log_path) if path is not None]
+        return f"see {' and '.join(files)}" if files else "no deck was written"
 
 
 def _environment() -> dict[str, str]:
@@ -126,6 +135,7 @@ class Pool:
         for path in self.osdi:
             if not path.is_file():
                 raise UcalError(f"OSDI file {path} does not exist")
+            _read(path)
         lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in self.osdi]
         self.spiceinit = "\n".join(lines) + "\n"
         self._guard = threading.Lock()
@@ -134,6 +144,17 @@ class Pool:
 
     def folders(self) -> list[Path]:
         return [self.root / f"w{index}" for index in range(self.workers)]
+
+    def prepare(self) -> None:
+        """Make every worker's run folder with its .spiceinit, and check the cache, so that a command can fail here
+        before it removes the files of an earlier run."""
+        for folder in self.folders():
+            make_folder(folder)
+            try:
+                write_text(folder / ".spiceinit", self.spiceinit)
+            except Unwritable:
+                raise Unwritable(f"{folder}: cannot write in the run folder") from None
+        self.cache.check()
 
     def run(self, jobs: list[Job], progress=None) -> list[Result]:
         """Results in the order of jobs. A failed job gives a Result with values None.
@@ -147,9 +168,7 @@ class Pool:
             return []
         version = ngspice_version(self.ngspice)
         osdi = [_read(path) for path in self.osdi]
-        for folder in self.folders():
-            make_folder(folder)
-            write_text(folder / ".spiceinit", self.spiceinit)
+        self.prepare()
 
         # worker k starts on job k, so a short list still spreads over the folders
         folders = self.folders()[:len(jobs)]
@@ -230,11 +249,12 @@ class Pool:
         except UcalError as error:
             write_text(deck, job.deck)
             log.unlink(missing_ok=True)
-            return Result(job, None, f"{job.name}: {error}, so ngspice was not run; see {deck}",
-                          False, deck, None)
-        values = self.cache.load(key)
-        if values is not None and all(name in values for name in job.measures):
-            return Result(job, {name: values[name] for name in job.measures}, None, True, None, None)
+            return Result(job, None, f"{job.name}: {error}, so ngspice was not run", False, deck, None)
+        entry = self.cache.load(key)
+        if entry is not None and entry.values is not None and all(name in entry.values for name in job.measures):
+            return Result(job, {name: entry.values[name] for name in job.measures}, None, True, None, None)
+        if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures):
+            return Result(job, None, entry.failure, True, None, None)
 
         # run, and rerun up to the retry count
         write_text(deck, job.deck)
@@ -252,8 +272,11 @@ class Pool:
 
         runs = f" in {1 + self.retries} runs" if self.retries else ""
         shown = "; ".join(problems[:3]) + ("; ..." if len(problems) > 3 else "")
-        return Result(job, None, f"{job.name} failed{runs}: {shown}; see {deck} and {log}",
-                      False, deck, log)
+        reason = f"{job.name} failed{runs}: {shown}"
+        # A run killed from outside, or by the pool as it stops, says nothing of the deck, so it is not kept.
+        if code >= 0:
+            self.cache.store_failure(key, job.name, reason, job.measures)
+        return Result(job, None, reason, False, deck, log)
 
 
 def _read(path: Path) -> bytes:
