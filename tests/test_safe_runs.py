@@ -7,7 +7,6 @@ import signal
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -17,7 +16,7 @@ from ucal.errors import UcalError
 from ucal.liberty import parse_file
 from ucal.liberty.parser import parse as parse_text
 from ucal.liberty.writer import write_file
-from ucal.spice.pool import Job, Pool
+from ucal.spice.pool import Job, Pool, Result
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -301,13 +300,79 @@ def test_a_cell_that_fails_before_simulation_keeps_no_old_file(small, tmp_path):
     assert f"{NOCELL}: subcircuit {NOCELL} is not in the kit netlist" in (build / "lib" / "fresh" / "misses.tt.txt").read_text()
 
 
-def test_a_missing_model_file_keeps_no_old_file(small, tmp_path):
-    corner = dataclasses.replace(small.corners["tt"], models="$PDK_ROOT/{kit}/models/ngspice/missing.pm")
-    build = tmp_path / "build"
-    stale = plant(build)
-    left_out = run.characterise(dataclasses.replace(small, corners={"tt": corner}), "fresh", "tt", build, cells=[INVERTER])
-    assert "missing.pm" in left_out[INVERTER][0]
-    assert not stale.exists()
+# a run that cannot start removes nothing
+
+def earlier_run(build):
+    """The files of an earlier whole run of the inverter's fresh view."""
+    folder = build / "lib" / "fresh"
+    folder.mkdir(parents=True, exist_ok=True)
+    planted = [folder / f"{INVERTER}.tt.lib", folder / f"{INVERTER}.tt.leakage.json", folder / "run.tt.json", folder / "misses.tt.txt"]
+    for path in planted:
+        path.write_text(STALE)
+    return planted
+
+
+def assert_kept(planted):
+    assert all(path.read_text() == STALE for path in planted)
+
+
+def refused_before_the_run(tmp_path, capsys, release_path, *options, names=()):
+    planted = earlier_run(tmp_path / "build")
+    code = char(tmp_path, release_path, ROOT / "signoff" / "pending", *options)
+    err = capsys.readouterr().err
+    assert code == 1
+    assert err.count("\n") == 1 and err.startswith("ucal: ") and "Traceback" not in err, err
+    for name in names:
+        assert str(name) in err, err
+    assert_kept(planted)
+    return err
+
+
+def test_an_unset_flow_home_removes_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME")
+    refused_before_the_run(tmp_path, capsys, small_release(tmp_path, [INVERTER]), names=["FLOW_HOME"])
+
+
+def test_a_missing_model_file_removes_nothing(tmp_path, capsys):
+    release_path = small_release(tmp_path, [INVERTER])
+    release_path.write_text(release_path.read_text().replace("7nm_TT.pm", "missing.pm"))
+    refused_before_the_run(tmp_path, capsys, release_path, names=["missing.pm"])
+
+
+def test_an_unreadable_model_file_removes_nothing(tmp_path, capsys, monkeypatch):
+    # The tests run as root, who reads any file, so the refusal to open it is planted in the reader.
+    real = open
+
+    def opening(path, *args, **kwargs):
+        if str(path).endswith("7nm_TT.pm"):
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(path))
+        return real(path, *args, **kwargs)
+
+    monkeypatch.setattr(files, "open", opening, raising=False)
+    refused_before_the_run(tmp_path, capsys, small_release(tmp_path, [INVERTER]), names=["7nm_TT.pm", os.strerror(errno.EACCES)])
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_a_worker_count_below_one_removes_nothing(tmp_path, capsys, workers):
+    refused_before_the_run(tmp_path, capsys, small_release(tmp_path, [INVERTER]), "--workers", workers, names=[workers])
+
+
+def test_a_run_folder_that_cannot_be_written_removes_nothing_and_is_named(tmp_path, capsys, break_writes):
+    break_writes(PermissionError(errno.EACCES, os.strerror(errno.EACCES)), ".spiceinit")
+    err = refused_before_the_run(tmp_path, capsys, small_release(tmp_path, [INVERTER]), names=[tmp_path / "build" / "run" / "w0"])
+    assert ".tmp" not in err
+
+
+def test_a_cache_entry_that_is_a_folder_removes_nothing(tmp_path, capsys):
+    entry = tmp_path / "build" / "cache" / "ab" / f"{'ab' * 32}.json"
+    entry.mkdir(parents=True)
+    refused_before_the_run(tmp_path, capsys, small_release(tmp_path, [INVERTER]), names=[entry])
+
+
+def test_an_empty_slew_list_removes_nothing(tmp_path, capsys):
+    release_path = small_release(tmp_path, [INVERTER])
+    release_path.write_text(release_path.read_text().replace("slews_ps = [5, 40]", "slews_ps = []"))
+    refused_before_the_run(tmp_path, capsys, release_path, names=[release_path, "slews_ps"])
 
 
 def test_a_lef_without_the_cell_keeps_no_old_file(small, tmp_path):
@@ -476,7 +541,9 @@ def test_ctrl_c_kills_the_ngspice_runs_still_going(tmp_path, monkeypatch):
 # progress
 
 def result(job, cached=False, error=None):
-    return SimpleNamespace(job=SimpleNamespace(name=job), cached=cached, error=error)
+    folder = Path("build/run/w0")
+    ran = (None, None) if cached else (folder / f"{job}.sp", folder / f"{job}.log")
+    return Result(Job(job, "", ["delay"]), None if error else {"delay": 1.0}, error, cached, *ran)
 
 
 class Clock:
@@ -490,13 +557,15 @@ class Clock:
 def test_progress_shows_a_line_at_most_once_a_second_and_a_last_line(capsys):
     progress = run.Progress("char", clock=Clock(0.0, 0.5, 0.999, 1.0, 1.999, 2.0, 2.5))
     progress(1, 4, result(f"{INVERTER}.fresh.truth", cached=True))
-    progress(2, 4, result(f"{INVERTER}.fresh.delay.A", error="failed"))
+    progress(2, 4, result(f"{INVERTER}.fresh.delay.A", error=f"{INVERTER}.fresh.delay.A failed: measure delay missing"))
     progress(3, 4, result(f"{NOCELL}.fresh.delay.A"))
     progress(4, 4, result(f"{NOCELL}.fresh.delay.B", cached=True))
     progress(1, 2, result(f"{INVERTER}.fresh.leakage.0"))
     progress(2, 2, result(f"{INVERTER}.fresh.leakage.1", cached=True))
     progress.finish()
     assert capsys.readouterr().err.splitlines() == [
+        f"char: {INVERTER}.fresh.delay.A failed: measure delay missing; see build/run/w0/{INVERTER}.fresh.delay.A.sp and "
+        f"build/run/w0/{INVERTER}.fresh.delay.A.log",
         f"char: 3 of 4 runs, 1 from the cache, 1 failed; last {NOCELL}",
         f"char: 1 of 2 runs, 0 from the cache, 0 failed; last {INVERTER}",
         "char: 6 runs in all, 3 from the cache, 1 failed",

@@ -23,7 +23,7 @@ def _stress(release, path):
 def _char(args):
     from .char.run import Progress, characterise
     from .char.views import SIMULATED, View
-    from .files import hold, remove, write_text
+    from .files import hold, write_text
     from .report import commit
 
     release = config.load(args.release)
@@ -34,8 +34,7 @@ def _char(args):
     if args.view not in SIMULATED:
         raise UcalError(f"the {args.view} view is not characterised: ucal fit and ucal scaled make it from the fresh view")
     with hold(args.build):
-        record = view.folder(args.build) / f"run.{view.label}.json"
-        remove(record)
+        record = view.run_record(args.build)
         started, progress = time.monotonic(), Progress("char")
         left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=progress,
                                 stress=stress)
@@ -281,6 +280,37 @@ def _merge(args):
     return 0
 
 
+def _merge_view(args):
+    """Merge the per-cell files of a view, taking its cells from the release. A cell without a file must stand on the
+    pending list as left out of the view; merging never takes a file of a cell that the release does not list."""
+    from .char.views import View
+    from .files import hold
+    from .liberty.merge import merge_files
+    from .pending import excuses, read
+
+    release = config.load(args.release)
+    if args.corner not in release.corners:
+        raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
+    view = View(args.view, args.corner, _stress(release, args.stress))
+    with hold(args.build):
+        files = {cell.name: view.library(args.build, cell.name) for cell in release.cells}
+        missing = [cell for cell, path in files.items() if not path.is_file()]
+        if missing:
+            rows = read(args.pending)
+            for cell in missing:
+                keys = [row.key for row in rows if excuses(row.key, cell, view.signoff_corner)]
+                if not keys:
+                    raise UcalError(f"{files[cell]}: no such file, and {cell} does not stand on {args.pending} as left out of the {view.name} view")
+                print(f"{cell} is left out and stands on {args.pending} as {', '.join(keys)}", file=sys.stderr)
+        merged = [str(path) for cell, path in files.items() if cell not in missing]
+        if not merged:
+            raise UcalError(f"{view.folder(args.build)}: no cell of the release to merge at {view.signoff_corner}")
+        output = view.merged_library(args.build)
+        merge_files(merged, output, view.merged_name)
+    print(f"merged {len(merged)} of {len(files)} cells of the {view.name} view into {output}")
+    return 0
+
+
 def _subset(args):
     from .liberty.subset import subset_file
 
@@ -451,6 +481,14 @@ def parser():
     scaled.add_argument("--pending", default="signoff/pending", help="the list on which each cell left out must stand")
     scaled.add_argument("cells", nargs="*", help="only these cells of the release")
     scaled.set_defaults(run=_scaled)
+    merged = commands.add_parser("merge", help="merge the per-cell files of a view into one library, taking the cells from the release")
+    merged.add_argument("--view", default="fresh")
+    merged.add_argument("--stress", help="the stress file of the aged and state views")
+    merged.add_argument("--release", default="cells/release.toml")
+    merged.add_argument("--corner", default="tt")
+    merged.add_argument("--build", default="build")
+    merged.add_argument("--pending", default="signoff/pending", help="the list on which each cell without a file must stand")
+    merged.set_defaults(run=_merge_view)
 
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
     fmt = lib.add_parser("fmt", help="parse and write a file again")

@@ -57,6 +57,16 @@ def remove(path) -> None:
         raise Unwritable(f"{path}: cannot remove the file of an earlier run ({error.strerror or error})") from None
 
 
+def readable(path) -> Path:
+    """The path of an input file that can be opened and read; anything else is an error that names it."""
+    try:
+        with open(path, "rb") as stream:
+            stream.read(1)
+    except OSError as error:
+        raise UcalError(f"{path}: cannot read ({error.strerror or error})") from None
+    return Path(path)
+
+
 def make_folder(path) -> Path:
     path = Path(path)
     try:

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from ..errors import Refused, UcalError
-from ..files import Unwritable, hold, make_folder, remove, write_text
+from ..files import Unwritable, hold, make_folder, readable, remove, write_text
 from ..kit import read_lef, shipped_header
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
@@ -137,6 +137,8 @@ class Progress:
         self.step_cached += result.cached
         self.failed += result.error is not None
         self.step_failed += result.error is not None
+        if result.error is not None:
+            self._print(f"{result.error}; {result.where()}")
 
         now = self.clock()
         if now - self.shown >= self.interval:
@@ -163,8 +165,8 @@ def truth_tables(cells, pool, progress=None):
         if held:
             cell.refused = f"{cell.setup.cell}: refused, it holds state ({held})"
             continue
-        cell.misses += [f"truth table: {miss}; see {truth.deck_path}" for miss in misses]
-        cell.misses += [f"storage check: {miss}; see {storage.deck_path}" for miss in unsettled]
+        cell.misses += [f"truth table: {miss} (run {truth.job.name})" for miss in misses]
+        cell.misses += [f"storage check: {miss} (run {storage.job.name})" for miss in unsettled]
         if cell.misses:
             continue
         try:
@@ -182,7 +184,7 @@ def leakages(cells, pool, progress=None):
             cell.misses.append(f"leakage: {result.error}")
             continue
         cell.leakage, misses = decks.leakage_values(cell.setup, cell.table, result.values)
-        cell.misses += [f"leakage: {miss}; see {result.deck_path}" for miss in misses]
+        cell.misses += [f"leakage: {miss} (run {result.job.name})" for miss in misses]
 
 
 def _measure(cells, pool, progress):
@@ -212,7 +214,7 @@ def delays(points, pool, progress=None):
             values = decks.delay_values(cell.setup, arc, result.values)
             if isinstance(values, str):
                 if attempt + 1 == SETTLE_ATTEMPTS:
-                    cell.misses.append(f"{arc.pin} when {arc.when} at {slew * 1e12:g} ps, {load * 1e15:g} fF: {values}; see {result.deck_path}")
+                    cell.misses.append(f"{arc.pin} when {arc.when} at {slew * 1e12:g} ps, {load * 1e15:g} fF: {values} (run {result.job.name})")
                 unsettled.append(at)
                 continue
             found[at] = values
@@ -232,7 +234,7 @@ def _capacitances(cells, results):
                 continue
             found = decks.capacitance_values(cell.setup, arc, result.values)
             if isinstance(found, str):
-                cell.misses.append(f"capacitance of {arc.pin} when {arc.when}: {found}; see {result.deck_path}")
+                cell.misses.append(f"capacitance of {arc.pin} when {arc.when}: {found} (run {result.job.name})")
                 continue
             for kind, farads in found.items():
                 cell.capacitance.setdefault(arc.pin, {}).setdefault(kind, []).append(farads)
@@ -246,17 +248,32 @@ def leakage_record(view, cell):
     return json.dumps(fields, indent=1) + "\n"
 
 
+def ready(kit, corner, cells, build, workers, root=None):
+    """The pool of a run, once every input it shares is found: the kit's files of each cell's flavour, the corner's
+    models and the OSDI file, each there and readable, the worker count, the run folders and the cache. A command
+    calls this before it removes the files of an earlier run, so that a run that cannot start loses nothing."""
+    kit.check()
+    shared = [kit.path(corner.models), *kit.osdi_files()]
+    for cell in cells:
+        shared += [kit.netlist_of(cell), kit.path(kit.lef, cell), kit.path(corner.header, cell)]
+    for path in dict.fromkeys(shared):
+        readable(path)
+    pool = Pool(Path(root or Path(build) / "run"), Path(build) / "cache", workers=workers, osdi=kit.osdi_files())
+    pool.prepare()
+    return pool
+
+
 def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None, stress=None):
     """Write one Liberty file a cell for the view and corner, with its leakage record beside it. Returns {cell: [misses]}
     of the cells left out.
 
-    The build folder is held for the whole run. The old files of every cell of the run are removed
-    before the first netlist is read, so a cell left out, or a run cut short, keeps no file of an earlier run.
+    The build folder is held for the whole run. Once every shared input is found, the old files of every cell of the
+    run and the run's record are removed before the first netlist is read, so a cell left out, or a run cut short,
+    keeps no file of an earlier run.
     """
     build = Path(build)
     if view not in SIMULATED:
         raise UcalError(f"the {view} view is not characterised: ucal fit and ucal scaled make it from the fresh view")
-    release.kit.check()
     if corner_name not in release.corners:
         raise UcalError(f"no corner {corner_name} in the release (it has {', '.join(release.corners)})")
     view = View(view, corner_name, stress)
@@ -264,6 +281,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
     entries = [release.cell(name) for name in cells] if cells else release.cells
 
     with hold(build):
+        pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers, pool_root)
         out = make_folder(out or view.folder(build))
         targets = {entry.name: out / view.library(build, entry.name).name for entry in entries}
         records = {entry.name: out / view.leakage_record(build, entry.name).name for entry in entries}
@@ -277,7 +295,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         listed = {f"{entry.name}.sp" for entry in entries}
         folder = view.netlists(build)
         dropped += [] if cells else [path for path in [*folder.glob("*.sp"), *folder.glob("operating_point/*.sp")] if path.name not in listed]
-        for path in [*targets.values(), *records.values(), misses, *dropped]:
+        for path in [*targets.values(), *records.values(), misses, out / view.run_record(build).name, *dropped]:
             remove(path)
 
         # netlists
@@ -295,7 +313,6 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
                     refused.add(entry.name)
 
         # simulations
-        pool = Pool(Path(pool_root or build / "run"), build / "cache", workers=workers, osdi=release.kit.osdi_files())
         truth_tables(prepared, pool, progress)
         good = [cell for cell in prepared if not cell.misses and not cell.refused]
         _measure(good, pool, progress)

@@ -13,7 +13,6 @@ from ..files import hold, make_folder, remove, write_text
 from ..pending import excuses, read as read_pending
 from ..report import commit
 from ..spice import netlist as netlists
-from ..spice.pool import Pool
 from . import run
 
 OUTCOMES = ("passed", "refused", "failed")
@@ -120,6 +119,7 @@ def sweep(release, corner_name, build, workers=2, names=None, pending="signoff/p
 
 def _swept(kit, corner, build, cells, rows, workers, partial, progress, started):
     # a sweep that stops leaves no record of the one before it
+    pool = run.ready(kit, corner, [name for _, name in cells], build, workers, build / "sweep" / "run")
     remove(build / RECORD)
 
     # refusal by pins
@@ -135,7 +135,6 @@ def _swept(kit, corner, build, cells, rows, workers, partial, progress, started)
             judged[name] = ("failed", _reason(name, error))
 
     # truth tables, then leakage of the cells that stand
-    pool = Pool(build / "sweep" / "run", build / "cache", workers=workers, osdi=kit.osdi_files())
     run.truth_tables(prepared, pool, progress)
     run.leakages([cell for cell in prepared if not cell.refused and not cell.misses], pool, progress)
     judged |= {cell.entry.name: _judged(cell) for cell in prepared}

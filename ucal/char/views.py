@@ -46,6 +46,9 @@ class View:
     def merged_name(self):
         return f"ucal_{self.name}_{self.label}"
 
+    def merged_library(self, build):
+        return Path(build) / "lib" / f"{self.merged_name}.lib"
+
     def library_name(self, cell):
         return f"{self.merged_name}_{cell}"
 
@@ -57,6 +60,10 @@ class View:
 
     def leakage_record(self, build, cell):
         return self.folder(build) / f"{cell}.{self.label}.leakage.json"
+
+    def run_record(self, build):
+        """The record of the view's last run: its counts, its cells and those it left out."""
+        return self.folder(build) / f"run.{self.label}.json"
 
     def netlists(self, build):
         return Path(build) / "netlists" / self.signoff_corner
