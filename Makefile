@@ -33,7 +33,7 @@ fresh: install
 	$(MAKE) merge
 
 merge: install
-	$(UCAL) lib merge --name ucal_$(VIEW)_$(CORNER) -o build/lib/ucal_$(VIEW)_$(CORNER).lib build/lib/$(VIEW)/*.$(CORNER).lib
+	$(UCAL) merge --view $(VIEW) --corner $(CORNER)
 
 # The aged and state views under the committed stress file, which must be what its derivation writes now. Their
 # files are checked against fresh, and the ageing misses must stand on signoff/pending exactly as the check prints them.
@@ -61,8 +61,8 @@ derate: scaled
 
 # No install step, so that a fault's copy of the project and its build merges again with the copy's own code.
 merge-stressed:
-	$(UCAL) lib merge --name ucal_aged_$(LABEL) -o build/lib/ucal_aged_$(LABEL).lib build/lib/aged/*.$(LABEL).lib
-	$(UCAL) lib merge --name ucal_state_$(LABEL) -o build/lib/ucal_state_$(LABEL).lib build/lib/state/*.$(LABEL).lib
+	$(UCAL) merge --view aged --stress $(STRESS_FILE) --corner $(CORNER)
+	$(UCAL) merge --view state --stress $(STRESS_FILE) --corner $(CORNER)
 
 # Every corner of signoff/aged.toml must have every cell's netlist before signoff runs.
 netlists: install
@@ -75,8 +75,8 @@ pytest: install
 	$(VENV)/bin/python -m pytest -q
 
 signoff: release
-	signoff run signoff/fresh.toml
-	signoff run signoff/aged.toml
+	signoff run -j $(WORKERS) signoff/fresh.toml
+	signoff run -j $(WORKERS) signoff/aged.toml
 
 # The kit's TT libraries of the three flavours must read back unchanged after writing.
 kit-round-trip: install
