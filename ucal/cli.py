@@ -304,10 +304,12 @@ def _edit(args):
 
 def _report(args):
     from .char.sweep import RECORD, report
-    from .char.views import STRESSED
+    from .char.views import STRESSED, VIEWS
     from .files import write_text
     from .report import summary
 
+    if args.view not in (*VIEWS, "sweep"):
+        raise UcalError(f"no view {args.view}; ucal report takes {', '.join(VIEWS)} or sweep")
     if args.view != "sweep" and not args.corner:
         raise UcalError(f"ucal report {args.view} needs a corner")
     if args.view == "scaled":

@@ -8,6 +8,21 @@ from pathlib import Path
 from .errors import UcalError
 from .kit import Kit, fill
 
+# Points on each axis of a cell's grid. The ratio fit trains both ends of an axis, so it needs two. A per-cell file
+# must stay under check.SIZE_LIMIT, and the largest cell was sized on the largest grid that refinement may reach
+# (8 x 9), so an axis takes nine at most.
+MIN_POINTS = 2
+MAX_POINTS = 9
+
+# keys and kinds of each table
+TOP = {"kit": dict, "corner": dict, "grid": dict, "cell": list}
+KIT = {"name": str, "netlist": str, "osdi": str, "lef": str, "flavours": dict}
+CORNER = {"models": str, "header": str}
+GRID = {"slews_ps": list, "loads": int, "max_capacitance_step": int}
+CELL = {"name": str, "first_load_ff": (int, float), "support": bool, "extra_slews_ps": list, "extra_loads_ff": list}
+CELL_DEFAULTS = {"support": False, "extra_slews_ps": [], "extra_loads_ff": []}
+KINDS = {str: "string", int: "integer", (int, float): "number", bool: "boolean (true or false)", list: "list", dict: "table"}
+
 
 @dataclasses.dataclass
 class Corner:
@@ -54,10 +69,27 @@ class Release:
 def _need(table, key, kind, where):
     if key not in table:
         raise UcalError(f"{where}: {key} is missing")
-    if not isinstance(table[key], kind) or isinstance(table[key], bool):
-        names = " or ".join(each.__name__ for each in (kind if isinstance(kind, tuple) else (kind,)))
-        raise UcalError(f"{where}: {key} = {table[key]!r} is not a {names}")
-    return table[key]
+    value = table[key]
+
+    # a bool is an int to Python, and a quoted "no" would read as true
+    if isinstance(value, bool) != (kind is bool) or not isinstance(value, kind):
+        raise UcalError(f"{where}: {key} = {value!r} is not a {KINDS[kind]}")
+    return value
+
+
+def _fields(table, kinds, where, defaults=None):
+    """{key: value} of a table, each value of its kind. A key that the table does not take is an error, so that a
+    misspelt key is never dropped."""
+    defaults = defaults or {}
+    if unknown := [key for key in table if key not in kinds]:
+        raise UcalError(f"{where}: unknown key {unknown[0]}; the keys are {', '.join(kinds)}")
+    return {key: defaults[key] if key in defaults and key not in table else _need(table, key, kind, where) for key, kind in kinds.items()}
+
+
+def _axis(where, key, count):
+    if not MIN_POINTS <= count <= MAX_POINTS:
+        points = f"{count} point" + "s" * (count != 1)
+        raise UcalError(f"{where}: {key} makes an axis of {points}; an axis takes {MIN_POINTS} to {MAX_POINTS}")
 
 
 def _positive(value):
@@ -95,40 +127,51 @@ def read_toml(path):
 
 def load(path):
     path = Path(path)
-    data = read_toml(path)
     where = str(path)
-    kit_table = _need(data, "kit", dict, where)
-    kit = Kit(*(_need(kit_table, key, kind, f"{where} [kit]") for key, kind in
-                (("name", str), ("netlist", str), ("osdi", str), ("lef", str), ("flavours", dict))))
+    top = _fields(read_toml(path), TOP, where)
+
+    # kit and corners
+    kit = Kit(**_fields(top["kit"], KIT, f"{where} [kit]"))
+    for flavour in kit.flavours:
+        _need(kit.flavours, flavour, str, f"{where} [kit] flavours")
     corners = {}
-    for name, entry in _need(data, "corner", dict, where).items():
-        corners[name] = Corner(name, _need(entry, "models", str, f"{where} [corner.{name}]"), _need(entry, "header", str, f"{where} [corner.{name}]"))
-    grid = _need(data, "grid", dict, where)
-    slews = _need(grid, "slews_ps", list, f"{where} [grid]")
-    loads = _need(grid, "loads", int, f"{where} [grid]")
-    step = _need(grid, "max_capacitance_step", int, f"{where} [grid]")
+    for name in top["corner"]:
+        entry = _need(top["corner"], name, dict, f"{where} [corner]")
+        corners[name] = Corner(name, **_fields(entry, CORNER, f"{where} [corner.{name}]"))
+
+    # grid
+    grid = _fields(top["grid"], GRID, f"{where} [grid]")
+    slews, loads, step = grid["slews_ps"], grid["loads"], grid["max_capacitance_step"]
     if not all(_positive(slew) for slew in slews) or sorted(set(slews)) != slews:
         raise UcalError(f"{where} [grid]: slews_ps must rise strictly and be positive")
+    for key, count in (("slews_ps", len(slews)), ("loads", loads)):
+        _axis(f"{where} [grid]", key, count)
     if not 1 <= step < loads:
         raise UcalError(f"{where} [grid]: max_capacitance_step must lie below the last of {loads} loads")
-    cells = []
-    for at, entry in enumerate(_need(data, "cell", list, where)):
-        place = f"{where} cell {at + 1}"
-        name = _need(entry, "name", str, place)
-        first = _need(entry, "first_load_ff", (int, float), f"{place} ({name})")
-        if not _positive(first):
-            raise UcalError(f"{place} ({name}): first_load_ff = {first!r} is not a finite positive number")
-        extras = []
+    release = Release(kit, corners, [float(slew) for slew in slews], loads, step, [])
+
+    # cells, each with its own axes
+    for at, entry in enumerate(top["cell"], 1):
+        place = f"{where} [[cell]] {at}"
+        if not isinstance(entry, dict):
+            raise UcalError(f"{place}: {entry!r} is not a table")
+        place += f" ({_need(entry, 'name', str, place)})"
+        fields = _fields(entry, CELL, place, CELL_DEFAULTS)
+        if not _positive(fields["first_load_ff"]):
+            raise UcalError(f"{place}: first_load_ff = {fields['first_load_ff']!r} is not a finite positive number")
         for key in ("extra_slews_ps", "extra_loads_ff"):
-            values = entry.get(key, [])
-            if not isinstance(values, list) or not all(_positive(value) for value in values):
-                raise UcalError(f"{place} ({name}): {key} is a list of positive numbers")
-            extras.append(tuple(float(value) for value in values))
-        cells.append(CellEntry(name, float(first), bool(entry.get("support", False)), *extras))
-        kit.flavour(name)
+            if not all(_positive(value) for value in fields[key]):
+                raise UcalError(f"{place}: {key} is a list of positive numbers")
+            fields[key] = tuple(float(value) for value in fields[key])
+        cell = CellEntry(**fields | {"first_load_ff": float(fields["first_load_ff"])})
+        kit.flavour(cell.name)
+        _axis(place, "extra_slews_ps", len(release.slews_of(cell)))
+        _axis(place, "extra_loads_ff", len(release.loads_ff(cell)))
+        release.cells.append(cell)
+
+    cells = release.cells
     if len({cell.name for cell in cells}) != len(cells):
         raise UcalError(f"{where}: a cell is listed twice")
-    release = Release(kit, corners, [float(slew) for slew in slews], loads, step, cells)
     _patterns(release, where)
     for cell in cells:
         if len(release.slews_of(cell)) == len(release.loads_ff(cell)):

@@ -7,17 +7,28 @@ import re
 import time
 from pathlib import Path
 
+from ..aging.scaled import is_count, is_number
 from ..config import CellEntry
 from ..errors import Refused, UcalError
 from ..files import hold, make_folder, remove, write_text
 from ..pending import excuses, read as read_pending
-from ..report import commit
+from ..report import commit, garbled, is_text, read_json
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
 from . import run
 
 OUTCOMES = ("passed", "refused", "failed")
 RECORD = Path("sweep") / "record.json"
+
+
+def _is_bool(value):
+    return isinstance(value, bool)
+
+
+# fields of the record and of each cell in it, and the check of each value
+RECORD_FIELDS = {"corner": is_text, "commit": is_text, "date": is_text, "partial": _is_bool, "workers": is_count, "runs": is_count,
+                 "cached": is_count, "seconds": is_number}
+CELL_FIELDS = {"cell": is_text, "flavour": is_text, "reason": is_text, "pending": _is_bool}
 
 
 @dataclasses.dataclass
@@ -163,25 +174,28 @@ def record(result, build):
 # report
 
 def _read(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror} (written by ucal sweep)") from None
-    except json.JSONDecodeError as error:
-        raise UcalError(f"{path}: not JSON (written by ucal sweep): {error}") from None
+    data = read_json(path, "written by ucal sweep")
     try:
         outcomes = [Outcome(**cell) for cell in data["cells"]]
-        figures = {key: data[key] for key in ("corner", "commit", "date", "partial", "workers", "runs", "cached", "seconds")}
+        figures = {key: data[key] for key in RECORD_FIELDS}
     except (KeyError, TypeError) as error:
         raise UcalError(f"{path}: not a record of ucal sweep ({error})") from None
     if wrong := [outcome.cell for outcome in outcomes if outcome.outcome not in OUTCOMES]:
         raise UcalError(f"{path}: {wrong[0]} has an outcome that is not one of {', '.join(OUTCOMES)}")
     if not outcomes:
         raise UcalError(f"{path}: the record holds no cell")
-    if figures["partial"]:
-        raise UcalError(f"{path}: the last sweep ran named cells only; run ucal sweep on the whole kit before the report")
     if not figures["commit"]:
         raise UcalError(f"{path}: the record names no commit, so the report could not name its run")
+
+    # kinds of the values
+    if name := garbled(figures, RECORD_FIELDS):
+        raise UcalError(f"{path}: {name} is garbled")
+    for number, outcome in enumerate(outcomes, 1):
+        if name := garbled(dataclasses.asdict(outcome), CELL_FIELDS):
+            raise UcalError(f"{path}: cell {number} has a garbled {name}")
+
+    if figures["partial"]:
+        raise UcalError(f"{path}: the last sweep ran named cells only; run ucal sweep on the whole kit before the report")
     return outcomes, figures
 
 

@@ -44,6 +44,8 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `doc/` | the method and the design review's table |
 | `reports/` | short reports, each naming the run that made it, and Liberty samples in `reports/samples/` that `make samples` copies from the build and `signoff` holds equal to it |
 
+Every command that reads `cells/release.toml` refuses a key it does not know and a value of the wrong kind, such as `support = "no"`, and names the file, the table and the key. Each axis of a cell's grid, with the points that refinement adds, takes 2 to 9 points. It needs two because the ratio fit trains both ends of each axis, and takes no more than nine because the largest cell was held under the 50 KB limit of a per-cell file on a grid of 8 by 9.
+
 ## Commands
 
 | Command | Does |
