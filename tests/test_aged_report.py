@@ -1,6 +1,7 @@
 """The aged report's figures on a hand-made build, and the hand-written deck against the product's delay deck."""
 
 import dataclasses
+import json
 import os
 import re
 import shutil
@@ -263,4 +264,14 @@ def test_a_record_of_part_of_the_release_fails(report_build, simulated):
     record = report_build / "lib" / "aged" / "run.tt_eol.json"
     record.write_text(record.read_text().replace(f'"{CELL}"', '"INVx1_ASAP7_75t_R"'))
     with pytest.raises(UcalError, match=f"the last characterisation ran 1 cells and not {CELL}: run the whole view"):
+        make_report(report_build, simulated)
+
+
+@pytest.mark.parametrize("field, value", [("cells", 5), ("seconds", "soon"), ("left_out", [1]), ("commit", ""), ("runs", -1)])
+def test_a_record_with_a_field_of_another_kind_fails(report_build, simulated, field, value):
+    record = report_build / "lib" / "aged" / "run.tt_eol.json"
+    data = json.loads(record.read_text())
+    data[field] = value
+    record.write_text(json.dumps(data))
+    with pytest.raises(UcalError, match=re.escape(f"{record} has no {field}, or one of another kind")):
         make_report(report_build, simulated)

@@ -18,7 +18,7 @@ from .files import hold
 from .liberty.parser import parse_file
 from .liberty.table import Table, templates
 from .pending import read as read_pending
-from .report import read_json
+from .report import RECORD_FIELDS, garbled, read_json
 from .spice.pool import Job, Pool
 
 # A ratio of two delays near zero says nothing about a path, so points at or under this are left out of the ratios.
@@ -235,18 +235,14 @@ def leakage(fresh, aged, fresh_record, aged_record):
 
 # records
 
-RECORD_FIELDS = ("commit", "seconds", "runs", "cached", "workers", "cells", "left_out")
-
-
 def run_record(build, view, cells):
     """The view's characterisation record, which must name its commit and cover every cell of the release."""
-    path = view.folder(build) / f"run.{view.label}.json"
+    path = view.run_record(build)
     record = read_json(path, "written by ucal char")
     if not isinstance(record, dict):
         raise UcalError(f"{path}: not a characterisation record")
-    for name in RECORD_FIELDS:
-        if record.get(name) in (None, ""):
-            raise UcalError(f"{path} has no {name}")
+    if (name := garbled(record, RECORD_FIELDS)) is not None or not record["commit"]:
+        raise UcalError(f"{path} has no {name or 'commit'}, or one of another kind")
     stress = view.stress.name if view.stress else None
     if record.get("stress") != stress:
         raise UcalError(f"{path} is a run under stress {record.get('stress')}, not {stress}")
