@@ -49,7 +49,7 @@ stressed: fresh
 scaled: stressed
 	$(UCAL) fit --stress $(STRESS_FILE) --corner $(CORNER) --workers $(WORKERS)
 	$(MAKE) scaled-libs
-	$(UCAL) check --corner $(CORNER) --unseen build/ratios --fresh build/lib/fresh --pending signoff/pending build/lib/scaled/*.$(LABEL).lib
+	$(UCAL) check --corner $(CORNER) --unseen build/ratios --stress $(STRESS_FILE) --fresh build/lib/fresh --pending signoff/pending build/lib/scaled/*.$(LABEL).lib
 	$(MAKE) netlists
 
 # No install step, so that a fault's copy of the project and its build scales again with the copy's own code.

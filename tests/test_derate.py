@@ -8,22 +8,47 @@ import pytest
 
 from ucal import cli
 from ucal.aging import derate
+from ucal.aging.run import digest, record_text
 from ucal.liberty.parser import parse_file
 from ucal.liberty.writer import write
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "derate"
 CELL = "MIXED2xp5_ASAP7_75t_R"
+OTHER = "MIXED3xp5_ASAP7_75t_R"
 FRESH = Path("lib") / "fresh" / f"{CELL}.tt.lib"
 RATIO = Path("ratios") / f"{CELL}.tt_eol.ratio.lib"
 SDC = Path("sdc") / "derate_tt_eol.sdc"
 RECORD = Path("sdc") / "derate_tt_eol.json"
 
 
+def files(folder, cell=CELL):
+    """The files that the cell's unseen-point record is tied to, by tie."""
+    return {"fresh": folder / "lib" / "fresh" / f"{cell}.tt.lib", "stress": folder.parent / "eol.toml",
+            "ratio": folder / "ratios" / f"{cell}.tt_eol.ratio.lib", "leakage": folder / "ratios" / f"{cell}.tt_eol.leakage.json"}
+
+
+def unseen(folder, cell=CELL):
+    return folder / "ratios" / f"{cell}.tt_eol.unseen.json"
+
+
+def refit(folder, cell=CELL, error=0.5):
+    """Write the cell's unseen-point record again, as ucal fit would from the files as they are now, with its one point
+    error ps off the aged run; past 2 ps the cell misses the gate."""
+    path = unseen(folder, cell)
+    data = json.loads(path.read_text()) | {"cell": cell, "passed": error <= 2.0}
+    data["points"][0] |= {"scaled_ps": data["points"][0]["aged_ps"] + error, "library_ps": data["points"][0]["aged_ps"] + error}
+    data |= {f"{tie}_sha256": digest(file) for tie, file in files(folder, cell).items()}
+    path.write_text(record_text(data))
+
+
 def build(tmp_path, fresh=(), ratio=()):
-    """A copy of the case's build folder, with each (old, new) number of fresh and ratio replaced where it stands alone."""
+    """A copy of the case's build folder and stress file, with each (old, new) number of fresh and ratio replaced where
+    it stands alone, and an empty pending list."""
     folder = tmp_path / "build"
     shutil.copytree(CASE / "build", folder)
+    shutil.copy(CASE / "eol.toml", tmp_path / "eol.toml")
+    (tmp_path / "pending").write_text("# no rows\n")
     for file, edits in ((FRESH, fresh), (RATIO, ratio)):
         path = folder / file
         text = path.read_text()
@@ -35,17 +60,20 @@ def build(tmp_path, fresh=(), ratio=()):
     return folder
 
 
-def release(tmp_path):
+def release(tmp_path, names=(CELL,)):
     text = (ROOT / "cells" / "release.toml").read_text()
-    text = text[:text.index("[[cell]]")] + f'[[cell]]\nname = "{CELL}"\nfirst_load_ff = 0.36\n'
+    text = text[:text.index("[[cell]]")] + "".join(f'[[cell]]\nname = "{name}"\nfirst_load_ff = 0.36\n\n' for name in names)
     path = tmp_path / "release.toml"
     path.write_text(text)
     return path
 
 
-def run(tmp_path, folder, *cells):
-    return cli.main(["derate", "--stress", str(ROOT / "stress" / "eol.toml"), "--corner", "tt", "--build", str(folder),
-                     "--release", str(release(tmp_path)), *cells])
+def run(tmp_path, folder, *cells, fitted=True, names=(CELL,)):
+    """ucal derate on the folder; with fitted, each cell's record is first tied to its files as they are."""
+    for name in names if fitted else ():
+        refit(folder, name)
+    return cli.main(["derate", "--stress", str(folder.parent / "eol.toml"), "--corner", "tt", "--build", str(folder),
+                     "--release", str(release(tmp_path, names)), "--pending", str(folder.parent / "pending"), *cells])
 
 
 def derived(tmp_path, folder, capsys):
@@ -290,8 +318,9 @@ def test_a_ratio_table_on_another_index_is_one_line(tmp_path, capsys):
 @pytest.mark.parametrize("missing", [FRESH, RATIO])
 def test_a_missing_file_is_one_line_naming_its_path(tmp_path, capsys, missing):
     folder = build(tmp_path)
+    refit(folder)
     (folder / missing).unlink()
-    one_line(capsys, run(tmp_path, folder), folder / missing)
+    one_line(capsys, run(tmp_path, folder, fitted=False), folder / missing)
     assert not (folder / SDC).exists() and not (folder / RECORD).exists()
 
 
@@ -309,13 +338,98 @@ def test_the_command_prints_a_line_a_class_and_a_summary(tmp_path, capsys):
     assert len(lines) == 3
 
 
-def test_a_cell_left_out_of_the_scaled_view_gets_no_derate(tmp_path, capsys):
-    """Its ratios missed the unseen-point gate, so they must not reach STA either; the SDC says why."""
+# cells left out of the scaled view
+
+def with_other(tmp_path, error):
+    """The case build with a second cell, a copy of the first under another name, whose one unseen point is error ps
+    off."""
     folder = build(tmp_path)
-    scaled = folder / "lib" / "scaled" / f"{CELL}.tt_eol.lib"
-    scaled.unlink()
-    assert run(tmp_path, folder, CELL) == 0
+    for path in [*files(folder).values(), unseen(folder)]:
+        if path.name.startswith(CELL):
+            path.with_name(path.name.replace(CELL, OTHER)).write_text(path.read_text().replace(CELL, OTHER))
+    refit(folder, OTHER, error)
+    return folder
+
+
+def missed(error):
+    return f"left out of the scaled view: B to Y cell_rise at 20 ps, 0.72 fF (grid): scaled {12.5 + error:.4g} ps, aged 12.5 ps, " \
+           f"error {error:.3g} ps past the limit 2 ps"
+
+
+def test_a_cell_left_out_of_the_scaled_view_must_stand_on_the_list(tmp_path, capsys):
+    """Issue 13, case 3: its ratios missed the unseen-point gate, so they must not reach STA, and it must stand on the
+    list as the scaled view's row, exactly as ucal scaled prints it."""
+    folder = with_other(tmp_path, 2.001)
+    key = f"aged:liberty:{OTHER}/tt_scaled_eol/present"
+    code = cli.main(["derate", "--stress", str(tmp_path / "eol.toml"), "--build", str(folder), "--release", str(release(tmp_path, (CELL, OTHER))),
+                     "--pending", str(tmp_path / "pending")])
     out = capsys.readouterr().out
-    assert f"{CELL}: no derate, left out of the scaled view (no {scaled})" in out
+    assert code == 1
+    assert f"not on {tmp_path / 'pending'}: {key} {missed(2.001)}" in out.splitlines()
     text = (folder / SDC).read_text()
-    assert "set_timing_derate" not in text and f"# {CELL}: no {scaled}" in text
+    assert f"*/{OTHER}]" not in text and f"# {OTHER}: {missed(2.001)}" in text and f"*/{CELL}]" in text
+
+    (tmp_path / "pending").write_text(f"# one row\n{key} {missed(2.001)}\n")
+    assert run(tmp_path, folder, fitted=False, names=(CELL, OTHER)) == 0
+    assert f"{tmp_path / 'pending'}:2: {key} {missed(2.001)}" in capsys.readouterr().out.splitlines()
+
+
+def test_a_cell_just_within_the_gate_gets_its_derate(tmp_path, capsys):
+    folder = with_other(tmp_path, 2.0)
+    assert run(tmp_path, folder, fitted=False, names=(CELL, OTHER)) == 0
+    assert f"-late -rise 1.3500 [get_lib_cells */{OTHER}]" in (folder / SDC).read_text()
+
+
+@pytest.mark.parametrize("name", ["bogus", "fresh"])
+def test_a_row_under_another_configuration_s_name_excuses_nothing(tmp_path, capsys, name):
+    folder = with_other(tmp_path, 3.0)
+    (tmp_path / "pending").write_text(f"{name}:liberty:{OTHER}/tt_scaled_eol/present {missed(3.0)}\n")
+    assert run(tmp_path, folder, fitted=False, names=(CELL, OTHER)) == 1
+    assert f"not on {tmp_path / 'pending'}: aged:liberty:{OTHER}/tt_scaled_eol/present {missed(3.0)}" in capsys.readouterr().out
+
+
+def test_a_cell_whose_fit_did_not_run_must_stand_on_the_list(tmp_path, capsys):
+    folder = with_other(tmp_path, 0.5)
+    (folder / "ratios" / "misses.tt_eol.txt").write_text(f"{OTHER}: truth table: ngspice stopped\n")
+    reason = "left out of the scaled view because its fit did not run: truth table: ngspice stopped"
+    assert run(tmp_path, folder, fitted=False, names=(CELL, OTHER)) == 1
+    assert f"not on {tmp_path / 'pending'}: aged:liberty:{OTHER}/tt_scaled_eol/present {reason}" in capsys.readouterr().out
+
+
+def test_no_cell_to_derate_is_an_error_and_writes_nothing(tmp_path, capsys):
+    """Issue 13, case 3: the one cell is left out and stands on the list, and an SDC of no class is not written."""
+    folder = build(tmp_path)
+    (folder / "sdc").mkdir()
+    (folder / SDC).write_text("stale\n")
+    refit(folder, CELL, 3.0)
+    (tmp_path / "pending").write_text(f"aged:liberty:{CELL}/tt_scaled_eol/present {missed(3.0)}\n")
+    one_line(capsys, run(tmp_path, folder, fitted=False), folder / SDC, "no cell to derate")
+    assert not (folder / SDC).exists() and not (folder / RECORD).exists()
+
+
+# files changed after the fit
+
+# Issue 13, cases 1 and 2: a ratio at a training point raised to 2.5, a fresh delay moved, the PMOS shift moved to 0.06 V
+EDITS = {
+    "ratio": (RATIO, "1.0123", "2.5"),
+    "fresh": (FRESH, "3.125", "3.2"),
+    "stress": (Path("..") / "eol.toml", "pmos = 0.05", "pmos = 0.06"),
+}
+
+
+@pytest.mark.parametrize("tie", EDITS)
+def test_a_file_changed_after_the_fit_is_refused(tmp_path, capsys, tie):
+    folder = build(tmp_path)
+    refit(folder)
+    file, old, new = EDITS[tie]
+    path = (folder / file).resolve()
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    err = one_line(capsys, run(tmp_path, folder, fitted=False), path, "run ucal fit again")
+    assert err.startswith(f"ucal: {path}: not the ")
+    assert not (folder / SDC).exists()
+
+
+def test_the_case_record_is_tied_to_the_committed_case_files(tmp_path, capsys):
+    assert run(tmp_path, build(tmp_path), fitted=False) == 0

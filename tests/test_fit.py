@@ -1,11 +1,14 @@
 """The ratio fit: training points, the fitted difference, ratio tables and the unseen-point gate."""
 
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ucal import cli
 from ucal.aging import fit as fitting
+from ucal.aging import run
 from ucal.aging.run import Plan, by_cell, fit_table, read_fresh
 from ucal.errors import UcalError
 from ucal.liberty.table import Table
@@ -194,3 +197,38 @@ def test_one_midpoint_against_a_hand_calculation():
     assert sum(found.at == "grid" for found in points) == 12 - 6
     assert sum(found.at == "midpoint" for found in points) == 2 * 3
     assert np.isfinite(ratios).all()
+
+
+# the command's exit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def fit_command(tmp_path, *cells):
+    return cli.main(["fit", "--stress", str(ROOT / "stress" / "eol.toml"), "--build", str(tmp_path / "build"), "--workers", "1", *cells])
+
+
+def test_a_fit_that_fits_no_cell_fails(tmp_path, capsys):
+    """Issue 13, case 4: the one cell has no fresh file, so no cell is fitted, and the fit fails after writing its records."""
+    assert fit_command(tmp_path, "INVx1_ASAP7_75t_R") == 1
+    misses = tmp_path / "build" / "ratios" / "misses.tt_eol.txt"
+    assert capsys.readouterr().err.splitlines()[-1] == f"ucal: no cell was fitted under stress eol; the reasons are in {misses}"
+    assert misses.read_text().startswith("INVx1_ASAP7_75t_R: ")
+    assert json.loads((tmp_path / "build" / "ratios" / "run.tt_eol.json").read_text())["left_out"] == ["INVx1_ASAP7_75t_R"]
+
+
+@pytest.mark.parametrize("fitted", [["INVx1_ASAP7_75t_R"], ["NAND2xp5_ASAP7_75t_R"], []])
+def test_a_fit_fails_only_when_no_cell_is_fitted(tmp_path, capsys, monkeypatch, fitted):
+    """A cell that missed the gate is fitted; one whose fit did not run is not, and it must stand on the list at ucal
+    scaled. The runs are made up."""
+    cells = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+
+    def made_up(release, corner, stress, build, workers=2, cells=None, progress=None):
+        (Path(build) / "ratios").mkdir(parents=True)
+        missed = point(10.0, 12.5)
+        return {cell: run.Outcome(cell, False, missed) if cell in fitted else run.Outcome(cell, None, reasons=["ngspice stopped"])
+                for cell in cells}
+
+    monkeypatch.setattr(run, "fit", made_up)
+    assert fit_command(tmp_path, *cells) == (0 if fitted else 1)
+    assert ("ucal: no cell was fitted under stress eol" in capsys.readouterr().err) is not fitted

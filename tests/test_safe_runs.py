@@ -13,6 +13,7 @@ import pytest
 
 from ucal import check, cli, config, files, pending
 from ucal.char import run
+from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty import parse_file
 from ucal.liberty.parser import parse as parse_text
@@ -236,9 +237,11 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
     assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {latin}:1: not UTF-8 text (byte 0xe9)"
 
 
+FRESH, AGED = View("fresh", "tt"), View("aged", "tt", SimpleNamespace(name="eol"))
+
+
 @pytest.mark.parametrize("key, stands", [
     (f"fresh:liberty:{INVERTER}/tt/present", True),
-    (f"*:liberty:{INVERTER}/tt/present", True),
     (f"FRESH:LIBERTY:{INVERTER}/TT/PRESENT", True),
     (f"fresh:liberty:{INVERTER}/ff/present", False),
     (f"fresh:liberty:X{INVERTER}/tt/present", False),
@@ -248,9 +251,31 @@ def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
     (f"ucal:miss:ageing/{INVERTER}/A/cell_fall", False),
     (f"ucal:miss:{INVERTER}", False),
     ("ucal:unbuilt:aged-view", False),
+    # Issue 13, case 5: only the name of the configuration that judges the view
+    (f"bogus:liberty:{INVERTER}/tt/present", False),
+    (f"aged:liberty:{INVERTER}/tt/present", False),
+    (f"*:liberty:{INVERTER}/tt/present", False),
 ])
 def test_only_signoff_s_row_for_the_cell_at_the_corner_excuses_it(key, stands):
-    assert pending.excuses(key, INVERTER, "tt") is stands
+    assert pending.excuses(key, INVERTER, FRESH) is stands
+
+
+@pytest.mark.parametrize("key, stands", [
+    (f"aged:liberty:{INVERTER}/tt_aged_eol/present", True),
+    (f"fresh:liberty:{INVERTER}/tt_aged_eol/present", False),
+    (f"bogus:liberty:{INVERTER}/tt_aged_eol/present", False),
+    (f"fresh:liberty:{INVERTER}/tt/present", False),
+])
+def test_only_the_aged_configuration_s_row_excuses_a_cell_left_out_of_the_aged_view(key, stands):
+    assert pending.excuses(key, INVERTER, AGED) is stands
+
+
+@pytest.mark.parametrize("name, code", [("bogus", 1), ("aged", 1), ("fresh", 0)])
+def test_a_run_is_excused_only_by_the_fresh_configuration_s_row(tmp_path, capsys, name, code):
+    """Issue 13, case 5: bogus:liberty:CELL/tt/present excused a cell left out of the fresh view."""
+    release_path = small_release(tmp_path, [NOCELL])
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"{name}:liberty:{NOCELL}/tt/present")) == code
+    assert (f"{NOCELL} is left out and is not on" in capsys.readouterr().err) is bool(code)
 
 
 def test_the_record_keeps_the_counts_of_the_runs(tmp_path, capsys):

@@ -39,14 +39,19 @@ def stress(release):
 @pytest.fixture
 def build(tmp_path):
     """The case build with signoff's reference file newer than the fresh per-cell files, of which only the times and
-    hashes are read. Each record is given the hashes of its fresh file and of the committed stress file."""
+    hashes are read, as are the hashes of the ratio files and leakage ratio records. Each record is given the hashes of
+    its fresh file, of the committed stress file, and of its ratio file and leakage ratio record."""
     build = tmp_path / "build"
     shutil.copytree(CASES / "build", build)
     for cell in CELLS:
         library = build / "lib" / "fresh" / f"{cell}.tt.lib"
         library.write_text(f"library (ucal_fresh_tt_{cell}) {{\n}}\n")
         os.utime(library, (1_000_000_000, 1_000_000_000))
-        edit(unseen(build, cell), lambda data: data.update(fresh_sha256=digest(library), stress_sha256=digest(ROOT / "stress" / "eol.toml")))
+        ratio, leakage = (build / "ratios" / f"{cell}.tt_eol.{ending}" for ending in ("ratio.lib", "leakage.json"))
+        ratio.write_text(f"library (ucal_ratio_tt_eol_{cell}) {{\n}}\n")
+        leakage.write_text("{}\n")
+        edit(unseen(build, cell), lambda data: data.update(fresh_sha256=digest(library), stress_sha256=digest(ROOT / "stress" / "eol.toml"),
+                                                           ratio_sha256=digest(ratio), leakage_sha256=digest(leakage)))
     reference = build / "signoff" / "fresh" / "models" / "reference.tt.csv"
     reference.parent.mkdir(parents=True)
     shutil.copy(CSV, reference)
@@ -80,7 +85,7 @@ def test_the_worst_point_is_picked_in_either_order(order):
     points = [point(1.9), point(3.0, aged=100.0, table="cell_fall")]
     chosen = [points[index] for index in order]
     assert fitting.worst(chosen) is points[0]
-    assert Unseen(Path("record.json"), CELLS[0], "tt_scaled_eol", "eol", [], [], chosen, {}, "0" * 64, "1" * 64).worst is points[0]
+    assert Unseen(Path("record.json"), CELLS[0], "tt_scaled_eol", "eol", [], [], chosen, {}, {}).worst is points[0]
 
 
 @pytest.mark.parametrize("scaled, passed", [(105.0, True), (105.01, False)])
@@ -213,7 +218,7 @@ def test_a_record_fitted_from_another_fresh_file_fails(build, release, stress):
     library = build / "lib" / "fresh" / f"{CELLS[0]}.tt.lib"
     library.write_text(library.read_text() + "\n")
     os.utime(library, (1_000_000_000, 1_000_000_000))
-    with pytest.raises(UcalError, match=f"fitted from another {re.escape(str(library))} than the one there now"):
+    with pytest.raises(UcalError, match=f"{re.escape(str(library))}: not the fresh file that .* was fitted from"):
         make_report(build, release, stress)
 
 
@@ -232,7 +237,7 @@ def test_the_histograms_are_png_and_the_same_on_a_second_run(build, release, str
     ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data["runs"].pop("truth"),
      ": runs must count training, leakage, truth, unseen, midpoint_aged, midpoint_fresh, direct, direct above zero"),
     ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.pop("stress_sha256"),
-     ": needs the SHA-256 of the fresh file and the stress file it was fitted from"),
+     ": needs stress_sha256, the SHA-256 of the stress file it was fitted under"),
     ("ratios/INVx1_ASAP7_75t_R.tt_eol.unseen.json", lambda data: data.update(stress="bol"), ": stress 'bol', not eol"),
     ("sdc/derate_tt_eol.json", lambda data: data.pop("classes"), ": no classes"),
     ("sdc/derate_tt_eol.json", lambda data: data["classes"].pop(3), ": no class of NAND2xp5_ASAP7_75t_R with its inputs falling"),

@@ -3,20 +3,28 @@
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from ucal import cli
 from ucal.aging import fit as fitting
-from ucal.aging.run import record_text
+from ucal.aging.run import digest, record_text
 from ucal.aging.scaled import Written, check_unseen, judged, read_unseen, rows
+from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty.parser import parse_file
 from ucal.liberty.table import Table, templates
 from ucal.pending import Row
 
-CASES = Path(__file__).parent / "cases" / "aging"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "aging"
 CELL = "INVx1_ASAP7_75t_R"
+FRESH = Path("lib") / "fresh" / f"{CELL}.tt.lib"
+SCALED = Path("lib") / "scaled" / f"{CELL}.tt_eol.lib"
+RATIO = Path("ratios") / f"{CELL}.tt_eol.ratio.lib"
+LEAKAGE = Path("ratios") / f"{CELL}.tt_eol.leakage.json"
+VIEW = View("scaled", "tt", SimpleNamespace(name="eol"))
 SLEWS, LOADS = [10.0, 20.0, 40.0], [1.0, 2.0, 4.0, 8.0]
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -46,6 +54,7 @@ def points(error=0.5):
 
 def record(found=None, **changes):
     fields = {"cell": CELL, "corner": "tt_scaled_eol", "stress": "eol", "unit": "ps", "fresh_sha256": "0" * 64, "stress_sha256": "1" * 64,
+              "ratio_sha256": "2" * 64, "leakage_sha256": "3" * 64,
               "gate": {"share": 0.05, "floor_ps": 2.0}, "slews_ps": SLEWS, "loads_ff": LOADS,
               "trained": {"slews_ps": [10.0, 40.0], "loads_ff": [1.0, 4.0, 8.0]},
               "points": points() if found is None else found, "passed": True,
@@ -53,19 +62,41 @@ def record(found=None, **changes):
     return fields | changes
 
 
+def leakage(corner):
+    """A leakage record of the case cell, the same in every view."""
+    figures = {"pins": 0.0, "low": 0.0, "spread": 1e-16, "pins_spread": 0.0, "low_spread": 0.0}
+    states = [{"when": when, "ground": "vss", "grounds": {"vss": figures | {"supply": supply}}} for when, supply in (("!A", 3.5e-11), ("A", 3.9e-11))]
+    return json.dumps({"cell": CELL, "view": "scaled", "corner": corner, "unit": "W", "states": states}) + "\n"
+
+
 @pytest.fixture
 def scaled(tmp_path):
-    """A scaled file of the case cell in lib/, and its record in ratios/."""
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "ratios").mkdir()
-    shutil.copy(CASES / "fresh_3x4.lib", tmp_path / "lib" / f"{CELL}.tt_eol.lib")
-    return tmp_path
+    """A fitted build of the case cell: the case file as its fresh file, as its ratio file and as the scaled file that
+    ucal scaled would write, a leakage record beside each, no misses of the fit, and a copy of the committed stress
+    file beside the build. write_record ties a record to these files as they are."""
+    build = tmp_path / "build"
+    for path, corner in ((FRESH, "tt"), (SCALED, "tt_scaled_eol"), (RATIO, "tt_scaled_eol")):
+        (build / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "fresh_3x4.lib", build / path)
+        (build / path).with_name(path.name.replace(".ratio.lib", ".lib").replace(".lib", ".leakage.json")).write_text(leakage(corner))
+    (build / "ratios" / "misses.tt_eol.txt").write_text("")
+    shutil.copy(ROOT / "stress" / "eol.toml", tmp_path / "eol.toml")
+    (tmp_path / "pending").write_text("# no rows\n")
+    return build
 
 
-def write_record(folder, fields):
-    path = folder / "ratios" / f"{CELL}.tt_eol.unseen.json"
-    path.write_text(record_text(fields) if isinstance(fields, dict) and "points" in fields else json.dumps(fields))
+def write_record(build, fields):
+    path = build / "ratios" / f"{CELL}.tt_eol.unseen.json"
+    if isinstance(fields, dict) and "points" in fields:
+        files = {"fresh": build / FRESH, "stress": build.parent / "eol.toml", "ratio": build / RATIO, "leakage": build / LEAKAGE}
+        path.write_text(record_text(fields | {f"{tie}_sha256": digest(file) for tie, file in files.items()}))
+    else:
+        path.write_text(json.dumps(fields))
     return path
+
+
+def check(build):
+    return check_unseen(build / SCALED, build / "ratios", build / "lib" / "fresh", "tt", build.parent / "eol.toml")
 
 
 # records
@@ -124,14 +155,14 @@ def test_the_verdict_is_recomputed_from_the_points(scaled):
 
 def test_a_file_whose_every_unseen_point_passes(scaled):
     write_record(scaled, record(points(error=2.0)))
-    assert check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios") == []
+    assert check(scaled) == []
 
 
 def test_a_point_just_past_the_gate_fails_the_file(scaled):
     found = points()
     found[-1] |= {"library_ps": found[-1]["aged_ps"] + 2.001}  # a midpoint, off by its table lookup alone
     write_record(scaled, record(found, passed=False))
-    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    misses = check(scaled)
     assert len(misses) == 1 and "fall_transition" in str(misses[0]) and "past the limit 2 ps" in str(misses[0])
 
 
@@ -140,7 +171,7 @@ def test_a_record_whose_scaled_values_are_not_the_files_fails_it(scaled):
     found = points()
     found[0] |= {"scaled_ps": found[0]["scaled_ps"] * 1.001, "aged_ps": found[0]["scaled_ps"] * 1.001}
     write_record(scaled, record(found))
-    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    misses = check(scaled)
     assert len(misses) == 1 and "the file's own value there" in str(misses[0])
 
 
@@ -148,27 +179,102 @@ def test_a_record_with_a_point_moved_off_the_grid_fails_the_file(scaled):
     found = points()
     found[0] |= {"load_ff": found[0]["load_ff"] * 1.01}
     write_record(scaled, record(found))
-    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    misses = check(scaled)
     assert len(misses) == 1 and "the 12 unseen points of its grid" in str(misses[0])
 
 
 def test_a_record_that_lacks_points_fails_the_file(scaled):
     write_record(scaled, record([point for point in points() if not (point["table"] == "cell_fall" and point["at"] == "midpoint")]))
-    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    misses = check(scaled)
     assert [miss.table for miss in misses] == ["cell_fall"] and "6 points in" in str(misses[0])
 
 
 def test_a_file_without_its_record_fails(scaled):
-    misses = check_unseen(scaled / "lib" / f"{CELL}.tt_eol.lib", scaled / "ratios")
+    misses = check(scaled)
     assert len(misses) == 1 and "no unseen-point record" in str(misses[0])
+
+
+def checked(build, *options):
+    return cli.main(["check", "--corner", "tt", "--unseen", str(build / "ratios"), "--fresh", str(build / "lib" / "fresh"),
+                     "--pending", str(build.parent / "pending"), *options, str(build / SCALED)])
 
 
 def test_ucal_check_fails_on_a_scaled_file_that_misses_the_gate(scaled, capsys):
     found = points()
     found[0] |= {"aged_ps": found[0]["scaled_ps"] - 3.0}
     write_record(scaled, record(found, passed=False))
-    code = cli.main(["check", "--unseen", str(scaled / "ratios"), str(scaled / "lib" / f"{CELL}.tt_eol.lib")])
+    code = checked(scaled, "--stress", str(scaled.parent / "eol.toml"))
     assert code == 1 and "unseen" in capsys.readouterr().out
+
+
+def test_ucal_check_unseen_needs_the_stress_file(scaled, capsys):
+    write_record(scaled, record())
+    assert checked(scaled) == 1
+    assert capsys.readouterr().err == "ucal: --unseen needs --fresh and --stress, because each record is tied to the fresh file and stress file it was fitted from\n"
+
+
+# files changed after the fit
+
+# Issue 13, case 1: a ratio at a training point raised, the fresh file rewritten, the PMOS shift moved from 0.05 to 0.06 V
+EDITS = {
+    "ratio": (RATIO, '"15.1, 17.2, 21.4, 29.8"', '"2.5, 17.2, 21.4, 29.8"'),
+    "fresh": (FRESH, '"15.1, 17.2, 21.4, 29.8"', '"15.2, 17.2, 21.4, 29.8"'),
+    "stress": (Path("..") / "eol.toml", "pmos = 0.05", "pmos = 0.06"),
+    "leakage": (LEAKAGE, '"supply": 3.9e-11', '"supply": 4.0e-11'),
+}
+
+
+def edit(build, tie):
+    """Change one file of the fit after its record was written; the changed file's path."""
+    path, old, new = EDITS[tie]
+    path = (build / path).resolve()
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def one_line(capsys, code, path):
+    err = capsys.readouterr().err
+    assert code == 1
+    assert err.count("\n") == 1 and err.startswith(f"ucal: {path}: not the "), err
+    assert "run ucal fit again" in err
+    return err
+
+
+@pytest.mark.parametrize("tie", EDITS)
+def test_a_file_changed_after_the_fit_is_refused_by_ucal_check_unseen(scaled, capsys, tie):
+    write_record(scaled, record())
+    assert checked(scaled, "--stress", str(scaled.parent / "eol.toml")) == 0, capsys.readouterr()
+    capsys.readouterr()
+    path = edit(scaled, tie)
+    one_line(capsys, checked(scaled, "--stress", str(scaled.parent / "eol.toml")), path)
+
+
+def scale(build, *cells):
+    return cli.main(["scaled", "--release", str(ROOT / "cells" / "release.toml"), "--corner", "tt", "--build", str(build),
+                     "--stress", str(build.parent / "eol.toml"), "--pending", str(build.parent / "pending"), *cells])
+
+
+@pytest.mark.parametrize("tie", EDITS)
+def test_a_file_changed_after_the_fit_is_refused_by_ucal_scaled(scaled, capsys, tie):
+    write_record(scaled, record())
+    assert scale(scaled, CELL) == 0, capsys.readouterr()
+    capsys.readouterr()
+    path = edit(scaled, tie)
+    one_line(capsys, scale(scaled, CELL), path)
+    assert not (scaled / SCALED).exists()
+
+
+def test_a_record_without_the_hash_of_its_ratio_file_is_refused(scaled, capsys):
+    """A record of an earlier ucal fit, which held no SHA-256 of the ratio file, cannot tie it."""
+    path = write_record(scaled, record())
+    data = json.loads(path.read_text())
+    del data["ratio_sha256"]
+    path.write_text(record_text(data))
+    assert scale(scaled, CELL) == 1
+    assert capsys.readouterr().err == (f"ucal: {path}: needs ratio_sha256, the SHA-256 of the ratio file it was written with; "
+                                       "run ucal fit again\n")
 
 
 # rows of cells left out
@@ -177,16 +283,25 @@ def test_a_cell_left_out_must_stand_on_the_list_with_its_reason():
     reason = "left out of the scaled view: A to Y cell_rise at 10 ps, 1 fF (grid): scaled 9 ps, aged 12 ps, error 3 ps past the limit 2 ps"
     key = f"aged:liberty:{CELL}/tt_scaled_eol/present"
     left_out = [Written(CELL, False, reason)]
-    assert rows(left_out, "tt_scaled_eol", [Row(7, key, reason)], "pending") == [(f"pending:7: {key} {reason}", False)]
-    assert rows(left_out, "tt_scaled_eol", [], "pending")[0][1] is True
-    assert rows(left_out, "tt_scaled_eol", [Row(7, key, reason.replace("12 ps", "13 ps"))], "pending")[0][1] is True
+    assert rows(left_out, VIEW, [Row(7, key, reason)], "pending") == [(f"pending:7: {key} {reason}", False)]
+    assert rows(left_out, VIEW, [], "pending")[0][1] is True
+    assert rows(left_out, VIEW, [Row(7, key, reason.replace("12 ps", "13 ps"))], "pending")[0][1] is True
+
+
+@pytest.mark.parametrize("key", [f"bogus:liberty:{CELL}/tt_scaled_eol/present", f"fresh:liberty:{CELL}/tt_scaled_eol/present",
+                                 f"aged:liberty:{CELL}/tt_aged_eol/present", f"*:liberty:{CELL}/tt_scaled_eol/present"])
+def test_only_the_aged_configuration_s_row_excuses_a_cell_left_out_of_the_scaled_view(key):
+    """Issue 13, case 5: the name part of the row must be that of signoff/aged.toml, which judges the scaled view."""
+    reason = "left out of the scaled view because its fit did not run: no such file"
+    assert rows([Written(CELL, False, reason)], VIEW, [Row(4, key, reason)], "pending") == [
+        (f"not on pending: aged:liberty:{CELL}/tt_scaled_eol/present {reason}", True)]
 
 
 def test_a_row_for_a_cell_in_the_scaled_view_is_stale():
     key = f"aged:liberty:{CELL}/tt_scaled_eol/present"
-    lines = rows([Written(CELL, True)], "tt_scaled_eol", [Row(3, key, "left out of the scaled view: an old miss")], "pending")
+    lines = rows([Written(CELL, True)], VIEW, [Row(3, key, "left out of the scaled view: an old miss")], "pending")
     assert lines == [(f"pending:3: {key} stands on the list but {CELL} is in the scaled view", True)]
-    assert rows([Written(CELL, True)], "tt_scaled_eol", [], "pending") == []
+    assert rows([Written(CELL, True)], VIEW, [], "pending") == []
 
 
 # a cell whose fit cannot finish

@@ -48,11 +48,11 @@ def _char(args):
         write_text(record, json.dumps(fields, indent=1) + "\n")
     print(f"characterised {args.view} at {view.signoff_corner} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache, {len(left_out)} cells left out")
-    return _left_out(sorted(left_out), args.pending, view.signoff_corner)
+    return _left_out(sorted(left_out), args.pending, view)
 
 
-def _left_out(cells, pending, corner):
-    """Exit 0 when every cell left out stands on the pending list; print which do."""
+def _left_out(cells, pending, view):
+    """Exit 0 when every cell left out of the view stands on the pending list; print which do."""
     from .pending import excuses, read
 
     if not cells:
@@ -60,7 +60,7 @@ def _left_out(cells, pending, corner):
     rows = read(pending)
     unlisted = []
     for cell in cells:
-        keys = [row.key for row in rows if excuses(row.key, cell, corner)]
+        keys = [row.key for row in rows if excuses(row.key, cell, view)]
         if not keys:
             unlisted.append(cell)
         shown = f"stands on {pending} as {', '.join(keys)}" if keys else f"is not on {pending}"
@@ -141,7 +141,7 @@ def _scaled_view(args):
 
 
 def _fit(args):
-    from .aging.run import fit, run_path
+    from .aging.run import fit, misses_path, run_path
     from .char.run import Progress
     from .files import write_text
     from .report import commit
@@ -164,6 +164,8 @@ def _fit(args):
     write_text(run_path(args.build, view), json.dumps(fields, indent=1) + "\n")
     print(f"fitted the ratios of {len(outcomes)} cells under stress {stress.name} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache; {len(fields['passed'])} cells pass the unseen-point gate")
+    if all(outcome.passed is None for outcome in outcomes.values()):
+        raise UcalError(f"no cell was fitted under stress {stress.name}; the reasons are in {misses_path(args.build, view)}")
     return 0
 
 
@@ -173,14 +175,18 @@ def _scaled(args):
 
     release, stress, view = _scaled_view(args)
     written = scale_view(release, args.corner, stress, args.build, cells=args.cells or None)
-    lines = rows(written, view.signoff_corner, read(args.pending), args.pending)
-    for line, _ in lines:
-        print(line)
-    failed = sum(fails for _, fails in lines)
+    failed = _rows(rows(written, view, read(args.pending), args.pending))
     kept = [item.cell for item in written if item.passed]
     print(f"wrote the scaled view of {len(kept)} of {len(written)} cells into {view.folder(args.build)}; "
           f"{len(written) - len(kept)} left out, {failed} lines against {args.pending} that fail")
     return 1 if failed else 0
+
+
+def _rows(lines):
+    """Print the lines against the pending list; the number that fail."""
+    for line, _ in lines:
+        print(line)
+    return sum(fails for _, fails in lines)
 
 
 def _netlists(args):
@@ -238,13 +244,15 @@ def _check(args):
     from .check import Headers, check_file
     from .pending import read
 
+    if args.unseen and not (args.fresh and args.stress):
+        raise UcalError("--unseen needs --fresh and --stress, because each record is tied to the fresh file and stress file it was fitted from")
     headers = Headers(config.load(args.release), args.corner)
     rows = read(args.pending) if args.fresh else []
     misses, comparisons = [], []
     for file in args.files:
         found = check_file(file, headers)
         if args.unseen:
-            found += check_unseen(file, args.unseen)
+            found += check_unseen(file, args.unseen, args.fresh, args.corner, args.stress)
         if args.fresh:
             comparisons.append(compare(file, args.fresh, args.corner))
             # The checked file's own read miss is in both lists, so it is shown once
@@ -264,10 +272,7 @@ def _ageing(comparisons, rows, args):
     """Print the ageing rows against the pending list; the number of lines that fail."""
     from .ageing import judge
 
-    lines = judge(comparisons, rows, args.pending)
-    for line, _ in lines:
-        print(line)
-    failed = sum(fails for _, fails in lines)
+    failed = _rows(judge(comparisons, rows, args.pending))
     found = sum(len(comparison.findings) for comparison in comparisons)
     print(f"compared {len(comparisons)} file{'s' * (len(comparisons) != 1)} with {args.fresh}: {found} ageing rows, "
           f"{failed} lines against {args.pending} that fail")
@@ -367,33 +372,56 @@ def _scaled_report(args):
 def _pending(args):
     from .pending import check
 
-    check(args.file)
+    if not args.renew:
+        if args.stress:
+            raise UcalError("--stress goes with --renew")
+        check(args.file)
+        return 0
+    return _renew(args)
+
+
+def _renew(args):
+    """Renew the rows that the build decides, and print what changed."""
+    from .files import hold
+    from .pending import decided, read, renew
+
+    if not args.stress:
+        raise UcalError("ucal pending --renew needs the stress file of the build (--stress)")
+    release, stress, _ = _scaled_view(args)
+    read(args.file)
+    with hold(args.build):
+        families = decided(release, args.corner, stress, args.build)
+    found = renew(args.file, families)
+    for line in found.lines:
+        print(line)
+    count = sum(len(family.rows) for family in families)
+    if found:
+        print(f"renewed {args.file}: {len(found.added)} rows added, {len(found.removed)} removed and {len(found.renewed)} renewed in place; "
+              f"the build decides {count} rows")
+    else:
+        print(f"{args.file} holds the {count} rows that the build decides; nothing added, removed or renewed")
     return 0
-
-
-def _unscaled(build, view, cells):
-    """{cell: why} of the cells that have no file in the scaled view, which get no derate, because their fit did not
-    run or missed the unseen-point gate."""
-    return {cell: f"no {view.library(build, cell)}" for cell in cells if not view.library(build, cell).is_file()}
 
 
 def _derate(args):
     from .aging.derate import FLOOR_PS, derate
+    from .aging.scaled import rows
     from .files import hold
+    from .pending import read
 
     release, stress, view = _scaled_view(args)
     cells = [release.cell(name).name for name in args.cells] or [cell.name for cell in release.cells]
+    listed = read(args.pending)
     with hold(args.build):
-        unscaled = _unscaled(args.build, view, cells)
-        result = derate(args.build, args.corner, stress.name, [cell for cell in cells if cell not in unscaled], unscaled)
+        result = derate(release, args.corner, stress, args.build, cells)
+    failed = _rows(rows(result.written, view, listed, args.pending))
     for found in result.derates:
         print(f"{found.cell} {found.edge}: late {found.late_factor} ({found.late}), early {found.early_factor} ({found.early}), "
               f"{found.points} points")
-    for cell, why in unscaled.items():
-        print(f"{cell}: no derate, left out of the scaled view ({why})")
-    print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells) - len(unscaled)} cells, "
-          f"{len(unscaled)} cells left out of the scaled view, {len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
-    return 0
+    unscaled = sum(not item.passed for item in result.written)
+    print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells) - unscaled} cells, "
+          f"{unscaled} cells left out of the scaled view, {len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
+    return 1 if failed else 0
 
 
 def _simulating(command, pending, cells):
@@ -500,6 +528,7 @@ def parser():
     check.add_argument("--fresh", help="the fresh view's folder; compare each file and its leakage record with the fresh ones of its cell")
     check.add_argument("--pending", default="signoff/pending", help="the list on which each ageing row must stand, with --fresh")
     check.add_argument("--unseen", help="the folder of the ratio fit's records; each scaled file must pass the unseen-point gate on all of its tables")
+    check.add_argument("--stress", help="the stress file that the records of --unseen were fitted under")
     check.add_argument("files", nargs="+")
     check.set_defaults(run=_check)
 
@@ -509,12 +538,17 @@ def parser():
 
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")
+    pending.add_argument("--renew", action="store_true", help="renew the ageing rows and the rows of cells left out from the build, and keep every other row")
+    pending.add_argument("--stress", help="the stress file of the build's aged, state and scaled views, with --renew")
+    for option, default in (("--release", "cells/release.toml"), ("--corner", "tt"), ("--build", "build")):
+        pending.add_argument(option, default=default)
     pending.set_defaults(run=_pending)
     derate = commands.add_parser("derate", help="write the SDC of cell delay derates of a stress from the fresh view and its ratio tables")
-    derate.add_argument("--stress", required=True, help="the stress file, read for its name")
+    derate.add_argument("--stress", required=True, help="the stress file that the fit's records must be tied to")
     derate.add_argument("--corner", default="tt")
     derate.add_argument("--build", default="build")
     derate.add_argument("--release", default="cells/release.toml")
+    derate.add_argument("--pending", default="signoff/pending", help="the list on which each cell left out of the scaled view must stand")
     derate.add_argument("cells", nargs="*", help="only these cells of the release")
     derate.set_defaults(run=_derate)
     return top

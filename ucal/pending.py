@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .errors import UcalError
+from .files import write_text
 
 # Keys that name an accuracy gate. A miss of one of these never stands on the list: the part is mended or left out.
 # They match in any letter case, so that a key written in capitals cannot slip a gate past the check.
@@ -33,7 +34,10 @@ def read(path):
         data = path.read_bytes()
     except OSError as error:
         raise UcalError(f"{path}: {error.strerror}") from None
-    text = _text(path, data)
+    return _rows(path, _text(path, data))
+
+
+def _rows(path, text):
     rows, keys = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -68,13 +72,12 @@ def _text(path, data):
     return text
 
 
-def excuses(key, cell, corner=None):
-    """Whether a row excuses a cell that a run left out. For ucal char at a corner that is signoff's own row for the
-    cell, NAME:liberty:CELL/CORNER/present, and for the kit sweep (no corner) it is ucal:miss:sweep/CELL. A row about
-    anything else of the cell, such as an ageing miss, excuses nothing."""
-    if corner is None:
-        return key.lower() == f"ucal:miss:sweep/{cell}".lower()
-    return re.fullmatch(rf"[\w*-]+:liberty:{re.escape(cell)}/{re.escape(corner)}/present", key, re.IGNORECASE) is not None
+def excuses(key, cell, view=None):
+    """Whether a row excuses a cell that a run left out. For a view that is the row of the signoff configuration that
+    judges the view (View.present_key), and for the kit sweep (no view) it is ucal:miss:sweep/CELL. A row about
+    anything else of the cell, or under another configuration's name, excuses nothing."""
+    wanted = f"ucal:miss:sweep/{cell}" if view is None else view.present_key(cell)
+    return key.lower() == wanted.lower()
 
 
 def check(path):
@@ -87,3 +90,126 @@ def check(path):
     if gates:
         raise UcalError(f"{path}: accuracy gates stand on the list: " + ", ".join(f"{row.key} (line {row.line})" for row in gates))
     return rows
+
+
+# rows that the build decides
+
+@dataclasses.dataclass
+class Family:
+    """The rows of one kind that the build decides, in the build's order, and the test of the keys it owns."""
+
+    owns: object  # key -> bool
+    rows: list  # (key, reason)
+
+
+@dataclasses.dataclass
+class Renewal:
+    """What a renew changed, each row as its line."""
+
+    added: list = dataclasses.field(default_factory=list)
+    removed: list = dataclasses.field(default_factory=list)
+    renewed: list = dataclasses.field(default_factory=list)  # the new line, and what it was
+
+    @property
+    def lines(self):
+        return ([f"removed: {line}" for line in self.removed] + [f"renewed: {line}" for line in self.renewed]
+                + [f"added: {line}" for line in self.added])
+
+    def __bool__(self):
+        return bool(self.added or self.removed or self.renewed)
+
+
+def renew(path, families) -> Renewal:
+    """Rewrite the list so that each family holds exactly the build's rows. Every other row and comment stays where it
+    is. A changed row is renewed on its own line, and a new one goes after the row before it in the build's order, or
+    before the family's first row, or at the end when the family has none. The file is written whole, and only when
+    something changed."""
+    path = Path(path)
+    rows = {row.line - 1: row for row in read(path)}
+    lines = _text(path, path.read_bytes()).splitlines()
+    held = [rows.get(at) for at in range(len(lines))]
+    found = Renewal()
+
+    for family in families:
+        wanted = {key.lower(): (key, reason) for key, reason in family.rows}
+
+        # rows the build no longer shows, and rows it shows otherwise
+        for at in range(len(lines) - 1, -1, -1):
+            row = held[at]
+            if row is None or not family.owns(row.key):
+                continue
+            if row.key.lower() not in wanted:
+                found.removed.insert(0, lines.pop(at))
+                held.pop(at)
+            elif (row.key, row.reason) != wanted[row.key.lower()]:
+                key, reason = wanted[row.key.lower()]
+                found.renewed.insert(0, f"{key} {reason} (was: {row.key} {row.reason})")
+                lines[at], held[at] = f"{key} {reason}", Row(row.line, key, reason)
+
+        # new rows beside their family
+        listed = [row.key.lower() if row else None for row in held]
+        first = next((at for at, row in enumerate(held) if row and family.owns(row.key)), len(lines))
+        place = None
+        for key, reason in family.rows:
+            if key.lower() in listed:
+                place = listed.index(key.lower())
+                continue
+            place = first if place is None else place + 1
+            lines.insert(place, f"{key} {reason}")
+            held.insert(place, Row(0, key, reason))
+            listed.insert(place, key.lower())
+            found.added.append(f"{key} {reason}")
+
+    if found:
+        text = "\n".join(lines) + "\n"
+        _rows(path, text)
+        write_text(path, text)
+    return found
+
+
+def decided(release, corner, stress, build) -> list[Family]:
+    """The rows that the build of a stress at a corner decides: the ageing misses of the aged, state and scaled files
+    against fresh, as ucal check --fresh finds them, and the cells left out of each view under the row of the
+    configuration that judges it. Every input must be there and read whole."""
+    from .aged_report import run_record
+    from .ageing import PREFIX, compare
+    from .aging.scaled import decide
+    from .char.views import View
+    from .scaled_report import view_misses
+
+    names = [cell.name for cell in release.cells]
+    fresh = View("fresh", corner)
+    views = [fresh, *(View(name, corner, stress) for name in ("aged", "state", "scaled"))]
+
+    # cells left out of each view
+    left_out = {}
+    for view in views[:-1]:
+        reasons = {}
+        for miss in view_misses(build, view, run_record(build, view, names)):
+            reasons.setdefault(miss.cell, []).append(miss.reason)
+        left_out[view.name] = {cell: f"left out of the {view.name} view: {found[0]}" + f" (and {len(found) - 1} more)" * (len(found) > 1)
+                               for cell, found in reasons.items()}
+    left_out["scaled"] = {item.cell: item.reason for item in decide(release, corner, stress, build) if not item.passed}
+    present = [(view.present_key(cell), left_out[view.name][cell]) for view in views for cell in names if cell in left_out[view.name]]
+    keys = {view.present_key(cell).lower() for view in views for cell in names}
+
+    # ageing rows of the files written
+    findings = {}
+    for view in views[1:]:
+        for cell in sorted(set(names) - set(left_out[view.name])):
+            comparison = compare(view.library(build, cell), fresh.folder(build), corner)
+            if comparison.misses:
+                raise UcalError(str(comparison.misses[0]))
+            if comparison.corner != view.signoff_corner:
+                raise UcalError(f"{view.leakage_record(build, cell)}: corner {comparison.corner}, not {view.signoff_corner}")
+            for finding in comparison.findings:
+                if findings.setdefault(finding.key, finding).reason != finding.reason:
+                    raise UcalError(f"{view.library(build, cell)}: {finding.key} is found twice with different reasons")
+    corners = {view.signoff_corner.lower() for view in views[1:]}
+
+    def ageing(key):
+        key = key.lower()
+        return key.startswith(PREFIX) and key[len(PREFIX):].partition("/")[0] in corners
+
+    return [Family(ageing, [(key, finding.reason) for key, finding in findings.items()]),
+            Family(lambda key: key.lower() in keys, present)]

@@ -14,6 +14,8 @@ from ..files import make_folder, remove, write_text
 from ..liberty.model import number_text
 from ..liberty.parser import parse_file
 from ..liberty.table import templates
+from .run import ratio_path
+from .scaled import decide
 
 # Delays at or under the floor are left out, because the ratio of two delays near zero says nothing about a path.
 FLOOR_PS = 2.0
@@ -90,14 +92,6 @@ def outward(ratio: float, rounding) -> Decimal:
 
 
 # paths
-
-def fresh_path(build, cell, corner) -> Path:
-    return View("fresh", corner).library(build, cell)
-
-
-def ratio_path(build, cell, label) -> Path:
-    return Path(build) / "ratios" / f"{cell}.{label}.ratio.lib"
-
 
 def outputs(build, label) -> tuple[Path, Path]:
     folder = Path(build) / "sdc"
@@ -204,35 +198,37 @@ class Result:
     record: Path
     derates: list[Derate]
     left_out: list[Point]
+    written: list  # scaled.Written, whether each cell is in the scaled view
 
 
-def derate(build, corner: str, stress: str, cells: list[str], unscaled: dict | None = None) -> Result:
-    """Write the derate SDC and its record for the cells from their fresh and ratio files. The files of an earlier run
-    are removed first, and nothing is written unless every cell gives both classes. unscaled holds {cell: why} of the
-    cells left out of the scaled view, which get no derate, because their ratios missed the unseen-point gate."""
-    unscaled = unscaled or {}
-    label = f"{corner}_{stress}"
-    sdc, record = outputs(build, label)
+def derate(release, corner: str, stress, build, cells=None) -> Result:
+    """Write the derate SDC and its record for the cells of the scaled view from their fresh and ratio files. The files
+    of an earlier run are removed first, and nothing is written unless a cell is in the view and every such cell gives
+    both classes. A cell left out of the scaled view, because its fit did not run or missed the unseen-point gate, gets
+    no derate, and the SDC says why."""
+    view, fresh = View("scaled", corner, stress), View("fresh", corner)
+    sdc, record = outputs(build, view.label)
     remove(sdc)
     remove(record)
 
+    written = decide(release, corner, stress, build, cells)
+    unscaled = {item.cell: item.reason for item in written if not item.passed}
+    cells = [item.cell for item in written if item.passed]
+    if not cells:
+        raise UcalError(f"{sdc}: no cell to derate, {len(unscaled)} left out of the scaled view, so no SDC is written")
     derates, left_out = [], []
     for cell in cells:
-        fresh, ratio = fresh_path(build, cell, corner), ratio_path(build, cell, label)
-        for path in (fresh, ratio):
-            if not path.is_file():
-                raise UcalError(f"{path}: no such file, so {cell} has no derate")
-        found, unused = classes(cell, fresh, ratio)
+        found, unused = classes(cell, fresh.library(build, cell), ratio_path(build, view, cell))
         derates += found
         left_out += unused
 
-    sources = f"{fresh_path(build, 'CELL', corner)} and {ratio_path(build, 'CELL', label)}"
+    sources = f"{fresh.library(build, 'CELL')} and {ratio_path(build, view, 'CELL')}"
     make_folder(sdc.parent)
     write_text(sdc, sdc_text(derates, left_out, sources, cells, unscaled))
-    data = {"corner": corner, "stress": stress, "floor_ps": FLOOR_PS, "sdc": str(sdc), "unscaled": unscaled,
+    data = {"corner": corner, "stress": stress.name, "floor_ps": FLOOR_PS, "sdc": str(sdc), "unscaled": unscaled,
             "classes": [found.record() for found in derates], "left_out": [point.left_out() for point in left_out]}
     write_text(record, json.dumps(data, indent=1) + "\n")
-    return Result(sdc, record, derates, left_out)
+    return Result(sdc, record, derates, left_out, written)
 
 
 def sdc_text(derates, left_out, sources, cells, unscaled=None) -> str:

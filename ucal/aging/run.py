@@ -29,16 +29,26 @@ RUNS = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fre
 
 # names
 
+# what the fit writes for a cell, by the ending of its file name
+ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
+
+
 def ratio_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}.ratio.lib"
+    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['ratio']}"
 
 
 def unseen_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}.unseen.json"
+    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['unseen']}"
 
 
 def leakage_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}.leakage.json"
+    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['leakage']}"
+
+
+def beside(record, kind) -> Path:
+    """The ratio file or leakage ratio record that the fit wrote with an unseen-point record."""
+    record = Path(record)
+    return record.with_name(record.name.removesuffix(ENDINGS["unseen"]) + ENDINGS[kind])
 
 
 def run_path(build, view):
@@ -247,8 +257,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
         outputs = [path(build, view, entry.name) for entry in entries for path in (ratio_path, unseen_path, leakage_path)]
         if not cells:
             kept = set(outputs)
-            outputs += [stale for pattern in ("ratio.lib", "unseen.json", "leakage.json")
-                        for stale in folder.glob(f"*.{view.label}.{pattern}") if stale not in kept]
+            outputs += [stale for ending in ENDINGS.values() for stale in folder.glob(f"*.{view.label}{ending}") if stale not in kept]
         for stale in [*outputs, run_path(build, view), misses_path(build, view)]:
             remove(stale)
 
@@ -335,9 +344,9 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     body, output, points = fit_cell(fresh, plans, values)
     aged_leakage = {tuple(sorted(found.vector.items())): found.total for found in aged_cell.leakage}
     library = ratio_library(fresh, f"ucal_ratio_{view.label}_{entry.name}", body, output, aged_leakage)
-    write_file(library, ratio_path(build, view, entry.name),
-               f"Ratio tables of {entry.name} under stress {view.stress.name}, written by ucal fit from ngspice runs. Do not edit.")
-    write_text(leakage_path(build, view, entry.name), leakage_record(view, aged_cell))
+    ratios, leakage = ratio_path(build, view, entry.name), leakage_path(build, view, entry.name)
+    write_file(library, ratios, f"Ratio tables of {entry.name} under stress {view.stress.name}, written by ucal fit from ngspice runs. Do not edit.")
+    write_text(leakage, leakage_record(view, aged_cell))
 
     worst = fitting.worst(points)
     arcs = len(plans)
@@ -355,6 +364,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     record = {
         "cell": entry.name, "corner": view.signoff_corner, "stress": view.stress.name, "unit": "ps",
         "fresh_sha256": digest(fresh.path), "stress_sha256": digest(view.stress.path),
+        "ratio_sha256": digest(ratios), "leakage_sha256": digest(leakage),
         "gate": {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS},
         "slews_ps": [_number(slew * fresh.time_ps) for slew in grid.index_1],
         "loads_ff": [_number(load * fresh.load_ff) for load in grid.index_2],
@@ -367,7 +377,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
 
 
 def digest(path) -> str:
-    """The SHA-256 of a file, which ties a record to the fresh file and stress file it was fitted from."""
+    """The SHA-256 of a file, which ties a record to the files it was fitted from and written with."""
     try:
         return hashlib.sha256(Path(path).read_bytes()).hexdigest()
     except OSError as error:

@@ -5,6 +5,7 @@ from __future__ import annotations
 import dataclasses
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -16,12 +17,14 @@ from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.scale import scale_file
 from ..liberty.table import Table, templates
+from ..pending import excuses
 from . import fit as fitting
-from .run import RUNS, arc_text, digest, leakage_path, misses_path, ratio_path, unseen_path
+from .run import RUNS, arc_text, beside, digest, leakage_path, misses_path, ratio_path, unseen_path
 
-# the signoff configuration that judges the stressed views, whose row for a cell left out is NAME:liberty:CELL/CORNER/present
-SIGNOFF_NAME = "aged"
 POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps")
+# The files that a record is tied to by their SHA-256 in it (field NAME_sha256): what each is, and how the fit used it
+TIES = {"fresh": ("fresh file", "fitted from"), "stress": ("stress file", "fitted under"),
+        "ratio": ("ratio file", "written with"), "leakage": ("leakage ratio record", "written with")}
 
 
 # unseen records
@@ -36,8 +39,7 @@ class Unseen:
     loads: list
     points: list  # fitting.Point
     runs: dict
-    fresh_sha256: str
-    stress_sha256: str
+    sha256: dict  # {tie: SHA-256}
 
     @property
     def worst(self) -> fitting.Point:
@@ -77,10 +79,12 @@ def read_unseen(path, cell) -> Unseen:
         raise UcalError(f"{path}: needs its stress and its verdict")
     if data["passed"] is not all(point.passed for point in points):
         raise UcalError(f"{path}: passed is {json.dumps(data['passed'])}, and its points say {json.dumps(not data['passed'])}")
-    hashes = [data.get(name) for name in ("fresh_sha256", "stress_sha256")]
-    if not all(isinstance(value, str) and len(value) == 64 for value in hashes):
-        raise UcalError(f"{path}: needs the SHA-256 of the fresh file and the stress file it was fitted from")
-    return Unseen(path, cell, data["corner"], data["stress"], slews, loads, points, runs, *hashes)
+    hashes = {tie: data.get(f"{tie}_sha256") for tie in TIES}
+    for tie, value in hashes.items():
+        if not isinstance(value, str) or not re.fullmatch(r"[0-9a-f]{64}", value):
+            what, how = TIES[tie]
+            raise UcalError(f"{path}: needs {tie}_sha256, the SHA-256 of the {what} it was {how}; run ucal fit again")
+    return Unseen(path, cell, data["corner"], data["stress"], slews, loads, points, runs, hashes)
 
 
 def is_number(value) -> bool:
@@ -113,9 +117,9 @@ def judged(unseen: Unseen):
 
 # the gate on written files
 
-def check_unseen(path, folder) -> list[Miss]:
+def check_unseen(path, folder, fresh_folder, corner, stress_file) -> list[Miss]:
     """A scaled per-cell file must have an unseen-point record that covers every table of every arc on the whole
-    unseen set, with every point within the gate."""
+    unseen set, with every point within the gate. A record whose files are not those there now raises."""
     path = Path(path)
     cell, _, label = path.name.removesuffix(".lib").partition(".")
     record = Path(folder) / f"{cell}.{label}.unseen.json"
@@ -127,6 +131,7 @@ def check_unseen(path, folder) -> list[Miss]:
         arcs = _arcs(_cell(library, cell))
     except UcalError as error:
         return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
+    current(unseen, Path(fresh_folder) / f"{cell}.{corner}.lib", stress_file, record)
 
     known = templates(library)
     for key, timing in arcs.items():
@@ -197,7 +202,6 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
     build = Path(build)
     view, fresh = View("scaled", corner_name, stress), View("fresh", corner_name)
     entries = [release.cell(name) for name in cells] if cells else release.cells
-    found = []
     with hold(build):
         folder = make_folder(view.folder(build))
         targets = {entry.name: (view.library(build, entry.name), view.leakage_record(build, entry.name)) for entry in entries}
@@ -206,31 +210,43 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
         for path in [*stale, *(target for pair in targets.values() for target in pair)]:
             remove(path)
 
-        left_out = fit_misses(misses_path(build, view))
-        for entry in entries:
-            name = entry.name
-            if name in left_out:
-                found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
-                continue
-            unseen = read_unseen(unseen_path(build, view, name), name)
-            current(unseen, fresh.library(build, name), stress.path, unseen_path(build, view, name))
-            passed, worst = judged(unseen)
-            if not passed:
-                found.append(Written(name, False, f"left out of the scaled view: {worst.text()}"))
-                continue
-            library, record = targets[name]
-            scale_file(fresh.library(build, name), ratio_path(build, view, name), library, view.library_name(name))
-            _copy(leakage_path(build, view, name), record)
-            found.append(Written(name, True))
+        found = decide(release, corner_name, stress, build, cells)
+        for item in found:
+            if item.passed:
+                library, record = targets[item.cell]
+                scale_file(fresh.library(build, item.cell), ratio_path(build, view, item.cell), library, view.library_name(item.cell))
+                _copy(leakage_path(build, view, item.cell), record)
+    return found
+
+
+def decide(release, corner_name, stress, build, cells=None) -> list[Written]:
+    """Whether each cell goes into the scaled view, from the fit's misses and records, each of which must be tied to
+    the files there now."""
+    view, fresh = View("scaled", corner_name, stress), View("fresh", corner_name)
+    entries = [release.cell(name) for name in cells] if cells else release.cells
+    left_out = fit_misses(misses_path(build, view))
+    found = []
+    for entry in entries:
+        name = entry.name
+        if name in left_out:
+            found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
+            continue
+        record = unseen_path(build, view, name)
+        unseen = read_unseen(record, name)
+        current(unseen, fresh.library(build, name), stress.path, record)
+        passed, worst = judged(unseen)
+        found.append(Written(name, True) if passed else Written(name, False, f"left out of the scaled view: {worst.text()}"))
     return found
 
 
 def current(unseen, fresh_file, stress_file, record):
-    """A record fitted from another fresh file or stress file is stale, and its ratios must not scale this one."""
-    if digest(fresh_file) != unseen.fresh_sha256:
-        raise UcalError(f"{record}: fitted from another {fresh_file} than the one there now; run ucal fit again")
-    if digest(stress_file) != unseen.stress_sha256:
-        raise UcalError(f"{record}: fitted under another {stress_file} than the one there now; run ucal fit again")
+    """A record is stale when the fresh file or stress file it was fitted from, or the ratio file or leakage ratio
+    record written with it, is not the one there now; the first such file is named."""
+    files = {"fresh": fresh_file, "stress": stress_file, "ratio": beside(record, "ratio"), "leakage": beside(record, "leakage")}
+    for tie, path in files.items():
+        if digest(path) != unseen.sha256[tie]:
+            what, how = TIES[tie]
+            raise UcalError(f"{path}: not the {what} that {record} was {how}; run ucal fit again")
 
 
 def fit_misses(path) -> dict:
@@ -255,14 +271,13 @@ def _copy(source, target):
         raise Unwritable(f"{target}: cannot copy {source} ({error.strerror or error})") from None
 
 
-def rows(written: list[Written], corner: str, pending_rows, pending) -> list[tuple[str, bool]]:
-    """Each line to print and whether it fails: a cell left out must stand on the list under signoff's row for it,
-    with exactly its reason, and a row for a cell that is written is stale."""
-    listed = {row.key.lower(): row for row in pending_rows}
+def rows(written: list[Written], view, pending_rows, pending) -> list[tuple[str, bool]]:
+    """Each line to print and whether it fails: a cell left out must stand on the list under the row of the
+    configuration that judges the view, with exactly its reason, and such a row for a cell that is written is stale."""
     lines = []
     for item in written:
-        key = f"{SIGNOFF_NAME}:liberty:{item.cell}/{corner}/present"
-        row = listed.get(key.lower())
+        key = view.present_key(item.cell)
+        row = next((row for row in pending_rows if excuses(row.key, item.cell, view)), None)
         if item.passed:
             if row is not None:
                 lines.append((f"{pending}:{row.line}: {key} stands on the list but {item.cell} is in the scaled view", True))

@@ -9,6 +9,8 @@ STRESSED = ("aged", "state")
 SIMULATED = ("fresh", *STRESSED)
 # The scaled view is made from the fresh one by a fitted ratio, and judged on the aged view's netlists.
 VIEWS = (*SIMULATED, "scaled")
+# The signoff configuration that judges each view: signoff/fresh.toml the fresh one, signoff/aged.toml the others
+SIGNOFF = {"fresh": "fresh", "aged": "aged", "state": "aged", "scaled": "aged"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -36,6 +38,10 @@ class View:
     @property
     def signoff_corner(self):
         return f"{self.corner}_{self.name}_{self.stress.name}" if self.stress else self.corner
+
+    def present_key(self, cell):
+        """The key of the row that signoff's configuration of this view takes for a cell left out of it."""
+        return f"{SIGNOFF[self.name]}:liberty:{cell}/{self.signoff_corner}/present"
 
     @property
     def tag(self):

@@ -52,18 +52,19 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal char --view aged --stress stress/eol.toml` | the same for the aged view (or `--view state`), into `build/lib/aged/CELL.tt_eol.lib`, with each netlist in `build/netlists/tt_aged_eol/` |
 | `ucal stress derive --name N --pmos V --nmos V -o FILE` | write a stress file from an operating point of each fresh netlist with every input low; `--check` compares the file with what it would write |
 | `ucal netlists CONFIG` | fail unless every corner of a signoff configuration has every cell's netlist |
-| `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending`; with `--unseen build/ratios`, the unseen-point gate of each scaled file |
+| `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending`; with `--unseen build/ratios --stress stress/eol.toml` (and `--fresh`), the unseen-point gate of each scaled file, refusing a record whose fresh, stress, ratio or leakage ratio file has changed since the fit |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
 | `ucal lib scale FRESH RATIO -o OUT --name NAME` | multiply each arc's delay and slew tables by its ratio table on the same index, and each state's leakage by its ratio |
 | `ucal lib edit FILE -o OUT --set PATH=VALUE --delete PATH` | set or delete an attribute by group path, such as `cell(X)/pin(Y)/max_capacitance` |
-| `ucal fit --stress stress/eol.toml` | run the aged training points, write the ratio tables to `build/ratios/`, and judge the fit at every unseen point |
-| `ucal scaled --stress stress/eol.toml` | write the scaled view of the cells whose fit passed into `build/lib/scaled/`, and fail when a cell left out does not stand on `signoff/pending` as `aged:liberty:CELL/tt_scaled_eol/present` with its reason |
-| `ucal derate --stress stress/eol.toml` | write `build/sdc/derate_tt_eol.sdc`, a late and an early `set_timing_derate` for each cell and input edge |
+| `ucal fit --stress stress/eol.toml` | run the aged training points, write the ratio tables to `build/ratios/`, and judge the fit at every unseen point; each cell's record holds the SHA-256 of its fresh file, the stress file, and the ratio file and leakage ratio record written with it, and the fit fails when no cell is fitted |
+| `ucal scaled --stress stress/eol.toml` | write the scaled view of the cells whose fit passed into `build/lib/scaled/`, and fail when a cell left out does not stand on `signoff/pending` as `aged:liberty:CELL/tt_scaled_eol/present` with its reason; a record whose files have changed since the fit is refused |
+| `ucal derate --stress stress/eol.toml` | write `build/sdc/derate_tt_eol.sdc`, a late and an early `set_timing_derate` for each cell of the scaled view and input edge; a cell left out must stand on `signoff/pending` as `ucal scaled` requires, a record whose files have changed since the fit is refused, and no cell to derate is an error |
 | `ucal report scaled tt --stress stress/eol.toml` | the scaled view's report, with histograms of the fresh error against the kit and of the scaled error at unseen points; `make report-scaled` writes it to `reports/scaled_tt.md` after `signoff run signoff/fresh.toml` |
 | `ucal report fresh tt` | the short report of the last characterisation and signoff run |
 | `ucal report aged tt --stress stress/eol.toml` | the report of the aged and state views against fresh, with a second simulation of one aged arc by a deck written apart from the templates; `make report-aged` writes it to `reports/aged_tt.md` after `signoff run signoff/aged.toml` |
 | `ucal sweep [CELL...]` | truth table and leakage of every kit cell, or of some, in `.op` runs; one line a cell: pass, refused or failed |
 | `ucal report sweep` | the report of the last whole sweep, for `reports/kit_sweep.md` |
 | `ucal pending` | print `signoff/pending`; fail if an accuracy gate stands on it |
+| `ucal pending --renew --stress stress/eol.toml` | renew the rows that the build decides (the ageing misses of the aged, state and scaled files, and the row of each cell left out of a view) and keep every other row and comment; print each row added, removed or renewed |
