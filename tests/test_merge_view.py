@@ -68,6 +68,13 @@ def test_a_file_of_a_cell_the_release_does_not_list_is_not_merged(build):
     assert merged_cells(build) == [NAND, AOI]
 
 
+@pytest.mark.parametrize("row", [f"aged:liberty:{AOI}/tt/present", f"bogus:liberty:{AOI}/tt/present", f"fresh:liberty:{AOI}/tt_aged_eol/present"])
+def test_a_row_of_another_configuration_or_corner_excuses_nothing(build, capsys, row):
+    (build / "lib" / "fresh" / f"{AOI}.tt.lib").unlink()
+    assert merge(build, row) == 1
+    assert f"{AOI} does not stand on" in capsys.readouterr().err
+
+
 def test_no_file_at_all_fails_even_with_every_cell_on_the_list(build, capsys):
     for cell in (NAND, AOI):
         (build / "lib" / "fresh" / f"{cell}.tt.lib").unlink()

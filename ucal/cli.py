@@ -303,7 +303,7 @@ def _merge_view(args):
         if missing:
             rows = read(args.pending)
             for cell in missing:
-                keys = [row.key for row in rows if excuses(row.key, cell, view.signoff_corner)]
+                keys = [row.key for row in rows if excuses(row.key, cell, view)]
                 if not keys:
                     raise UcalError(f"{files[cell]}: no such file, and {cell} does not stand on {args.pending} as left out of the {view.name} view")
                 print(f"{cell} is left out and stands on {args.pending} as {', '.join(keys)}", file=sys.stderr)
