@@ -418,9 +418,12 @@ EDITS = {
 
 
 @pytest.mark.parametrize("tie", EDITS)
-def test_a_file_changed_after_the_fit_is_refused(tmp_path, capsys, tie):
+def test_a_file_changed_after_the_fit_is_refused_and_the_earlier_sdc_kept(tmp_path, capsys, tie):
     folder = build(tmp_path)
     refit(folder)
+    assert run(tmp_path, folder, fitted=False) == 0, capsys.readouterr().err
+    capsys.readouterr()
+    earlier = (folder / SDC).read_text()
     file, old, new = EDITS[tie]
     path = (folder / file).resolve()
     text = path.read_text()
@@ -428,7 +431,7 @@ def test_a_file_changed_after_the_fit_is_refused(tmp_path, capsys, tie):
     path.write_text(text.replace(old, new))
     err = one_line(capsys, run(tmp_path, folder, fitted=False), path, "run ucal fit again")
     assert err.startswith(f"ucal: {path}: not the ")
-    assert not (folder / SDC).exists()
+    assert (folder / SDC).read_text() == earlier
 
 
 def test_the_case_record_is_tied_to_the_committed_case_files(tmp_path, capsys):

@@ -232,3 +232,19 @@ def test_a_fit_fails_only_when_no_cell_is_fitted(tmp_path, capsys, monkeypatch, 
     monkeypatch.setattr(run, "fit", made_up)
     assert fit_command(tmp_path, *cells) == (0 if fitted else 1)
     assert ("ucal: no cell was fitted under stress eol" in capsys.readouterr().err) is not fitted
+
+
+def test_a_fit_that_cannot_start_removes_nothing(tmp_path, capsys):
+    """A missing model file stops the fit before the ratio files and records of the earlier fit are removed."""
+    folder = tmp_path / "build" / "ratios"
+    folder.mkdir(parents=True)
+    earlier = [folder / name for name in ("INVx1_ASAP7_75t_R.tt_eol.ratio.lib", "INVx1_ASAP7_75t_R.tt_eol.unseen.json",
+                                           "run.tt_eol.json", "misses.tt_eol.txt")]
+    for path in earlier:
+        path.write_text("an earlier fit\n")
+    release = tmp_path / "release.toml"
+    release.write_text((ROOT / "cells" / "release.toml").read_text().replace("7nm_TT.pm", "missing.pm"))
+    assert fit_command(tmp_path, "--release", str(release), "INVx1_ASAP7_75t_R") == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("ucal: ") and "missing.pm" in err
+    assert all(path.read_text() == "an earlier fit\n" for path in earlier)

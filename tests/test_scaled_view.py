@@ -257,13 +257,14 @@ def scale(build, *cells):
 
 
 @pytest.mark.parametrize("tie", EDITS)
-def test_a_file_changed_after_the_fit_is_refused_by_ucal_scaled(scaled, capsys, tie):
+def test_a_file_changed_after_the_fit_is_refused_by_ucal_scaled_before_it_removes_anything(scaled, capsys, tie):
     write_record(scaled, record())
     assert scale(scaled, CELL) == 0, capsys.readouterr()
     capsys.readouterr()
+    written = (scaled / SCALED).read_text()
     path = edit(scaled, tie)
     one_line(capsys, scale(scaled, CELL), path)
-    assert not (scaled / SCALED).exists()
+    assert (scaled / SCALED).read_text() == written
 
 
 def test_a_record_without_the_hash_of_its_ratio_file_is_refused(scaled, capsys):

@@ -11,7 +11,7 @@ from pathlib import Path
 from ..ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
 from ..char.header import read as read_header
 from ..char.library import TABLE_KINDS, group, simple
-from ..char.run import delays, leakage_record, leakages, prepare, truth_tables
+from ..char.run import delays, leakage_record, leakages, prepare, ready, truth_tables
 from ..char.views import View
 from ..check import read
 from ..errors import UcalError
@@ -19,7 +19,6 @@ from ..files import hold, make_folder, remove, write_text
 from ..liberty.model import Attribute, Group, Value, number_text
 from ..liberty.table import Table, templates
 from ..liberty.writer import write_file
-from ..spice.pool import Pool
 from . import fit as fitting
 
 RATIO_DIGITS = 7
@@ -245,7 +244,8 @@ class Outcome:
 
 def fit(release, corner_name, stress, build, workers=2, cells=None, progress=None) -> dict:
     """Fit the ratio tables of every cell of the release under a stress, and judge them at their unseen points.
-    Returns {cell: Outcome}. Old ratio files and records of the cells are removed before any run."""
+    Returns {cell: Outcome}. Once every shared input is found, old ratio files and records of the cells are removed
+    before any run."""
     build = Path(build)
     view, fresh_view = View("scaled", corner_name, stress), View("fresh", corner_name)
     corner = release.corners[corner_name]
@@ -253,6 +253,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
     outcomes = {entry.name: Outcome(entry.name) for entry in entries}
 
     with hold(build):
+        pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers)
         folder = make_folder(build / "ratios")
         outputs = [path(build, view, entry.name) for entry in entries for path in (ratio_path, unseen_path, leakage_path)]
         if not cells:
@@ -274,7 +275,6 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
             prepared.append((entry, fresh, aged_cell, fresh_cell))
 
         # arcs and leakage of the aged netlists
-        pool = Pool(build / "run", build / "cache", workers=workers, osdi=release.kit.osdi_files())
         aged_cells = [aged for _, _, aged, _ in prepared]
         truth_tables(aged_cells, pool, progress)
         simulated = [item for item in prepared if not item[2].misses and not item[2].refused]

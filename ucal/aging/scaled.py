@@ -198,11 +198,15 @@ class Written:
 
 def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]:
     """Write the scaled file of every cell whose fit passed, with its aged leakage record beside it, and remove the
-    files of every other cell, so that none of an earlier run survives."""
+    files of every other cell, so that none of an earlier run survives. Nothing is removed until every record is
+    read and found tied to the files there now."""
     build = Path(build)
     view, fresh = View("scaled", corner_name, stress), View("fresh", corner_name)
     entries = [release.cell(name) for name in cells] if cells else release.cells
     with hold(build):
+        found = decide(release, corner_name, stress, build, cells)
+
+        # files of an earlier run
         folder = make_folder(view.folder(build))
         targets = {entry.name: (view.library(build, entry.name), view.leakage_record(build, entry.name)) for entry in entries}
         stale = [path for path in [*folder.glob(f"*.{view.label}.lib"), *folder.glob(f"*.{view.label}.leakage.json")]
@@ -210,7 +214,7 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
         for path in [*stale, *(target for pair in targets.values() for target in pair)]:
             remove(path)
 
-        found = decide(release, corner_name, stress, build, cells)
+        # scaled files
         for item in found:
             if item.passed:
                 library, record = targets[item.cell]
