@@ -17,6 +17,7 @@ from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.kit import shipped_header
 from ucal.liberty import Group, Value, parse, parse_file
+from ucal.liberty.parser import DEPTH_LIMIT
 
 CASES = Path(__file__).parent / "cases" / "check"
 CLEAN = CASES / "clean.lib"
@@ -318,3 +319,30 @@ def test_fmt_check_command(capsys):
     assert main(["lib", "fmt", "--check", str(CLEAN), str(CASES / "garbled.lib")]) == 1
     assert "garbled.lib, line 39, column 19: read:" in capsys.readouterr().out
     assert CLEAN.read_text() == before
+
+
+# nesting depth
+
+def nested(tmp_path, depth):
+    """The clean file with groups nested inside its cell down to depth, the library counted, each on a line of its own."""
+    cell = "  cell (INVx1_ASAP7_75t_R) {\n"
+    # short lines, to keep 3000 groups under the size limit
+    inside = "g () {\n" * (depth - 2) + "}\n" * (depth - 2)
+    return edited(tmp_path, cell, cell + inside, name=f"nested_{depth}.lib")
+
+
+def test_groups_nested_to_the_depth_limit_pass(tmp_path, headers):
+    assert check_file(nested(tmp_path, DEPTH_LIMIT), headers) == []
+
+
+@pytest.mark.parametrize("depth", [DEPTH_LIMIT + 1, 3000])
+def test_groups_nested_past_the_depth_limit_are_a_read_miss(tmp_path, headers, capsys, depth):
+    path = nested(tmp_path, depth)
+    # the cell is the second group, and the group past the limit opens that many lines below it
+    line = CLEAN.read_text().splitlines().index("  cell (INVx1_ASAP7_75t_R) {") + 1 + (DEPTH_LIMIT + 1 - 2)
+    assert main(["check", "--release", str(CASES / "release.toml"), str(path)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"{path}, line {line}, column 6: read: found groups nested {DEPTH_LIMIT + 1} deep, past the limit of "
+        f"{DEPTH_LIMIT}, wanted Liberty text",
+        "checked 1 file at tt: 1 misses",
+    ]

@@ -2,7 +2,9 @@ import gzip
 from pathlib import Path
 
 import pytest
+from test_messages import one_line
 
+from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import (
     Attribute,
@@ -15,6 +17,7 @@ from ucal.liberty import (
     write,
     write_file,
 )
+from ucal.liberty.parser import DEPTH_LIMIT
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -206,3 +209,57 @@ def test_forty_kilobytes_read_back(small):
         copy.names = [Value(f"CELL{len(library.items)}")]
         library.add(copy)
     assert parse(write(library)) == library
+
+
+# nesting depth
+
+def nested(tmp_path, depth, cell="DEEP"):
+    """A library whose deepest group is depth groups down, the library counted. Each group opens on a line of its
+    own, so the group past the limit opens on the line of that number."""
+    lines = ["library (ucal_deep) {", f"  cell ({cell}) {{", *(f"group_{level} () {{" for level in range(3, depth + 1))]
+    path = tmp_path / f"{cell}_{depth}.lib"
+    path.write_text("\n".join(lines) + "\n  area : 1;\n" + "}\n" * depth)
+    return path
+
+
+def test_groups_nested_to_the_limit_are_read_written_and_merged(tmp_path, capsys):
+    path, out = nested(tmp_path, DEPTH_LIMIT), tmp_path / "out.lib"
+    assert main(["lib", "fmt", str(path), "-o", str(out)]) == 0
+    assert parse_file(out) == parse_file(path)
+    assert main(["lib", "fmt", "--check", str(path)]) == 0
+    assert f"{path}: {DEPTH_LIMIT} groups, 1 cell, the same" in capsys.readouterr().out
+
+    other = nested(tmp_path, DEPTH_LIMIT, "OTHER")
+    assert main(["lib", "merge", "-o", str(out), "--name", "x", str(path), str(other)]) == 0
+    assert [cell.name for cell in parse_file(out).groups("cell")] == ["DEEP", "OTHER"]
+    assert main(["lib", "edit", str(out), "-o", str(out), "--set", "cell(DEEP)/area=2"]) == 0
+    assert main(["lib", "subset", str(out), "DEEP", "-o", str(out)]) == 0
+    assert parse_file(out).find("cell", "DEEP").get("area") == "2"
+
+
+COMMANDS = {
+    "fmt": lambda file, out: ["lib", "fmt", str(file), "-o", str(out)],
+    "merge": lambda file, out: ["lib", "merge", "-o", str(out), "--name", "x", str(CASES / "small.lib"), str(file)],
+    "subset": lambda file, out: ["lib", "subset", str(file), "DEEP", "-o", str(out)],
+    "edit": lambda file, out: ["lib", "edit", str(file), "-o", str(out), "--set", "cell(DEEP)/area=2"],
+    "scale": lambda file, out: ["lib", "scale", str(file), str(CASES / "scale_ratio.lib"), "-o", str(out), "--name", "x"],
+    "scale by": lambda file, out: ["lib", "scale", str(CASES / "scale_fresh.lib"), str(file), "-o", str(out), "--name", "x"],
+}
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("depth", [DEPTH_LIMIT + 1, 3000])
+def test_groups_nested_past_the_limit_end_in_one_line(tmp_path, capsys, command, depth):
+    path, out = nested(tmp_path, depth), tmp_path / "out.lib"
+    code = main(COMMANDS[command](path, out))
+    reason = f"groups nested {DEPTH_LIMIT + 1} deep, past the limit of {DEPTH_LIMIT}"
+    assert one_line(capsys, code) == f"ucal: {path}:{DEPTH_LIMIT + 1}:13: {reason}\n"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("depth", [DEPTH_LIMIT + 1, 3000])
+def test_fmt_check_names_the_line_past_the_depth_limit(tmp_path, capsys, depth):
+    path = nested(tmp_path, depth)
+    assert main(["lib", "fmt", "--check", str(path)]) == 1
+    assert capsys.readouterr().out == (f"{path}, line {DEPTH_LIMIT + 1}, column 13: read: found groups nested "
+                                       f"{DEPTH_LIMIT + 1} deep, past the limit of {DEPTH_LIMIT}, wanted Liberty text\n")

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from ucal.aging.run import ratio_library, read_fresh
 from ucal.cli import main
 from ucal.errors import UcalError
-from ucal.liberty import Group, parse, parse_file, scale, scale_file
+from ucal.liberty import Group, parse, parse_file, scale, scale_file, write_file
+from ucal.liberty.scale import RATIO_MARK
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 FRESH = CASES / "scale_fresh.lib"
@@ -276,3 +278,73 @@ def test_an_error_names_both_files(tmp_path, capsys):
 def test_a_name_that_is_not_a_liberty_name_fails():
     with pytest.raises(UcalError, match="'two words' is not a Liberty name"):
         scale_file(FRESH, RATIO, "/nonexistent/never.lib", "two words")
+
+
+# ratio files of the fit alone
+
+MARK = "  define (ucal_ratio_library, library, boolean);\n  ucal_ratio_library : true;\n"
+UNMARKED = f"not a ratio library, which ucal fit marks with {RATIO_MARK} : true"
+
+
+def test_the_fresh_library_given_as_its_own_ratio_file_is_refused(tmp_path, capsys):
+    out = tmp_path / "scaled.lib"
+    code = main(["lib", "scale", str(FRESH), str(FRESH), "-o", str(out), "--name", "x"])
+    assert one_line(capsys, code) == f"ucal: {FRESH}: {UNMARKED}\n"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("mark", ["", "  ucal_ratio_library : false;\n", "  define (ucal_ratio_library, library, boolean);\n"])
+def test_a_ratio_file_without_its_mark_is_refused(mark):
+    fails(f"ratio.lib: {UNMARKED}", ratio=changed(RATIO, MARK, mark))
+
+
+def test_ratios_of_zero_and_below_zero_are_scaled():
+    ratio = changed(RATIO, "0.9504", "0")
+    ratio = ratio.replace('"1.5142, ', '"-1.05, ', 1).replace("value : 1.137;", "value : 0;", 1)
+    result = scaled(ratio=ratio)
+    assert entry(result, AOI, "A1", "cell_rise", 1, 2) == "0"
+    # 52.468 x -1.05 = -55.0914
+    assert entry(result, INV, "A", "fall_transition", 2, 0) == "-55.091"
+    values = {group.get("when"): group.get("value") for group in result.find("cell", AOI).groups("leakage_power")}
+    assert values["A1 & A2 & !B"] == "0"
+
+
+@pytest.mark.parametrize("old, new, shown", [
+    ('"-2, ', '"nan, ', "values holds 'nan', not a number"),
+    ('"-2, ', '"inf, ', "values holds 'inf', not a number"),
+    ('"-2, ', '"-inf, ', "values holds '-inf', not a number"),
+    ('"-2, ', '"1e999, ', "table values hold a value that is not finite"),
+    ("value : 1.137;", "value : nan;", "value in the ratio file is 'nan', not a number"),
+    ("cell_leakage_power : 1.0741;", "cell_leakage_power : -1e999;", "cell_leakage_power in the ratio file is -inf, not finite"),
+])
+def test_a_ratio_that_is_not_finite_ends_in_one_line(tmp_path, capsys, old, new, shown):
+    ratio, out = tmp_path / "ratio.lib", tmp_path / "scaled.lib"
+    ratio.write_text(changed(RATIO, old, new))
+    code = main(["lib", "scale", str(FRESH), str(ratio), "-o", str(out), "--name", "x"])
+    one_line(capsys, code, ratio, shown)
+    assert not out.exists()
+
+
+def test_a_ratio_table_short_of_its_index_is_refused(tmp_path, capsys):
+    ratio, out = tmp_path / "ratio.lib", tmp_path / "scaled.lib"
+    ratio.write_text(changed(RATIO, '"-2, 1.4551, ', '"1.4551, '))
+    code = main(["lib", "scale", str(FRESH), str(ratio), "-o", str(out), "--name", "x"])
+    assert one_line(capsys, code) == (
+        f"ucal: {ratio}: cell ({INV}) / pin (Y) / timing (related_pin A) / cell_fall (delay_3x4): "
+        "found 3 rows of 3, 4, 4 values, wanted 3 x 4 (index_1 and index_2 of template delay_3x4)\n"
+    )
+    assert not out.exists()
+
+
+def test_the_fit_marks_its_ratio_library_and_changes_nothing_else_of_the_header(tmp_path):
+    sample = Path(__file__).resolve().parents[1] / "reports" / "samples" / "INVx1_ASAP7_75t_R.tt.lib"
+    fresh = read_fresh(sample, "INVx1_ASAP7_75t_R")
+    aged = {levels: watts * 1.1 for levels, (_, watts) in fresh.leakage().items()}
+    library = ratio_library(fresh, "ucal_ratio_case", Group("cell", ["INVx1_ASAP7_75t_R"]), Group("pin", ["Y"]), aged)
+    path = tmp_path / "ratio.lib"
+    write_file(library, path)
+    assert path.read_text().startswith("library (ucal_ratio_case) {\n" + MARK)
+    assert parse_file(path).get(RATIO_MARK) == "true"
+
+    header = [item for item in fresh.library.items if not (isinstance(item, Group) and item.kind == "cell")]
+    assert library.items[2:-1] == header

@@ -1,7 +1,14 @@
-import pytest
+import re
+from pathlib import Path
 
+import pytest
+from test_messages import one_line
+
+from ucal.check import check_tables
+from ucal.cli import main
 from ucal.errors import UcalError
-from ucal.liberty import Group, Table, Value, parse, template_group, templates, write
+from ucal.liberty import Group, Table, Value, parse, parse_file, template_group, templates, write
+from ucal.liberty.table import require_fit
 
 INDEX_1 = [5, 10, 20, 40, 80, 160, 320]
 INDEX_2 = [0.5, 1, 2, 4, 8, 16, 32, 64]
@@ -158,3 +165,93 @@ def test_to_group_and_back():
 def test_template_needs_matching_variable_and_index():
     with pytest.raises(UcalError):
         template_group("t", "input_net_transition", [1, 2], "total_output_net_capacitance", None)
+
+
+# values against the index, in every command that reads a library
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLES = ROOT / "reports" / "samples"
+INVERTER = "INVx1_ASAP7_75t_R"
+ROW = "8.2677, 11.303, 17.271, 29.041, 52.459, 99.173, 192.69, 379.67"
+PLACE = f"cell ({INVERTER}) / pin (Y) / timing (related_pin A) / cell_rise (delay_7x8_0p72ff)"
+SHORT = "found 7 rows of 8, 7, 8, 8, 8, 8, 8 values, wanted 7 x 8 (index_1 and index_2 of template delay_7x8_0p72ff)"
+
+
+def sample_with_row(tmp_path, row):
+    """The inverter's sample file with the second row of its first cell_rise replaced."""
+    text = (SAMPLES / f"{INVERTER}.tt.lib").read_text()
+    assert text.count(ROW) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(ROW, row))
+    return path
+
+
+def short_row(tmp_path):
+    """A row of 7 values against the 8 loads of index_2."""
+    return sample_with_row(tmp_path, ROW.rsplit(", ", 1)[0])
+
+
+COMMANDS = {
+    "fmt": lambda file, out: ["lib", "fmt", str(file), "-o", str(out)],
+    "fmt in place": lambda file, out: ["lib", "fmt", str(file)],
+    "merge": lambda file, out: ["lib", "merge", "-o", str(out), "--name", "x", str(SAMPLES / "NAND2xp5_ASAP7_75t_R.tt.lib"), str(file)],
+    "subset": lambda file, out: ["lib", "subset", str(file), INVERTER, "-o", str(out)],
+    "edit": lambda file, out: ["lib", "edit", str(file), "-o", str(out), "--set", f"cell({INVERTER})/area=1"],
+    "scale": lambda file, out: ["lib", "scale", str(file), str(ROOT / "tests" / "cases" / "liberty" / "scale_ratio.lib"),
+                                "-o", str(out), "--name", "x"],
+}
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_every_command_refuses_a_row_short_of_its_index(tmp_path, capsys, command):
+    short, out = short_row(tmp_path), tmp_path / "out.lib"
+    before = short.read_text()
+    code = main(COMMANDS[command](short, out))
+    assert one_line(capsys, code) == f"ucal: {short}: {PLACE}: {SHORT}\n"
+    assert not out.exists() and short.read_text() == before
+
+
+@pytest.mark.parametrize("row, found", [
+    (ROW.rsplit(", ", 1)[0], "7 rows of 8, 7, 8, 8, 8, 8, 8 values"),
+    (f"{ROW}, 400", "7 rows of 8, 9, 8, 8, 8, 8, 8 values"),
+])
+def test_fmt_check_names_a_row_short_or_long(tmp_path, capsys, row, found):
+    edited = sample_with_row(tmp_path, row)
+    assert main(["lib", "fmt", "--check", str(SAMPLES / f"{INVERTER}.tt.lib"), str(edited)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 2 and "the same after writing and reading back" in out[0]
+    assert out[1] == f"{edited}: {PLACE}: found {found}, wanted 7 x 8 (index_1 and index_2 of template delay_7x8_0p72ff)"
+
+
+def test_a_table_that_fits_passes_and_one_that_does_not_is_named():
+    library = parse(LIBRARY, "tables.lib")
+    with pytest.raises(UcalError) as caught:
+        require_fit(library, "tables.lib")
+    assert str(caught.value) == (
+        "tables.lib: cell (T) / pin (Y) / timing () / rise_transition (delay_2x3): "
+        "found 2 rows of 3, 2 values, wanted 2 x 3 (index_1 and index_2 of template delay_2x3)"
+    )
+    timing = library.find("cell", "T").find("pin", "Y").groups("timing")[0]
+    timing.remove(lambda item: isinstance(item, Group) and item.kind in ("rise_transition", "fall_transition", "rise_constraint"))
+    assert require_fit(library, "tables.lib") is library
+
+
+@pytest.mark.parametrize("table, reason", [
+    ('fall_transition (delay_9x9) { values ("1"); }', "template 'delay_9x9' missing from the library"),
+    ('rise_constraint (delay_2x3) { values ("1, 2, x", "3, 5, 9"); }', "values holds 'x', not a number"),
+    ('rise_power (delay_2x3) { index_3 ("1"); values ("1, 2, 4", "3, 5, 9"); }', "three-dimensional"),
+])
+def test_a_table_whose_index_cannot_be_read_is_refused(table, reason):
+    short = '        rise_transition (delay_2x3) {\n          values ("1, 2, 4", "3, 5");\n        }\n'
+    assert short in LIBRARY
+    text = LIBRARY.replace(short, table + "\n")
+    timing = "tables.lib: cell (T) / pin (Y) / timing () / "
+    with pytest.raises(UcalError, match=re.escape(timing) + ".*" + re.escape(reason)):
+        require_fit(parse(text), "tables.lib")
+
+
+def test_square_tables_pass_every_command_but_check():
+    square = Path(__file__).parent / "cases" / "check" / "square.lib"
+    library = parse_file(square)
+    assert require_fit(library, str(square)) is library
+    assert {miss.rule for miss in check_tables(library, str(square))} == {"non-square"}

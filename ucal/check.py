@@ -7,9 +7,9 @@ from pathlib import Path
 
 from .errors import UcalError
 from .kit import shipped_header
-from .liberty.model import NUMBER, Attribute, Group, Value
+from .liberty.model import Attribute, Group, Value
 from .liberty.parser import LibertySyntaxError, parse, parse_file
-from .liberty.table import templates
+from .liberty.table import missing_template, shape, tables, templates
 from .liberty.writer import write
 
 SIZE_LIMIT = 50_000  # bytes of one per-cell file
@@ -197,22 +197,6 @@ def check_headers(library: Group, source: str, headers: Headers) -> list[Miss]:
 
 # table shape
 
-def _numbers(value: Value, where: str) -> int:
-    """How many numbers one quoted list holds; anything else in it raises."""
-    text = value.text.replace("\\\r\n", " ").replace("\\\n", " ")
-    parts = [part.strip() for part in text.split(",")]
-    bad = [part for part in parts if not NUMBER.fullmatch(part)]
-    if bad:
-        raise UcalError(f"{where} holds '{bad[0]}', not a number")
-    return len(parts)
-
-
-def _length(attribute: Attribute, where: str) -> int:
-    if not attribute.values:
-        raise UcalError(f"{where}: {attribute.name} is empty")
-    return sum(_numbers(value, f"{where}: {attribute.name}") for value in attribute.values)
-
-
 def _arc(pin: Group | None, timing: Group) -> str:
     related = timing.get("related_pin") or "?"
     arc = f"{related} to {pin.name}" if pin is not None else related
@@ -220,13 +204,15 @@ def _arc(pin: Group | None, timing: Group) -> str:
     return f'{arc} when "{when}"' if when else arc
 
 
-def _is_table(group: Group, known: dict[str, Group], arc: str | None) -> bool:
-    if group.attribute("values") is not None or group.attribute("index_1") is not None:
-        return True
-    if not group.name:
-        return False
-    # A named group without groups inside an arc is a table, even when its template is missing.
-    return group.name in known or group.name == "scalar" or (arc is not None and not group.groups())
+def _where(path: list[Group]) -> str | None:
+    """The arc a table lies in, named by the pin above its timing group."""
+    pin = arc = None
+    for group in path[:-1]:
+        if group.kind == "pin":
+            pin = group
+        elif group.attribute("related_pin") is not None:
+            arc = _arc(pin, group)
+    return arc
 
 
 def check_tables(library: Group, source: str) -> list[Miss]:
@@ -236,22 +222,10 @@ def check_tables(library: Group, source: str) -> list[Miss]:
     except UcalError as error:
         return [Miss(source, "shape", f"unreadable templates ({error})", "named templates, each name once")]
     misses = []
-
-    def visit(group, cell, pin, arc):
-        for inner in group.groups():
-            if inner.kind == "pin":
-                visit(inner, cell, inner, arc)
-                continue
-            if inner.attribute("related_pin") is not None:
-                visit(inner, cell, pin, _arc(pin, inner))
-                continue
-            if _is_table(inner, known, arc):
-                for rule, found, wanted in _table(inner, known):
-                    misses.append(Miss(source, rule, found, wanted, cell=cell, arc=arc, table=_label(inner)))
-            visit(inner, cell, pin, arc)
-
-    for cell in library.groups("cell"):
-        visit(cell, cell.name, None, None)
+    for path in tables(library, known):
+        table = path[-1]
+        for rule, found, wanted in _table(table, known):
+            misses.append(Miss(source, rule, found, wanted, cell=path[0].name, arc=_where(path), table=_label(table)))
     return misses
 
 
@@ -259,66 +233,25 @@ def _table(table: Group, known: dict[str, Group]) -> list[tuple[str, str, str]]:
     """Rule, found and wanted of each miss of one table."""
     template = known.get(table.name) if table.name else None
     misses = []
-    if table.name and template is None and table.name != "scalar":
-        misses.append(("shape", f"template '{table.name}' missing from the library", "a template of that name"))
-
-    # axes and values
+    missing = missing_template(table, template)
+    if missing:
+        misses.append(("shape", missing, "a template of that name"))
     try:
-        axes = _axes(table, template)
-        values = table.attribute("values")
-        rows = [_numbers(value, "values") for value in values.values] if values is not None else []
+        found = shape(table, template)
     except UcalError as error:
         return misses + [("shape", str(error), "index and values lists of numbers")]
-
-    # The scalar template holds no index and exactly one value.
-    if not axes and table.name == "scalar":
-        if rows != [1]:
-            misses.append(("shape", _shape(rows), "1 value (template scalar)"))
+    if not found.axes and misses:
         return misses
-    if not axes:
-        return misses or [("shape", "no index_1 in the table or its template", "an index for the values")]
 
-    lengths = [length for length, _ in axes]
-    owners = [owner for _, owner in axes]
-    origin = owners[0] if len(set(owners)) == 1 else " and ".join(owners)
-    if len(axes) == 1:
-        if rows != lengths:
-            misses.append(("shape", _shape(rows, columns=False), f"{lengths[0]} values (index_1 of {origin})"))
-        return misses
-    rows_wanted, columns_wanted = lengths
-    if rows_wanted == columns_wanted:
-        misses.append(("non-square", f"{rows_wanted} x {columns_wanted} (index_1 and index_2 of {origin})",
+    # Our own rule alone, since the kit's tables are square
+    lengths = found.lengths
+    if len(lengths) == 2 and lengths[0] == lengths[1]:
+        misses.append(("non-square", f"{lengths[0]} x {lengths[1]} (index_1 and index_2 of {found.origin})",
                        "index_1 and index_2 of unequal length"))
-    if rows != [columns_wanted] * rows_wanted:
-        misses.append(("shape", _shape(rows), f"{rows_wanted} x {columns_wanted} (index_1 and index_2 of {origin})"))
+    misfit = found.misfit()
+    if misfit:
+        misses.append(("shape", *misfit))
     return misses
-
-
-def _axes(table: Group, template: Group | None) -> list[tuple[int, str]]:
-    """Length and owner of each index, the table's own before its template's."""
-    axes = []
-    for number, axis in enumerate(("index_1", "index_2", "index_3"), 1):
-        attribute, owner = table.attribute(axis), "table"
-        if attribute is None and template is not None:
-            attribute, owner = template.attribute(axis), f"template {table.name}"
-        if attribute is None:
-            continue
-        if len(axes) != number - 1:
-            raise UcalError(f"{owner} has {axis} but no index_{number - 1}")
-        axes.append((_length(attribute, owner), owner))
-    if len(axes) == 3:
-        raise UcalError("index_3 makes a three-dimensional table, which Ucal neither writes nor checks")
-    return axes
-
-
-def _shape(rows: list[int], columns: bool = True) -> str:
-    if not rows:
-        return "no values"
-    if len(rows) == 1 and not columns:
-        return f"{rows[0]} value{'s' * (rows[0] != 1)}"
-    if len(set(rows)) == 1:
-        return f"{len(rows)} x {rows[0]}"
-    return f"{len(rows)} rows of {', '.join(str(row) for row in rows)} values"
 
 
 # files

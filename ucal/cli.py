@@ -216,11 +216,17 @@ def _fmt(args):
 
 def _fmt_check(files):
     from .check import count_groups, round_trip_file
+    from .liberty.table import require_fit
 
     failed = 0
     for file in files:
         started = time.monotonic()
         library, misses = round_trip_file(file)
+        if not misses:
+            try:
+                require_fit(library, file)
+            except UcalError as error:
+                misses = [error]
         seconds = time.monotonic() - started
         if misses:
             failed += 1

@@ -17,6 +17,7 @@ from ..check import read
 from ..errors import UcalError
 from ..files import hold, make_folder, remove, write_text
 from ..liberty.model import Attribute, Group, Value, number_text
+from ..liberty.scale import mark_ratios
 from ..liberty.table import Table, templates
 from ..liberty.writer import write_file
 from ..spice.pool import Pool
@@ -215,7 +216,7 @@ def ratio_library(fresh: Fresh, name, body, output, aged_leakage):
         entry.add(_ratio("value", ratios[levels]))
     body.add(output)
     library.add(body)
-    return library
+    return mark_ratios(library)
 
 
 def _ratio(name, value):

@@ -7,6 +7,7 @@ import re
 from ucal.errors import UcalError
 from ucal.liberty.model import Attribute, Group, Value
 from ucal.liberty.parser import parse_file, word_pattern
+from ucal.liberty.table import require_fit
 from ucal.liberty.writer import STRING_BODY, write_file
 
 STEP = re.compile(r"\s*([A-Za-z_]\w*)\s*\((.*)\)\s*")
@@ -73,7 +74,7 @@ def edit_file(file, out, sets: list[str], deletes: list[str]) -> Group:
     """Apply every PATH=VALUE of sets and then every PATH of deletes, and write the result to out."""
     if not sets and not deletes:
         raise UcalError(f"{file}: nothing to edit, give --set PATH=VALUE or --delete PATH")
-    library = parse_file(file)
+    library = require_fit(parse_file(file), file)
     try:
         for pair in sets:
             path, equals, value = pair.partition("=")

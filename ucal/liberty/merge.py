@@ -7,7 +7,7 @@ import copy
 from ucal.errors import UcalError
 from ucal.liberty.model import HEADER, HEADER_COMPLEX, HEADER_GROUPS, Attribute, Group, Value
 from ucal.liberty.parser import parse_file
-from ucal.liberty.table import TEMPLATE_KINDS
+from ucal.liberty.table import TEMPLATE_KINDS, require_fit
 from ucal.liberty.writer import write_file
 
 
@@ -93,6 +93,7 @@ def merge(libraries: list[Group], name: str, sources: list[str] | None = None) -
     for library, source in zip(libraries, sources):
         if library.kind != "library":
             raise MergeError(f"{source}: top group is '{library.kind}', not 'library'")
+        require_fit(library, source)
 
     first = libraries[0]
     for library, source in zip(libraries[1:], sources[1:]):

@@ -17,6 +17,11 @@ from ucal.liberty.model import Attribute, Group, Value
 GRAMMAR = Path(__file__).with_name("liberty.lark")
 MULTILINE = ("NEWLINE", "CONTINUATION", "COMMENT", "STRING")
 
+# Groups nested deeper than this are refused as they are read. The kit nests at most 6 (library, cell, bundle,
+# pin, timing, rise_constraint), and the writer, the comparisons and the copies recurse once a group, so a file
+# far deeper would end in Python's RecursionError instead of an error that names it.
+DEPTH_LIMIT = 32
+
 READABLE = {
     "WORD": "a name or value",
     "STRING": "a quoted string",
@@ -40,6 +45,13 @@ class LibertySyntaxError(UcalError):
         self.reason = reason
 
 
+class _TooDeep(Exception):
+    def __init__(self, line: int, column: int):
+        super().__init__(line, column)
+        self.line = line
+        self.column = column
+
+
 class _Lexer(Lexer):
     """One-regex scanner that also supplies the ';' a writer may leave off.
 
@@ -56,7 +68,7 @@ class _Lexer(Lexer):
     def lex(self, text):
         match = self.scanner.match
         position, line, line_start = 0, 1, 0
-        depth = 0
+        depth = groups = 0
         before = last = None
         line_end = None
         while position < len(text):
@@ -96,6 +108,12 @@ class _Lexer(Lexer):
                 depth += 1
             elif kind == "_RPAR":
                 depth = max(depth - 1, 0)
+            elif kind == "_LBRACE":
+                groups += 1
+                if groups > DEPTH_LIMIT:
+                    raise _TooDeep(token_line, column)
+            elif kind == "_RBRACE":
+                groups -= 1
             before, last = last, kind
             line_end = None
             yield Token(kind, value, start, token_line, column)
@@ -192,6 +210,9 @@ def parse(text: str, source: str = "<string>") -> Group:
         library = lark.parse(text)
     except UnexpectedInput as error:
         raise _fault(error, text, source) from None
+    except _TooDeep as error:
+        reason = f"groups nested {DEPTH_LIMIT + 1} deep, past the limit of {DEPTH_LIMIT}"
+        raise LibertySyntaxError(source, error.line, error.column, reason) from None
     if library.kind != "library":
         top = build.top
         raise LibertySyntaxError(

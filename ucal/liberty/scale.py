@@ -9,13 +9,16 @@ import re
 import numpy as np
 
 from ucal.errors import UcalError
-from ucal.liberty.model import Group, Value, number_text
+from ucal.liberty.model import Attribute, Group, Value, number_text
 from ucal.liberty.parser import parse_file, word_pattern
-from ucal.liberty.table import Table, templates
+from ucal.liberty.table import Table, require_fit, templates
 from ucal.liberty.writer import write_file
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_][\w\[\]]*)\s*")
+
+# The fit marks its ratio files with this library attribute, so that no other library is taken for ratios
+RATIO_MARK = "ucal_ratio_library"
 
 
 def _product(values: np.ndarray, ratios: np.ndarray) -> np.ndarray:
@@ -198,6 +201,8 @@ def scale(library: Group, ratios: Group, name: str, sources: tuple[str, str] | N
     if not re.fullmatch(word_pattern(), name or ""):
         raise UcalError(f"{name!r} is not a Liberty name for the scaled library")
     place = _Place(*(sources or (f"library {library.name}", f"library {ratios.name}")))
+    if ratios.get(RATIO_MARK) != "true":
+        raise UcalError(f"{place.ratio}: not a ratio library, which ucal fit marks with {RATIO_MARK} : true")
     scaled = copy.deepcopy(library)
     scaled.names = [Value(name)]
     shapes, ratio_shapes = (_templates(group, place, side) for group, side in ((scaled, "library"), (ratios, "ratio file")))
@@ -227,8 +232,17 @@ def _cells(library: Group, place: _Place, side: str) -> dict:
     return found
 
 
+def mark_ratios(library: Group) -> Group:
+    """Mark a library as one of ratio tables. Liberty takes a user attribute once a define names its group and type."""
+    library.items[:0] = [
+        Attribute("define", [RATIO_MARK, "library", "boolean"], complex=True),
+        Attribute(RATIO_MARK, ["true"]),
+    ]
+    return library
+
+
 def scale_file(path, ratio_path, out, name: str) -> Group:
-    library, ratios = parse_file(path), parse_file(ratio_path)
+    library, ratios = require_fit(parse_file(path), path), require_fit(parse_file(ratio_path), ratio_path)
     scaled = scale(library, ratios, name, sources=(str(path), str(ratio_path)))
     write_file(scaled, out, f"Written by ucal lib scale from {path} times {ratio_path}. Do not edit.")
     return scaled

@@ -7,6 +7,7 @@ import copy
 from ucal.errors import UcalError
 from ucal.liberty.model import Group
 from ucal.liberty.parser import parse_file
+from ucal.liberty.table import require_fit
 from ucal.liberty.writer import write_file
 
 
@@ -29,7 +30,7 @@ def subset(library: Group, cells: list[str]) -> Group:
 
 
 def subset_file(path, out, cells: list[str]) -> Group:
-    library = parse_file(path)
+    library = require_fit(parse_file(path), path)
     try:
         picked = subset(library, cells)
     except UcalError as error:

@@ -2,7 +2,10 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
+from pathlib import Path
+from typing import Iterator
 
 import numpy as np
 
@@ -141,19 +144,171 @@ def _rows(group: Group, label: str) -> list[list[float]]:
 
 
 def _split(attribute: Attribute, label: str) -> list[list[float]]:
-    rows = []
-    for value in attribute.values:
-        text = value.text.replace("\\\r\n", " ").replace("\\\n", " ")
-        row = []
-        for part in text.split(","):
-            part = part.strip()
-            if not NUMBER.fullmatch(part):
-                raise UcalError(f"{label}: {attribute.name} holds '{part}', not a number")
-            row.append(float(part))
-        rows.append(row)
-    if not rows:
+    if not attribute.values:
         raise UcalError(f"{label}: {attribute.name} is empty")
-    return rows
+    return [_list(value, f"{label}: {attribute.name}") for value in attribute.values]
+
+
+def _list(value: Value, where: str) -> list[float]:
+    """The numbers of one quoted list; anything else in it raises."""
+    text = value.text.replace("\\\r\n", " ").replace("\\\n", " ")
+    numbers = []
+    for part in text.split(","):
+        part = part.strip()
+        if not NUMBER.fullmatch(part):
+            raise UcalError(f"{where} holds '{part}', not a number")
+        numbers.append(float(part))
+    return numbers
+
+
+# values against the index
+
+@dataclasses.dataclass
+class Shape:
+    """How many numbers each row of a table's values holds, and the length and owner of each index."""
+
+    name: str | None
+    rows: list[int]
+    axes: list[tuple[int, str]]
+
+    @property
+    def lengths(self) -> list[int]:
+        return [length for length, _ in self.axes]
+
+    @property
+    def origin(self) -> str:
+        owners = [owner for _, owner in self.axes]
+        return owners[0] if len(set(owners)) == 1 else " and ".join(owners)
+
+    def misfit(self) -> tuple[str, str] | None:
+        """What the values hold and what the index wants, when they differ."""
+        lengths = self.lengths
+
+        # The scalar template holds no index and exactly one value.
+        if not lengths and self.name == "scalar":
+            return None if self.rows == [1] else (_shown(self.rows), "1 value (template scalar)")
+        if not lengths:
+            return "no index_1 in the table or its template", "an index for the values"
+
+        if len(lengths) == 1:
+            if self.rows == lengths:
+                return None
+            return _shown(self.rows, columns=False), f"{lengths[0]} values (index_1 of {self.origin})"
+        rows, columns = lengths
+        if self.rows == [columns] * rows:
+            return None
+        return _shown(self.rows), f"{rows} x {columns} (index_1 and index_2 of {self.origin})"
+
+
+def shape(table: Group, template: Group | None) -> Shape:
+    """The shape of a table group's values and index, the table's own index before its template's."""
+    axes = _axes(table, template)
+    values = table.attribute("values")
+    rows = [len(_list(value, "values")) for value in values.values] if values is not None else []
+    return Shape(table.name, rows, axes)
+
+
+def missing_template(table: Group, template: Group | None) -> str | None:
+    if table.name and template is None and table.name != "scalar":
+        return f"template '{table.name}' missing from the library"
+    return None
+
+
+def _axes(table: Group, template: Group | None) -> list[tuple[int, str]]:
+    """Length and owner of each index, the table's own before its template's."""
+    axes = []
+    for number, axis in enumerate(("index_1", "index_2", "index_3"), 1):
+        attribute, owner = table.attribute(axis), "table"
+        if attribute is None and template is not None:
+            attribute, owner = template.attribute(axis), f"template {table.name}"
+        if attribute is None:
+            continue
+        if len(axes) != number - 1:
+            raise UcalError(f"{owner} has {axis} but no index_{number - 1}")
+        axes.append((sum(len(row) for row in _split(attribute, owner)), owner))
+    if len(axes) == 3:
+        raise UcalError("index_3 makes a three-dimensional table, which Ucal neither writes nor checks")
+    return axes
+
+
+def _shown(rows: list[int], columns: bool = True) -> str:
+    if not rows:
+        return "no values"
+    if len(rows) == 1 and not columns:
+        return f"{rows[0]} value{'s' * (rows[0] != 1)}"
+    if len(set(rows)) == 1:
+        return f"{len(rows)} x {rows[0]}"
+    return f"{len(rows)} rows of {', '.join(str(row) for row in rows)} values"
+
+
+# the tables of a library
+
+def tables(library: Group, known: dict[str, Group]) -> Iterator[list[Group]]:
+    """Every table in the library's cells, as the groups from its cell down to it."""
+    for cell in library.groups("cell"):
+        yield from _tables([cell], known, False)
+
+
+def _tables(above: list[Group], known: dict[str, Group], in_arc: bool) -> Iterator[list[Group]]:
+    for inner in above[-1].groups():
+        path = [*above, inner]
+        if inner.kind == "pin":
+            yield from _tables(path, known, in_arc)
+            continue
+        if inner.attribute("related_pin") is not None:
+            yield from _tables(path, known, True)
+            continue
+        if _is_table(inner, known, in_arc):
+            yield path
+        yield from _tables(path, known, in_arc)
+
+
+def _is_table(group: Group, known: dict[str, Group], in_arc: bool) -> bool:
+    if group.attribute("values") is not None or group.attribute("index_1") is not None:
+        return True
+    if not group.name:
+        return False
+    # A named group without groups inside an arc is a table, even when its template is missing.
+    return group.name in known or group.name == "scalar" or (in_arc and not group.groups())
+
+
+def place(path: list[Group]) -> str:
+    """A group path that a reader can follow, such as cell (X) / pin (Y) / timing (related_pin A) / cell_rise (T)."""
+    steps = []
+    for group in path:
+        names = ", ".join(value.text for value in group.names)
+        related = group.get("related_pin")
+        if not names and related is not None:
+            when = group.get("when")
+            names = f"related_pin {related}" + (f", when {when}" if when else "")
+        steps.append(f"{group.kind} ({names})")
+    return " / ".join(steps)
+
+
+def require_fit(library: Group, source: str | Path) -> Group:
+    """The library, once every table's values fit its index; the first table that does not raises."""
+    try:
+        known = templates(library)
+    except UcalError as error:
+        raise UcalError(f"{source}: {error}") from None
+    for path in tables(library, known):
+        table = path[-1]
+        reason = _misfit(table, known.get(table.name) if table.name else None)
+        if reason:
+            raise UcalError(f"{source}: {place(path)}: {reason}")
+    return library
+
+
+def _misfit(table: Group, template: Group | None) -> str | None:
+    missing = missing_template(table, template)
+    if missing:
+        return missing
+    try:
+        found = shape(table, template)
+    except UcalError as error:
+        return str(error)
+    misfit = found.misfit()
+    return f"found {misfit[0]}, wanted {misfit[1]}" if misfit else None
 
 
 def template_group(

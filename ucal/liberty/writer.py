@@ -11,6 +11,7 @@ from ucal.errors import UcalError
 from ucal.files import replace
 from ucal.liberty.model import Attribute, Group, Value
 from ucal.liberty.parser import parse_file, word_pattern
+from ucal.liberty.table import require_fit
 
 INDENT = "  "
 LINE_LIMIT = 100
@@ -111,6 +112,6 @@ def _gzip(stream, path: Path, text: str) -> None:
 
 def fmt_file(path, out) -> Group:
     """Read a Liberty file and write it back in the house layout."""
-    library = parse_file(path)
+    library = require_fit(parse_file(path), path)
     write_file(library, out)
     return library

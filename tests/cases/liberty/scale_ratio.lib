@@ -1,5 +1,7 @@
 /* Ratios for scale_fresh.lib, one per table entry and leakage state */
 library (ucal_case_ratio) {
+  define (ucal_ratio_library, library, boolean);
+  ucal_ratio_library : true;
   delay_model : table_lookup;
   current_unit : "1mA";
   leakage_power_unit : "1pW";

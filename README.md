@@ -53,10 +53,10 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 | `ucal stress derive --name N --pmos V --nmos V -o FILE` | write a stress file from an operating point of each fresh netlist with every input low; `--check` compares the file with what it would write |
 | `ucal netlists CONFIG` | fail unless every corner of a signoff configuration has every cell's netlist |
 | `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending`; with `--unseen build/ratios`, the unseen-point gate of each scaled file |
-| `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing |
+| `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing. Every `ucal lib` command refuses a table whose values do not fit its index |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
-| `ucal lib scale FRESH RATIO -o OUT --name NAME` | multiply each arc's delay and slew tables by its ratio table on the same index, and each state's leakage by its ratio |
+| `ucal lib scale FRESH RATIO -o OUT --name NAME` | multiply each arc's delay and slew tables by its ratio table on the same index, and each state's leakage by its ratio, taken from a ratio file that `ucal fit` marked as one |
 | `ucal lib edit FILE -o OUT --set PATH=VALUE --delete PATH` | set or delete an attribute by group path, such as `cell(X)/pin(Y)/max_capacitance` |
 | `ucal fit --stress stress/eol.toml` | run the aged training points, write the ratio tables to `build/ratios/`, and judge the fit at every unseen point |
 | `ucal scaled --stress stress/eol.toml` | write the scaled view of the cells whose fit passed into `build/lib/scaled/`, and fail when a cell left out does not stand on `signoff/pending` as `aged:liberty:CELL/tt_scaled_eol/present` with its reason |
