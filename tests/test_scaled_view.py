@@ -14,7 +14,9 @@ from ucal.aging.scaled import Written, check_unseen, judged, read_unseen, rows
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty.parser import parse_file
+from ucal.liberty.scale import mark_ratios
 from ucal.liberty.table import Table, templates
+from ucal.liberty.writer import write
 from ucal.pending import Row
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,7 +73,7 @@ def leakage(corner):
 
 @pytest.fixture
 def scaled(tmp_path):
-    """A fitted build of the case cell: the case file as its fresh file, as its ratio file and as the scaled file that
+    """A fitted build of the case cell: the case file as its fresh file, as its ratio file (marked as one) and as the scaled file that
     ucal scaled would write, a leakage record beside each, no misses of the fit, and a copy of the committed stress
     file beside the build. write_record ties a record to these files as they are."""
     build = tmp_path / "build"
@@ -79,6 +81,7 @@ def scaled(tmp_path):
         (build / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / "fresh_3x4.lib", build / path)
         (build / path).with_name(path.name.replace(".ratio.lib", ".lib").replace(".lib", ".leakage.json")).write_text(leakage(corner))
+    (build / RATIO).write_text(write(mark_ratios(parse_file(CASES / "fresh_3x4.lib"))))
     (build / "ratios" / "misses.tt_eol.txt").write_text("")
     shutil.copy(ROOT / "stress" / "eol.toml", tmp_path / "eol.toml")
     (tmp_path / "pending").write_text("# no rows\n")
