@@ -1,5 +1,7 @@
 /* Ratio tables of INVx1_ASAP7_75t_R under stress eol, written by ucal fit from ngspice runs. Do not edit. */
 library (ucal_ratio_tt_eol_INVx1_ASAP7_75t_R) {
+  define (ucal_ratio_library, library, boolean);
+  ucal_ratio_library : true;
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
   current_unit : "1mA";
