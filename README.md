@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges them into `build/lib/ucal_fresh_tt.lib`. It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. Then it fits the ratio tables (`ucal fit`), writes the scaled view's per-cell files for the cells that pass the unseen-point gate (`ucal scaled`), checks every written scaled file against that gate and against fresh, and writes `build/sdc/derate_tt_eol.sdc` (`ucal derate`). `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, and writes the scaled view's report with its histograms into `build/reports/`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
+`make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges the release's cells into `build/lib/ucal_fresh_tt.lib` (`ucal merge`). It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed; `ucal pending --renew` writes them there) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. Then it fits the ratio tables (`ucal fit`), writes the scaled view's per-cell files for the cells that pass the unseen-point gate (`ucal scaled`), checks every written scaled file against that gate and against fresh, and writes `build/sdc/derate_tt_eol.sdc` (`ucal derate`). `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, and writes the scaled view's report with its histograms into `build/reports/`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
 
-`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
+`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. Every command finds its inputs, run folders and cache first, and removes the files of an earlier run only once it can start, so a run that stops on a user error loses nothing. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
 
 ## Tools
 
@@ -55,6 +55,7 @@ Every command that reads `cells/release.toml` refuses a key it does not know and
 | `ucal stress derive --name N --pmos V --nmos V -o FILE` | write a stress file from an operating point of each fresh netlist with every input low; `--check` compares the file with what it would write |
 | `ucal netlists CONFIG` | fail unless every corner of a signoff configuration has every cell's netlist |
 | `ucal check FILE...` | round trip, header, size and table shape of written Liberty; with `--fresh DIR`, also the ageing invariants against the fresh files, and their rows against `signoff/pending`; with `--unseen build/ratios --stress stress/eol.toml` (and `--fresh`), the unseen-point gate of each scaled file, refusing a record whose fresh, stress, ratio or leakage ratio file has changed since the fit |
+| `ucal merge --view VIEW [--stress FILE]` | merge the per-cell files of the release's cells into `build/lib/ucal_VIEW_LABEL.lib`; a cell without a file must stand on `signoff/pending` as left out of that view |
 | `ucal lib fmt FILE` | parse and write a Liberty file again; `--check` compares without writing. Every `ucal lib` command refuses a table whose values do not fit its index |
 | `ucal lib merge -o OUT --name NAME FILE...` | join per-cell libraries whose headers agree into one |
 | `ucal lib subset FILE CELL... -o OUT` | keep the header and the named cells |
