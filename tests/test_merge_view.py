@@ -39,9 +39,9 @@ def merged_cells(build):
     return [cell.name for cell in parse_file(build / "lib" / "ucal_fresh_tt.lib").groups("cell")]
 
 
-def test_the_cells_of_the_release_are_merged_in_its_order(build, capsys):
+def test_the_cells_of_the_release_are_merged_in_the_order_of_their_names(build, capsys):
     assert merge(build) == 0
-    assert merged_cells(build) == [NAND, AOI]
+    assert merged_cells(build) == [AOI, NAND]
     assert parse_file(build / "lib" / "ucal_fresh_tt.lib").name == "ucal_fresh_tt"
     assert f"merged 2 of 2 cells of the fresh view into {build / 'lib' / 'ucal_fresh_tt.lib'}" in capsys.readouterr().out
 
@@ -65,7 +65,7 @@ def test_a_missing_file_of_a_cell_on_the_list_is_left_out(build, capsys):
 def test_a_file_of_a_cell_the_release_does_not_list_is_not_merged(build):
     shutil.copy(build / "lib" / "fresh" / f"{NAND}.tt.lib", build / "lib" / "fresh" / "NAND2xp33_ASAP7_75t_R.tt.lib")
     assert merge(build) == 0
-    assert merged_cells(build) == [NAND, AOI]
+    assert merged_cells(build) == [AOI, NAND]
 
 
 @pytest.mark.parametrize("row", [f"aged:liberty:{AOI}/tt/present", f"bogus:liberty:{AOI}/tt/present", f"fresh:liberty:{AOI}/tt_aged_eol/present"])

@@ -313,7 +313,8 @@ def _merge_view(args):
                 if not keys:
                     raise UcalError(f"{files[cell]}: no such file, and {cell} does not stand on {args.pending} as left out of the {view.name} view")
                 print(f"{cell} is left out and stands on {args.pending} as {', '.join(keys)}", file=sys.stderr)
-        merged = [str(path) for cell, path in files.items() if cell not in missing]
+        # in the order of the file names, as the merged libraries have always been written
+        merged = sorted(str(path) for cell, path in files.items() if cell not in missing)
         if not merged:
             raise UcalError(f"{view.folder(args.build)}: no cell of the release to merge at {view.signoff_corner}")
         output = view.merged_library(args.build)
