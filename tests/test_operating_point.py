@@ -282,3 +282,70 @@ def test_grounds_that_differ_by_just_more_than_their_spreads_and_the_resolution_
     assert bool(misses) == missed
     if missed:
         assert misses[0] == f"the two grounds give 3e-11 W and {30e-12 + offset * allowed:.5g} W when !A"
+
+
+# a transient deck whose operating point fails
+
+HANG = ROOT / "tests" / "cases" / "hang"
+BUFFER = "BUFx4_ASAP7_75t_L"
+SIGNOFF_OHMS = 0.05  # signoff's own floor on the resistors of the netlist it simulates
+
+
+@pytest.fixture(scope="module")
+def aged_buffer(tmp_path_factory):
+    """The aged view of the x4 buffer whose every transient deck once hung in ngspice's transient operating point,
+    characterised on a small grid. The CPU ceiling is lowered so that a deck that hangs again fails in seconds."""
+    from ucal.spice import pool as pool_module
+    from ucal.spice.stress import load
+
+    folder = tmp_path_factory.mktemp("hang")
+    release = config.load(HANG / "release.toml")
+    stress = load(HANG / "eol.toml", lambda cell: run.kit_cell(release.kit, cell))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pool_module, "CPU_SECONDS", 30)
+        left_out = run.characterise(release, "aged", "tt", folder / "build", workers=2, stress=stress)
+        first = (folder / "build" / "lib" / "aged" / f"{BUFFER}.tt_eol.lib").read_bytes()
+        again = run.characterise(release, "aged", "tt", folder / "build", workers=2, stress=stress)
+    return {"folder": folder, "build": folder / "build", "left_out": left_out, "again": again, "first": first}
+
+
+def test_the_aged_buffer_whose_decks_hung_is_characterised_from_a_start(aged_buffer):
+    build = aged_buffer["build"]
+    assert aged_buffer["left_out"] == {}
+    runs = [path.name for path in (build / "run").glob("w*/*.sp")]
+    plain = f"{BUFFER}.aged_eol.delay.A.any.5ps.2.88fF"
+    assert f"{plain}.sp" in runs and f"{plain}.started.sp" in runs
+    assert "The operating point could not be simulated" in next((build / "run").glob(f"w*/{plain}.log")).read_text()
+    assert any(name.startswith(f"{BUFFER}.aged_eol.capacitance.") and name.endswith(".started.sp") for name in runs)
+
+
+def test_a_rerun_takes_the_failed_decks_and_their_starts_from_the_cache(aged_buffer):
+    assert aged_buffer["again"] == {}
+    assert (aged_buffer["build"] / "lib" / "aged" / f"{BUFFER}.tt_eol.lib").read_bytes() == aged_buffer["first"]
+
+
+def test_the_started_delay_agrees_with_the_deck_on_signoff_s_netlist(aged_buffer, release):
+    """A second simulation: the plain deck, which fails on the kit's micro-ohm resistors, run on a copy whose
+    resistors under SIGNOFF_OHMS are raised to it, as signoff simulates the netlist."""
+    build, folder = aged_buffer["build"], aged_buffer["folder"]
+    netlist = build / "netlists" / "tt_aged_eol" / f"{BUFFER}.sp"
+    raised = folder / "signoff" / f"{BUFFER}.sp"
+    raised.parent.mkdir()
+    lines = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "rR" and float(words[3]) < SIGNOFF_OHMS:
+            line = " ".join(words[:3] + [f"{SIGNOFF_OHMS:g}"])
+        lines.append(line)
+    raised.write_text("\n".join(lines) + "\n")
+    plain = f"{BUFFER}.aged_eol.delay.A.any.5ps.2.88fF"
+    deck = next((build / "run").glob(f"w*/{plain}.sp")).read_text().replace(str(netlist.resolve()), str(raised))
+    [result] = pool_in(release, folder).run([Job("bufx4.signoff", deck, ["delay_rise", "delay_fall"])])
+    assert result.error is None, result.error
+
+    library = parse_file(build / "lib" / "aged" / f"{BUFFER}.tt_eol.lib")
+    timing = library.groups("cell")[0].find("pin", "Y").groups("timing")[0]
+    for kind, measure in (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall")):
+        table = timing.groups(kind)[0].attribute("values").values[0].text
+        written = float(table.split(",")[0]) * 1e-12
+        assert written == pytest.approx(result.values[measure], rel=0.01), kind

@@ -8,6 +8,7 @@ import pytest
 
 from ucal.errors import UcalError
 from ucal.spice.cache import Cache, expand, job_key
+from ucal.spice import pool as pool_module
 from ucal.spice.pool import Job, Pool, ngspice_version, read_log
 
 CASES = Path(__file__).parent / "cases" / "spice"
@@ -303,6 +304,29 @@ def test_a_run_killed_from_outside_is_not_cached(pool, tmp_path, monkeypatch):
     assert entries(tmp_path / "cache") == []
 
 
+def test_a_run_past_the_cpu_ceiling_fails_and_the_failure_is_cached(pool, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool_module, "CPU_SECONDS", 1)
+    job = Job("endless", case("endless.sp"), ["never"])
+    [result] = pool.run([job])
+    assert_failed(result, "ngspice stopped at the ceiling of 1 s of CPU time")
+    assert len(entries(tmp_path / "cache")) == 1
+    assert_failed_from_the_cache(pool, job, result)
+
+
+def test_an_operating_point_that_fails_is_flagged_here_and_from_the_cache(pool):
+    job = Job("stuck", case("no_operating_point.sp"), ["final"])
+    [result] = pool.run([job])
+    assert_failed(result)
+    assert result.no_operating_point
+    [again] = pool.run([job])
+    assert again.cached and again.no_operating_point
+
+
+def test_another_failure_is_not_flagged_as_an_operating_point(pool):
+    [result] = pool.run([Job("rc.never", case("never.sp"), ["delay"])])
+    assert result.error is not None and not result.no_operating_point
+
+
 def test_retries_are_counted(tmp_path):
     pool = Pool(tmp_path / "run", tmp_path / "cache", retries=2)
     [result] = pool.run([Job("divider.retry", case("bad_line.sp"), ["v(out)"])])
@@ -391,7 +415,7 @@ def test_worker_setup(tmp_path):
     pool.run([rc_job("rc.setup")])
     for index in range(3):
         lines = (tmp_path / "run" / f"w{index}" / ".spiceinit").read_text().splitlines()
-        assert lines == ["set num_threads=1", "set ng_nomodcheck", f"osdi {OSDI.resolve()}"]
+        assert lines == ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 0 10u 0", f"osdi {OSDI.resolve()}"]
 
 
 def test_runs_without_home(tmp_path, monkeypatch):

@@ -113,20 +113,21 @@ def unsettled(setup, arc, values):
     return None
 
 
-def _transient(setup, arc, slew, load, settle):
-    """The fields that the delay and capacitance decks share."""
+def _transient(setup, arc, slew, load, settle, initial=None):
+    """The fields that the delay and capacitance decks share. An initial .ic line (start_line) follows the held inputs."""
     times, window = _edges(setup, slew, settle)
     fields = setup.common | {name: seconds(value) for name, value in times.items()}
-    fields |= {"pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held),
+    held = setup.held(arc.held) + (f"\n\n* internal nets from the netlist with raised resistors\n{initial}" if initial else "")
+    fields |= {"pin": arc.pin, "pin_node": node(arc.pin), "when": arc.when, "held": held,
                "slew_ps": f"{slew * 1e12:g}", "load_ff": f"{load * 1e15:g}", "load": f"{load:.6e}",
                "step": seconds(window / 1000), "max_step": seconds(window / STEPS_PER_WINDOW)}
     return fields, times
 
 
-def delay_job(setup, arc, slew, load, attempt=0):
+def delay_job(setup, arc, slew, load, attempt=0, initial=None):
     """One grid point of an arc: the input rises, then falls. The output moves the other way for a negative arc."""
     thresholds, vdd = setup.thresholds, setup.vdd
-    fields, _ = _transient(setup, arc, slew, load, settle_time(setup, load, attempt))
+    fields, _ = _transient(setup, arc, slew, load, settle_time(setup, load, attempt), initial)
     after_rise, after_fall = output_edges(arc)
     fields |= {
         "in_rise": f"{thresholds.input('rise') * vdd:.6g}", "in_fall": f"{thresholds.input('fall') * vdd:.6g}",
@@ -136,7 +137,7 @@ def delay_job(setup, arc, slew, load, attempt=0):
     for name, edge in (("after_rise", after_rise), ("after_fall", after_fall)):
         start, end = thresholds.slew_points(edge)
         fields[f"slew_{name}_from"], fields[f"slew_{name}_to"] = f"{start * vdd:.6g}", f"{end * vdd:.6g}"
-    name = f"{setup.stem}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt)
+    name = f"{setup.stem}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt) + ".started" * bool(initial)
     measures = ["delay_rise", "slew_rise", "settled_rise", "delay_fall", "slew_fall", "settled_fall"]
     return Job(name, template("delay").format(**fields), measures)
 
@@ -153,11 +154,11 @@ def delay_values(setup, arc, values):
     }
 
 
-def capacitance_job(setup, arc, slew, load):
+def capacitance_job(setup, arc, slew, load, initial=None):
     """Charge into the input over a rising and a falling swing, the other inputs held at the arc's state."""
-    fields, times = _transient(setup, arc, slew, load, settle_time(setup, load, 0))
+    fields, times = _transient(setup, arc, slew, load, settle_time(setup, load, 0), initial)
     fields |= {"before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
-    name = f"{setup.stem}.capacitance.{arc.label}"
+    name = f"{setup.stem}.capacitance.{arc.label}" + ".started" * bool(initial)
     return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"])
 
 
@@ -168,6 +169,29 @@ def capacitance_values(setup, arc, values):
     if values["charge_rise"] >= 0 or values["charge_fall"] <= 0:
         return f"the charge into {arc.pin} has the wrong sign: {values['charge_rise']:.4g} C rising, {values['charge_fall']:.4g} C falling"
     return {"rise_capacitance": -values["charge_rise"] / setup.vdd, "fall_capacitance": values["charge_fall"] / setup.vdd}
+
+
+def _start_nodes(setup):
+    """Every node on the cell's internal nets, as the decks name it."""
+    out = node(setup.output)
+    return [f"xdut.{name}" if name != out else name for members in internal_nets(setup, operating_point_netlist(setup)) for name in members]
+
+
+def start_job(setup, arc):
+    """The internal nets of an arc's transient decks before the input moves, solved on the netlist with raised
+    resistors, as a start for a transient deck whose own operating point failed."""
+    nodes = _start_nodes(setup)
+    prints = [line for at, name in enumerate(nodes) for line in (f"let start{at} = v({name})", f"print start{at}")]
+    fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "pin": arc.pin,
+                             "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held), "prints": "\n".join(prints)}
+    return Job(f"{setup.stem}.start.{arc.label}", template("start").format(**fields), [f"start{at}" for at in range(len(nodes))])
+
+
+def start_line(setup, values):
+    """The .ic line that holds each internal net at its start while a transient deck solves its operating point. The
+    kit's micro-ohm resistors defeat Newton, gmin and source stepping on some netlists (BUFx4_ASAP7_75t_L aged), and
+    from these voltages Newton converges at once; the nets are released for the transient."""
+    return ".ic " + " ".join(f"v({name})={values[f'start{at}']:.6g}" for at, name in enumerate(_start_nodes(setup)))
 
 
 def operating_point_netlist(setup):

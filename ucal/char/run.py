@@ -1,6 +1,7 @@
 """Characterisation of a view: netlists, truth tables, arcs, then every table in one pool."""
 
 import dataclasses
+import functools
 import json
 import sys
 import time
@@ -190,8 +191,8 @@ def leakages(cells, pool, progress=None):
 def _measure(cells, pool, progress):
     """Every delay, slew, capacitance and leakage figure of the cells."""
     leakages(cells, pool, progress)
-    jobs = [decks.capacitance_job(cell.setup, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
-    _capacitances(cells, pool.run(jobs, progress))
+    points = [(cell, arc, cell.slews[0], cell.loads[0]) for cell in cells for arc in cell.arcs]
+    _capacitances(cells, ran(points, _capacitance_job, pool, progress))
     points = [(cell, arc, slew, load) for cell in cells for arc in cell.arcs for slew in cell.slews for load in cell.loads]
     for (cell, arc, slew, load), found in zip(points, delays(points, pool, progress)):
         for kind, value in (found or {}).items():
@@ -202,11 +203,11 @@ def delays(points, pool, progress=None):
     """{table kind: seconds} of each (cell, arc, slew, load) point, in order, or None for a point that failed or never
     settled, which adds a miss to its cell. A point whose output had not settled is run again with a longer window,
     up to SETTLE_ATTEMPTS times."""
-    found, pending = [None] * len(points), list(range(len(points)))
+    found, pending, starts = [None] * len(points), list(range(len(points))), {}
     for attempt in range(SETTLE_ATTEMPTS):
-        jobs = [decks.delay_job(points[at][0].setup, *points[at][1:], attempt) for at in pending]
+        job = functools.partial(_delay_job, attempt=attempt)
         unsettled = []
-        for at, result in zip(pending, pool.run(jobs, progress)):
+        for at, result in zip(pending, ran([points[at] for at in pending], job, pool, progress, starts)):
             cell, arc, slew, load = points[at]
             if result.error:
                 cell.misses.append(f"{arc.pin} to {arc.output} when {arc.when}: {result.error}")
@@ -222,6 +223,42 @@ def delays(points, pool, progress=None):
         if not pending:
             break
     return found
+
+
+def _delay_job(cell, arc, slew, load, attempt=0, initial=None):
+    return decks.delay_job(cell.setup, arc, slew, load, attempt, initial)
+
+
+def _capacitance_job(cell, arc, slew, load, initial=None):
+    return decks.capacitance_job(cell.setup, arc, slew, load, initial)
+
+
+def ran(points, job, pool, progress=None, starts=None):
+    """The results of job(cell, arc, slew, load) at each point. A deck whose operating point failed runs again from the
+    start of its arc, which one .op run an arc finds on the netlist with raised resistors (starts keeps them by cell
+    and arc). A start that fails adds a miss, and the first failure stands."""
+    results = pool.run([job(*point) for point in points], progress)
+    failed = [at for at, result in enumerate(results) if result.no_operating_point]
+    if not failed:
+        return results
+
+    # starts of the arcs not solved yet
+    starts = {} if starts is None else starts
+    arcs = {(points[at][0].setup.stem, points[at][1].label): points[at][:2] for at in failed}
+    new = [(key, cell, arc) for key, (cell, arc) in arcs.items() if key not in starts]
+    for (key, cell, arc), result in zip(new, pool.run([decks.start_job(cell.setup, arc) for _, cell, arc in new], progress)):
+        if result.error:
+            cell.misses.append(f"start of {arc.pin} when {arc.when}: {result.error}")
+            starts[key] = None
+        else:
+            starts[key] = decks.start_line(cell.setup, result.values)
+
+    # the failed decks again, from their start
+    again = [at for at in failed if starts[points[at][0].setup.stem, points[at][1].label]]
+    jobs = [job(*points[at], initial=starts[points[at][0].setup.stem, points[at][1].label]) for at in again]
+    for at, result in zip(again, pool.run(jobs, progress)):
+        results[at] = result
+    return results
 
 
 def _capacitances(cells, results):

@@ -87,6 +87,7 @@ class Entry:
     values: dict[str, float] | None = None
     failure: str | None = None
     judged: tuple[str, ...] = ()
+    no_operating_point: bool = False
 
 
 def _digest(body: dict) -> str:
@@ -105,10 +106,12 @@ def _entry(data: bytes, key: str) -> Entry:
 
     # a failed run
     if "failed" in body:
-        reason, judged = body["failed"], body.get("judged")
+        reason, judged, stuck = body["failed"], body.get("judged"), body.get("no_operating_point")
         if not isinstance(reason, str) or not reason or not isinstance(judged, list) or not all(isinstance(name, str) for name in judged):
             raise ValueError
-        return Entry(failure=reason, judged=tuple(judged))
+        if not isinstance(stuck, bool):
+            raise ValueError
+        return Entry(failure=reason, judged=tuple(judged), no_operating_point=stuck)
 
     # measured values
     values = body["values"]
@@ -169,9 +172,11 @@ class Cache:
     def store(self, key: str, job: str, values: dict[str, float]) -> Path:
         return self._write(key, {"key": key, "job": job, "values": values})
 
-    def store_failure(self, key: str, job: str, reason: str, measures: list[str]) -> Path:
-        """A run that ngspice finished but that gave no usable values, so that a rerun reports it without running it."""
-        return self._write(key, {"key": key, "job": job, "failed": reason, "judged": list(measures)})
+    def store_failure(self, key: str, job: str, reason: str, measures: list[str], no_operating_point: bool = False) -> Path:
+        """A run that ngspice finished, or that hit the CPU ceiling, without usable values, so that a rerun reports it
+        without running it."""
+        body = {"key": key, "job": job, "failed": reason, "judged": list(measures), "no_operating_point": no_operating_point}
+        return self._write(key, body)
 
     def _write(self, key: str, body: dict) -> Path:
         """Write the entry with its digest under a temporary name and rename it into place."""

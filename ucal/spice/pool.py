@@ -7,6 +7,8 @@ import math
 import os
 import queue
 import re
+import resource
+import signal
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -20,6 +22,11 @@ _NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
 _MEASURE = re.compile(r"^[^\sA-Z=]+$")
 _VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
 _FAILED = re.compile(r"^\s*(?:([^\s=]+)\s+failed!|error:\s*measure\s+([^\s:]+))", re.IGNORECASE)
+# ngspice's last word when Newton, gmin and source stepping all failed
+_NO_OPERATING_POINT = re.compile(r"^\s*error: the operating point could not be simulated", re.IGNORECASE | re.MULTILINE)
+# A ceiling on the CPU time of every ngspice run, which only ever turns a run that never ends into a failed one. The
+# slowest runs seen are the kit sweep's leakage decks of nine-input cells (185 s), and a release deck takes under 2 s.
+CPU_SECONDS = 1800
 # A singular matrix is not listed: ngspice warns of one and then reorders or steps gmin, and a solve that still
 # fails ends in an error line.
 _ERRORS = re.compile(
@@ -50,6 +57,7 @@ class Result:
     cached: bool
     deck_path: Path | None
     log_path: Path | None
+    no_operating_point: bool = False  # a failure of the deck's operating point, which a start may get past
 
     def where(self) -> str:
         if self.cached:
@@ -136,7 +144,9 @@ class Pool:
             if not path.is_file():
                 raise UcalError(f"OSDI file {path} does not exist")
             _read(path)
-        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in self.osdi]
+        # No transient operating point. Where source stepping fails, ngspice 45 steps a 10 us transient towards one
+        # with no count on its steps, and on the aged BUFx4_ASAP7_75t_L it ran for 1239 s; with this its deck fails.
+        lines = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 0 10u 0"] + [f"osdi {path}" for path in self.osdi]
         self.spiceinit = "\n".join(lines) + "\n"
         self._guard = threading.Lock()
         self._stop = threading.Event()
@@ -233,6 +243,11 @@ class Pool:
                                            stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
                                            pass_fds=lock_descriptors())
                 self._running.add(process)
+                # The kernel sends SIGXCPU at the soft limit, and SIGKILL at the hard one if ngspice lives on.
+                try:
+                    resource.prlimit(process.pid, resource.RLIMIT_CPU, (CPU_SECONDS, CPU_SECONDS + 10))
+                except ProcessLookupError:
+                    pass
             try:
                 return process.wait()
             finally:
@@ -254,7 +269,7 @@ class Pool:
         if entry is not None and entry.values is not None and all(name in entry.values for name in job.measures):
             return Result(job, {name: entry.values[name] for name in job.measures}, None, True, None, None)
         if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures):
-            return Result(job, None, entry.failure, True, None, None)
+            return Result(job, None, entry.failure, True, None, None, entry.no_operating_point)
 
         # run, and rerun up to the retry count
         write_text(deck, job.deck)
@@ -264,7 +279,9 @@ class Pool:
                 return Result(job, None, f"{job.name}: stopped before it ran", False, deck, None)
             text = _read(log).decode("utf-8", errors="replace")
             values, problems = read_log(text, job.measures, errors=not job.parts_judged)
-            if code != 0:
+            if code == -signal.SIGXCPU:
+                problems.insert(0, f"ngspice stopped at the ceiling of {CPU_SECONDS} s of CPU time")
+            elif code != 0:
                 problems.insert(0, f"ngspice exit code {code}")
             if not problems:
                 self.cache.store(key, job.name, values)
@@ -273,10 +290,11 @@ class Pool:
         runs = f" in {1 + self.retries} runs" if self.retries else ""
         shown = "; ".join(problems[:3]) + ("; ..." if len(problems) > 3 else "")
         reason = f"{job.name} failed{runs}: {shown}"
+        stuck = bool(_NO_OPERATING_POINT.search(text))
         # A run killed from outside, or by the pool as it stops, says nothing of the deck, so it is not kept.
-        if code >= 0:
-            self.cache.store_failure(key, job.name, reason, job.measures)
-        return Result(job, None, reason, False, deck, log)
+        if code >= 0 or code == -signal.SIGXCPU:
+            self.cache.store_failure(key, job.name, reason, job.measures, stuck)
+        return Result(job, None, reason, False, deck, log, stuck)
 
 
 def _read(path: Path) -> bytes:
