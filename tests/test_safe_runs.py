@@ -12,7 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from ucal import check, cli, config, files, pending
-from ucal.char import run
+from ucal.char import decks, run
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty import parse_file
@@ -597,3 +597,55 @@ def test_progress_shows_a_line_at_most_once_a_second_and_a_last_line(capsys):
         "char: 6 runs in all, 3 from the cache, 1 failed",
     ]
     assert (progress.jobs, progress.cached, progress.failed) == (6, 3, 1)
+
+
+# reasons that a rerun repeats
+
+def test_a_failed_run_gives_the_same_reason_on_every_run_and_holds_no_path(small, tmp_path, monkeypatch):
+    """One delay deck of the inverter loses a measure. Two builds in other folders, on two workers and on one, write
+    the same reason, which names the run and no folder, and a rerun takes the failure from the cache."""
+    real = decks.delay_job
+
+    def losing(setup, arc, slew, load, *rest):
+        job = real(setup, arc, slew, load, *rest)
+        if slew == 40e-12 and load == small.loads_ff(small.cells[0])[-1] * 1e-15:
+            job.deck = job.deck.replace(".meas tran delay_fall ", ".meas tran delay_lost ")
+        return job
+
+    monkeypatch.setattr(decks, "delay_job", losing)
+    texts = []
+    for build, workers in ((tmp_path / "one" / "build", 2), (tmp_path / "other" / "build", 1)):
+        left_out = run.characterise(small, "fresh", "tt", build, workers=workers, cells=[INVERTER])
+        assert list(left_out) == [INVERTER]
+        texts.append((build / "lib" / "fresh" / "misses.tt.txt").read_text())
+    assert texts[0] == texts[1]
+    assert "measure delay_fall missing" in texts[0] and "/" not in texts[0]
+
+    counts = run.Progress(stream=open(os.devnull, "w"))
+    run.characterise(small, "fresh", "tt", tmp_path / "one" / "build", cells=[INVERTER], progress=counts)
+    assert counts.cached == counts.jobs and counts.failed == 1
+    assert (tmp_path / "one" / "build" / "lib" / "fresh" / "misses.tt.txt").read_text() == texts[0]
+
+
+def test_an_edited_cache_entry_is_run_again_and_the_file_stays_right(small, tmp_path):
+    """A delay in a cache entry raised from 18 ps to 99 ps is not used: the entry fails its digest and runs again."""
+    build = tmp_path / "build"
+    assert run.characterise(small, "fresh", "tt", build, cells=[INVERTER]) == {}
+    written = (build / "lib" / "fresh" / f"{INVERTER}.tt.lib").read_bytes()
+    entry = next(path for path in sorted((build / "cache").rglob("*.json")) if ".delay." in json.loads(path.read_text())["job"])
+    data = json.loads(entry.read_text())
+    data["values"]["delay_rise"] = 9.9e-11
+    entry.write_text(json.dumps(data, indent=1))
+
+    counts = run.Progress(stream=open(os.devnull, "w"))
+    assert run.characterise(small, "fresh", "tt", build, cells=[INVERTER], progress=counts) == {}
+    assert counts.jobs - counts.cached == 1
+    assert (build / "lib" / "fresh" / f"{INVERTER}.tt.lib").read_bytes() == written
+
+
+def test_make_gives_signoff_the_worker_count_of_the_characterisation():
+    # -o release keeps make from building; -n prints the commands of the signoff target
+    made = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "-n", "-o", "release", "signoff", "WORKERS=3"],
+                          capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert made.stdout.splitlines() == ["signoff run -j 3 signoff/fresh.toml", "signoff run -j 3 signoff/aged.toml"]
