@@ -216,37 +216,75 @@ Pool, cache and failures
 
 Two workers run ngspice, each in its own folder under ``build/run`` with ``set num_threads=1``. A result is stored
 under the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a
-changed netlist or model card is a miss. A run with an ngspice error, or with a measure that fails, gives no value.
-Its cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt`` with the deck and log,
-and ``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
+changed netlist or model card is a miss. Each entry also carries a digest of its own body, and an entry whose digest
+no longer matches (a value edited by hand in the file, say) is removed and run again, as an entry that does not parse
+is. A run with an ngspice error, or with a measure that fails, gives no value. Its failure is stored in the cache
+too, with its reason and the measures it was judged on, so that a rerun reports the same failure at once instead of
+running the deck again. A run killed from outside, or by the pool as it stops, says nothing of the deck and is not
+stored. The failed cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt``, and
+``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
+
+A run's reason names the run (``INVx1_ASAP7_75t_R.fresh.delay.A.any.40ps.2.88fF failed: measure delay_fall
+missing``) and no folder, because it reads the same from the cache and in whichever worker folder the deck landed,
+and a pending row quotes it. The progress line prints each failure as it happens with the deck and log it left in
+``build/run``.
 
 ``ucal char`` exits with 1 when a cell is left out, unless ``signoff/pending`` (or the list given with
-``--pending``) holds ``signoff``'s own row for that cell at that corner, ``NAME:liberty:CELL/CORNER/present``. A row
-about anything else of the cell, such as an ageing miss, excuses nothing. The run prints each cell left out and the
-row it stands on, and ``make`` stops before ``ucal check`` and the merge.
+``--pending``) holds the row of the ``signoff`` configuration that judges the view: ``fresh:liberty:CELL/tt/present``
+for fresh, and ``aged:liberty:CELL/CORNER/present`` for the aged, state and scaled views. A row about anything else
+of the cell, or under another configuration's name, excuses nothing. The run prints each cell left out and the row it
+stands on, and ``make`` stops before ``ucal check`` and the merge. ``ucal merge`` takes its cells from the release,
+and a cell without a file fails the merge unless it stands on the list in the same way.
 
 A run holds its build folder with an ``flock`` on ``build/ucal.lock``, and a second run on the same folder stops at
 once with a message that names it. The kernel drops the lock when the holding process ends, even by ``kill -9``, so
 no stale lock is left. Every ngspice run that the pool starts inherits the lock, so a run killed while its ngspice
 runs are still going keeps the folder until they end too. Any command that runs the pool on a build folder takes it
 through ``ucal.files.hold``.
-Before the first netlist is read, the run removes the old file of each of its cells and the old
-``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out for any reason (its netlist, model card or LEF,
-a refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run. A run of
-the whole release also removes the per-cell files of its corner for cells that the release no longer lists,
-because the merge takes every file of the folder.
+
+A run first finds everything it shares: the kit's netlist, LEF and shipped header of each cell's flavour, the model
+card and the OSDI file, each opened and read, the worker count, the worker folders with their ``.spiceinit``, and a
+cache with only files in its entries' places. Any of these that is missing stops the run with one line that names it,
+and nothing of the earlier run is touched. Only then does the run remove the old file of each of its cells and the
+old ``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out for its own reasons (no subcircuit or MACRO, a
+refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run. A run of the
+whole release also removes the per-cell files of its corner for cells that the release no longer lists. The fit does
+the same with its ratio files and records, and ``ucal scaled`` and ``ucal derate`` read and tie every record of the
+fit before they remove their own outputs.
 
 Liberty files, cache entries, decks and the run's records are written to a temporary name in the same folder and
 then renamed into place. A full disk or a kill leaves the old file or none, and never part of one.
 The cache keeps every result finished before a run was cut short, so the run after it gives the same files byte
-for byte. Ctrl-C kills the ngspice runs still going and exits with 130. A full or read-only build folder, or a
-folder where a cache entry or a Liberty file should be, stops the run with one line that names the path, and
-such a folder is left as it is.
+for byte. Ctrl-C kills the ngspice runs still going and exits with 130.
 
 While they run, ``ucal char`` and ``ucal sweep`` print on standard error, at most once a second, the runs done out
 of the current batch of the pool (the truth tables, then the leakage or the tables), how many came from the cache or
 failed, and the cell of the last run. A last line gives the totals, which
 ``build/lib/fresh/run.tt.json`` also keeps.
+
+Operating points that fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When Newton, gmin stepping and source stepping all fail, ngspice 45 falls back on a transient operating point, a
+10 us transient stepped towards a steady state with no count on its steps. On the aged BUFx4_ASAP7_75t_L every
+transient deck failed its operating point, and about 40% of them then stayed in that transient (one run was stopped
+after 1239 s). No option of ngspice puts a count on it (``itl1``, ``itl4``, ``itl6``, ``gminsteps`` and ``srcsteps``
+were tried on a hanging deck), so every run's ``.spiceinit`` turns it off with ``optran 1 1 1 0 10u 0``, and a deck
+whose operating point fails now fails in under a second. None of the release's decks reaches that fallback, so their
+results do not change.
+
+Such a deck is then run again from a start. One ``.op`` run an arc, on the copy of the netlist with its resistors
+raised to 1 ohm, with the arc's side inputs held and the input low, gives the voltage of every node on the cell's
+internal nets. The deck runs again (its name ends in ``.started``) with an ``.ic`` line of those voltages after its
+held sources. Without ``uic`` the nodes are held only while the operating point is solved and are released for the
+transient, so Newton converges at once and the circuit settles on the kit's own netlist before the first edge. On the
+aged BUFx4_ASAP7_75t_L the started deck at 5 ps and 2.88 fF agrees within 1% with the same deck run on a copy whose
+resistors under 0.05 ohm are raised to 0.05 ohm, which converges by itself (``tests/test_operating_point.py``).
+
+Every ngspice run also has a ceiling of 1800 s of CPU time (``RLIMIT_CPU``, which ends the run with ``SIGXCPU``).
+The slowest runs seen are the kit sweep's leakage decks of nine-input cells (185 s), and a release deck takes under
+2 s, so the ceiling only ever turns a run that would never end into a failed one. A run stopped there is stored as
+a failure like any other.
 
 Ageing
 ------
@@ -380,7 +418,11 @@ fresh is a miss too.
 
 The entries are written as simulated and never clamped. Each miss stands on ``signoff/pending`` as a row
 ``ucal:miss:ageing/CORNER/CELL/...`` with its values, and ``make`` fails when the rows printed by the check and the rows
-on the list differ in either direction, so the list follows the build.
+on the list differ in either direction, so the list follows the build. ``ucal pending --renew --stress
+stress/eol.toml`` writes those rows from the build, together with the row of every cell left out of a view, and keeps
+every other row (``ucal:unbuilt:``, ``ucal:tool:`` and the sweep's) and every comment where it stands. It prints each
+row it added, removed or renewed in place, and refuses to run when an input it needs is missing or a fit record is
+stale.
 
 Faults
 ~~~~~~
@@ -431,12 +473,17 @@ is larger. There is no wider bound for any class of arc, and an arc that misses 
 
 The fit writes, for each cell, the ratio file ``build/ratios/CELL.tt_eol.ratio.lib`` (a Liberty library on the fresh
 file's templates), the aged leakage record, and the record of every unseen point with both values, which also holds the
-SHA-256 of the fresh file and the stress file it was fitted from. ``ucal scaled`` scales each cell that passes into
-``build/lib/scaled/CELL.tt_eol.lib``, refuses a record whose fresh or stress file has changed since, and removes the
-files of every other cell. A cell left out must stand on ``signoff/pending`` under ``signoff``'s row
-``aged:liberty:CELL/tt_scaled_eol/present``, with the arc, the point and both values as its reason. ``ucal check
---unseen build/ratios`` then holds every written file to its record: the record must hold exactly the unseen points of
-the file's grid, its scaled values must be the file's entries, and every point must pass. This is the accuracy gate,
+SHA-256 of the fresh file and the stress file it was fitted from and of the ratio file and leakage record it wrote.
+The ratio file is marked as one with a user attribute that Liberty's own ``define`` declares
+(``ucal_ratio_library : true``), and ``ucal lib scale`` refuses a file without the mark, so a fresh library given as
+the ratio file is not multiplied into itself. ``ucal scaled`` scales each cell that passes into
+``build/lib/scaled/CELL.tt_eol.lib``, refuses a record any of whose four files has changed since, naming the file,
+and removes the files of every other cell. A cell left out must stand on ``signoff/pending`` under ``signoff``'s row
+``aged:liberty:CELL/tt_scaled_eol/present``, with the arc, the point and both values as its reason. ``ucal fit``
+fails when it fits no cell at all. ``ucal check --unseen build/ratios --stress stress/eol.toml --fresh
+build/lib/fresh`` then holds every written file to its record: the four files must be those of the record, the record
+must hold exactly the unseen points of the file's grid, its scaled values must be the file's entries, and every point
+must pass. This is the accuracy gate,
 and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
 list beside the aged ones.
 
@@ -454,7 +501,9 @@ the largest ratio of its arcs and grid points, and the early derate the smallest
 clamped to 1, and rounded outward to four decimals. Only points where the fresh and the aged delay both exceed 2 ps
 count, and those left out are listed in the SDC and the report (ten points of MAJIxp5, whose falling delays cross
 zero at large slews).
-Derates are written for cells of the scaled view only. An early derate can be far below 1 where a falling output gets
+Derates are written for cells of the scaled view only, and ``ucal derate`` decides which those are from the fit's
+records as ``ucal scaled`` does, refusing a stale record and failing when a cell left out does not stand on the list
+or when no cell is left to derate. An early derate can be far below 1 where a falling output gets
 faster at a large slew (0.288 for XNOR2xp5's rising inputs), and no transition is derated, since
 ``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in OpenSTA, so the
 test that reads the SDC into ``sta`` fails on any warning.
