@@ -249,6 +249,15 @@ def test_the_scaled_file_reads_back_the_same(tmp_path, capsys):
     assert "the same after writing and reading back" in capsys.readouterr().out
 
 
+def test_the_scaled_file_does_not_carry_the_ratio_mark(tmp_path, capsys):
+    """The mark stays in the ratio file, so a scaled file is neither changed by it nor taken for a ratio file."""
+    out = tmp_path / "scaled.lib"
+    assert main(["lib", "scale", str(FRESH), str(RATIO), "-o", str(out), "--name", "ucal_case_scaled"]) == 0
+    assert RATIO_MARK in RATIO.read_text() and RATIO_MARK not in out.read_text()
+    assert main(["lib", "scale", str(FRESH), str(out), "-o", str(tmp_path / "twice.lib"), "--name", "x"]) == 1
+    assert "not a ratio library" in capsys.readouterr().err
+
+
 def test_a_garbled_ratio_file_ends_in_one_line(tmp_path, capsys):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(RATIO.read_text().replace("value : 1.137;", "value : 1.137 }", 1))

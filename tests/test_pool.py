@@ -146,11 +146,11 @@ def test_an_entry_whose_values_were_edited_is_dropped_and_rerun(pool, tmp_path, 
 
 
 def test_a_failure_whose_reason_was_edited_is_dropped_and_rerun(pool, tmp_path):
-    job = Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])
+    job = Job("rc.never", case("never.sp"), ["delay"])
     [failed] = pool.run([job])
     [path] = entries(tmp_path / "cache")
     entry = json.loads(path.read_text())
-    entry["failed"] = "rc.missing failed: nothing at all"
+    entry["failed"] = "rc.never failed: nothing at all"
     path.write_text(json.dumps(entry, indent=1))
 
     [again] = pool.run([job])
@@ -237,23 +237,22 @@ def assert_failed_from_the_cache(pool, job, first):
     assert not first.deck_path.exists()
 
 
-def test_missing_measure_fails_and_the_failure_is_cached(pool, tmp_path):
+def test_a_missing_measure_fails_and_is_run_again(pool, tmp_path):
+    """A measure that is not in the log at all may come from a log cut short, so the failure is not kept."""
     job = Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])
     [result] = pool.run([job])
     assert_failed(result, "measure absent missing")
     assert str(result.log_path) in result.where()
-    assert result.log_path.is_file()
-    [entry] = entries(tmp_path / "cache")
-    assert json.loads(entry.read_text())["failed"] == result.error
-    assert_failed_from_the_cache(pool, job, result)
+    assert entries(tmp_path / "cache") == []
+    [again] = pool.run([job])
+    assert not again.cached and again.error == result.error
 
 
 def test_a_cached_failure_is_not_taken_for_a_job_that_wants_other_measures(pool, tmp_path):
-    [failed] = pool.run([Job("rc.missing", case("rc.sp", r=1000), ["delay", "absent"])])
-    assert failed.error is not None
-    [result] = pool.run([rc_job("rc.other")])
+    [failed] = pool.run([Job("rc.half", case("half.sp"), ["delay", "final"])])
+    assert "measure delay failed" in failed.error and len(entries(tmp_path / "cache")) == 1
+    [result] = pool.run([Job("rc.half.final", case("half.sp"), ["final"], parts_judged=True)])
     assert result.error is None and not result.cached
-    assert result.values["delay"] == pytest.approx(rc_delay(1000), rel=0.01)
 
 
 def test_failed_measure_fails(pool, tmp_path):
@@ -263,11 +262,11 @@ def test_failed_measure_fails(pool, tmp_path):
     assert_failed_from_the_cache(pool, job, result)
 
 
-def test_bad_line_fails(pool, tmp_path):
+def test_bad_line_fails_and_is_run_again(pool, tmp_path):
     job = Job("divider.bad", case("bad_line.sp"), ["v(out)"])
     [result] = pool.run([job])
     assert_failed(result, "exit code 1", "qbroken")
-    assert_failed_from_the_cache(pool, job, result)
+    assert entries(tmp_path / "cache") == []
 
 
 def test_unknown_command_fails_despite_exit_code_zero(pool, tmp_path):
@@ -311,6 +310,36 @@ def test_a_run_past_the_cpu_ceiling_fails_and_the_failure_is_cached(pool, tmp_pa
     assert_failed(result, "ngspice stopped at the ceiling of 1 s of CPU time")
     assert len(entries(tmp_path / "cache")) == 1
     assert_failed_from_the_cache(pool, job, result)
+
+
+def test_a_failure_at_a_lower_ceiling_runs_again_under_a_higher_one(pool, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool_module, "CPU_SECONDS", 1)
+    job = Job("endless", case("endless.sp"), ["never"])
+    [first] = pool.run([job])
+    monkeypatch.setattr(pool_module, "CPU_SECONDS", 2)
+    [again] = Pool(tmp_path / "run", tmp_path / "cache").run([job])
+    assert not again.cached and "ceiling of 2 s" in again.error
+
+
+@pytest.mark.parametrize("cached", [False, True])
+def test_a_group_stops_once_one_of_its_runs_reaches_the_ceiling(tmp_path, monkeypatch, cached):
+    """The second deck of the group is never started; a ceiling failure from the cache stops the group too."""
+    monkeypatch.setattr(pool_module, "CPU_SECONDS", 1)
+    jobs = [Job("endless", case("endless.sp"), ["never"], group="cell"), Job("rc.after", case("rc.sp", r=1000), ["delay", "final"], group="cell"),
+            Job("rc.other", case("rc.sp", r=2000), ["delay", "final"], group="other")]
+    if cached:
+        Pool(tmp_path / "run", tmp_path / "cache", workers=1).run(jobs[:1])
+    stalled, after, other = Pool(tmp_path / "run", tmp_path / "cache", workers=1).run(jobs)
+    assert "ceiling" in stalled.error and stalled.cached is cached
+    assert after.error == "rc.after: not run, because endless of its cell reached the CPU ceiling" and after.deck_path is None
+    assert other.error is None
+    assert len(entries(tmp_path / "cache")) == 2
+
+
+def test_a_cache_that_cannot_be_written_stops_the_pool_before_any_run(pool, tmp_path, break_writes):
+    break_writes(PermissionError(13, "Permission denied"), ".probe")
+    with pytest.raises(UcalError, match=f"{tmp_path / 'cache'}: cannot write in the cache"):
+        pool.prepare()
 
 
 def test_an_operating_point_that_fails_is_flagged_here_and_from_the_cache(pool):

@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 INVERTER = "INVx1_ASAP7_75t_R"
 NOCELL = "NOCELL_ASAP7_75t_R"
+REFUSED = "HAxp5_ASAP7_75t_R"  # a kit cell with two outputs, which is left out by its pins before any simulation
 STALE = "/* a file from an earlier run */\n"
 
 
@@ -34,8 +35,8 @@ def release():
 
 @pytest.fixture
 def small(release):
-    """The inverter and a cell that the kit does not have, on a two-slew, three-load grid."""
-    cells = [release.cell(INVERTER), config.CellEntry(NOCELL, 0.72)]
+    """The inverter and a cell that is refused for its kind, on a two-slew, three-load grid."""
+    cells = [release.cell(INVERTER), config.CellEntry(REFUSED, 0.72)]
     return dataclasses.replace(release, slews_ps=[5.0, 40.0], loads=3, max_capacitance_step=2, cells=cells)
 
 
@@ -206,33 +207,33 @@ def test_a_run_may_take_its_own_folder_again(tmp_path):
 
 def test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list(tmp_path, capsys):
     """Issue 6, case 4."""
-    release_path = small_release(tmp_path, [NOCELL])
-    stale = plant(tmp_path / "build", NOCELL)
+    release_path = small_release(tmp_path, [REFUSED])
+    stale = plant(tmp_path / "build", REFUSED)
 
-    assert char(tmp_path, release_path, pending_file(tmp_path, "ucal:miss:XNOCELL_ASAP7_75t_R")) == 1
+    assert char(tmp_path, release_path, pending_file(tmp_path, "ucal:miss:XREFUSED_ASAP7_75t_R")) == 1
     err = capsys.readouterr().err
-    assert f"{NOCELL} is left out and is not on" in err
-    assert err.splitlines()[-1] == f"ucal: 1 of 1 cells left out are not on {tmp_path / 'pending'}: {NOCELL}"
+    assert f"{REFUSED} is left out and is not on" in err
+    assert err.splitlines()[-1] == f"ucal: 1 of 1 cells left out are not on {tmp_path / 'pending'}: {REFUSED}"
     assert not stale.exists()
 
     # a row about another miss of the cell excuses nothing
-    assert char(tmp_path, release_path, pending_file(tmp_path, f"ucal:miss:ageing/{NOCELL}/A/cell_fall")) == 1
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"ucal:miss:ageing/{REFUSED}/A/cell_fall")) == 1
     capsys.readouterr()
 
-    assert char(tmp_path, release_path, pending_file(tmp_path, f"fresh:liberty:{NOCELL}/tt/present")) == 0
-    assert f"{NOCELL} is left out and stands on {tmp_path / 'pending'} as fresh:liberty:{NOCELL}/tt/present" in capsys.readouterr().err
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"fresh:liberty:{REFUSED}/tt/present")) == 0
+    assert f"{REFUSED} is left out and stands on {tmp_path / 'pending'} as fresh:liberty:{REFUSED}/tt/present" in capsys.readouterr().err
 
 
 def test_a_pending_list_that_cannot_be_read_fails_the_run(tmp_path, capsys):
-    release_path = small_release(tmp_path, [NOCELL])
+    release_path = small_release(tmp_path, [REFUSED])
     assert char(tmp_path, release_path, tmp_path / "absent") == 1
     assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {tmp_path / 'absent'}: No such file or directory"
     garbled = tmp_path / "garbled"
-    garbled.write_text(f"{NOCELL} is not a key of the list\n")
+    garbled.write_text(f"{REFUSED} is not a key of the list\n")
     assert char(tmp_path, release_path, garbled) == 1
     assert capsys.readouterr().err.splitlines()[-1].startswith(f"ucal: {garbled}:1:")
     latin = tmp_path / "latin"
-    latin.write_bytes(f"ucal:miss:{NOCELL} left out, caf\xe9 test\n".encode("latin-1"))
+    latin.write_bytes(f"ucal:miss:{REFUSED} left out, caf\xe9 test\n".encode("latin-1"))
     assert char(tmp_path, release_path, latin) == 1
     assert capsys.readouterr().err.splitlines()[-1] == f"ucal: {latin}:1: not UTF-8 text (byte 0xe9)"
 
@@ -273,18 +274,18 @@ def test_only_the_aged_configuration_s_row_excuses_a_cell_left_out_of_the_aged_v
 @pytest.mark.parametrize("name, code", [("bogus", 1), ("aged", 1), ("fresh", 0)])
 def test_a_run_is_excused_only_by_the_fresh_configuration_s_row(tmp_path, capsys, name, code):
     """Issue 13, case 5: bogus:liberty:CELL/tt/present excused a cell left out of the fresh view."""
-    release_path = small_release(tmp_path, [NOCELL])
-    assert char(tmp_path, release_path, pending_file(tmp_path, f"{name}:liberty:{NOCELL}/tt/present")) == code
-    assert (f"{NOCELL} is left out and is not on" in capsys.readouterr().err) is bool(code)
+    release_path = small_release(tmp_path, [REFUSED])
+    assert char(tmp_path, release_path, pending_file(tmp_path, f"{name}:liberty:{REFUSED}/tt/present")) == code
+    assert (f"{REFUSED} is left out and is not on" in capsys.readouterr().err) is bool(code)
 
 
 def test_the_record_keeps_the_counts_of_the_runs(tmp_path, capsys):
-    release_path = small_release(tmp_path, [INVERTER, NOCELL])
-    pending = pending_file(tmp_path, f"fresh:liberty:{NOCELL}/tt/present")
+    release_path = small_release(tmp_path, [INVERTER, REFUSED])
+    pending = pending_file(tmp_path, f"fresh:liberty:{REFUSED}/tt/present")
     record = tmp_path / "build" / "lib" / "fresh" / "run.tt.json"
     assert char(tmp_path, release_path, pending) == 0
     first = json.loads(record.read_text())
-    assert first["runs"] > 1 and first["cached"] == 0 and first["failed"] == 0 and first["left_out"] == [NOCELL]
+    assert first["runs"] > 1 and first["cached"] == 0 and first["failed"] == 0 and first["left_out"] == [REFUSED]
     assert char(tmp_path, release_path, pending) == 0
     second = json.loads(record.read_text())
     assert second["runs"] == second["cached"] == first["runs"]
@@ -317,13 +318,13 @@ def test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_list
     assert (build / "lib" / "fresh" / f"{INVERTER}.tt.lib").exists()
 
 
-def test_a_cell_that_fails_before_simulation_keeps_no_old_file(small, tmp_path):
+def test_a_cell_the_kit_lacks_stops_the_run_before_anything_is_removed(small, tmp_path):
     build = tmp_path / "build"
-    stale = plant(build, NOCELL)
-    left_out = run.characterise(small, "fresh", "tt", build, cells=[NOCELL])
-    assert "not in the kit netlist" in left_out[NOCELL][0]
-    assert not stale.exists()
-    assert f"{NOCELL}: subcircuit {NOCELL} is not in the kit netlist" in (build / "lib" / "fresh" / "misses.tt.txt").read_text()
+    stale = plant(build)
+    missing = dataclasses.replace(small, cells=[*small.cells, config.CellEntry(NOCELL, 0.72)])
+    with pytest.raises(UcalError, match=f"{NOCELL}: no subcircuit of that name in .*the release names a cell the kit lacks"):
+        run.characterise(missing, "fresh", "tt", build)
+    assert stale.read_text() == STALE
 
 
 # a run that cannot start removes nothing
@@ -401,15 +402,16 @@ def test_an_empty_slew_list_removes_nothing(tmp_path, capsys):
     refused_before_the_run(tmp_path, capsys, release_path, names=[release_path, "slews_ps"])
 
 
-def test_a_lef_without_the_cell_keeps_no_old_file(small, tmp_path):
+def test_a_lef_without_the_cell_stops_the_run_before_anything_is_removed(small, tmp_path):
+    """A readable LEF of another library would otherwise leave every cell out and remove every file."""
     lef = tmp_path / "empty_R.lef"
     lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
     kit = dataclasses.replace(small.kit, lef=str(tmp_path / "empty_{flavour}.lef"))
     build = tmp_path / "build"
     stale = plant(build)
-    left_out = run.characterise(dataclasses.replace(small, kit=kit), "fresh", "tt", build, cells=[INVERTER])
-    assert f"no MACRO {INVERTER}" in left_out[INVERTER][0]
-    assert not stale.exists()
+    with pytest.raises(UcalError, match=f"{lef}: no MACRO {INVERTER}"):
+        run.characterise(dataclasses.replace(small, kit=kit), "fresh", "tt", build, cells=[INVERTER])
+    assert stale.read_text() == STALE
 
 
 def test_a_refused_cell_keeps_no_old_file(release, tmp_path):
@@ -602,14 +604,15 @@ def test_progress_shows_a_line_at_most_once_a_second_and_a_last_line(capsys):
 # reasons that a rerun repeats
 
 def test_a_failed_run_gives_the_same_reason_on_every_run_and_holds_no_path(small, tmp_path, monkeypatch):
-    """One delay deck of the inverter loses a measure. Two builds in other folders, on two workers and on one, write
-    the same reason, which names the run and no folder, and a rerun takes the failure from the cache."""
+    """One delay deck of the inverter has a measure that never triggers. Two builds in other folders, on two workers
+    and on one, write the same reason, which names the run and no folder, and a rerun takes the failure from the cache."""
     real = decks.delay_job
 
     def losing(setup, arc, slew, load, *rest):
         job = real(setup, arc, slew, load, *rest)
         if slew == 40e-12 and load == small.loads_ff(small.cells[0])[-1] * 1e-15:
-            job.deck = job.deck.replace(".meas tran delay_fall ", ".meas tran delay_lost ")
+            before, _, after = job.deck.partition(".meas tran delay_fall trig v(a) val=")
+            job.deck = before + ".meas tran delay_fall trig v(a) val=7" + after[after.index(" "):]
         return job
 
     monkeypatch.setattr(decks, "delay_job", losing)
@@ -619,7 +622,7 @@ def test_a_failed_run_gives_the_same_reason_on_every_run_and_holds_no_path(small
         assert list(left_out) == [INVERTER]
         texts.append((build / "lib" / "fresh" / "misses.tt.txt").read_text())
     assert texts[0] == texts[1]
-    assert "measure delay_fall missing" in texts[0] and "/" not in texts[0]
+    assert "measure delay_fall failed" in texts[0] and "/" not in texts[0]
 
     counts = run.Progress(stream=open(os.devnull, "w"))
     run.characterise(small, "fresh", "tt", tmp_path / "one" / "build", cells=[INVERTER], progress=counts)

@@ -11,7 +11,7 @@ from pathlib import Path
 from ..ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
 from ..char.header import read as read_header
 from ..char.library import TABLE_KINDS, group, simple
-from ..char.run import delays, leakage_record, leakages, prepare, ready, truth_tables
+from ..char.run import delays, in_kit, leakage_record, leakages, prepare, ready, truth_tables
 from ..char.views import View
 from ..check import read
 from ..errors import UcalError
@@ -255,6 +255,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
 
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers)
+        in_kit(release.kit, [entry.name for entry in entries])
         folder = make_folder(build / "ratios")
         outputs = [path(build, view, entry.name) for entry in entries for path in (ratio_path, unseen_path, leakage_path)]
         if not cells:

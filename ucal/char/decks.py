@@ -139,7 +139,7 @@ def delay_job(setup, arc, slew, load, attempt=0, initial=None):
         fields[f"slew_{name}_from"], fields[f"slew_{name}_to"] = f"{start * vdd:.6g}", f"{end * vdd:.6g}"
     name = f"{setup.stem}.delay.{arc.label}.{slew * 1e12:g}ps.{load * 1e15:g}fF" + f".try{attempt}" * bool(attempt) + ".started" * bool(initial)
     measures = ["delay_rise", "slew_rise", "settled_rise", "delay_fall", "slew_fall", "settled_fall"]
-    return Job(name, template("delay").format(**fields), measures)
+    return Job(name, template("delay").format(**fields), measures, group=setup.stem)
 
 
 def delay_values(setup, arc, values):
@@ -159,7 +159,7 @@ def capacitance_job(setup, arc, slew, load, initial=None):
     fields, times = _transient(setup, arc, slew, load, settle_time(setup, load, 0), initial)
     fields |= {"before_rise": seconds(FIRST_EDGE / 2), "before_fall": seconds(times["fall_start"] - FIRST_EDGE / 2)}
     name = f"{setup.stem}.capacitance.{arc.label}" + ".started" * bool(initial)
-    return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"])
+    return Job(name, template("capacitance").format(**fields), ["charge_rise", "charge_fall", "settled_rise", "settled_fall"], group=setup.stem)
 
 
 def capacitance_values(setup, arc, values):
@@ -184,7 +184,7 @@ def start_job(setup, arc):
     prints = [line for at, name in enumerate(nodes) for line in (f"let start{at} = v({name})", f"print start{at}")]
     fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "pin": arc.pin,
                              "pin_node": node(arc.pin), "when": arc.when, "held": setup.held(arc.held), "prints": "\n".join(prints)}
-    return Job(f"{setup.stem}.start.{arc.label}", template("start").format(**fields), [f"start{at}" for at in range(len(nodes))])
+    return Job(f"{setup.stem}.start.{arc.label}", template("start").format(**fields), [f"start{at}" for at in range(len(nodes))], group=setup.stem)
 
 
 def start_line(setup, values):
@@ -290,7 +290,7 @@ def truth_job(setup):
         runs += [*_alter(setup, vector, -setup.vdd), "op", f"let unknown1.out[{at}] = v({node(setup.output)}) - v(vss)", "destroy"]
     fields = setup.common | {"netlist": operating_point_netlist(setup), "options": OPERATING_POINT, "count": len(everything),
                              "inputs": _inputs(setup), "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
-    return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures)
+    return Job(f"{setup.stem}.truth", template("truth").format(**fields), measures, group=setup.stem)
 
 
 def storage_job(setup):
@@ -318,7 +318,7 @@ def storage_job(setup):
                      f"let unknown1.points{start}[{index}] = length(v({out}))", "destroy"]
     fields = setup.common | {"netlist": netlist, "options": OPERATING_POINT, "count": len(checked), "starts": len(STARTS),
                              "inputs": _inputs(setup), "pulls": "\n".join(pulls), "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
-    return Job(f"{setup.stem}.storage", template("storage").format(**fields), measures)
+    return Job(f"{setup.stem}.storage", template("storage").format(**fields), measures, group=setup.stem)
 
 
 def truth_values(setup, values):
@@ -402,7 +402,7 @@ def leakage_job(setup, states):
     inputs = "\n".join(f"v{node(pin)} {node(pin)} base 0" for pin in setup.inputs)
     fields = setup.common | {"netlist": operating_point_netlist(setup), "options": LEAKAGE, "count": len(states),
                              "inputs": inputs, "runs": "\n".join(made + runs), "prints": "\n".join(prints)}
-    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures, parts_judged=True)
+    return Job(f"{setup.stem}.leakage", template("leakage").format(**fields), measures, parts_judged=True, group=setup.stem)
 
 
 def leakage_values(setup, table, values):

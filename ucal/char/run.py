@@ -300,6 +300,15 @@ def ready(kit, corner, cells, build, workers, root=None):
     return pool
 
 
+def in_kit(kit, cells):
+    """Every cell of a release is in the kit's netlist and LEF. A name the kit does not know is an error of the
+    release, found before a run removes anything, and never a cell left out."""
+    for cell in cells:
+        if cell not in netlists.read_kit(kit.netlist_of(cell)):
+            raise UcalError(f"{cell}: no subcircuit of that name in {kit.netlist_of(cell)}; the release names a cell the kit lacks")
+        read_lef(kit.path(kit.lef, cell), cell)
+
+
 def characterise(release, view, corner_name, build, pool_root=None, workers=2, cells=None, out=None, progress=None, stress=None):
     """Write one Liberty file a cell for the view and corner, with its leakage record beside it. Returns {cell: [misses]}
     of the cells left out.
@@ -319,6 +328,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
 
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers, pool_root)
+        in_kit(release.kit, [entry.name for entry in entries])
         out = make_folder(out or view.folder(build))
         targets = {entry.name: out / view.library(build, entry.name).name for entry in entries}
         records = {entry.name: out / view.leakage_record(build, entry.name).name for entry in entries}

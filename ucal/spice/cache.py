@@ -5,6 +5,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -88,6 +89,7 @@ class Entry:
     failure: str | None = None
     judged: tuple[str, ...] = ()
     no_operating_point: bool = False
+    ceiling_s: int | None = None  # the CPU ceiling that stopped the run, if one did
 
 
 def _digest(body: dict) -> str:
@@ -106,12 +108,12 @@ def _entry(data: bytes, key: str) -> Entry:
 
     # a failed run
     if "failed" in body:
-        reason, judged, stuck = body["failed"], body.get("judged"), body.get("no_operating_point")
+        reason, judged, stuck, ceiling = body["failed"], body.get("judged"), body.get("no_operating_point"), body.get("ceiling_s")
         if not isinstance(reason, str) or not reason or not isinstance(judged, list) or not all(isinstance(name, str) for name in judged):
             raise ValueError
-        if not isinstance(stuck, bool):
+        if not isinstance(stuck, bool) or not (ceiling is None or isinstance(ceiling, int) and not isinstance(ceiling, bool)):
             raise ValueError
-        return Entry(failure=reason, judged=tuple(judged), no_operating_point=stuck)
+        return Entry(failure=reason, judged=tuple(judged), no_operating_point=stuck, ceiling_s=ceiling)
 
     # measured values
     values = body["values"]
@@ -133,6 +135,12 @@ class Cache:
     def check(self) -> None:
         """Make the folder, and fail on anything in an entry's place that is not a file, before a run removes anything."""
         make_folder(self.folder)
+        probe = self.folder / f".probe.{os.getpid()}"
+        try:
+            write_text(probe, "")
+            probe.unlink()
+        except (OSError, UcalError):
+            raise UcalError(f"{self.folder}: cannot write in the cache") from None
         try:
             for shard in self.folder.iterdir():
                 if not shard.is_dir():
@@ -172,10 +180,12 @@ class Cache:
     def store(self, key: str, job: str, values: dict[str, float]) -> Path:
         return self._write(key, {"key": key, "job": job, "values": values})
 
-    def store_failure(self, key: str, job: str, reason: str, measures: list[str], no_operating_point: bool = False) -> Path:
-        """A run that ngspice finished, or that hit the CPU ceiling, without usable values, so that a rerun reports it
-        without running it."""
-        body = {"key": key, "job": job, "failed": reason, "judged": list(measures), "no_operating_point": no_operating_point}
+    def store_failure(self, key: str, job: str, reason: str, measures: list[str], no_operating_point: bool = False,
+                      ceiling_s: int | None = None) -> Path:
+        """A run that the deck itself failed, or that the CPU ceiling stopped, so that a rerun reports it without
+        running it."""
+        body = {"key": key, "job": job, "failed": reason, "judged": list(measures), "no_operating_point": no_operating_point,
+                "ceiling_s": ceiling_s}
         return self._write(key, body)
 
     def _write(self, key: str, body: dict) -> Path:

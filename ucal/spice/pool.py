@@ -24,6 +24,10 @@ _VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
 _FAILED = re.compile(r"^\s*(?:([^\s=]+)\s+failed!|error:\s*measure\s+([^\s:]+))", re.IGNORECASE)
 # ngspice's last word when Newton, gmin and source stepping all failed
 _NO_OPERATING_POINT = re.compile(r"^\s*error: the operating point could not be simulated", re.IGNORECASE | re.MULTILINE)
+# Failures that the deck itself decides, which a rerun would repeat, and which the cache keeps. Any other failure (a
+# log cut short, a file or library that did not load) may come from the run's surroundings, so it is run again.
+_DECK_BOUND = re.compile(r"^\s*error: the operating point could not be simulated|timestep too small"
+                         r"|^\s*\S+\s+failed!|^\s*error:\s*measure", re.IGNORECASE | re.MULTILINE)
 # A ceiling on the CPU time of every ngspice run, which only ever turns a run that never ends into a failed one. The
 # slowest runs seen are the kit sweep's leakage decks of nine-input cells (185 s), and a release deck takes under 2 s.
 CPU_SECONDS = 1800
@@ -44,6 +48,9 @@ class Job:
     # A deck that solves many parts in one run, each with a measure that says whether it ran, keeps going past an
     # ngspice error in one part; its log's error lines are then left to those measures to judge.
     parts_judged: bool = False
+    # Jobs of one group (a cell in one view) are not started once one of them has reached the CPU ceiling, because a
+    # netlist that hangs in one deck tends to hang in the rest.
+    group: str | None = None
 
 
 @dataclass
@@ -151,6 +158,7 @@ class Pool:
         self._guard = threading.Lock()
         self._stop = threading.Event()
         self._running: set[subprocess.Popen] = set()
+        self._stalled: dict[str, str] = {}  # group -> the job of it that reached the CPU ceiling
 
     def folders(self) -> list[Path]:
         return [self.root / f"w{index}" for index in range(self.workers)]
@@ -243,8 +251,10 @@ class Pool:
                                            stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
                                            pass_fds=lock_descriptors())
                 self._running.add(process)
-                # The kernel sends SIGXCPU at the soft limit, and SIGKILL at the hard one if ngspice lives on.
+                # The kernel sends SIGXCPU at the soft limit, and SIGKILL at the hard one if ngspice lives on. SIGXCPU
+                # would leave a core file where cores are kept, so none is written.
                 try:
+                    resource.prlimit(process.pid, resource.RLIMIT_CORE, (0, 0))
                     resource.prlimit(process.pid, resource.RLIMIT_CPU, (CPU_SECONDS, CPU_SECONDS + 10))
                 except ProcessLookupError:
                     pass
@@ -268,8 +278,17 @@ class Pool:
         entry = self.cache.load(key)
         if entry is not None and entry.values is not None and all(name in entry.values for name in job.measures):
             return Result(job, {name: entry.values[name] for name in job.measures}, None, True, None, None)
-        if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures):
+        # A run stopped at a lower ceiling than today's is run again.
+        if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures) and entry.ceiling_s in (None, CPU_SECONDS):
+            if entry.ceiling_s is not None:
+                self._stall(job)
             return Result(job, None, entry.failure, True, None, None, entry.no_operating_point)
+
+        # a group that has stalled
+        with self._guard:
+            stalled = self._stalled.get(job.group) if job.group else None
+        if stalled:
+            return Result(job, None, f"{job.name}: not run, because {stalled} of its cell reached the CPU ceiling", False, None, None)
 
         # run, and rerun up to the retry count
         write_text(deck, job.deck)
@@ -292,9 +311,17 @@ class Pool:
         reason = f"{job.name} failed{runs}: {shown}"
         stuck = bool(_NO_OPERATING_POINT.search(text))
         # A run killed from outside, or by the pool as it stops, says nothing of the deck, so it is not kept.
-        if code >= 0 or code == -signal.SIGXCPU:
+        if code == -signal.SIGXCPU:
+            self.cache.store_failure(key, job.name, reason, job.measures, stuck, CPU_SECONDS)
+            self._stall(job)
+        elif code >= 0 and _DECK_BOUND.search(text):
             self.cache.store_failure(key, job.name, reason, job.measures, stuck)
         return Result(job, None, reason, False, deck, log, stuck)
+
+    def _stall(self, job: Job) -> None:
+        if job.group:
+            with self._guard:
+                self._stalled.setdefault(job.group, job.name)
 
 
 def _read(path: Path) -> bytes:
