@@ -609,3 +609,244 @@ every untrained grid point. Its findings and what was done with each are below.
      - low
      - The PNG of the unseen points carries the stress's label. The age test is kept as the issue asks.
      - ``tests/test_scaled_report.py``.
+
+Cases of the safe reruns
+------------------------
+
+A probe of 217 bad-input and fault cases on a3439f0, tried as a new user would, and seven kit cells outside the
+release characterised in a scratch clone, gave the cases below. Each was seen to go wrong on a3439f0, and each row
+names the tests that hold its repair. The release's Liberty files, merged libraries and SDC built after the repairs
+are byte for byte those of a3439f0, and the ratio files differ from them by the two lines of their mark alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - S1
+     - A run removed the files of the earlier run before it checked its inputs, so ``FLOW_HOME`` unset, a model file
+       missing or unreadable, ``--workers 0`` or ``-1``, a read-only run folder (named by an internal temporary file),
+       a cache entry that is a folder and ``slews_ps = []`` each left ``build/lib/fresh/`` empty.
+     - Every command finds the kit's files of each cell's flavour, the model card and the OSDI file (each opened and
+       read), the worker count, the run folders with their ``.spiceinit``, a cache it can write with only files in
+       its entries' places, and every release cell in the kit's netlist and LEF, before it removes anything. The fit
+       does the same, and scaled and derate tie every record first.
+     - ``tests/test_safe_runs.py``: the tests from ``test_an_unset_flow_home_removes_nothing`` to
+       ``test_an_empty_slew_list_removes_nothing``, ``test_a_cell_the_kit_lacks_stops_the_run_before_anything_is_removed``;
+       ``tests/test_fit.py``: ``test_a_fit_that_cannot_start_removes_nothing``.
+   * - S2
+     - A cache entry whose values were edited was used as it was (an INVx1 delay of 99 ps that ``ucal check`` passed).
+     - Each entry carries a digest of its own body, key included, and one that fails it is removed and run again.
+     - ``tests/test_pool.py``: ``test_an_entry_whose_values_were_edited_is_dropped_and_rerun``;
+       ``tests/test_safe_runs.py``: ``test_an_edited_cache_entry_is_run_again_and_the_file_stays_right``.
+   * - S3
+     - A ratio raised to 2.5 after the fit went through ``ucal scaled``, ``ucal check --unseen`` and ``ucal derate``,
+       and a stress file changed after the fit went through the last two.
+     - The fit's record holds the SHA-256 of the fresh file, the stress file, the ratio file and the leakage ratio
+       record, and one function ties a record to the files there now for all three commands. ``check --unseen``
+       takes ``--stress`` and ``--fresh``.
+     - ``tests/test_scaled_view.py``: ``test_a_file_changed_after_the_fit_is_refused_by_ucal_check_unseen`` and
+       ``..._by_ucal_scaled_before_it_removes_anything``; ``tests/test_derate.py``:
+       ``test_a_file_changed_after_the_fit_is_refused_and_the_earlier_sdc_kept``.
+   * - S4
+     - ``ucal derate`` exited 0 with a cell left out of the scaled view, and with 0 classes of 0 cells.
+     - derate decides the scaled view's cells as ``ucal scaled`` does, through the same code, and fails on a cell
+       that does not stand on the list or when no cell is left.
+     - ``tests/test_derate.py``: ``test_a_cell_left_out_of_the_scaled_view_must_stand_on_the_list``,
+       ``test_no_cell_to_derate_is_an_error_and_writes_nothing``.
+   * - S5
+     - ``make merge`` merged whatever files there were (1 cell of 2, exit 0).
+     - ``ucal merge`` takes its cells from the release, and a cell without a file fails it unless it stands on the
+       list under its view's own row. The cells go in the order of their file names, as the shell's glob put them.
+     - ``tests/test_merge_view.py``.
+   * - S6
+     - Unknown keys of ``cells/release.toml`` were ignored (``extra_slew_ps``), and ``support = "no"`` read as true.
+     - Every key and type is checked, naming the file, the table and the key, and each axis of a cell's grid has 2 to
+       9 points.
+     - ``tests/test_messages.py``: ``test_an_unknown_key_names_its_table_and_the_known_keys``,
+       ``test_a_value_of_the_wrong_kind_ends_in_one_line`` and the axis tests.
+   * - S7
+     - ``ucal lib scale`` multiplied by any file, the fresh library itself included.
+     - The fit marks its ratio library with ``ucal_ratio_library : true``, declared by a ``define``, and scale refuses
+       a file without the mark or with a value that is not finite. A ratio of 0 or below 0 is still scaled.
+     - ``tests/test_liberty_scale.py``.
+   * - S8
+     - ``lib fmt``, ``fmt --check``, ``merge``, ``subset`` and ``edit`` passed a row of 7 values on an 8-point index.
+     - The rule of values against index lives in ``ucal/liberty/table.py``, every ``ucal lib`` command applies it
+       and names the group path, and ``ucal check`` uses the same rule.
+     - ``tests/test_liberty_table.py``.
+   * - S9
+     - ``ucal fit`` exited 0 when it fitted no cell.
+     - It fails then.
+     - ``tests/test_fit.py``: ``test_a_fit_that_fits_no_cell_fails``.
+   * - S10
+     - A row excused a cell whatever its name part (``bogus:`` for fresh, ``fresh:`` for aged).
+     - A view is excused only by the row of the configuration that judges it (``View.present_key``).
+     - ``tests/test_safe_runs.py``: ``test_a_run_is_excused_only_by_the_fresh_configuration_s_row``;
+       ``tests/test_scaled_view.py`` and ``tests/test_derate.py`` for the scaled view.
+   * - S11
+     - Every transient deck of the aged BUFx4_ASAP7_75t_L failed its operating point, and many then stayed in
+       ngspice's transient operating point (one for 1239 s).
+     - The transient operating point is turned off in every ``.spiceinit``, and such a deck runs again from a start
+       solved on the netlist with raised resistors. Every run has a ceiling of 1800 s of CPU time, and once one run
+       of a cell reaches it the cell's other runs are not started. ``signoff run --only arcs`` on a scratch
+       configuration of that cell's aged netlist passed 12 of 12, because ``signoff`` raises every resistor under
+       0.05 ohm before it simulates.
+     - ``tests/test_operating_point.py``: ``test_the_aged_buffer_whose_decks_hung_is_characterised_from_a_start``,
+       ``test_the_started_delay_agrees_with_the_deck_on_signoff_s_netlist``; ``tests/test_pool.py``: the ceiling
+       tests.
+   * - S12
+     - The reason of a left-out cell's row held the failing deck's absolute path and worker folder, so a rerun in
+       ``w1`` stood with another reason.
+     - A run's error names the run and no folder; the progress line prints the deck and log as the run fails.
+     - ``tests/test_safe_runs.py``: ``test_a_failed_run_gives_the_same_reason_on_every_run_and_holds_no_path``.
+   * - S13
+     - No command wrote the rows that the build decides.
+     - ``ucal pending --renew --stress FILE``.
+     - ``tests/test_pending.py``.
+   * - S14
+     - A failed run was not cached, so every rerun repeated every failure and every hang.
+     - A failure that the deck decides (a failed operating point, timestep too small, a measure that failed, the CPU
+       ceiling) is cached with its reason.
+     - ``tests/test_pool.py``: ``test_a_run_past_the_cpu_ceiling_fails_and_the_failure_is_cached`` and the tests
+       of failed runs.
+   * - S15
+     - ``make signoff`` and ``make test`` let ``signoff`` use every core.
+     - Both pass ``-j $(WORKERS)``.
+     - ``tests/test_safe_runs.py``: ``test_make_gives_signoff_the_worker_count_of_the_characterisation``.
+   * - S16
+     - ``loads = 2000``, Liberty nested 3000 groups deep (fmt and check) and ``ucal report fresh`` on a record of the
+       wrong JSON type ended in tracebacks, and ``ucal report nosuch tt`` named a missing record.
+     - Grid axes have 2 to 9 points and Liberty nesting at most 32 groups, each checked as the file is read; the
+       report readers check the kind of every field; an unknown view is named.
+     - ``tests/test_messages.py``, ``tests/test_liberty_parse.py``, ``tests/test_check.py``.
+
+Review of the safe reruns
+-------------------------
+
+Before the repairs above were merged, their plan went to one reviewer, who had only the issue, the architecture and
+the plan, and who ran short ngspice probes of its own. The probes showed the transient operating point on by default
+in ngspice 45 and off under ``optran 1 1 1 0 10u 0``, the started deck of the aged BUFx4_ASAP7_75t_L at 36.770 ps
+against 36.766 ps without KLU and 36.769 ps on a copy with 0.05 ohm resistors, ``ngspice -b`` ending with -24 at
+the CPU ceiling and -2 on SIGINT, and no table of the kit's 29 shipped TT files past the index check or nested deeper
+than 6. Its findings and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - F1
+     - A failure of the run's surroundings (a full disk, a library that does not load) would be cached as the deck's
+       and outlive its cause.
+     - high
+     - Only failures that the deck decides are cached: a failed operating point, timestep too small, a measure that
+       failed, and the CPU ceiling. A missing measure, an exit code alone or a netlist error runs again.
+     - ``tests/test_pool.py``: ``test_a_missing_measure_fails_and_is_run_again``,
+       ``test_bad_line_fails_and_is_run_again``, ``test_a_run_killed_from_outside_is_not_cached``.
+   * - F2
+     - Files can still go after the checks: a cache entry for a delay deck found bad mid-run, a readable LEF or
+       netlist without the release's cells, or an error in the middle of a run.
+     - high
+     - The cache is scanned whole for entries that are not files before anything is removed, so a later key finds no
+       folder. A release cell missing from the kit's netlist or LEF is now an error of the release, found first. An
+       error in the middle of a run still leaves the run's cells without files, as the issue asks (nothing is removed
+       until a run can start); a staging folder was not built.
+     - ``tests/test_safe_runs.py``: ``test_a_lef_without_the_cell_stops_the_run_before_anything_is_removed``.
+   * - F3
+     - The key leaves out what decides a failure: the ceiling and the code that judges a log.
+     - medium
+     - The key holds the whole ``.spiceinit``, optran line included. A failure at the ceiling records the ceiling and
+       runs again under a higher one. The judging code has no version in the key, so a change to it must change the
+       key's format string (``_KEY_FORMAT``).
+     - ``tests/test_pool.py``: ``test_a_failure_at_a_lower_ceiling_runs_again_under_a_higher_one``.
+   * - F4
+     - With several failing decks the first reason could change from run to run.
+     - medium
+     - None needed. A cell's misses follow the order in which its jobs were given to the pool, whether they ran or
+       came from the cache, so the first is the same on every run.
+     - ``tests/test_safe_runs.py``: ``test_a_failed_run_gives_the_same_reason_on_every_run_and_holds_no_path``.
+   * - F5
+     - A start taken with the input low is wrong for a deck whose input starts high.
+     - medium
+     - None needed. Every transient deck starts with its input low (the first point of its ramp), as the start does.
+     - 
+   * - F6
+     - Turning the transient operating point off for every run could fail an ``.op`` deck that needs it.
+     - medium
+     - The truth, storage, leakage and stress decks already turned it off in their control blocks. No log of the
+       a3439f0 release build reached it, and the release's files came out byte for byte the same.
+     - CI build of this change against the build of a3439f0.
+   * - F7
+     - The fit does not tie the aged files to its stress file.
+     - medium
+     - None needed. The fit reads the fresh files and runs its own aged decks from the stress file it records; it
+       reads no aged per-cell file.
+     - 
+   * - F8
+     - Records and files of cells that left the release could survive and be read.
+     - medium
+     - A whole-release fit removes the records of cells it no longer lists, and scaled, derate and renew take their
+       cells from the release.
+     - ``tests/test_safe_runs.py``: ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``.
+   * - F9
+     - 2 to 9 points an axis lets square or oversized grids through.
+     - medium
+     - The release refuses axes of equal length, so 9 x 9 and 2 x 2 are refused. 9 x 8 has as many entries as the
+       8 x 9 grid that the size test holds under 50 KB.
+     - ``tests/test_messages.py``: the axis tests.
+   * - F10
+     - Parts of the issue were missing from the plan.
+     - medium
+     - They were built: the report readers, the aged BUFx4_ASAP7_75t_L case and ``-j $(WORKERS)`` (``make test``
+       runs the ``signoff`` target).
+     - S11, S15 and S16.
+   * - F11
+     - Renew could remove rows of the same shape or excuse cells of a broken build.
+     - medium
+     - Renew touches only the ageing rows and the left-out rows of the release's cells at the given stress's corners
+       and fresh, adds a left-out row only from a run record and its misses, and refuses when a record is missing or
+       stale.
+     - ``tests/test_pending.py``: ``test_a_missing_input_is_refused_and_the_list_is_kept`` and
+       ``test_a_row_the_build_no_longer_shows_is_removed_and_rows_of_other_corners_stay``.
+   * - F12
+     - The release file, the stress file and a cache that cannot be written were not among the checks.
+     - medium
+     - The release and stress files are read before any command holds the build folder, and the cache is probed with
+       a file written and removed.
+     - ``tests/test_pool.py``: ``test_a_cache_that_cannot_be_written_stops_the_pool_before_any_run``.
+   * - F13
+     - A cell whose every deck hangs would cost 1800 s a deck, and SIGXCPU can leave a core.
+     - medium
+     - The ceiling is set with ``prlimit`` on the started process, never in ``preexec_fn``. Once a run of a cell
+       reaches it, from the cache too, the cell's other runs are not started. No core is written.
+     - ``tests/test_pool.py``: ``test_a_group_stops_once_one_of_its_runs_reaches_the_ceiling``.
+   * - F14
+     - An empty merge or derate could exit 0.
+     - low
+     - Both fail.
+     - ``tests/test_merge_view.py``: ``test_no_file_at_all_fails_even_with_every_cell_on_the_list``;
+       ``tests/test_derate.py``: ``test_no_cell_to_derate_is_an_error_and_writes_nothing``.
+   * - F15
+     - The mark could leak into scaled files, and an old build could stop on unmarked ratio files.
+     - low
+     - Scale copies the fresh library, so no scaled file carries the mark. ``make`` runs the fit on every build, so an
+       old build's ratio files are written again.
+     - ``tests/test_liberty_scale.py``: ``test_the_scaled_file_does_not_carry_the_ratio_mark``.
+   * - F16
+     - The digest does not bind the key.
+     - low
+     - None needed. The key is part of the digested body, and the entry's key must be its file's.
+     - ``tests/test_pool.py``: ``test_corrupt_entry_is_removed_and_rerun``.
+   * - F17
+     - The stress file's keys were not checked.
+     - low
+     - None needed. The stress reader already refuses an unknown key, naming the file and line.
+     - ``tests/test_stress.py``.
