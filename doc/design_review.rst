@@ -781,8 +781,9 @@ than 6. Its findings and what was done with each are below.
    * - F6
      - Turning the transient operating point off for every run could fail an ``.op`` deck that needs it.
      - medium
-     - The truth, storage, leakage and stress decks already turned it off in their control blocks. No log of the
-       a3439f0 release build reached it, and the release's files came out byte for byte the same.
+     - The truth, storage, leakage and stress decks already turned it off in their control blocks. None of the 7072
+       logs left in the run folders of the a3439f0 release build reached it, and the release's files came out byte for
+       byte the same.
      - CI build of this change against the build of a3439f0.
    * - F7
      - The fit does not tie the aged files to its stress file.
