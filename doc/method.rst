@@ -217,7 +217,7 @@ Pool, cache and failures
 Two workers run ngspice, each in its own folder under ``build/run`` with ``set num_threads=1``. A result is stored
 under the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a
 changed netlist or model card is a miss. Each entry also carries a digest of its own body, and an entry whose digest
-no longer matches (a value edited by hand in the file, say) is removed and run again, as an entry that does not parse
+no longer matches (a value changed in the file after it was written, say) is removed and run again, as an entry that does not parse
 is. A run with an ngspice error, or with a measure that fails, gives no value. Its failure is stored in the cache
 too, with its reason and the measures it was judged on, so that a rerun reports the same failure at once instead of
 running the deck again. A run killed from outside, or by the pool as it stops, says nothing of the deck and is not
