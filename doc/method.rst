@@ -218,10 +218,12 @@ Two workers run ngspice, each in its own folder under ``build/run`` with ``set n
 under the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a
 changed netlist or model card is a miss. Each entry also carries a digest of its own body, and an entry whose digest
 no longer matches (a value changed in the file after it was written, say) is removed and run again, as an entry that does not parse
-is. A run with an ngspice error, or with a measure that fails, gives no value. Its failure is stored in the cache
-too, with its reason and the measures it was judged on, so that a rerun reports the same failure at once instead of
-running the deck again. A run killed from outside, or by the pool as it stops, says nothing of the deck and is not
-stored. The failed cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt``, and
+is. A run with an ngspice error, or with a measure that fails, gives no value. A failure that the deck itself
+decides (an operating point that could not be found, a timestep too small, a measure that failed, or the CPU ceiling
+below) is stored in the cache too, with its reason and the measures it was judged on, so that a rerun reports the
+same failure at once instead of running the deck again. Any other failure (a measure missing from a log cut short, a
+file or library that did not load, a run killed from outside or by the pool as it stops) may come from the run's
+surroundings, so it is not stored and runs again. The failed cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt``, and
 ``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
 
 A run's reason names the run (``INVx1_ASAP7_75t_R.fresh.delay.A.any.40ps.2.88fF failed: measure delay_fall
