@@ -286,7 +286,9 @@ resistors under 0.05 ohm are raised to 0.05 ohm, which converges by itself (``te
 Every ngspice run also has a ceiling of 1800 s of CPU time (``RLIMIT_CPU``, which ends the run with ``SIGXCPU``).
 The slowest runs seen are the kit sweep's leakage decks of nine-input cells (185 s), and a release deck takes under
 2 s, so the ceiling only ever turns a run that would never end into a failed one. A run stopped there is stored as
-a failure like any other.
+a failure, with the ceiling it met, and runs again under a higher one. Once one run of a cell in a view meets the
+ceiling, here or in the cache, the pool starts no other run of that cell and view, because a netlist that hangs in
+one deck tends to hang in the rest, and each would cost the whole ceiling.
 
 Ageing
 ------
