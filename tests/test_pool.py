@@ -315,10 +315,15 @@ def test_a_run_past_the_cpu_ceiling_fails_and_the_failure_is_cached(pool, tmp_pa
 def test_a_failure_at_a_lower_ceiling_runs_again_under_a_higher_one(pool, tmp_path, monkeypatch):
     monkeypatch.setattr(pool_module, "CPU_SECONDS", 1)
     job = Job("endless", case("endless.sp"), ["never"])
-    [first] = pool.run([job])
+    pool.run([job])
     monkeypatch.setattr(pool_module, "CPU_SECONDS", 2)
     [again] = Pool(tmp_path / "run", tmp_path / "cache").run([job])
     assert not again.cached and "ceiling of 2 s" in again.error
+
+    # and a failure at the higher ceiling stands under the lower one
+    monkeypatch.setattr(pool_module, "CPU_SECONDS", 1)
+    [lower] = Pool(tmp_path / "run", tmp_path / "cache").run([job])
+    assert lower.cached and "ceiling of 2 s" in lower.error
 
 
 @pytest.mark.parametrize("cached", [False, True])

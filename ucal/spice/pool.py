@@ -279,7 +279,8 @@ class Pool:
         if entry is not None and entry.values is not None and all(name in entry.values for name in job.measures):
             return Result(job, {name: entry.values[name] for name in job.measures}, None, True, None, None)
         # A run stopped at a lower ceiling than today's is run again.
-        if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures) and entry.ceiling_s in (None, CPU_SECONDS):
+        ceiling = entry is not None and (entry.ceiling_s is None or entry.ceiling_s >= CPU_SECONDS)
+        if entry is not None and entry.failure is not None and entry.judged == tuple(job.measures) and ceiling:
             if entry.ceiling_s is not None:
                 self._stall(job)
             return Result(job, None, entry.failure, True, None, None, entry.no_operating_point)
@@ -310,7 +311,8 @@ class Pool:
         shown = "; ".join(problems[:3]) + ("; ..." if len(problems) > 3 else "")
         reason = f"{job.name} failed{runs}: {shown}"
         stuck = bool(_NO_OPERATING_POINT.search(text))
-        # A run killed from outside, or by the pool as it stops, says nothing of the deck, so it is not kept.
+        # Only the ceiling and the failures that the deck decides are kept. A run killed from outside, or by the pool
+        # as it stops, says nothing of the deck.
         if code == -signal.SIGXCPU:
             self.cache.store_failure(key, job.name, reason, job.measures, stuck, CPU_SECONDS)
             self._stall(job)
