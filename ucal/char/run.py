@@ -244,7 +244,7 @@ def ran(points, job, pool, progress=None, starts=None):
 
     # starts of the arcs not solved yet
     starts = {} if starts is None else starts
-    arcs = {(points[at][0].setup.stem, points[at][1].label): points[at][:2] for at in failed}
+    arcs = {_arc_key(points[at]): points[at][:2] for at in failed}
     new = [(key, cell, arc) for key, (cell, arc) in arcs.items() if key not in starts]
     for (key, cell, arc), result in zip(new, pool.run([decks.start_job(cell.setup, arc) for _, cell, arc in new], progress)):
         if result.error:
@@ -254,11 +254,16 @@ def ran(points, job, pool, progress=None, starts=None):
             starts[key] = decks.start_line(cell.setup, result.values)
 
     # the failed decks again, from their start
-    again = [at for at in failed if starts[points[at][0].setup.stem, points[at][1].label]]
-    jobs = [job(*points[at], initial=starts[points[at][0].setup.stem, points[at][1].label]) for at in again]
-    for at, result in zip(again, pool.run(jobs, progress)):
+    again = [at for at in failed if starts[_arc_key(points[at])]]
+    for at, result in zip(again, pool.run([job(*points[at], initial=starts[_arc_key(points[at])]) for at in again], progress)):
         results[at] = result
     return results
+
+
+def _arc_key(point):
+    """A point's cell, view and arc, by which its start is kept."""
+    cell, arc = point[:2]
+    return cell.setup.stem, arc.label
 
 
 def _capacitances(cells, results):
