@@ -13,7 +13,7 @@ make test
 
 `make` creates a Python virtual environment in `.venv`, installs Ucal into it, characterises the fresh view (`ucal char`), checks the written files (`ucal check`) and merges the release's cells into `build/lib/ucal_fresh_tt.lib` (`ucal merge`). It then checks that `stress/eol.toml` is what `ucal stress derive` writes now, characterises the aged and state views, checks them against fresh (the ageing invariants, whose misses must stand on `signoff/pending` exactly as printed; `ucal pending --renew` writes them there) and merges them into `build/lib/ucal_aged_tt_eol.lib` and `build/lib/ucal_state_tt_eol.lib`. Then it fits the ratio tables (`ucal fit`), writes the scaled view's per-cell files for the cells that pass the unseen-point gate (`ucal scaled`), checks every written scaled file against that gate and against fresh, and writes `build/sdc/derate_tt_eol.sdc` (`ucal derate`). `make test` does the same, then runs pytest, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, and writes the scaled view's report with its histograms into `build/reports/`. CI calls `.ci/run`, which runs `make test` with an empty HOME and prints `signoff/pending`.
 
-`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. Every command finds its inputs, run folders and cache first, and removes the files of an earlier run only once it can start, so a run that stops on a user error loses nothing. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
+`ucal char` exits non-zero when a cell is left out and `signoff/pending` does not hold `signoff`'s row for it (`fresh:liberty:CELL/tt/present`, or `aged:liberty:CELL/tt_aged_eol/present` for the aged view), so `make` stops there. A release cell that the kit's netlist or LEF lacks is an error of the release, not a cell left out. Only one `ucal char` or `ucal sweep` may run on a build folder at a time; a second is refused. Every command finds its inputs, run folders and cache first, and removes the files of an earlier run only once it can start, so a run that stops on a user error loses nothing. `make sweep` runs the truth table and leakage of every cell of the kit's three netlists and writes `reports/kit_sweep.md` (27 minutes on two workers in the run of that report). It is not part of `make test`.
 
 ## Tools
 
