@@ -166,13 +166,16 @@ class Pool:
     def prepare(self) -> None:
         """Make every worker's run folder with its .spiceinit, and check the cache, so that a command can fail here
         before it removes the files of an earlier run."""
+        self._run_folders()
+        self.cache.check()
+
+    def _run_folders(self) -> None:
         for folder in self.folders():
             make_folder(folder)
             try:
                 write_text(folder / ".spiceinit", self.spiceinit)
             except Unwritable:
                 raise Unwritable(f"{folder}: cannot write in the run folder") from None
-        self.cache.check()
 
     def run(self, jobs: list[Job], progress=None) -> list[Result]:
         """Results in the order of jobs. A failed job gives a Result with values None.
@@ -186,7 +189,7 @@ class Pool:
             return []
         version = ngspice_version(self.ngspice)
         osdi = [_read(path) for path in self.osdi]
-        self.prepare()
+        self._run_folders()
 
         # worker k starts on job k, so a short list still spreads over the folders
         folders = self.folders()[:len(jobs)]
