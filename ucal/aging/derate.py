@@ -204,8 +204,8 @@ class Result:
 def derate(release, corner: str, stress, build, cells=None) -> Result:
     """Write the derate SDC and its record for the cells of the scaled view from their fresh and ratio files. The files
     of an earlier run are removed once the fit's records are found tied to the files there now, and nothing is written
-    unless a cell is in the view and every such cell gives both classes. A cell left out of the scaled view, because its fit did not run or missed the unseen-point gate, gets
-    no derate, and the SDC says why."""
+    unless a cell is in the view and every such cell gives both classes. A cell left out of the scaled view, because
+    its fit did not run or missed the unseen-point gate, gets no derate, and the SDC says why."""
     view, fresh = View("scaled", corner, stress), View("fresh", corner)
     sdc, record = outputs(build, view.label)
     written = decide(release, corner, stress, build, cells)
