@@ -9,14 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from ucal import aged_report, config
-from ucal.aged_report import SECOND, Ratios, ratios
+from ucal import config
+from ucal.report import aged as aged_report
+from ucal.report.aged import SECOND, Ratios, ratios
 from ucal.char import decks, logic, run
 from ucal.char.views import View
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.spice.pool import Job, Pool, Result
-from ucal.spice.stress import load
+from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "aged_report"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ucal import check, config
+from ucal import config
+from ucal.checks import library as check
 from ucal.char import decks, header, library, logic, run
 from ucal.errors import UcalError
 from ucal.kit import Kit, read_lef, shipped_header

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ucal import config
-from ucal.check import (
+from ucal.checks.library import (
     Headers,
     check_file,
     check_header,

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from ucal import cli
-from ucal.aging import derate
-from ucal.aging.run import digest, record_text
+from ucal.ageing import derate
+from ucal.ageing.run import digest, record_text
 from ucal.liberty.parser import parse_file
 from ucal.liberty.writer import write
 

@@ -7,13 +7,13 @@ import numpy as np
 import pytest
 
 from ucal import cli
-from ucal.aging import fit as fitting
-from ucal.aging import run
-from ucal.aging.run import Plan, by_cell, fit_table, read_fresh
+from ucal.ageing import fit as fitting
+from ucal.ageing import run
+from ucal.ageing.run import Plan, by_cell, fit_table, read_fresh
 from ucal.errors import UcalError
 from ucal.liberty.table import Table
 
-CASES = Path(__file__).parent / "cases" / "aging"
+CASES = Path(__file__).parent / "cases" / "ageing"
 SLEWS = [5, 10, 20, 40, 80, 160, 320]
 LOADS = [0.36 * 2**step for step in range(8)]
 

@@ -2,7 +2,7 @@ import gzip
 
 import pytest
 
-from ucal.check import round_trip_file
+from ucal.checks.library import round_trip_file
 from ucal.kit import expand
 from ucal.liberty import LibertySyntaxError, parse, write
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ucal.aging.run import ratio_library, read_fresh
+from ucal.ageing.run import ratio_library, read_fresh
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import Group, parse, parse_file, scale, scale_file, write_file

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from test_messages import one_line
 
-from ucal.check import check_tables
+from ucal.checks.library import check_tables
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import Group, Table, Value, parse, parse_file, template_group, templates, write

@@ -296,7 +296,7 @@ def aged_buffer(tmp_path_factory):
     """The aged view of the x4 buffer whose every transient deck once hung in ngspice's transient operating point,
     characterised on a small grid. The CPU ceiling is lowered so that a deck that hangs again fails in seconds."""
     from ucal.spice import pool as pool_module
-    from ucal.spice.stress import load
+    from ucal.ageing.stress import load
 
     folder = tmp_path_factory.mktemp("hang")
     release = config.load(HANG / "release.toml")

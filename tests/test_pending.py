@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ucal import pending
+from ucal.checks import pending
 from ucal.cli import main
 from ucal.errors import UcalError
 

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from ucal import report
+from ucal.report import fresh as report
 from ucal.errors import UcalError
 
 

@@ -11,7 +11,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from ucal import check, cli, config, files, pending
+from ucal import cli, config, files
+from ucal.checks import library as check
+from ucal.checks import pending
 from ucal.char import decks, run
 from ucal.char.views import View
 from ucal.errors import UcalError

@@ -9,15 +9,16 @@ from pathlib import Path
 
 import pytest
 
-from ucal import config, scaled_report
-from ucal.aging import fit as fitting
-from ucal.aging.fit import Point
+from ucal import config
+from ucal.report import scaled as scaled_report
+from ucal.ageing import fit as fitting
+from ucal.ageing.fit import Point
 from ucal.char import run
 from ucal.cli import main
-from ucal.aging.run import digest
-from ucal.aging.scaled import Unseen
+from ucal.ageing.run import digest
+from ucal.ageing.scaled import Unseen
 from ucal.errors import UcalError
-from ucal.spice.stress import load
+from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "scaled_report"

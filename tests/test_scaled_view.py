@@ -8,19 +8,19 @@ from types import SimpleNamespace
 import pytest
 
 from ucal import cli
-from ucal.aging import fit as fitting
-from ucal.aging.run import digest, record_text
-from ucal.aging.scaled import Written, check_unseen, judged, read_unseen, rows
+from ucal.ageing import fit as fitting
+from ucal.ageing.run import digest, record_text
+from ucal.ageing.scaled import Written, check_unseen, judged, read_unseen, rows
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty.parser import parse_file
 from ucal.liberty.scale import mark_ratios
 from ucal.liberty.table import Table, templates
 from ucal.liberty.writer import write
-from ucal.pending import Row
+from ucal.checks.pending import Row
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "aging"
+CASES = ROOT / "tests" / "cases" / "ageing"
 CELL = "INVx1_ASAP7_75t_R"
 FRESH = Path("lib") / "fresh" / f"{CELL}.tt.lib"
 SCALED = Path("lib") / "scaled" / f"{CELL}.tt_eol.lib"
@@ -315,10 +315,10 @@ def test_a_failed_run_leaves_its_cell_out_of_the_fit_and_the_scaled_view(tmp_pat
     stand on the list with the failed run as its reason. The truth table and leakage run in ngspice; the delays are
     made up, because only the failed one matters here."""
     from ucal import config
-    from ucal.aging import run as fitting_run
-    from ucal.aging.scaled import scale_view
+    from ucal.ageing import run as fitting_run
+    from ucal.ageing.scaled import scale_view
     from ucal.char.run import kit_cell
-    from ucal.spice.stress import load
+    from ucal.ageing.stress import load
 
     root = Path(__file__).resolve().parents[1]
     release = config.load(root / "cells" / "release.toml")

@@ -6,11 +6,12 @@ from pathlib import Path
 import pytest
 
 from ucal import cli, config
-from ucal.char import derive, run
+from ucal.char import run
+from ucal.ageing import derive
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.spice import netlist
-from ucal.spice.stress import Stress, Stressed, load, text
+from ucal.ageing.stress import Stress, Stressed, load, text
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"

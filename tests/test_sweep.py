@@ -8,7 +8,7 @@ import pytest
 from ucal import cli, config
 from ucal.char import run, sweep
 from ucal.errors import Refused, UcalError
-from ucal.pending import excuses
+from ucal.checks.pending import excuses
 from ucal.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parents[1]

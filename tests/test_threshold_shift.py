@@ -9,9 +9,9 @@ from ucal import config
 from ucal.char import header
 from ucal.errors import UcalError
 from ucal.kit import shipped_header
-from ucal.spice import threshold
+from ucal.ageing import threshold
 from ucal.spice.pool import Pool
-from ucal.spice.stress import load
+from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 STRESS = ROOT / "tests" / "cases" / "stress" / "pmos_50mV.toml"

@@ -15,7 +15,7 @@ from .errors import UcalError
 def _stress(release, path):
     """The stress file at path, with its cells and devices checked against the kit; None without a path."""
     from .char.run import kit_cell
-    from .spice.stress import load
+    from .ageing.stress import load
 
     return load(path, lambda cell: kit_cell(release.kit, cell)) if path else None
 
@@ -24,7 +24,7 @@ def _char(args):
     from .char.run import Progress, characterise
     from .char.views import SIMULATED, View
     from .files import hold, write_text
-    from .report import commit
+    from .report.fresh import commit
 
     release = config.load(args.release)
     if args.corner not in release.corners:
@@ -52,7 +52,7 @@ def _char(args):
 
 def _left_out(cells, pending, view):
     """Exit 0 when every cell left out of the view stands on the pending list; print which do."""
-    from .pending import excuses, read
+    from .checks.pending import excuses, read
 
     if not cells:
         return 0
@@ -91,10 +91,10 @@ def _sweep(args):
 
 
 def _derive(args):
-    from .char.derive import derive
+    from .ageing.derive import derive
     from .char.run import Progress
     from .files import write_text
-    from .spice.stress import MAX_SHIFT, text
+    from .ageing.stress import MAX_SHIFT, text
 
     release = config.load(args.release)
     output = Path(args.output)
@@ -140,10 +140,10 @@ def _scaled_view(args):
 
 
 def _fit(args):
-    from .aging.run import fit, misses_path, run_path
+    from .ageing.run import fit, misses_path, run_path
     from .char.run import Progress
     from .files import write_text
-    from .report import commit
+    from .report.fresh import commit
 
     release, stress, view = _scaled_view(args)
     started, progress = time.monotonic(), Progress("fit")
@@ -169,8 +169,8 @@ def _fit(args):
 
 
 def _scaled(args):
-    from .aging.scaled import rows, scale_view
-    from .pending import read
+    from .ageing.scaled import rows, scale_view
+    from .checks.pending import read
 
     release, stress, view = _scaled_view(args)
     written = scale_view(release, args.corner, stress, args.build, cells=args.cells or None)
@@ -220,7 +220,7 @@ def _fmt(args):
 
 
 def _fmt_check(files):
-    from .check import count_groups, round_trip_file
+    from .checks.library import count_groups, round_trip_file
     from .liberty.table import require_fit
 
     failed = 0
@@ -244,10 +244,10 @@ def _fmt_check(files):
 
 
 def _check(args):
-    from .ageing import compare
-    from .aging.scaled import check_unseen
-    from .check import Headers, check_file
-    from .pending import read
+    from .checks.ageing import compare
+    from .ageing.scaled import check_unseen
+    from .checks.library import Headers, check_file
+    from .checks.pending import read
 
     if args.unseen and not (args.fresh and args.stress):
         raise UcalError("--unseen needs --fresh and --stress, because each record is tied to the fresh file and stress file it was fitted from")
@@ -275,7 +275,7 @@ def _check(args):
 
 def _ageing(comparisons, rows, args):
     """Print the ageing rows against the pending list; the number of lines that fail."""
-    from .ageing import judge
+    from .checks.ageing import judge
 
     failed = _rows(judge(comparisons, rows, args.pending))
     found = sum(len(comparison.findings) for comparison in comparisons)
@@ -297,7 +297,7 @@ def _merge_view(args):
     from .char.views import View
     from .files import hold
     from .liberty.merge import merge_files
-    from .pending import excuses, read
+    from .checks.pending import excuses, read
 
     release = config.load(args.release)
     if args.corner not in release.corners:
@@ -348,7 +348,7 @@ def _report(args):
     from .char.sweep import RECORD, report
     from .char.views import STRESSED, VIEWS
     from .files import write_text
-    from .report import summary
+    from .report.fresh import summary
 
     if args.view not in (*VIEWS, "sweep"):
         raise UcalError(f"no view {args.view}; ucal report takes {', '.join(VIEWS)} or sweep")
@@ -375,7 +375,7 @@ def _report(args):
 
 def _stressed_report(args):
     """The aged and state views against fresh, in one report."""
-    from .aged_report import report
+    from .report.aged import report
 
     if not args.stress:
         raise UcalError(f"ucal report {args.view} needs the stress file of its views (--stress)")
@@ -390,7 +390,7 @@ def _scaled_report(args):
     """The scaled view's fit at unseen points and its derates, the fresh view against the kit, and the misses of every
     view. With -o, the misses are printed too."""
     from .files import write_text
-    from .scaled_report import report
+    from .report.scaled import report
 
     if not args.stress:
         raise UcalError("ucal report scaled needs the stress file of its view (--stress)")
@@ -409,7 +409,7 @@ def _scaled_report(args):
 
 
 def _pending(args):
-    from .pending import check
+    from .checks.pending import check
 
     if not args.renew:
         if args.stress:
@@ -422,7 +422,7 @@ def _pending(args):
 def _renew(args):
     """Renew the rows that the build decides, and print what changed."""
     from .files import hold
-    from .pending import decided, read, renew
+    from .checks.pending import decided, read, renew
 
     if not args.stress:
         raise UcalError("ucal pending --renew needs the stress file of the build (--stress)")
@@ -443,10 +443,10 @@ def _renew(args):
 
 
 def _derate(args):
-    from .aging.derate import FLOOR_PS, derate
-    from .aging.scaled import rows
+    from .ageing.derate import FLOOR_PS, derate
+    from .ageing.scaled import rows
     from .files import hold
-    from .pending import read
+    from .checks.pending import read
 
     release, stress, view = _scaled_view(args)
     cells = [release.cell(name).name for name in args.cells] or [cell.name for cell in release.cells]

@@ -2,7 +2,7 @@
 
 import copy
 
-from ..check import check_size
+from ..checks.library import check_size
 from ..errors import UcalError
 from ..files import remove
 from ..liberty.model import Attribute, Group, Value

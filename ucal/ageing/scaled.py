@@ -9,15 +9,15 @@ import re
 import shutil
 from pathlib import Path
 
-from ..ageing import _arcs, _cell
+from ..checks.ageing import _arcs, _cell
 from ..char.library import TABLE_KINDS
 from ..char.views import View
-from ..check import Miss, read
+from ..checks.library import Miss, read
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.scale import scale_file
 from ..liberty.table import Table, templates
-from ..pending import excuses
+from ..checks.pending import excuses
 from . import fit as fitting
 from .run import RUNS, arc_text, beside, digest, leakage_path, misses_path, ratio_path, unseen_path
 

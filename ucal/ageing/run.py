@@ -8,12 +8,12 @@ import hashlib
 import json
 from pathlib import Path
 
-from ..ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
+from ..checks.ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
 from ..char.header import read as read_header
 from ..char.library import TABLE_KINDS, group, simple
 from ..char.run import delays, in_kit, leakage_record, leakages, prepare, ready, truth_tables
 from ..char.views import View
-from ..check import read
+from ..checks.library import read
 from ..errors import UcalError
 from ..files import hold, make_folder, remove, write_text
 from ..liberty.model import Attribute, Group, Value, number_text

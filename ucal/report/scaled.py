@@ -13,15 +13,15 @@ from matplotlib import style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from .aged_report import figure, run_record
-from .aging import fit as fitting
-from .aging.run import RUNS as PURPOSES
-from .aging.scaled import current, is_count, is_number, read_unseen
-from .char.sweep import _plain
-from .char.views import View
-from .errors import UcalError
-from .files import make_folder, replace
-from .report import read_json
+from .aged import figure, run_record
+from ..ageing import fit as fitting
+from ..ageing.run import RUNS as PURPOSES
+from ..ageing.scaled import current, is_count, is_number, read_unseen
+from ..char.sweep import _plain
+from ..char.views import View
+from ..errors import UcalError
+from ..files import make_folder, replace
+from .fresh import read_json
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}

@@ -5,12 +5,12 @@ from __future__ import annotations
 import dataclasses
 from pathlib import Path
 
-from .errors import UcalError
-from .kit import shipped_header
-from .liberty.model import Attribute, Group, Value
-from .liberty.parser import LibertySyntaxError, parse, parse_file
-from .liberty.table import missing_template, shape, tables, templates
-from .liberty.writer import write
+from ..errors import UcalError
+from ..kit import shipped_header
+from ..liberty.model import Attribute, Group, Value
+from ..liberty.parser import LibertySyntaxError, parse, parse_file
+from ..liberty.table import missing_template, shape, tables, templates
+from ..liberty.writer import write
 
 SIZE_LIMIT = 50_000  # bytes of one per-cell file
 

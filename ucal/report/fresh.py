@@ -6,8 +6,8 @@ import json
 import subprocess
 from pathlib import Path
 
-from .aging.scaled import is_count, is_number
-from .errors import UcalError
+from ..ageing.scaled import is_count, is_number
+from ..errors import UcalError
 
 
 @dataclasses.dataclass(frozen=True)

@@ -6,10 +6,10 @@ from ..errors import UcalError
 from ..files import hold
 from ..spice import netlist as netlists
 from ..spice.pool import Job, Pool
-from ..spice.stress import Stress, Stressed, held_text
-from . import decks
-from .run import operating_point
-from .views import View
+from .stress import Stress, Stressed, held_text
+from ..char import decks
+from ..char.run import operating_point
+from ..char.views import View
 
 
 def _node(setup, name):

@@ -7,7 +7,7 @@ import json
 from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
-from ..ageing import _arc, _arcs, _cell, _same_index, _table, _units, figure
+from ..checks.ageing import _arc, _arcs, _cell, _same_index, _table, _units, figure
 from ..char.views import View
 from ..errors import UcalError
 from ..files import make_folder, remove, write_text

@@ -5,8 +5,8 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .errors import UcalError
-from .files import write_text
+from ..errors import UcalError
+from ..files import write_text
 
 # Keys that name an accuracy gate. A miss of one of these never stands on the list: the part is mended or left out.
 # They match in any letter case, so that a key written in capitals cannot slip a gate past the check.
@@ -171,11 +171,11 @@ def decided(release, corner, stress, build) -> list[Family]:
     """The rows that the build of a stress at a corner decides: the ageing misses of the aged, state and scaled files
     against fresh, as ucal check --fresh finds them, and the cells left out of each view under the row of the
     configuration that judges it. Every input must be there and read whole."""
-    from .aged_report import run_record
+    from ..report.aged import run_record
     from .ageing import PREFIX, compare
-    from .aging.scaled import decide
-    from .char.views import View
-    from .scaled_report import view_misses
+    from ..ageing.scaled import decide
+    from ..char.views import View
+    from ..report.scaled import view_misses
 
     names = [cell.name for cell in release.cells]
     fresh = View("fresh", corner)

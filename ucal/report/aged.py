@@ -8,18 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .ageing import read_record, state
-from .char import header as headers
-from .char.decks import SETTLED
-from .char.library import TABLE_KINDS
-from .char.views import STRESSED, View
-from .errors import UcalError
-from .files import hold
-from .liberty.parser import parse_file
-from .liberty.table import Table, templates
-from .pending import read as read_pending
-from .report import RECORD_FIELDS, garbled, read_json
-from .spice.pool import Job, Pool
+from ..checks.ageing import read_record, state
+from ..char import header as headers
+from ..char.decks import SETTLED
+from ..char.library import TABLE_KINDS
+from ..char.views import STRESSED, View
+from ..errors import UcalError
+from ..files import hold
+from ..liberty.parser import parse_file
+from ..liberty.table import Table, templates
+from ..checks.pending import read as read_pending
+from .fresh import RECORD_FIELDS, garbled, read_json
+from ..spice.pool import Job, Pool
 
 # A ratio of two delays near zero says nothing about a path, so points at or under this are left out of the ratios.
 FLOOR = 2e-12

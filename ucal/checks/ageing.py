@@ -11,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .char.decks import LEAKAGE_FIGURES
-from .check import Miss, read
-from .errors import UcalError
-from .liberty.model import Group
-from .liberty.table import Table, templates
+from ..char.decks import LEAKAGE_FIGURES
+from .library import Miss, read
+from ..errors import UcalError
+from ..liberty.model import Group
+from ..liberty.table import Table, templates
 from .pending import FAMILIES
 
 PREFIX = "ucal:miss:ageing/"

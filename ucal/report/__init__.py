@@ -1,0 +1,1 @@
+"""Reports of the release, each from the build that made it."""
