@@ -12,6 +12,7 @@ import pytest
 from ucal import config
 from ucal.report import aged as aged_report
 from ucal.report.aged import SECOND, Ratios, ratios
+from ucal.report.numbers import figure
 from ucal.char import decks, logic, run
 from ucal.char.views import View
 from ucal.cli import main
@@ -48,9 +49,12 @@ def test_an_empty_class_is_an_error(pairs):
         ratios(pairs, "AOI22 rising, delay")
 
 
-@pytest.mark.parametrize("value, text", [(32290.4, "32290"), (64.994, "64.99"), (19, "19.00"), (0.0123456, "0.01235"), (-3.14159, "-3.142")])
-def test_figures_keep_four_digits_without_an_exponent(value, text):
-    assert aged_report.figure(value) == text
+@pytest.mark.parametrize("value, padded, text", [(32290.4, "32290", "32290"), (64.994, "64.99", "64.99"), (19, "19.00", "19"),
+                                                 (0.0123456, "0.01235", "0.01235"), (-3.14159, "-3.142", "-3.142"),
+                                                 (1234567, "1235000", "1235000"), (12.5, "12.50", "12.5"), (-0.0, "0", "0")])
+def test_figures_keep_four_digits_without_an_exponent(value, padded, text):
+    assert figure(value, keep_zeros=True) == padded
+    assert figure(value) == text
 
 
 # hand-made build
@@ -223,7 +227,7 @@ def test_the_report_of_a_small_build(report_build, simulated):
     hand = simulated["hand"]["aged"]
     for edges, measure, table in (("A1 rising, Y falling", "delay_y_fall", 19), ("A1 falling, Y rising", "delay_y_rise", 30)):
         simulated = hand[measure] / PS
-        assert f"| {edges} | {table}.00 | {aged_report.figure(simulated)} | {100 * (table / simulated - 1):+.2f}% |" in text
+        assert f"| {edges} | {table}.00 | {figure(simulated, keep_zeros=True)} | {100 * (table / simulated - 1):+.2f}% |" in text
 
 
 def test_the_report_command_writes_its_file(report_build, tmp_path, capsys):

@@ -145,6 +145,13 @@ def test_when_that_is_not_a_product_fails():
           ratio=ratio)
 
 
+@pytest.mark.parametrize("when, reason", [("!B & A2[0]", 'when "!B & A2[0]" is not a product of inputs and their negations'),
+                                          ("!B & A2 & B", 'when "!B & A2 & B" holds B both high and low')])
+def test_a_bus_bit_or_a_pin_held_both_ways_in_a_when_fails(when, reason):
+    ratio = changed(RATIO, 'when : "!B & A2";', f'when : "{when}";')
+    fails(f"{PLACE}, cell {AOI}, arc A1 to Y when {when}: {reason}", ratio=ratio)
+
+
 # index
 
 @pytest.mark.parametrize("old, new, shown", [

@@ -7,28 +7,21 @@ import json
 from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
-from ..checks.ageing import _arc, _arcs, _cell, _same_index, _table, _units, figure
 from ..char.views import View
 from ..errors import UcalError
 from ..files import make_folder, remove, write_text
+from ..liberty.arcs import DELAY_KINDS, EDGES, OUTPUT_EDGES, arc_text, arcs, input_edges, only_cell, same_index, slew_load_table
 from ..liberty.model import number_text
 from ..liberty.parser import parse_file
 from ..liberty.table import templates
+from ..liberty.units import table_units
+from ..report.numbers import figure
 from .run import ratio_path
 from .scaled import decide
 
 # Delays at or under the floor are left out, because the ratio of two delays near zero says nothing about a path.
 FLOOR_PS = 2.0
-EDGES = ("rise", "fall")
-DELAYS = ("cell_rise", "cell_fall")
 PLACES = Decimal("0.0001")
-
-# The input edge whose class each delay table joins, by timing_sense
-CLASSES = {
-    "positive_unate": {"cell_rise": ("rise",), "cell_fall": ("fall",)},
-    "negative_unate": {"cell_rise": ("fall",), "cell_fall": ("rise",)},
-    "non_unate": {"cell_rise": EDGES, "cell_fall": EDGES},
-}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,10 +44,10 @@ class Point:
         return self.fresh_ps > FLOOR_PS and self.aged_ps > FLOOR_PS
 
     def where(self):
-        return {"arc": self.arc, "table": self.table, "slew_ps": _figure(self.slew_ps), "load_ff": _figure(self.load_ff)}
+        return {"arc": self.arc, "table": self.table, "slew_ps": _stored(self.slew_ps), "load_ff": _stored(self.load_ff)}
 
     def left_out(self):
-        return {"cell": self.cell, **self.where(), "fresh_ps": _figure(self.fresh_ps), "aged_ps": _figure(self.aged_ps)}
+        return {"cell": self.cell, **self.where(), "fresh_ps": _stored(self.fresh_ps), "aged_ps": _stored(self.aged_ps)}
 
     def __str__(self):
         return f"{self.arc}, {self.table}, {figure(self.slew_ps)} ps, {figure(self.load_ff)} fF"
@@ -81,7 +74,7 @@ class Derate:
                 "late_at": self.late.where(), "early_at": self.early.where()}
 
 
-def _figure(x: float) -> float:
+def _stored(x: float) -> float:
     """Five significant digits, as the Liberty files hold them."""
     return float(number_text(x, 5))
 
@@ -105,41 +98,41 @@ def points(fresh_file, ratio_file, cell) -> list[Point]:
     fresh_file, ratio_file = Path(fresh_file), Path(ratio_file)
     fresh, ratio = parse_file(fresh_file), parse_file(ratio_file)
     whole = f"cell {cell}"
-    fresh_cell = _in(fresh_file, whole, lambda: _cell(fresh, cell))
-    ratio_cell = _in(ratio_file, whole, lambda: _cell(ratio, cell))
-    time, load = _in(fresh_file, whole, lambda: _units(fresh))
+    fresh_cell = _in(fresh_file, whole, lambda: only_cell(fresh, cell))
+    ratio_cell = _in(ratio_file, whole, lambda: only_cell(ratio, cell))
+    time, load = _in(fresh_file, whole, lambda: table_units(fresh))
     fresh_templates = _in(fresh_file, whole, lambda: templates(fresh))
     ratio_templates = _in(ratio_file, whole, lambda: templates(ratio))
-    fresh_arcs = _in(fresh_file, whole, lambda: _arcs(fresh_cell))
-    ratio_arcs = _in(ratio_file, whole, lambda: _arcs(ratio_cell))
+    fresh_arcs = _in(fresh_file, whole, lambda: arcs(fresh_cell))
+    ratio_arcs = _in(ratio_file, whole, lambda: arcs(ratio_cell))
 
     # arcs of one file only
     for arc in fresh_arcs:
         if arc not in ratio_arcs:
-            raise UcalError(f"{ratio_file}: cell {cell} has no arc {_arc(arc)}, which {fresh_file} has")
+            raise UcalError(f"{ratio_file}: cell {cell} has no arc {arc_text(arc)}, which {fresh_file} has")
     for arc in ratio_arcs:
         if arc not in fresh_arcs:
-            raise UcalError(f"{ratio_file}: cell {cell} has an arc {_arc(arc)} that {fresh_file} lacks")
+            raise UcalError(f"{ratio_file}: cell {cell} has an arc {arc_text(arc)} that {fresh_file} lacks")
 
     found = []
     for arc, timing in fresh_arcs.items():
-        name = _arc(arc)
+        name = arc_text(arc)
         senses = [group.get("timing_sense") for group in (timing, ratio_arcs[arc])]
-        if senses[0] not in CLASSES:
-            raise UcalError(f"{fresh_file}: cell {cell}, arc {name} has timing_sense {senses[0]}, not one of {', '.join(CLASSES)}")
+        if senses[0] not in OUTPUT_EDGES:
+            raise UcalError(f"{fresh_file}: cell {cell}, arc {name} has timing_sense {senses[0]}, not one of {', '.join(OUTPUT_EDGES)}")
         if senses[1] != senses[0]:
             raise UcalError(f"{ratio_file}: cell {cell}, arc {name} has timing_sense {senses[1]}, and {senses[0]} in {fresh_file}")
-        for kind in DELAYS:
+        for kind in DELAY_KINDS:
             place = f"cell {cell}, arc {name}, {kind}"
             groups = [group.groups(kind) for group in (timing, ratio_arcs[arc])]
             if len(groups[0]) != 1:
                 raise UcalError(f"{fresh_file}: {place}: {len(groups[0])} tables, not one")
             if len(groups[1]) != 1:
                 raise UcalError(f"{ratio_file}: {place}: {len(groups[1])} tables, not one")
-            fresh_table = _in(fresh_file, place, lambda: _table(groups[0][0], fresh_templates))
-            ratio_table = _in(ratio_file, place, lambda: _table(groups[1][0], ratio_templates))
-            axes = _in(ratio_file, place, lambda: _same_index(ratio_table, fresh_table))
-            edges = CLASSES[senses[0]][kind]
+            fresh_table = _in(fresh_file, place, lambda: slew_load_table(groups[0][0], fresh_templates))
+            ratio_table = _in(ratio_file, place, lambda: slew_load_table(groups[1][0], ratio_templates))
+            axes = _in(ratio_file, place, lambda: same_index(ratio_table, fresh_table))
+            edges = input_edges(senses[0], kind)
             found += _grid(cell, name, kind, edges, fresh_table[1], ratio_table[1], axes, time, load)
     return found
 

@@ -8,17 +8,18 @@ import hashlib
 import json
 from pathlib import Path
 
-from ..checks.ageing import _arc as arc_text, _arcs, _cell, _table, _units, state, state_text
 from ..char.header import read as read_header
-from ..char.library import TABLE_KINDS, group, simple
+from ..char.library import group, simple
 from ..char.run import delays, in_kit, leakage_record, leakages, prepare, ready, truth_tables
 from ..char.views import View
 from ..checks.library import read
 from ..errors import UcalError
 from ..files import hold, make_folder, remove, write_text
+from ..liberty.arcs import TABLE_KINDS, arc_text, arcs, only_cell, slew_load_table, state, state_text
 from ..liberty.model import Attribute, Group, Value, number_text
 from ..liberty.scale import mark_ratios
 from ..liberty.table import Table, templates
+from ..liberty.units import table_units
 from ..liberty.writer import write_file
 from . import fit as fitting
 
@@ -79,7 +80,7 @@ class Fresh:
         found = self.arcs[key].groups(kind)
         if len(found) != 1:
             raise UcalError(f"{self.path}: {arc_text(key)} has {len(found)} {kind} tables")
-        variables, table = _table(found[0], self.templates)
+        variables, table = slew_load_table(found[0], self.templates)
         if variables != ("input_net_transition", "total_output_net_capacitance"):
             raise UcalError(f"{self.path}: {arc_text(key)} {kind} is indexed by {', '.join(variables)}, not slew then load")
         return found[0].name, table
@@ -101,10 +102,10 @@ def read_fresh(path, cell) -> Fresh:
     if library is None:
         raise UcalError(str(misses[0]))
     try:
-        body = _cell(library, cell)
-        time_ps, load_ff = _units(library)
+        body = only_cell(library, cell)
+        time_ps, load_ff = table_units(library)
         watts = read_header(library, str(path)).leakage_power
-        return Fresh(Path(path), library, body, _arcs(body), time_ps, load_ff, watts, templates(library))
+        return Fresh(Path(path), library, body, arcs(body), time_ps, load_ff, watts, templates(library))
     except UcalError as error:
         raise UcalError(f"{path}: {error}") from None
 
@@ -351,7 +352,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     write_text(leakage, leakage_record(view, aged_cell))
 
     worst = fitting.worst(points)
-    arcs = len(plans)
+    arc_count = len(plans)
     _, grid = fresh.table(next(iter(plans)), TABLE_KINDS[0])
     outcome.runs = {
         "training": sum(len(arc_plan.training) for arc_plan in plans.values()), "leakage": 1, "truth": 2,
@@ -359,7 +360,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
         "midpoint_aged": sum(len(arc_plan.midpoints) for arc_plan in plans.values()),
         "midpoint_fresh": sum(len(arc_plan.midpoints) for arc_plan in plans.values()),
         # a direct view: every grid point and one capacitance run an arc, the leakage run, truth table and storage check
-        "direct": arcs * grid.values.size + arcs + 1 + 2,
+        "direct": arc_count * grid.values.size + arc_count + 1 + 2,
     }
     outcome.passed, outcome.worst = all(point.passed for point in points), worst
     keys = {arc_text(key): key for key in plans}

@@ -9,17 +9,16 @@ import re
 import shutil
 from pathlib import Path
 
-from ..checks.ageing import _arcs, _cell
-from ..char.library import TABLE_KINDS
 from ..char.views import View
 from ..checks.library import Miss, read
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
+from ..liberty.arcs import TABLE_KINDS, arc_text, arcs, only_cell
 from ..liberty.scale import scale_file
 from ..liberty.table import Table, templates
 from ..checks.pending import excuses
 from . import fit as fitting
-from .run import RUNS, arc_text, beside, digest, leakage_path, misses_path, ratio_path, unseen_path
+from .run import RUNS, beside, digest, leakage_path, misses_path, ratio_path, unseen_path
 
 POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps")
 # The files that a record is tied to by their SHA-256 in it (field NAME_sha256): what each is, and how the fit used it
@@ -128,13 +127,13 @@ def check_unseen(path, folder, fresh_folder, corner, stress_file) -> list[Miss]:
         return misses
     try:
         unseen = read_unseen(record, cell)
-        arcs = _arcs(_cell(library, cell))
+        timings = arcs(only_cell(library, cell))
     except UcalError as error:
         return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
     current(unseen, Path(fresh_folder) / f"{cell}.{corner}.lib", stress_file, record)
 
     known = templates(library)
-    for key, timing in arcs.items():
+    for key, timing in timings.items():
         for kind in TABLE_KINDS:
             if not timing.groups(kind):
                 continue

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..errors import UcalError
 from ..files import make_folder, write_text
+from ..liberty.arcs import EDGES, OUTPUT_EDGES
 from ..spice import netlist as netlists
 from ..spice.pool import Job
 from .header import Thresholds
@@ -100,8 +101,8 @@ def settle_time(setup, load, attempt):
 
 
 def output_edges(arc):
-    """The output's edge after the input rises, and after it falls."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    """The output's edge after the input rises, and after it falls; an arc of one input state is unate."""
+    return tuple(OUTPUT_EDGES[arc.sense][edge][0] for edge in EDGES)
 
 
 def unsettled(setup, arc, values):

@@ -1,19 +1,10 @@
 """Units, thresholds and conditions of a library header, in SI units and fractions of the supply."""
 
 import dataclasses
-import re
 
 from ..errors import UcalError
 from ..liberty.model import THRESHOLDS
-
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
-
-
-def _unit(text, base, where):
-    found = re.fullmatch(r"\s*([\d.eE+-]+)\s*([fpnumk]?)" + base + r"\s*", text or "")
-    if not found:
-        raise UcalError(f"{where}: cannot read the unit {text!r}")
-    return float(found[1]) * PREFIXES[found[2]]
+from ..liberty.units import load_unit, unit
 
 
 def _field(name):
@@ -69,11 +60,7 @@ def read(library, where="header"):
             raise UcalError(f"{where}: {name} is missing or not a number")
         return value
 
-    load_unit = library.attributes("capacitive_load_unit")
-    if not load_unit or len(load_unit[0].values) != 2:
-        raise UcalError(f"{where}: capacitive_load_unit is missing")
-    count, farads = (value.text for value in load_unit[0].values)
-    capacitance = _unit(count + farads.lower().replace("ff", "f").replace("pf", "p") + "F", "F", where)
+    capacitance = load_unit(library, where)
     fractions = {}
     for name in THRESHOLDS:
         value = number(name)
@@ -89,8 +76,8 @@ def read(library, where="header"):
     return Header(
         vdd=number("nom_voltage"),
         temperature=number("nom_temperature"),
-        time=_unit(library.get("time_unit"), "s", where),
+        time=unit(library.get("time_unit"), "s", where),
         capacitance=capacitance,
-        leakage_power=_unit(library.get("leakage_power_unit"), "W", where),
+        leakage_power=unit(library.get("leakage_power_unit"), "W", where),
         thresholds=Thresholds(**fractions, derate=derate),
     )

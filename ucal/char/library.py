@@ -5,14 +5,12 @@ import copy
 from ..checks.library import check_size
 from ..errors import UcalError
 from ..files import remove
+from ..liberty.arcs import TABLE_KINDS
 from ..liberty.model import Attribute, Group, Value
 from ..liberty.table import Table, template_group
 from ..liberty.writer import write_file
 from . import header as headers
 from .logic import term
-
-TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
 
 def simple(name, value, quoted=False):
     return Attribute(name, [value if isinstance(value, Value) else Value(str(value), quoted)], False)

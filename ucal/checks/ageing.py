@@ -6,7 +6,6 @@ import dataclasses
 import json
 import math
 import re
-from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -15,15 +14,14 @@ from ..char.decks import LEAKAGE_FIGURES
 from .library import Miss, read
 from ..errors import UcalError
 from ..liberty.model import Group
+from ..liberty.arcs import DELAYS_THEN_TRANSITIONS, arc_text, arcs, only_cell, same_index, slew_load_table, state, state_key, when_text
 from ..liberty.table import Table, templates
+from ..liberty.units import table_units
 from .pending import FAMILIES
+from ..report.numbers import figure
 
 PREFIX = "ucal:miss:ageing/"
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
 PART_NAMES = {"channel": "channel", "low": "low-input", "pins": "high-input"}
-EXPONENTS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
-LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -48,43 +46,6 @@ class Comparison:
     corner: str | None = None
     findings: list[Finding] = dataclasses.field(default_factory=list)
     misses: list[Miss] = dataclasses.field(default_factory=list)
-
-
-def figure(x: float) -> str:
-    """Four significant digits without an exponent, so that a rerun writes the same text."""
-    return format(Decimal(format(float(x) + 0.0, ".4g")), "f")
-
-
-# states
-
-def state(when: str | None) -> tuple[tuple[str, int], ...]:
-    """The input levels of a when, sorted by pin; a when that is not a product of literals raises."""
-    text = (when or "").strip()
-    if text.startswith("(") and text.endswith(")"):
-        text = text[1:-1].strip()
-    if text in ("", "1"):
-        return ()
-    levels: dict[str, int] = {}
-    for part in text.split("&"):
-        found = LITERAL.fullmatch(part)
-        if not found:
-            raise UcalError(f'when "{when}" is not a product of inputs and their negations')
-        pin, level = found[2], 0 if found[1] else 1
-        if levels.setdefault(pin, level) != level:
-            raise UcalError(f'when "{when}" holds {pin} both high and low')
-    return tuple(sorted(levels.items()))
-
-
-def state_key(levels) -> str:
-    return ".".join(f"{pin}-{level}" for pin, level in levels) or "any"
-
-
-def state_text(levels) -> str:
-    return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
-
-
-def _when(levels) -> str:
-    return f" when {state_text(levels)}" if levels else ""
 
 
 def leakage_path(path) -> Path:
@@ -152,14 +113,14 @@ def _compare_tables(comparison: Comparison, path: Path, fresh: Path) -> None:
     if None in libraries:
         return
     try:
-        aged_cell, fresh_cell = (_cell(library, comparison.cell) for library in libraries)
-        units = [_units(library) for library in libraries]
+        aged_cell, fresh_cell = (only_cell(library, comparison.cell) for library in libraries)
+        units = [table_units(library) for library in libraries]
         if units[0] != units[1]:
             raise UcalError(f"units of {figure(units[0][0])} ps and {figure(units[0][1])} fF against the fresh view's "
                             f"{figure(units[1][0])} ps and {figure(units[1][1])} fF")
         known = [templates(library) for library in libraries]
-        aged_arcs = _arcs(aged_cell)
-        fresh_arcs = _arcs(fresh_cell)
+        aged_arcs = arcs(aged_cell)
+        fresh_arcs = arcs(fresh_cell)
     except UcalError as error:
         misses.append(Miss(source, "ageing", str(error), f"tables comparable with {fresh}", cell=comparison.cell))
         return
@@ -167,15 +128,15 @@ def _compare_tables(comparison: Comparison, path: Path, fresh: Path) -> None:
 
     # arcs of one view only
     for arc in [arc for arc in aged_arcs if arc not in fresh_arcs]:
-        misses.append(Miss(source, "ageing", "an arc that the fresh view lacks", f"the arcs of {fresh}", cell=comparison.cell, arc=_arc(arc)))
+        misses.append(Miss(source, "ageing", "an arc that the fresh view lacks", f"the arcs of {fresh}", cell=comparison.cell, arc=arc_text(arc)))
     for arc in [arc for arc in fresh_arcs if arc not in aged_arcs]:
-        misses.append(Miss(source, "ageing", "no such arc", f"every arc of {fresh}", cell=comparison.cell, arc=_arc(arc)))
+        misses.append(Miss(source, "ageing", "no such arc", f"every arc of {fresh}", cell=comparison.cell, arc=arc_text(arc)))
 
     for arc, fresh_timing in fresh_arcs.items():
         if arc not in aged_arcs:
             continue
-        for kind in TABLE_KINDS:
-            place = dict(cell=comparison.cell, arc=_arc(arc), table=kind)
+        for kind in DELAYS_THEN_TRANSITIONS:
+            place = dict(cell=comparison.cell, arc=arc_text(arc), table=kind)
             groups = [timing.groups(kind) for timing in (aged_arcs[arc], fresh_timing)]
             if groups == [[], []]:
                 continue
@@ -184,75 +145,12 @@ def _compare_tables(comparison: Comparison, path: Path, fresh: Path) -> None:
                 misses.append(Miss(source, "ageing", f"{counts} tables in the aged and the fresh view", "one in each", **place))
                 continue
             try:
-                aged_table, fresh_table = (_table(found[0], table_templates) for found, table_templates in zip(groups, known))
-                axes = _same_index(aged_table, fresh_table)
+                aged_table, fresh_table = (slew_load_table(found[0], table_templates) for found, table_templates in zip(groups, known))
+                axes = same_index(aged_table, fresh_table)
             except UcalError as error:
                 misses.append(Miss(source, "ageing", str(error), f"the index of {fresh}", **place))
                 continue
             _compare_table(comparison, arc, kind, aged_table[1], fresh_table[1], axes, time, load, source)
-
-
-def _cell(library: Group, name: str) -> Group:
-    cells = library.groups("cell")
-    if [cell.name for cell in cells] != [name]:
-        found = ", ".join(cell.name or "?" for cell in cells) or "no cell"
-        raise UcalError(f"{found} in library {library.name}, not the one cell {name}")
-    return cells[0]
-
-
-def _units(library: Group) -> tuple[float, float]:
-    """Picoseconds in one time unit and femtofarads in one load unit."""
-    time = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnum]?)s\s*", library.get("time_unit") or "")
-    loads = library.attributes("capacitive_load_unit")
-    load = None
-    if loads and len(loads[0].values) == 2:
-        load = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnum]?)f\s*", " ".join(value.text for value in loads[0].values), re.IGNORECASE)
-    if not time or not load:
-        raise UcalError(f"library {library.name} has no time_unit or capacitive_load_unit that we read")
-    return float(time[1]) * 10.0 ** (EXPONENTS[time[2]] + 12), float(load[1]) * 10.0 ** (EXPONENTS[load[2].lower()] + 15)
-
-
-def _arcs(cell: Group) -> dict[tuple, Group]:
-    """Timing groups by output pin, related pin and input state."""
-    arcs = {}
-    for pin in cell.groups("pin"):
-        for timing in pin.groups("timing"):
-            arc = (pin.name, timing.get("related_pin") or "?", state(timing.get("when")))
-            if arc in arcs:
-                raise UcalError(f"two timing groups of {_arc(arc)}")
-            arcs[arc] = timing
-    return arcs
-
-
-def _arc(arc: tuple) -> str:
-    output, related, levels = arc
-    return f"{related} to {output}{_when(levels)}"
-
-
-def _table(group: Group, known: dict[str, Group]) -> tuple[tuple, Table]:
-    """The axes' variables and the table; a table that is not over slew and load raises."""
-    template = known.get(group.name) if group.name else None
-    variables = tuple(template.get(f"variable_{number}") if template else None for number in (1, 2))
-    table = Table.from_group(group, known)
-    if table.index_2 is None or sorted(AXES.get(variable, "?") for variable in variables) != ["load", "slew"]:
-        raise UcalError(f"{group.kind} ({group.name or ''}) is not a table over {' and '.join(AXES)}")
-    return variables, table
-
-
-def _same_index(aged: tuple, fresh: tuple) -> tuple[str, str]:
-    """Slew or load for each axis, when both views index their tables alike."""
-    (aged_variables, aged_table), (fresh_variables, fresh_table) = aged, fresh
-    if aged_variables != fresh_variables:
-        raise UcalError(f"variables {', '.join(aged_variables)}, the fresh view {', '.join(fresh_variables)}")
-    for axis in ("index_1", "index_2"):
-        mine, theirs = getattr(aged_table, axis), getattr(fresh_table, axis)
-        if mine.shape != theirs.shape or not np.array_equal(mine, theirs):
-            raise UcalError(f"{axis} ({_listed(mine)}), the fresh view ({_listed(theirs)})")
-    return tuple(AXES[variable] for variable in aged_variables)
-
-
-def _listed(index) -> str:
-    return ", ".join(f"{x:g}" for x in index)
 
 
 def _compare_table(comparison, arc, kind, aged: Table, fresh: Table, axes, time, load, source) -> None:
@@ -270,7 +168,7 @@ def _compare_table(comparison, arc, kind, aged: Table, fresh: Table, axes, time,
     _, row, column = worst
     at = dict(zip(axes, (aged.index_1[row], aged.index_2[column])))
     output, related, levels = arc
-    reason = (f"{kind} of {related} to {output}{_when(levels)}: {below} of {fresh.values.size} entries below fresh, "
+    reason = (f"{kind} of {related} to {output}{when_text(levels)}: {below} of {fresh.values.size} entries below fresh, "
               f"worst at {figure(at['slew'] * time)} ps and {figure(at['load'] * load)} fF: "
               f"{figure(aged.values[row, column] * time)} ps aged, {figure(fresh.values[row, column] * time)} ps fresh")
     _finding(comparison, f"{related}_to_{output}/{state_key(levels)}/{kind}", reason, source)
@@ -380,10 +278,10 @@ def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source:
     # states of one record only
     for levels in [levels for levels in aged.states if levels not in fresh.states]:
         comparison.misses.append(Miss(source, "ageing", "a state that the fresh record lacks", "the states of the fresh record",
-                                      cell=cell, index=f"leakage{_when(levels)}"))
+                                      cell=cell, index=f"leakage{when_text(levels)}"))
     for levels in [levels for levels in fresh.states if levels not in aged.states]:
         comparison.misses.append(Miss(source, "ageing", "no such state", "every state of the fresh record",
-                                      cell=cell, index=f"leakage{_when(levels)}"))
+                                      cell=cell, index=f"leakage{when_text(levels)}"))
 
     for levels, fresh_grounds in fresh.states.items():
         if levels not in aged.states:
@@ -393,7 +291,7 @@ def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source:
         if chosen is None:
             solved = f"aged on {', '.join(sorted(aged_grounds)) or 'none'}, fresh on {', '.join(sorted(fresh_grounds)) or 'none'}"
             comparison.misses.append(Miss(source, "ageing", f"grounds solved {solved}", "a ground solved in both views",
-                                          cell=cell, index=f"leakage{_when(levels)}"))
+                                          cell=cell, index=f"leakage{when_text(levels)}"))
             continue
         aged_parts, fresh_parts = parts(aged_grounds, chosen), parts(fresh_grounds, chosen)
         for part, words in PART_NAMES.items():
@@ -401,7 +299,7 @@ def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source:
             rise, tolerance = aged_power - fresh_power, aged_spread + fresh_spread
             if rise <= tolerance:
                 continue
-            reason = (f"{words} leakage{_when(levels)} on {chosen}: {figure(aged_power * 1e12)} pW aged, "
+            reason = (f"{words} leakage{when_text(levels)} on {chosen}: {figure(aged_power * 1e12)} pW aged, "
                       f"{figure(fresh_power * 1e12)} pW fresh, {figure(rise * 1e12)} pW above, "
                       f"past the tolerance of {figure(tolerance * 1e12)} pW")
             _finding(comparison, f"leakage/{state_key(levels)}/{part}", reason, source)

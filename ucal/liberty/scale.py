@@ -9,13 +9,11 @@ import re
 import numpy as np
 
 from ucal.errors import UcalError
+from ucal.liberty.arcs import TABLE_KINDS, state
 from ucal.liberty.model import Attribute, Group, Value, number_text
 from ucal.liberty.parser import parse_file, word_pattern
 from ucal.liberty.table import Table, require_fit, templates
 from ucal.liberty.writer import write_file
-
-TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_][\w\[\]]*)\s*")
 
 # The fit marks its ratio files with this library attribute, so that no other library is taken for ratios
 RATIO_MARK = "ucal_ratio_library"
@@ -41,17 +39,12 @@ class _Place:
 
 # matching keys
 
-def _literals(when: str | None, place: _Place) -> frozenset:
-    """The literals of a when that is a product of inputs and their negations, in any order."""
-    text = (when or "").strip()
-    if text.startswith("(") and text.endswith(")"):
-        text = text[1:-1].strip()
-    if text in ("", "1"):
-        return frozenset()
-    found = [LITERAL.fullmatch(part) for part in text.split("&")]
-    if not all(found):
-        raise place.error(f'when "{when}" is not a product of inputs and their negations')
-    return frozenset((match[2], not match[1]) for match in found)
+def _literals(when: str | None, place: _Place) -> tuple:
+    """The input state of a when, in any order of its literals."""
+    try:
+        return state(when)
+    except UcalError as error:
+        raise place.error(str(error)) from None
 
 
 def _arc(pin: Group, timing: Group) -> str:

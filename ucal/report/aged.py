@@ -8,21 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
-from ..checks.ageing import read_record, state
+from ..ageing.derate import FLOOR_PS
+from ..checks.ageing import read_record
 from ..char import header as headers
 from ..char.decks import SETTLED
-from ..char.library import TABLE_KINDS
 from ..char.views import STRESSED, View
 from ..errors import UcalError
 from ..files import hold
+from ..liberty.arcs import TABLE_KINDS, TABLES, output_edges, state
 from ..liberty.parser import parse_file
 from ..liberty.table import Table, templates
 from ..checks.pending import read as read_pending
 from .fresh import RECORD_FIELDS, garbled, read_json
+from .numbers import figure
 from ..spice.pool import Job, Pool
 
-# A ratio of two delays near zero says nothing about a path, so points at or under this are left out of the ratios.
-FLOOR = 2e-12
 SIGNOFF = "aged"
 MISSES = "ucal:miss:ageing/"
 DECK = Path("tests/cases/spice/aoi22_aged_a1.sp")
@@ -58,7 +58,7 @@ class Ratios:
     left_out: int
 
 
-def ratios(pairs, what, floor=FLOOR):
+def ratios(pairs, what, floor=FLOOR_PS * 1e-12):
     """The aged/fresh ratios of (fresh, aged) pairs in seconds, counting only pairs where both exceed the floor.
     A class with no pair left is an error, never a ratio of 1."""
     pairs = list(pairs)
@@ -131,12 +131,7 @@ def _arc(path, cell, output, timing, known):
 def table_kinds(arc, edge, where):
     """The (delay, slew) table kinds that an edge of the related pin moves: a rising input gives cell_fall on a
     negative-unate arc, and a non-unate arc gives both output edges."""
-    rise, fall = ("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")
-    senses = {"positive_unate": {"rise": [rise], "fall": [fall]}, "negative_unate": {"rise": [fall], "fall": [rise]},
-              "non_unate": {"rise": [rise, fall], "fall": [rise, fall]}}
-    if arc.sense not in senses:
-        raise UcalError(f"{where}: {arc.label} has timing_sense {arc.sense}, not one of {', '.join(senses)}")
-    return senses[arc.sense][edge]
+    return [TABLES[output] for output in output_edges(arc.sense, edge, f"{where}: {arc.label}")]
 
 
 def matched(fresh, aged):
@@ -340,12 +335,6 @@ def second(release, corner, view, build, deck, library):
 
 # text
 
-def figure(value):
-    """Four significant digits, written without an exponent."""
-    digits = 3 - math.floor(math.log10(abs(value))) if value else 0
-    return f"{round(value, digits):.{max(digits, 0)}f}"
-
-
 def ratio_cells(found):
     return [f"{found.median:.3f}", f"{found.largest:.3f}", f"{found.smallest:.3f}", f"{found.counted} ({found.left_out})"]
 
@@ -393,7 +382,7 @@ def report(release, corner, stress, build="build", pending="signoff/pending", de
 def timing_text(timing):
     lines = ["", "Each ratio is the stressed value over the fresh one at one grid point of one arc. The arcs of a cell are "
              "classed by the edge of their related pin, so a rising input gives cell_rise on a positive-unate arc and cell_fall "
-             f"on a negative-unate one. A ratio counts only where the fresh and the stressed value both exceed {FLOOR * 1e12:g} ps, "
+             f"on a negative-unate one. A ratio counts only where the fresh and the stressed value both exceed {FLOOR_PS:g} ps, "
              "and the points left out are given in brackets beside the points counted."]
     for view, cells in timing:
         lines += ["", f"## {view.name.capitalize()} view ({view.signoff_corner}) against fresh", "",
@@ -412,7 +401,7 @@ def leakage_text(power):
              "| View | Cell | Fresh (pW) | Stressed (pW) | Ratio | Largest state ratio | State |", "|---|---|---|---|---|---|---|"]
     for view, cells in power:
         for cell, found in cells.items():
-            lines.append(f"| {view.name} | {cell} | {figure(found.fresh * 1e12)} | {figure(found.aged * 1e12)} | {found.ratio:.4f} | "
+            lines.append(f"| {view.name} | {cell} | {figure(found.fresh * 1e12, keep_zeros=True)} | {figure(found.aged * 1e12, keep_zeros=True)} | {found.ratio:.4f} | "
                          f"{found.state_ratio:.4f} | {found.state} |")
     return lines
 
@@ -443,5 +432,5 @@ def second_text(checked, arc, deck, netlist, view):
              f"on {netlist}, and its delays are set beside the {view} library's.", "",
              "| Edges | Library (ps) | Hand-written deck (ps) | Difference |", "|---|---|---|---|"]
     for edges, table, simulated in checked:
-        lines.append(f"| {edges} | {figure(table * 1e12)} | {figure(simulated * 1e12)} | {100 * (table / simulated - 1):+.2f}% |")
+        lines.append(f"| {edges} | {figure(table * 1e12, keep_zeros=True)} | {figure(simulated * 1e12, keep_zeros=True)} | {100 * (table / simulated - 1):+.2f}% |")
     return lines

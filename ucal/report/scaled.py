@@ -13,7 +13,9 @@ from matplotlib import style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from .aged import figure, run_record
+from .aged import run_record
+from .numbers import figure
+from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
 from ..ageing import fit as fitting
 from ..ageing.run import RUNS as PURPOSES
 from ..ageing.scaled import current, is_count, is_number, read_unseen
@@ -23,7 +25,7 @@ from ..errors import UcalError
 from ..files import make_folder, replace
 from .fresh import read_json
 
-KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KINDS = DELAYS_THEN_TRANSITIONS
 GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TRAINING = ("training", "leakage", "truth")
@@ -394,7 +396,7 @@ def kit_text(found, reference):
     for each in found:
         largest = each.largest
         lines.append(f"| {each.kind} | {each.entries} | {each.median:+.2f}% | {each.median_size:.2f}% | {largest.percent:+.2f}% "
-                     f"({figure(largest.own)} ps against {figure(largest.kit)} ps) | {largest.cell} {largest.arc} index {largest.index} |")
+                     f"({figure(largest.own, keep_zeros=True)} ps against {figure(largest.kit, keep_zeros=True)} ps) | {largest.cell} {largest.arc} index {largest.index} |")
     return lines
 
 
@@ -407,8 +409,8 @@ def unseen_text(found):
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in found:
         point = each.worst
-        lines.append(f"| {each.cell} | {point.arc} | {point.table} | {point.at} | {point.slew_ps:g} | {point.load_ff:g} | {figure(point.aged_ps)} | "
-                     f"{figure(point.scaled_ps)} | {figure(point.library_ps)} | {figure(point.error_ps)} | {figure(point.limit_ps)} | "
+        lines.append(f"| {each.cell} | {point.arc} | {point.table} | {point.at} | {point.slew_ps:g} | {point.load_ff:g} | {figure(point.aged_ps, keep_zeros=True)} | "
+                     f"{figure(point.scaled_ps, keep_zeros=True)} | {figure(point.library_ps, keep_zeros=True)} | {figure(point.error_ps, keep_zeros=True)} | {figure(point.limit_ps, keep_zeros=True)} | "
                      f"{'yes' if point.passed else 'no'} |")
     return lines
 
