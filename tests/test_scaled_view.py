@@ -10,7 +10,8 @@ import pytest
 from ucal import cli
 from ucal.ageing import fit as fitting
 from ucal.ageing.run import digest, record_text
-from ucal.ageing.scaled import Written, check_unseen, judged, read_unseen, rows
+from ucal.ageing.scaled import Written, judged, read_unseen, rows
+from ucal.checks.unseen import check_unseen
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.liberty.parser import parse_file

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from . import config
+from .build import fit_misses_path, fit_record_path, library_path, merged_path, view_folder, view_record_path
 from .errors import UcalError
 
 
@@ -24,7 +25,7 @@ def _char(args):
     from .char.run import Progress, characterise
     from .char.views import SIMULATED, View
     from .files import hold, write_text
-    from .report.fresh import commit
+    from .records import run_fields
 
     release = config.load(args.release)
     if args.corner not in release.corners:
@@ -34,16 +35,13 @@ def _char(args):
     if args.view not in SIMULATED:
         raise UcalError(f"the {args.view} view is not characterised: ucal fit and ucal scaled make it from the fresh view")
     with hold(args.build):
-        record = view.run_record(args.build)
+        record = view_record_path(args.build, view)
         started, progress = time.monotonic(), Progress("char")
         left_out = characterise(release, args.view, args.corner, args.build, workers=args.workers, cells=args.cells or None, progress=progress,
                                 stress=stress)
         seconds = time.monotonic() - started
         progress.finish()
-        fields = {"view": args.view, "corner": args.corner, "stress": stress and stress.name, "signoff_corner": view.signoff_corner,
-                  "commit": commit(), "workers": args.workers, "seconds": round(seconds, 1),
-                  "runs": progress.jobs, "cached": progress.cached, "failed": progress.failed,
-                  "cells": args.cells or [cell.name for cell in release.cells], "left_out": sorted(left_out)}
+        fields = run_fields(view, args.workers, seconds, progress, args.cells or [cell.name for cell in release.cells], sorted(left_out))
         write_text(record, json.dumps(fields, indent=1) + "\n")
     print(f"characterised {args.view} at {view.signoff_corner} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache, {len(left_out)} cells left out")
@@ -140,10 +138,10 @@ def _scaled_view(args):
 
 
 def _fit(args):
-    from .ageing.run import fit, misses_path, run_path
+    from .ageing.run import fit
     from .char.run import Progress
     from .files import write_text
-    from .report.fresh import commit
+    from .records import run_fields
 
     release, stress, view = _scaled_view(args)
     started, progress = time.monotonic(), Progress("fit")
@@ -155,16 +153,14 @@ def _fit(args):
             print(f"{name}: not fitted: {outcome.reasons[0]}" + f" (and {len(outcome.reasons) - 1} more)" * (len(outcome.reasons) > 1))
         else:
             print(f"{name}: {'passed' if outcome.passed else 'missed'}, worst unseen point {outcome.worst.text()}")
-    fields = {"view": "scaled", "corner": args.corner, "stress": stress.name, "signoff_corner": view.signoff_corner, "commit": commit(),
-              "workers": args.workers, "seconds": round(seconds, 1), "runs": progress.jobs, "cached": progress.cached,
-              "failed": progress.failed, "cells": list(outcomes),
-              "passed": sorted(name for name, outcome in outcomes.items() if outcome.passed),
-              "left_out": sorted(name for name, outcome in outcomes.items() if not outcome.passed)}
-    write_text(run_path(args.build, view), json.dumps(fields, indent=1) + "\n")
+    fields = run_fields(view, args.workers, seconds, progress, list(outcomes),
+                        sorted(name for name, outcome in outcomes.items() if not outcome.passed),
+                        passed=sorted(name for name, outcome in outcomes.items() if outcome.passed))
+    write_text(fit_record_path(args.build, view), json.dumps(fields, indent=1) + "\n")
     print(f"fitted the ratios of {len(outcomes)} cells under stress {stress.name} on {args.workers} workers in {seconds:.0f} s: "
           f"{progress.jobs} runs, {progress.cached} from the cache; {len(fields['passed'])} cells pass the unseen-point gate")
     if all(outcome.passed is None for outcome in outcomes.values()):
-        raise UcalError(f"no cell was fitted under stress {stress.name}; the reasons are in {misses_path(args.build, view)}")
+        raise UcalError(f"no cell was fitted under stress {stress.name}; the reasons are in {fit_misses_path(args.build, view)}")
     return 0
 
 
@@ -176,7 +172,7 @@ def _scaled(args):
     written = scale_view(release, args.corner, stress, args.build, cells=args.cells or None)
     failed = _rows(rows(written, view, read(args.pending), args.pending))
     kept = [item.cell for item in written if item.passed]
-    print(f"wrote the scaled view of {len(kept)} of {len(written)} cells into {view.folder(args.build)}; "
+    print(f"wrote the scaled view of {len(kept)} of {len(written)} cells into {view_folder(args.build, view)}; "
           f"{len(written) - len(kept)} left out, {failed} lines against {args.pending} that fail")
     return 1 if failed else 0
 
@@ -245,7 +241,7 @@ def _fmt_check(files):
 
 def _check(args):
     from .checks.ageing import compare
-    from .ageing.scaled import check_unseen
+    from .checks.unseen import check_unseen
     from .checks.library import Headers, check_file
     from .checks.pending import read
 
@@ -304,7 +300,7 @@ def _merge_view(args):
         raise UcalError(f"no corner {args.corner} in {args.release} (it has {', '.join(release.corners)})")
     view = View(args.view, args.corner, _stress(release, args.stress))
     with hold(args.build):
-        files = {cell.name: view.library(args.build, cell.name) for cell in release.cells}
+        files = {cell.name: library_path(args.build, view, cell.name) for cell in release.cells}
         missing = [cell for cell, path in files.items() if not path.is_file()]
         if missing:
             rows = read(args.pending)
@@ -316,8 +312,8 @@ def _merge_view(args):
         # in the order of the file names, as the merged libraries have always been written
         merged = sorted(str(path) for cell, path in files.items() if cell not in missing)
         if not merged:
-            raise UcalError(f"{view.folder(args.build)}: no cell of the release to merge at {view.signoff_corner}")
-        output = view.merged_library(args.build)
+            raise UcalError(f"{view_folder(args.build, view)}: no cell of the release to merge at {view.signoff_corner}")
+        output = merged_path(args.build, view)
         merge_files(merged, output, view.merged_name)
     print(f"merged {len(merged)} of {len(files)} cells of the {view.name} view into {output}")
     return 0

@@ -7,6 +7,7 @@ import json
 from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
+from ..build import derate_paths, fit_path, library_path
 from ..char.views import View
 from ..errors import UcalError
 from ..files import make_folder, remove, write_text
@@ -16,7 +17,6 @@ from ..liberty.parser import parse_file
 from ..liberty.table import templates
 from ..liberty.units import table_units
 from ..report.numbers import figure
-from .run import ratio_path
 from .scaled import decide
 
 # Delays at or under the floor are left out, because the ratio of two delays near zero says nothing about a path.
@@ -82,13 +82,6 @@ def _stored(x: float) -> float:
 def outward(ratio: float, rounding) -> Decimal:
     """A factor to four decimals, from the ratio's shortest text so that 1.1 stays 1.1000 rounded either way."""
     return Decimal(repr(float(ratio))).quantize(PLACES, rounding=rounding)
-
-
-# paths
-
-def outputs(build, label) -> tuple[Path, Path]:
-    folder = Path(build) / "sdc"
-    return folder / f"derate_{label}.sdc", folder / f"derate_{label}.json"
 
 
 # points of one cell
@@ -200,7 +193,7 @@ def derate(release, corner: str, stress, build, cells=None) -> Result:
     unless a cell is in the view and every such cell gives both classes. A cell left out of the scaled view, because
     its fit did not run or missed the unseen-point gate, gets no derate, and the SDC says why."""
     view, fresh = View("scaled", corner, stress), View("fresh", corner)
-    sdc, record = outputs(build, view.label)
+    sdc, record = derate_paths(build, view.label)
     written = decide(release, corner, stress, build, cells)
     remove(sdc)
     remove(record)
@@ -212,11 +205,11 @@ def derate(release, corner: str, stress, build, cells=None) -> Result:
     # classes of each cell
     derates, left_out = [], []
     for cell in cells:
-        found, unused = classes(cell, fresh.library(build, cell), ratio_path(build, view, cell))
+        found, unused = classes(cell, library_path(build, fresh, cell), fit_path(build, view, cell, "ratio"))
         derates += found
         left_out += unused
 
-    sources = f"{fresh.library(build, 'CELL')} and {ratio_path(build, view, 'CELL')}"
+    sources = f"{library_path(build, fresh, 'CELL')} and {fit_path(build, view, 'CELL', 'ratio')}"
     make_folder(sdc.parent)
     write_text(sdc, sdc_text(derates, left_out, sources, cells, unscaled))
     data = {"corner": corner, "stress": stress.name, "floor_ps": FLOOR_PS, "sdc": str(sdc), "unscaled": unscaled,

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from ..build import cache_folder, netlists_folder, runs_folder
 from ..errors import UcalError
 from ..files import hold
 from ..spice import netlist as netlists
@@ -52,13 +53,13 @@ def derive(release, corner_name, build, name, shift, cells=None, workers=2, prog
     with hold(build):
         jobs, plans = [], []
         for entry in entries:
-            cell = operating_point(release.kit, entry, corner, "fresh", View("fresh", corner.name).netlists(build))
+            cell = operating_point(release.kit, entry, corner, "fresh", netlists_folder(build, View("fresh", corner.name)))
             devices = netlists.devices(netlists.read_kit(release.kit.netlist_of(entry.name)), entry.name)
             held = {pin: 0 for pin in cell.setup.inputs}
             job, nodes = stress_job(cell.setup, devices, held)
             jobs.append(job)
             plans.append((cell.setup, devices, nodes, held))
-        results = Pool(build / "run", build / "cache", workers=workers, osdi=release.kit.osdi_files()).run(jobs, progress)
+        results = Pool(runs_folder(build), cache_folder(build), workers=workers, osdi=release.kit.osdi_files()).run(jobs, progress)
 
     found = {}
     for (setup, devices, nodes, held), result in zip(plans, results):

@@ -8,6 +8,7 @@ import hashlib
 import json
 from pathlib import Path
 
+from ..build import FIT_ENDINGS, fit_misses_path, fit_name, fit_netlists_folder, fit_path, fit_record_path, library_path, misses_text, ratios_folder
 from ..char.header import read as read_header
 from ..char.library import group, simple
 from ..char.run import delays, in_kit, leakage_record, leakages, prepare, ready, truth_tables
@@ -26,38 +27,6 @@ from . import fit as fitting
 RATIO_DIGITS = 7
 # what the runs of a cell's fit were for; direct is what a direct aged view of the cell runs
 RUNS = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fresh", "direct")
-
-
-# names
-
-# what the fit writes for a cell, by the ending of its file name
-ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
-
-
-def ratio_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['ratio']}"
-
-
-def unseen_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['unseen']}"
-
-
-def leakage_path(build, view, cell):
-    return Path(build) / "ratios" / f"{cell}.{view.label}{ENDINGS['leakage']}"
-
-
-def beside(record, kind) -> Path:
-    """The ratio file or leakage ratio record that the fit wrote with an unseen-point record."""
-    record = Path(record)
-    return record.with_name(record.name.removesuffix(ENDINGS["unseen"]) + ENDINGS[kind])
-
-
-def run_path(build, view):
-    return Path(build) / "ratios" / f"run.{view.label}.json"
-
-
-def misses_path(build, view):
-    return Path(build) / "ratios" / f"misses.{view.label}.txt"
 
 
 # the fresh file
@@ -257,21 +226,21 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers)
         in_kit(release.kit, [entry.name for entry in entries])
-        folder = make_folder(build / "ratios")
-        outputs = [path(build, view, entry.name) for entry in entries for path in (ratio_path, unseen_path, leakage_path)]
+        folder = make_folder(ratios_folder(build))
+        outputs = [fit_path(build, view, entry.name, kind) for entry in entries for kind in FIT_ENDINGS]
         if not cells:
             kept = set(outputs)
-            outputs += [stale for ending in ENDINGS.values() for stale in folder.glob(f"*.{view.label}{ending}") if stale not in kept]
-        for stale in [*outputs, run_path(build, view), misses_path(build, view)]:
+            outputs += [stale for kind in FIT_ENDINGS for stale in folder.glob(fit_name(view.label, kind)) if stale not in kept]
+        for stale in [*outputs, fit_record_path(build, view), fit_misses_path(build, view)]:
             remove(stale)
 
         # fresh files and netlists
         prepared = []
         for entry in entries:
             try:
-                fresh = read_fresh(fresh_view.library(build, entry.name), entry.name)
+                fresh = read_fresh(library_path(build, fresh_view, entry.name), entry.name)
                 aged_cell = prepare(release, entry, corner, view, build)
-                fresh_cell = prepare(release, entry, corner, fresh_view, build, folder=folder / "netlists" / corner_name)
+                fresh_cell = prepare(release, entry, corner, fresh_view, build, folder=fit_netlists_folder(build, corner_name))
             except UcalError as error:
                 outcomes[entry.name].reasons.append(str(error))
                 continue
@@ -312,7 +281,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
                 outcome.reasons.append("a point of the fit has no value")
             except UcalError as error:
                 outcome.reasons.append(str(error))
-        write_text(misses_path(build, view), "".join(f"{cell}: {reason}\n" for cell, outcome in outcomes.items() for reason in outcome.reasons))
+        write_text(fit_misses_path(build, view), misses_text((cell, reason) for cell, outcome in outcomes.items() for reason in outcome.reasons))
     return outcomes
 
 
@@ -347,7 +316,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     body, output, points = fit_cell(fresh, plans, values)
     aged_leakage = {tuple(sorted(found.vector.items())): found.total for found in aged_cell.leakage}
     library = ratio_library(fresh, f"ucal_ratio_{view.label}_{entry.name}", body, output, aged_leakage)
-    ratios, leakage = ratio_path(build, view, entry.name), leakage_path(build, view, entry.name)
+    ratios, leakage = fit_path(build, view, entry.name, "ratio"), fit_path(build, view, entry.name, "leakage")
     write_file(library, ratios, f"Ratio tables of {entry.name} under stress {view.stress.name}, written by ucal fit from ngspice runs. Do not edit.")
     write_text(leakage, leakage_record(view, aged_cell))
 
@@ -376,7 +345,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     }
     slews, loads = record["slews_ps"], record["loads_ff"]
     record["trained"] = {"slews_ps": [slews[at] for at in fitting.trained(slews)], "loads_ff": [loads[at] for at in fitting.trained(loads)]}
-    write_text(unseen_path(build, view, entry.name), record_text(record))
+    write_text(fit_path(build, view, entry.name, "unseen"), record_text(record))
 
 
 def digest(path) -> str:

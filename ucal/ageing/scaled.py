@@ -4,21 +4,20 @@ from __future__ import annotations
 
 import dataclasses
 import json
-import math
 import re
 import shutil
 from pathlib import Path
 
+from ..build import fit_beside, fit_misses_path, fit_path, leakage_name, leakage_path, library_name, library_path, read_misses, view_folder
 from ..char.views import View
-from ..checks.library import Miss, read
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
-from ..liberty.arcs import TABLE_KINDS, arc_text, arcs, only_cell
+from ..liberty.arcs import TABLE_KINDS
 from ..liberty.scale import scale_file
-from ..liberty.table import Table, templates
+from ..records import is_count, is_number
 from ..checks.pending import excuses
 from . import fit as fitting
-from .run import RUNS, beside, digest, leakage_path, misses_path, ratio_path, unseen_path
+from .run import RUNS, digest
 
 POINT_FIELDS = ("slew_ps", "load_ff", "fresh_ps", "aged_ps", "scaled_ps", "library_ps")
 # The files that a record is tied to by their SHA-256 in it (field NAME_sha256): what each is, and how the fit used it
@@ -86,14 +85,6 @@ def read_unseen(path, cell) -> Unseen:
     return Unseen(path, cell, data["corner"], data["stress"], slews, loads, points, runs, hashes)
 
 
-def is_number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def is_count(value) -> bool:
-    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
-
-
 def _numbers(values) -> bool:
     return isinstance(values, list) and bool(values) and all(is_number(value) for value in values)
 
@@ -112,74 +103,6 @@ def judged(unseen: Unseen):
     """(passed, worst point): the gate recomputed from each point's values."""
     worst = unseen.worst
     return worst.passed, worst
-
-
-# the gate on written files
-
-def check_unseen(path, folder, fresh_folder, corner, stress_file) -> list[Miss]:
-    """A scaled per-cell file must have an unseen-point record that covers every table of every arc on the whole
-    unseen set, with every point within the gate. A record whose files are not those there now raises."""
-    path = Path(path)
-    cell, _, label = path.name.removesuffix(".lib").partition(".")
-    record = Path(folder) / f"{cell}.{label}.unseen.json"
-    library, misses = read(path)
-    if library is None:
-        return misses
-    try:
-        unseen = read_unseen(record, cell)
-        timings = arcs(only_cell(library, cell))
-    except UcalError as error:
-        return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
-    current(unseen, Path(fresh_folder) / f"{cell}.{corner}.lib", stress_file, record)
-
-    known = templates(library)
-    for key, timing in timings.items():
-        for kind in TABLE_KINDS:
-            if not timing.groups(kind):
-                continue
-            place = dict(cell=cell, arc=arc_text(key), table=kind)
-            found = [point for point in unseen.points if point.arc == arc_text(key) and point.table == kind]
-            try:
-                table = Table.from_group(timing.groups(kind)[0], known)
-            except UcalError as error:
-                misses.append(Miss(str(path), "unseen", str(error), "a table over slew and load", **place))
-                continue
-            wanted = expected(table.index_1, table.index_2)
-            have = sorted((point.at, point.slew_ps, point.load_ff) for point in found)
-            if not _same_points(have, wanted):
-                misses.append(Miss(str(path), "unseen", f"{len(have)} points in {record}", f"the {len(wanted)} unseen points of its grid", **place))
-                continue
-            if (wrong := _unlike_file(table, found)) is not None:
-                misses.append(Miss(str(path), "unseen", f"{wrong.scaled_ps:.5g} ps in {record} at {wrong.slew_ps:g} ps, {wrong.load_ff:g} fF",
-                                   f"the file's own value there, {table.at(wrong.slew_ps, wrong.load_ff):.5g} ps", **place))
-                continue
-            worst = fitting.worst(found)
-            if not worst.passed:
-                misses.append(Miss(str(path), "unseen", worst.text(), "every unseen point within 5% or 2 ps", **place))
-    return misses
-
-
-def expected(slews, loads) -> list[tuple]:
-    """(place, slew, load) of every unseen point of a grid, sorted."""
-    grid = [("grid", float(slews[row]), float(loads[column])) for row, column in fitting.unseen(slews, loads)]
-    middle = [("midpoint", slew, load) for slew in fitting.midpoints(slews) for load in fitting.midpoints(loads)]
-    return sorted(grid + middle)
-
-
-def _same_points(have, wanted) -> bool:
-    """The same places and points, to the six digits that a record keeps."""
-    return len(have) == len(wanted) and all(
-        mine[0] == theirs[0] and math.isclose(mine[1], theirs[1], rel_tol=1e-5) and math.isclose(mine[2], theirs[2], rel_tol=1e-5)
-        for mine, theirs in zip(have, wanted))
-
-
-def _unlike_file(table, points):
-    """The first unseen grid point whose scaled value in the record is not the file's entry there, to the five
-    significant digits that the file keeps; None when all agree. The scaled file is in picoseconds."""
-    for point in points:
-        if point.at == "grid" and not math.isclose(table.at(point.slew_ps, point.load_ff), point.scaled_ps, rel_tol=1e-4, abs_tol=1e-4):
-            return point
-    return None
 
 
 # the scaled view
@@ -206,9 +129,9 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
         found = decide(release, corner_name, stress, build, cells)
 
         # files of an earlier run
-        folder = make_folder(view.folder(build))
-        targets = {entry.name: (view.library(build, entry.name), view.leakage_record(build, entry.name)) for entry in entries}
-        stale = [path for path in [*folder.glob(f"*.{view.label}.lib"), *folder.glob(f"*.{view.label}.leakage.json")]
+        folder = make_folder(view_folder(build, view))
+        targets = {entry.name: (library_path(build, view, entry.name), leakage_path(build, view, entry.name)) for entry in entries}
+        stale = [path for path in [*folder.glob(library_name(view.label)), *folder.glob(leakage_name(view.label))]
                  if not cells and path not in {target for pair in targets.values() for target in pair}]
         for path in [*stale, *(target for pair in targets.values() for target in pair)]:
             remove(path)
@@ -217,8 +140,8 @@ def scale_view(release, corner_name, stress, build, cells=None) -> list[Written]
         for item in found:
             if item.passed:
                 library, record = targets[item.cell]
-                scale_file(fresh.library(build, item.cell), ratio_path(build, view, item.cell), library, view.library_name(item.cell))
-                _copy(leakage_path(build, view, item.cell), record)
+                scale_file(library_path(build, fresh, item.cell), fit_path(build, view, item.cell, "ratio"), library, view.library_name(item.cell))
+                _copy(fit_path(build, view, item.cell, "leakage"), record)
     return found
 
 
@@ -227,16 +150,16 @@ def decide(release, corner_name, stress, build, cells=None) -> list[Written]:
     the files there now."""
     view, fresh = View("scaled", corner_name, stress), View("fresh", corner_name)
     entries = [release.cell(name) for name in cells] if cells else release.cells
-    left_out = fit_misses(misses_path(build, view))
+    left_out = fit_misses(fit_misses_path(build, view))
     found = []
     for entry in entries:
         name = entry.name
         if name in left_out:
             found.append(Written(name, False, f"left out of the scaled view because its fit did not run: {left_out[name]}"))
             continue
-        record = unseen_path(build, view, name)
+        record = fit_path(build, view, name, "unseen")
         unseen = read_unseen(record, name)
-        current(unseen, fresh.library(build, name), stress.path, record)
+        current(unseen, library_path(build, fresh, name), stress.path, record)
         passed, worst = judged(unseen)
         found.append(Written(name, True) if passed else Written(name, False, f"left out of the scaled view: {worst.text()}"))
     return found
@@ -245,7 +168,7 @@ def decide(release, corner_name, stress, build, cells=None) -> list[Written]:
 def current(unseen, fresh_file, stress_file, record):
     """A record is stale when the fresh file or stress file it was fitted from, or the ratio file or leakage ratio
     record written with it, is not the one there now; the first such file is named."""
-    files = {"fresh": fresh_file, "stress": stress_file, "ratio": beside(record, "ratio"), "leakage": beside(record, "leakage")}
+    files = {"fresh": fresh_file, "stress": stress_file, "ratio": fit_beside(record, "ratio"), "leakage": fit_beside(record, "leakage")}
     for tie, path in files.items():
         if digest(path) != unseen.sha256[tie]:
             what, how = TIES[tie]
@@ -254,15 +177,8 @@ def current(unseen, fresh_file, stress_file, record):
 
 def fit_misses(path) -> dict:
     """{cell: first reason} of the cells that the fit left out, from its misses file, which must be there."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise UcalError(f"{path}: no record of the fit's misses ({error.strerror}); run ucal fit first") from None
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        cell, colon, reason = line.partition(": ")
-        if not colon or not cell or not reason:
-            raise UcalError(f"{path}:{number}: not a line of CELL: REASON")
+    for cell, reason in read_misses(path, "ucal fit"):
         found.setdefault(cell, reason)
     return found
 

@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..build import cache_folder, leakage_name, library_name, misses_name, misses_text, netlists_folder, record_name, runs_folder, view_folder
 from ..errors import Refused, UcalError
 from ..files import Unwritable, hold, make_folder, readable, remove, write_text
 from ..kit import read_lef, shipped_header
@@ -109,7 +110,7 @@ def prepare(release, entry, corner, view, build, folder=None):
     """The cell's netlist for this view, written where signoff reads it (or in folder), and what its decks share, on
     the release's grid."""
     view = view if isinstance(view, View) else View(view, corner.name)
-    cell = operating_point(release.kit, entry, corner, view, folder or view.netlists(build))
+    cell = operating_point(release.kit, entry, corner, view, folder or netlists_folder(build, view))
     cell.setup.first_load = entry.first_load_ff * 1e-15
     cell.slews = [slew * 1e-12 for slew in release.slews_of(entry)]
     cell.loads = [load * 1e-15 for load in release.loads_ff(entry)]
@@ -300,7 +301,7 @@ def ready(kit, corner, cells, build, workers, root=None):
         shared += [kit.netlist_of(cell), kit.path(kit.lef, cell), kit.path(corner.header, cell)]
     for path in dict.fromkeys(shared):
         readable(path)
-    pool = Pool(Path(root or Path(build) / "run"), Path(build) / "cache", workers=workers, osdi=kit.osdi_files())
+    pool = Pool(Path(root or runs_folder(build)), cache_folder(build), workers=workers, osdi=kit.osdi_files())
     pool.prepare()
     return pool
 
@@ -334,20 +335,20 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers, pool_root)
         in_kit(release.kit, [entry.name for entry in entries])
-        out = make_folder(out or view.folder(build))
-        targets = {entry.name: out / view.library(build, entry.name).name for entry in entries}
-        records = {entry.name: out / view.leakage_record(build, entry.name).name for entry in entries}
-        misses = out / f"misses.{view.label}.txt"
+        out = make_folder(out or view_folder(build, view))
+        targets = {entry.name: out / library_name(view.label, entry.name) for entry in entries}
+        records = {entry.name: out / leakage_name(view.label, entry.name) for entry in entries}
+        misses = out / misses_name(view.label)
         # A run of the whole release also removes the files of cells that it no longer lists, since merge takes
         # every per-cell file of the folder.
         kept = {*targets.values(), *records.values()}
-        dropped = [] if cells else [path for pattern in (f"*.{view.label}.lib", f"*.{view.label}.leakage.json")
+        dropped = [] if cells else [path for pattern in (library_name(view.label), leakage_name(view.label))
                                     for path in out.glob(pattern) if path not in kept]
         # signoff simulates whatever netlist it finds for a cell, so those of dropped cells go too
         listed = {f"{entry.name}.sp" for entry in entries}
-        folder = view.netlists(build)
+        folder = netlists_folder(build, view)
         dropped += [] if cells else [path for path in [*folder.glob("*.sp"), *folder.glob("operating_point/*.sp")] if path.name not in listed]
-        for path in [*targets.values(), *records.values(), misses, out / view.run_record(build).name, *dropped]:
+        for path in [*targets.values(), *records.values(), misses, out / record_name(view.label), *dropped]:
             remove(path)
 
         # netlists
@@ -388,7 +389,7 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
             except UcalError as error:
                 left_out[cell.entry.name] = [str(error)]
 
-        write_text(misses, "".join(f"{name}: {reason}\n" for name, reasons in sorted(left_out.items()) for reason in reasons))
+        write_text(misses, misses_text((name, reason) for name, reasons in sorted(left_out.items()) for reason in reasons))
     for name, reasons in sorted(left_out.items()):
         verb = "refused" if name in refused else "left out"
         print(f"{verb} {name} ({view.name}, {view.signoff_corner}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)

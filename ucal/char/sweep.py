@@ -7,12 +7,11 @@ import re
 import time
 from pathlib import Path
 
-from ..ageing.scaled import is_count, is_number
 from ..config import CellEntry
 from ..errors import Refused, UcalError
 from ..files import hold, make_folder, remove, write_text
+from ..records import commit, garbled, is_count, is_number, is_text, read_json
 from ..checks.pending import excuses, read as read_pending
-from ..report.fresh import commit, garbled, is_text, read_json
 from ..spice import netlist as netlists
 from . import run
 

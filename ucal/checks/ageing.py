@@ -5,15 +5,12 @@ from __future__ import annotations
 import dataclasses
 import json
 import math
-import re
 from pathlib import Path
 
-import numpy as np
-
+from ..build import leakage_beside, library_name
 from ..char.decks import LEAKAGE_FIGURES
 from .library import Miss, read
 from ..errors import UcalError
-from ..liberty.model import Group
 from ..liberty.arcs import DELAYS_THEN_TRANSITIONS, arc_text, arcs, only_cell, same_index, slew_load_table, state, state_key, when_text
 from ..liberty.table import Table, templates
 from ..liberty.units import table_units
@@ -48,12 +45,6 @@ class Comparison:
     misses: list[Miss] = dataclasses.field(default_factory=list)
 
 
-def leakage_path(path) -> Path:
-    """The leakage record beside a per-cell Liberty file, CELL.LABEL.leakage.json beside CELL.LABEL.lib."""
-    path = Path(path)
-    return path.with_name(path.name.removesuffix(".lib") + ".leakage.json")
-
-
 def _finding(comparison: Comparison, place: str, reason: str, file: str) -> None:
     key = f"{PREFIX}{comparison.corner}/{comparison.cell}/{place}"
     if not FAMILIES.fullmatch(key):
@@ -68,14 +59,14 @@ def compare(path, fresh_folder, corner: str) -> Comparison:
     """Compare an aged or state per-cell file, and its leakage record, with the fresh ones of its cell at corner."""
     path = Path(path)
     cell = path.name.split(".")[0]
-    fresh = Path(fresh_folder) / f"{cell}.{corner}.lib"
+    fresh = Path(fresh_folder) / library_name(corner, cell)
     comparison = Comparison(str(path), cell)
 
     # The signoff corner of the rows comes from the record, so without it there is nothing to key them by.
     try:
-        aged_record = record(leakage_path(path), cell)
+        aged_record = record(leakage_beside(path), cell)
     except UcalError as error:
-        comparison.misses.append(_unread(leakage_path(path), error, cell))
+        comparison.misses.append(_unread(leakage_beside(path), error, cell))
         return comparison
     comparison.corner = aged_record.corner
 
@@ -83,14 +74,14 @@ def compare(path, fresh_folder, corner: str) -> Comparison:
 
     # leakage
     try:
-        fresh_record = record(leakage_path(fresh), cell)
+        fresh_record = record(leakage_beside(fresh), cell)
     except UcalError as error:
-        comparison.misses.append(_unread(leakage_path(fresh), error, cell))
+        comparison.misses.append(_unread(leakage_beside(fresh), error, cell))
         return comparison
     if fresh_record.corner != corner:
-        comparison.misses.append(Miss(str(leakage_path(fresh)), "ageing", f"corner {fresh_record.corner}", f"corner {corner}", cell=cell))
+        comparison.misses.append(Miss(str(leakage_beside(fresh)), "ageing", f"corner {fresh_record.corner}", f"corner {corner}", cell=cell))
         return comparison
-    compare_leakage(comparison, aged_record, fresh_record, str(leakage_path(path)))
+    compare_leakage(comparison, aged_record, fresh_record, str(leakage_beside(path)))
     return comparison
 
 

@@ -5,6 +5,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+from ..build import leakage_path, library_path, view_folder
 from ..errors import UcalError
 from ..files import write_text
 
@@ -197,14 +198,14 @@ def decided(release, corner, stress, build) -> list[Family]:
     findings = {}
     for view in views[1:]:
         for cell in sorted(set(names) - set(left_out[view.name])):
-            comparison = compare(view.library(build, cell), fresh.folder(build), corner)
+            comparison = compare(library_path(build, view, cell), view_folder(build, fresh), corner)
             if comparison.misses:
                 raise UcalError(str(comparison.misses[0]))
             if comparison.corner != view.signoff_corner:
-                raise UcalError(f"{view.leakage_record(build, cell)}: corner {comparison.corner}, not {view.signoff_corner}")
+                raise UcalError(f"{leakage_path(build, view, cell)}: corner {comparison.corner}, not {view.signoff_corner}")
             for finding in comparison.findings:
                 if findings.setdefault(finding.key, finding).reason != finding.reason:
-                    raise UcalError(f"{view.library(build, cell)}: {finding.key} is found twice with different reasons")
+                    raise UcalError(f"{library_path(build, view, cell)}: {finding.key} is found twice with different reasons")
     corners = {view.signoff_corner.lower() for view in views[1:]}
 
     def ageing(key):

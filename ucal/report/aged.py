@@ -2,24 +2,24 @@
 
 import dataclasses
 import datetime
-import math
 import statistics
 from pathlib import Path
 
 import numpy as np
 
 from ..ageing.derate import FLOOR_PS
+from ..build import cache_folder, leakage_path, library_path, merged_path, netlists_folder, runs_folder, signoff_report_path, view_record_path
 from ..checks.ageing import read_record
 from ..char import header as headers
 from ..char.decks import SETTLED
 from ..char.views import STRESSED, View
 from ..errors import UcalError
+from ..records import RUN_FIELDS, garbled, read_json
 from ..files import hold
 from ..liberty.arcs import TABLE_KINDS, TABLES, output_edges, state
 from ..liberty.parser import parse_file
 from ..liberty.table import Table, templates
 from ..checks.pending import read as read_pending
-from .fresh import RECORD_FIELDS, garbled, read_json
 from .numbers import figure
 from ..spice.pool import Job, Pool
 
@@ -232,11 +232,11 @@ def leakage(fresh, aged, fresh_record, aged_record):
 
 def run_record(build, view, cells):
     """The view's characterisation record, which must name its commit and cover every cell of the release."""
-    path = view.run_record(build)
+    path = view_record_path(build, view)
     record = read_json(path, "written by ucal char")
     if not isinstance(record, dict):
         raise UcalError(f"{path}: not a characterisation record")
-    if (name := garbled(record, RECORD_FIELDS)) is not None or not record["commit"]:
+    if (name := garbled(record, RUN_FIELDS)) is not None or not record["commit"]:
         raise UcalError(f"{path} has no {name or 'commit'}, or one of another kind")
     stress = view.stress.name if view.stress else None
     if record.get("stress") != stress:
@@ -248,7 +248,7 @@ def run_record(build, view, cells):
 
 def verdict(build, judged):
     """Signoff's version and verdict on the aged configuration, which must be newer than every library it judges."""
-    path = Path(build) / "signoff" / SIGNOFF / "report.json"
+    path = signoff_report_path(build, SIGNOFF)
     report = read_json(path, f"written by signoff run signoff/{SIGNOFF}.toml")
     found = report.get("verdict") if isinstance(report, dict) else None
     if not found:
@@ -323,12 +323,12 @@ def second(release, corner, view, build, deck, library):
     arcs = [arc for arc in library.arcs.values() if arc.pin == SECOND.pin and state(arc.when) == state(SECOND.when)]
     if not arcs:
         raise UcalError(f"{library.path}: no arc {SECOND.pin} when {SECOND.when}, which the second simulation runs")
-    netlist = view.netlists(build) / f"{SECOND.cell}.sp"
+    netlist = netlists_folder(build, view) / f"{SECOND.cell}.sp"
     if not netlist.is_file():
         raise UcalError(f"{netlist}: no such netlist, which the second simulation runs")
     job = second_job(deck, release.kit.path(release.corners[corner].models), netlist.resolve(), f"{SECOND.cell}.{view.tag}.second")
     with hold(build):
-        [result] = Pool(Path(build) / "run" / "report", Path(build) / "cache", workers=1, osdi=release.kit.osdi_files()).run([job])
+        [result] = Pool(runs_folder(build) / "report", cache_folder(build), workers=1, osdi=release.kit.osdi_files()).run([job])
     values = second_values(job, result, library.header.vdd)
     return arcs[0], [(edges, grid_value(library, arcs[0], kind), values[measure]) for measure, kind, edges in SECOND.delays]
 
@@ -350,15 +350,15 @@ def report(release, corner, stress, build="build", pending="signoff/pending", de
                 for view in views}
 
     # libraries
-    fresh_libraries = {cell: read_library(fresh.library(build, cell), cell) for cell in names if cell not in records["fresh"]["left_out"]}
-    libraries = {view.name: {cell: read_library(view.library(build, cell), cell) for cell in compared[view.name]} for view in views}
-    judged = [view.folder(build).parent / f"{view.merged_name}.lib" for view in views]
+    fresh_libraries = {cell: read_library(library_path(build, fresh, cell), cell) for cell in names if cell not in records["fresh"]["left_out"]}
+    libraries = {view.name: {cell: read_library(library_path(build, view, cell), cell) for cell in compared[view.name]} for view in views}
+    judged = [merged_path(build, view) for view in views]
     judged += [library.path for view in views for library in libraries[view.name].values()]
     version, status = verdict(build, judged)
 
     # figures
     timing = [(view, {cell: compare(fresh_libraries[cell], library) for cell, library in libraries[view.name].items()}) for view in views]
-    power = [(view, {cell: leakage(fresh_libraries[cell], library, fresh.leakage_record(build, cell), view.leakage_record(build, cell))
+    power = [(view, {cell: leakage(fresh_libraries[cell], library, leakage_path(build, fresh, cell), leakage_path(build, view, cell))
                      for cell, library in libraries[view.name].items()}) for view in views]
     misses = ageing_misses(pending, [view.signoff_corner for view in views])
     aged = views[0]
@@ -375,7 +375,7 @@ def report(release, corner, stress, build="build", pending="signoff/pending", de
         f"after `signoff run signoff/{SIGNOFF}.toml` (signoff {version}, verdict {status}).",
     ]
     lines += timing_text(timing) + leakage_text(power) + runs_text(records) + misses_text(misses, names, pending)
-    lines += second_text(checked, arc, deck, aged.netlists(build) / f"{SECOND.cell}.sp", aged.name)
+    lines += second_text(checked, arc, deck, netlists_folder(build, aged) / f"{SECOND.cell}.sp", aged.name)
     return "\n".join(lines) + "\n"
 
 

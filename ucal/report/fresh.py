@@ -2,12 +2,10 @@
 
 import dataclasses
 import datetime
-import json
-import subprocess
 from pathlib import Path
 
-from ..ageing.scaled import is_count, is_number
 from ..errors import UcalError
+from ..records import RUN_FIELDS, garbled, is_number, is_text, read_json
 
 
 @dataclasses.dataclass(frozen=True)
@@ -19,33 +17,6 @@ class ArcError:
     @property
     def percent(self):
         return 100 * (self.table_ps / self.ngspice_ps - 1)
-
-
-def read_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror} ({what})") from None
-    except json.JSONDecodeError as error:
-        raise UcalError(f"{path}: not JSON ({what}): {error}") from None
-
-
-def is_text(value):
-    return isinstance(value, str)
-
-
-def is_texts(value):
-    return isinstance(value, list) and all(isinstance(each, str) for each in value)
-
-
-# fields of the record that ucal char writes, and the check of each value
-RECORD_FIELDS = {"commit": is_text, "workers": is_count, "seconds": is_number, "runs": is_count, "cached": is_count, "cells": is_texts,
-                 "left_out": is_texts}
-
-
-def garbled(data, fields):
-    """The first of fields that is missing from a record or fails its check, or None."""
-    return next((name for name, fits in fields.items() if not fits(data.get(name))), None)
 
 
 def worst_arc(report):
@@ -85,14 +56,6 @@ def kit_median(report):
     return found
 
 
-def commit():
-    """The checkout's commit, marked dirty when files differ from it; None outside a git checkout."""
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
-
-
 def summary(view, corner, build="build", signoff_name=None):
     """The report's text, in Markdown, from the build's characterisation record and signoff's report."""
     build = Path(build)
@@ -117,7 +80,7 @@ def summary(view, corner, build="build", signoff_name=None):
         raise UcalError(f"{recorded}: not a record of ucal char")
     if not record.get("commit"):
         raise UcalError(f"{recorded}: the characterisation record names no commit, so the report could not name its run")
-    if name := garbled(record, RECORD_FIELDS):
+    if name := garbled(record, RUN_FIELDS):
         raise UcalError(f"{recorded}: {name} is missing or garbled")
 
     files = sorted((build / "lib" / view).glob(f"*.{corner}.lib"))

@@ -14,16 +14,18 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .aged import run_record
+from ..build import (derate_paths, fit_name, fit_record_path, kit_reference_path, library_name, library_path, ratios_folder, read_misses,
+                     record_name, reports_folder, view_folder, view_misses_path)
 from .numbers import figure
 from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
 from ..ageing import fit as fitting
 from ..ageing.run import RUNS as PURPOSES
-from ..ageing.scaled import current, is_count, is_number, read_unseen
+from ..ageing.scaled import current, read_unseen
 from ..char.sweep import _plain
 from ..char.views import View
 from ..errors import UcalError
+from ..records import is_count, is_number, read_json
 from ..files import make_folder, replace
-from .fresh import read_json
 
 KINDS = DELAYS_THEN_TRANSITIONS
 GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
@@ -58,9 +60,9 @@ class KitError:
 def kit_errors(path, fresh_folder, corner):
     """Every table entry of signoff's reference file, which must be newer than every fresh per-cell file."""
     path, fresh_folder = Path(path), Path(fresh_folder)
-    libraries = sorted(fresh_folder.glob(f"*.{corner}.lib"))
+    libraries = sorted(fresh_folder.glob(library_name(corner)))
     if not libraries:
-        raise UcalError(f"{fresh_folder}: no fresh per-cell file *.{corner}.lib, so {path} has nothing to stand for")
+        raise UcalError(f"{fresh_folder}: no fresh per-cell file {library_name(corner)}, so {path} has nothing to stand for")
     try:
         text, written = path.read_text(encoding="utf-8"), path.stat().st_mtime
     except OSError as error:
@@ -160,9 +162,9 @@ def total(value):
 def fits(folder, label, corner, stress, cells):
     """Every cell's unseen-point record. A record of a cell outside the fit is stale and fails."""
     folder = Path(folder)
-    if stale := sorted(path for path in folder.glob(f"*.{label}.unseen.json") if path.name.split(".")[0] not in cells):
+    if stale := sorted(path for path in folder.glob(fit_name(label, "unseen")) if path.name.split(".")[0] not in cells):
         raise UcalError(f"{stale[0]}: a record of a cell outside the last fit, left from an earlier run")
-    return [read_fit(folder / f"{cell}.{label}.unseen.json", cell, corner, stress) for cell in cells]
+    return [read_fit(folder / fit_name(label, "unseen", cell), cell, corner, stress) for cell in cells]
 
 
 # derates
@@ -244,24 +246,13 @@ class Miss:
 
 def view_misses(build, view, record):
     """The cells that a characterisation left out, each with its reasons; the list must agree with its run record."""
-    path = view.folder(build) / f"misses.{view.label}.txt"
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror} (written by ucal char)") from None
-    except UnicodeDecodeError:
-        raise UcalError(f"{path}: not UTF-8 text") from None
-    found = []
-    for line_number, line in enumerate(text.splitlines(), 1):
-        cell, colon, reason = line.partition(": ")
-        if not colon or not cell or " " in cell or not reason.strip():
-            raise UcalError(f"{path} line {line_number}: not a cell and its reason")
-        found.append(Miss(view.name, view.signoff_corner, cell, reason))
+    path = view_misses_path(build, view)
+    found = [Miss(view.name, view.signoff_corner, cell, reason) for cell, reason in read_misses(path, "ucal char")]
     listed, left_out = {miss.cell for miss in found}, set(record["left_out"])
     if listed != left_out:
         odd = sorted(listed ^ left_out)[0]
         raise UcalError(f"{path}: {odd} is {'listed' if odd in listed else 'not listed'}, "
-                        f"and {'not left out' if odd in listed else 'left out'} in run.{view.label}.json")
+                        f"and {'not left out' if odd in listed else 'left out'} in {record_name(view.label)}")
     return found
 
 
@@ -319,8 +310,9 @@ def unseen_histogram(path, found, label):
 def report(release, corner, stress, build="build", figures=None, command=None):
     """(text in Markdown, miss lines) of the scaled view under the stress, from the build's records."""
     build = Path(build)
-    figures = Path(figures) if figures is not None else build / "reports"
-    label = f"{corner}_{stress.name}"
+    figures = Path(figures) if figures is not None else reports_folder(build)
+    scaled = View("scaled", corner, stress)
+    label = scaled.label
     names = [cell.name for cell in release.cells]
 
     # view records and misses
@@ -330,19 +322,18 @@ def report(release, corner, stress, build="build", figures=None, command=None):
 
     # fit and derates
     fitted = [cell for cell in names if cell not in records["fresh"]["left_out"]]
-    ratios = build / "ratios"
-    fit = fit_record(ratios / f"run.{label}.json", fitted)
-    found = fits(ratios, label, corner, stress.name, fit["cells"])
+    fit = fit_record(fit_record_path(build, scaled), fitted)
+    found = fits(ratios_folder(build), label, corner, stress.name, fit["cells"])
     for each in found:
-        current(each, views[0].library(build, each.cell), stress.path, each.path)
-    scaled_corner = f"{corner}_scaled_{stress.name}"
+        current(each, library_path(build, views[0], each.cell), stress.path, each.path)
+    scaled_corner = scaled.signoff_corner
     misses += [Miss("scaled", scaled_corner, each.cell, each.worst.text()) for each in found if not each.passed]
-    derate_path = build / "sdc" / f"derate_{label}.json"
+    derate_path = derate_paths(build, label)[1]
     classes, left_out = derates(derate_path, corner, stress.name, fit["cells"])
 
     # fresh view against the kit
-    reference = build / "signoff" / "fresh" / "models" / f"reference.{corner}.csv"
-    errors = kit_errors(reference, views[0].folder(build), corner)
+    reference = kit_reference_path(build, corner)
+    errors = kit_errors(reference, view_folder(build, views[0]), corner)
 
     # figures
     make_folder(figures)
