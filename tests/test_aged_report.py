@@ -22,7 +22,7 @@ from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "aged_report"
-DECK = ROOT / "tests" / "cases" / "spice" / "aoi22_aged_a1.sp"
+DECK = ROOT / "ucal" / "decks" / "aoi22_aged_a1.sp"
 CELL = "AOI22xp5_ASAP7_75t_R"
 PS = 1e-12
 

@@ -271,7 +271,8 @@ def test_an_axis_of_one_or_ten_points_is_refused(tmp_path, axes, shown):
 
 RECORD = {"commit": "abc", "workers": 2, "seconds": 1.5, "runs": 1, "cached": 0, "cells": [INVERTER], "left_out": []}
 SIGNED = {"verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": 2.5},
-          "checks": {"arcs": {"items": [{"name": "a", "table_ps": 10.0, "ngspice_ps": [10.1, 10.2]}]}}}
+          "checks": {"arcs": {"status": "pass", "items": [{"name": "a", "table_ps": 10.0, "ngspice_ps": [10.1, 10.2]}]},
+                     "reference": {"status": "pass", "items": [{"name": "tt/plain", "text": "2.5 % (at most 25), the median of 9 entries"}]}}}
 
 
 def report_fresh(tmp_path, record=RECORD, signed=SIGNED):
@@ -288,7 +289,15 @@ def report_fresh(tmp_path, record=RECORD, signed=SIGNED):
 
 def test_the_records_of_a_fresh_report_are_taken(tmp_path):
     assert report_fresh(tmp_path) == 0
-    assert "| kit_median_error_tt_plain_pct (signoff check reference, gate 25%) | 2.50% |" in (tmp_path / "fresh_tt.md").read_text()
+    text = (tmp_path / "fresh_tt.md").read_text()
+    assert "| kit_median_error_tt_plain_pct (signoff check reference, gate 25%) | 2.50% |" in text
+    assert "| worst delay or slew against signoff's ngspice (signoff check arcs, pass) | -1.96% (10 ps against 10.2 ps), a |" in text
+
+
+def test_the_gate_of_the_kit_median_is_read_from_signoff_report(tmp_path):
+    reference = {"status": "pass", "items": [{"name": "tt/plain", "text": "2.5 % (at most 10), the median of 9 entries"}]}
+    assert report_fresh(tmp_path, signed=SIGNED | {"checks": SIGNED["checks"] | {"reference": reference}}) == 0
+    assert "(signoff check reference, gate 10%) | 2.50% |" in (tmp_path / "fresh_tt.md").read_text()
 
 
 @pytest.mark.parametrize("record, shown", [
@@ -320,6 +329,9 @@ ARC = SIGNED["checks"]["arcs"]["items"][0]
     (SIGNED | {"checks": {"arcs": {"items": [ARC | {"table_ps": "10"}]}}}, "no table value for a"),
     (SIGNED | {"checks": {"arcs": {"items": [ARC | {"table_ps": math.inf}]}}}, "no table value for a"),
     (SIGNED | {"checks": {"arcs": {"items": [ARC | {"ngspice_ps": 10.1}]}}}, "no ngspice value for a"),
+    (SIGNED | {"checks": {"arcs": SIGNED["checks"]["arcs"]}}, "reference check has no item tt/plain"),
+    (SIGNED | {"checks": SIGNED["checks"] | {"reference": {"items": [{"name": "tt/plain", "text": "2.5 %"}]}}}, "item tt/plain states no bound"),
+    (SIGNED | {"checks": SIGNED["checks"] | {"arcs": {"items": [ARC]}}}, "no status of its arcs check"),
 ])
 def test_a_signoff_report_of_the_wrong_kind_ends_in_one_line(tmp_path, capsys, signed, shown):
     one_line(capsys, report_fresh(tmp_path, signed=signed), tmp_path / "signoff" / "fresh" / "report.json", shown)

@@ -9,7 +9,8 @@ from ucal.errors import UcalError
 
 def signoff_report(*items, figures=None):
     return {"verdict": "PASS", "figures": figures or {"kit_median_error_tt_plain_pct": {"value": 2.5}},
-            "checks": {"arcs": {"items": [{"name": "lead", "status": "pass"}, *items]}}}
+            "checks": {"arcs": {"status": "pass", "items": [{"name": "lead", "status": "pass"}, *items]},
+                       "reference": {"status": "pass", "items": [{"name": "tt/plain", "text": "2.5 % (at most 25)"}]}}}
 
 
 FAST = {"name": "X/tt/delay/A-Y/rise", "table_ps": 10.0, "ngspice_ps": [10.1, 10.2]}
@@ -48,10 +49,10 @@ def test_a_garbled_report_fails(tmp_path):
     (tmp_path / "signoff" / "fresh").mkdir(parents=True)
     (tmp_path / "signoff" / "fresh" / "report.json").write_text("{not json")
     with pytest.raises(UcalError, match="not JSON"):
-        report.summary("fresh", "tt", tmp_path)
+        report.summary("tt", tmp_path)
     (tmp_path / "signoff" / "fresh" / "report.json").unlink()
     with pytest.raises(UcalError, match="written by signoff run"):
-        report.summary("fresh", "tt", tmp_path)
+        report.summary("tt", tmp_path)
 
 
 def test_a_record_without_its_commit_fails(tmp_path):
@@ -61,7 +62,7 @@ def test_a_record_without_its_commit_fails(tmp_path):
     (tmp_path / "signoff" / "fresh").mkdir(parents=True)
     (tmp_path / "signoff" / "fresh" / "report.json").write_text(json.dumps(signoff_report(FAST)))
     with pytest.raises(UcalError, match="names no commit"):
-        report.summary("fresh", "tt", tmp_path)
+        report.summary("tt", tmp_path)
 
 
 def test_a_signoff_report_older_than_the_library_fails(tmp_path):
@@ -74,10 +75,10 @@ def test_a_signoff_report_older_than_the_library_fails(tmp_path):
     library.write_text("library (x) {\n}\n")
     os.utime(signed, (1_000_000, 1_000_000))
     with pytest.raises(UcalError, match="older than X.tt.lib"):
-        report.summary("fresh", "tt", tmp_path)
+        report.summary("tt", tmp_path)
     os.utime(signed, None)
     os.utime(library, (1_000_000, 1_000_000))
-    assert "| X.tt.lib |" in report.summary("fresh", "tt", tmp_path)
+    assert "| X.tt.lib |" in report.summary("tt", tmp_path)
 
 
 def test_a_record_of_some_cells_only_fails(tmp_path):
@@ -88,4 +89,4 @@ def test_a_record_of_some_cells_only_fails(tmp_path):
     for name in ("X", "Y"):
         (tmp_path / "lib" / "fresh" / f"{name}.tt.lib").write_text("library (x) {\n}\n")
     with pytest.raises(UcalError, match="and not Y"):
-        report.summary("fresh", "tt", tmp_path)
+        report.summary("tt", tmp_path)

@@ -8,6 +8,7 @@ import pytest
 from ucal import cli, config
 from ucal.char import run
 from ucal.ageing import derive
+from ucal.build import library_path, netlists_folder
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.spice import netlist
@@ -111,14 +112,15 @@ def test_the_stress_name_goes_into_every_corner_folder_and_library_name():
     stress = Stress("eol", {"p": 0.05, "n": 0.0}, {}, Path("stress/eol.toml"))
     aged = View("aged", "tt", stress)
     assert aged.signoff_corner == "tt_aged_eol"
-    assert aged.netlists("build") == Path("build/netlists/tt_aged_eol")
-    assert aged.library("build", AOI22) == Path(f"build/lib/aged/{AOI22}.tt_eol.lib")
+    assert netlists_folder("build", aged) == Path("build/netlists/tt_aged_eol")
+    assert library_path("build", aged, AOI22) == Path(f"build/lib/aged/{AOI22}.tt_eol.lib")
     assert aged.library_name(AOI22) == f"ucal_aged_tt_eol_{AOI22}"
     assert aged.merged_name == "ucal_aged_tt_eol"
     assert View("state", "tt", stress).signoff_corner == "tt_state_eol"
-    assert View("fresh", "tt").library("build", AOI22) == Path(f"build/lib/fresh/{AOI22}.tt.lib")
+    assert library_path("build", View("fresh", "tt"), AOI22) == Path(f"build/lib/fresh/{AOI22}.tt.lib")
     other = View("aged", "tt", dataclasses.replace(stress, name="10y"))
-    assert other.netlists("build") != aged.netlists("build") and other.library("build", AOI22) != aged.library("build", AOI22)
+    assert netlists_folder("build", other) != netlists_folder("build", aged)
+    assert library_path("build", other, AOI22) != library_path("build", aged, AOI22)
 
 
 @pytest.mark.parametrize("name, stress, words", [("aged", None, "needs a stress file"), ("fresh", "x", "takes no stress"),

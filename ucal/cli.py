@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import config
-from .build import fit_misses_path, fit_record_path, library_path, merged_path, view_folder, view_record_path
+from .build import cache_folder, fit_misses_path, fit_record_path, library_path, merged_path, view_folder, view_record_path
 from .errors import UcalError
 
 
@@ -341,10 +341,11 @@ def _edit(args):
 
 
 def _report(args):
-    from .char.sweep import RECORD, report
+    from .build import sweep_record_path
     from .char.views import STRESSED, VIEWS
     from .files import write_text
     from .report.fresh import summary
+    from .report.sweep import report
 
     if args.view not in (*VIEWS, "sweep"):
         raise UcalError(f"no view {args.view}; ucal report takes {', '.join(VIEWS)} or sweep")
@@ -359,9 +360,9 @@ def _report(args):
     elif args.stress:
         raise UcalError(f"ucal report {args.view} takes no stress file")
     elif args.view == "sweep":
-        text = report(Path(args.build) / RECORD, args.corner)
+        text = report(sweep_record_path(args.build), args.corner)
     else:
-        text = summary(args.view, args.corner, args.build)
+        text = summary(args.corner, args.build)
     if args.output:
         write_text(args.output, text)
     else:
@@ -471,6 +472,8 @@ def _simulating(command, pending, cells):
 
 
 def parser():
+    from .report.aged import DECK
+
     top = argparse.ArgumentParser(prog="ucal", description="Liberty views of ASAP7 cells from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
 
@@ -562,7 +565,7 @@ def parser():
     report.add_argument("--figures", help="the folder of the scaled report's histograms (default BUILD/reports)")
     report.add_argument("--release", default="cells/release.toml", help="the release, for the aged and state report")
     report.add_argument("--pending", default="signoff/pending", help="the list whose ageing misses the aged and state report counts")
-    report.add_argument("--deck", default="tests/cases/spice/aoi22_aged_a1.sp", help="the deck of the second simulation, written apart from the templates")
+    report.add_argument("--deck", default=str(DECK), help="the deck of the second simulation, written apart from the templates (default %(default)s)")
     report.set_defaults(run=_report)
 
     check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape, and monotone ageing with --fresh")
@@ -606,7 +609,7 @@ def main(argv=None):
         return 1
     except KeyboardInterrupt:
         build = getattr(args, "build", None)
-        kept = f"; ngspice runs stopped, and those finished stay in {Path(build) / 'cache'}" if build else ""
+        kept = f"; ngspice runs stopped, and those finished stay in {cache_folder(build)}" if build else ""
         print(f"ucal: interrupted{kept}", file=sys.stderr)
         return 130
     except OSError as error:

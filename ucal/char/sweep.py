@@ -7,26 +7,16 @@ import re
 import time
 from pathlib import Path
 
+from ..build import sweep_folder, sweep_record_path
 from ..config import CellEntry
 from ..errors import Refused, UcalError
 from ..files import hold, make_folder, remove, write_text
-from ..records import commit, garbled, is_count, is_number, is_text, read_json
+from ..records import commit
 from ..checks.pending import excuses, read as read_pending
 from ..spice import netlist as netlists
 from . import run
 
 OUTCOMES = ("passed", "refused", "failed")
-RECORD = Path("sweep") / "record.json"
-
-
-def _is_bool(value):
-    return isinstance(value, bool)
-
-
-# fields of the record and of each cell in it, and the check of each value
-RECORD_FIELDS = {"corner": is_text, "commit": is_text, "date": is_text, "partial": _is_bool, "workers": is_count, "runs": is_count,
-                 "cached": is_count, "seconds": is_number}
-CELL_FIELDS = {"cell": is_text, "flavour": is_text, "reason": is_text, "pending": _is_bool}
 
 
 @dataclasses.dataclass
@@ -129,11 +119,11 @@ def sweep(release, corner_name, build, workers=2, names=None, pending="signoff/p
 
 def _swept(kit, corner, build, cells, rows, workers, partial, progress, started):
     # a sweep that stops leaves no record of the one before it
-    pool = run.ready(kit, corner, [name for _, name in cells], build, workers, build / "sweep" / "run")
-    remove(build / RECORD)
+    pool = run.ready(kit, corner, [name for _, name in cells], build, workers, sweep_folder(build) / "run")
+    remove(sweep_record_path(build))
 
     # refusal by pins
-    folder = build / "sweep" / "netlists" / corner.name
+    folder = sweep_folder(build) / "netlists" / corner.name
     judged, prepared = {}, []
     for flavour, name in cells:
         try:
@@ -164,97 +154,6 @@ def record(result, build):
         "partial": result.partial, "workers": result.workers, "runs": result.runs, "cached": result.cached,
         "seconds": round(result.seconds, 1), "cells": [dataclasses.asdict(outcome) for outcome in result.outcomes],
     }
-    path = Path(build) / RECORD
+    path = sweep_record_path(build)
     make_folder(path.parent)
     return write_text(path, json.dumps(data, indent=1) + "\n")
-
-
-# report
-
-def _read(path):
-    data = read_json(path, "written by ucal sweep")
-    try:
-        outcomes = [Outcome(**cell) for cell in data["cells"]]
-        figures = {key: data[key] for key in RECORD_FIELDS}
-    except (KeyError, TypeError) as error:
-        raise UcalError(f"{path}: not a record of ucal sweep ({error})") from None
-    if wrong := [outcome.cell for outcome in outcomes if outcome.outcome not in OUTCOMES]:
-        raise UcalError(f"{path}: {wrong[0]} has an outcome that is not one of {', '.join(OUTCOMES)}")
-    if not outcomes:
-        raise UcalError(f"{path}: the record holds no cell")
-    if not figures["commit"]:
-        raise UcalError(f"{path}: the record names no commit, so the report could not name its run")
-
-    # kinds of the values
-    if name := garbled(figures, RECORD_FIELDS):
-        raise UcalError(f"{path}: {name} is garbled")
-    for number, outcome in enumerate(outcomes, 1):
-        if name := garbled(dataclasses.asdict(outcome), CELL_FIELDS):
-            raise UcalError(f"{path}: cell {number} has a garbled {name}")
-
-    if figures["partial"]:
-        raise UcalError(f"{path}: the last sweep ran named cells only; run ucal sweep on the whole kit before the report")
-    return outcomes, figures
-
-
-def _plain(reason):
-    """A reason without run-folder pointers or machine paths, for a committed report."""
-    reason = re.sub(r"; see \S+( and \S+)?", "", reason)
-    reason = re.sub(r"/\S*/([^/\s;,()]+)", r"\1", reason)
-    return reason.replace("|", "\\|")
-
-
-def _counts(outcomes, flavours):
-    lines = ["| Flavour | Cells | Passed | Refused | Failed |", "|---|---|---|---|---|"]
-    for flavour in [*flavours, None]:
-        chosen = [outcome for outcome in outcomes if flavour in (None, outcome.flavour)]
-        counts = [sum(outcome.outcome == kind for outcome in chosen) for kind in OUTCOMES]
-        lines.append(f"| {flavour or 'all'} | {len(chosen)} | " + " | ".join(str(count) for count in counts) + " |")
-    return lines
-
-
-def _refusals(refused, flavours):
-    lines = ["| Refused because | " + " | ".join(flavours) + " |", "|---" * (len(flavours) + 1) + "|"]
-    for kind in sorted({outcome.kind for outcome in refused}):
-        counts = [sum(outcome.kind == kind and outcome.flavour == flavour for outcome in refused) for flavour in flavours]
-        lines.append(f"| {kind} | " + " | ".join(str(count) for count in counts) + " |")
-    return lines
-
-
-def report(path, corner=None):
-    """The text of reports/kit_sweep.md, in Markdown, from the record of a whole sweep."""
-    outcomes, figures = _read(path)
-    if corner and corner != figures["corner"]:
-        raise UcalError(f"{path}: the last sweep ran at {figures['corner']}, not at {corner}")
-    flavours = list(dict.fromkeys(outcome.flavour for outcome in outcomes))
-    refused = [outcome for outcome in outcomes if outcome.outcome == "refused"]
-    failed = [outcome for outcome in outcomes if outcome.outcome == "failed"]
-
-    lines = [
-        f"# Kit sweep at {figures['corner']}",
-        "",
-        f"Generated by `ucal report sweep` on {datetime.date.today().isoformat()} from the record of `ucal sweep`, "
-        f"run on {figures['date']} at commit {figures['commit']}.",
-        "",
-        f"The sweep runs the truth table and the leakage of each of the {len(outcomes)} cells in the kit's netlists, in `.op` runs only. "
-        "A cell passes when every vector converges with its output at a rail. A cell is refused for its kind "
-        "(sequential, no input, more than one output) and fails when one of its runs fails or its output stands between the rails.",
-        "",
-        *_counts(outcomes, flavours),
-        "",
-    ]
-    if refused:
-        lines += [*_refusals(refused, flavours), "", "## Refused cells", "", "| Cell | Reason |", "|---|---|"]
-        lines += [f"| {outcome.cell} | {_plain(outcome.reason)} |" for outcome in refused]
-    else:
-        lines += ["## Refused cells", "", "No cell was refused."]
-    lines += ["", "## Failed cells", ""]
-    if failed:
-        lines += ["| Cell | Reason | On signoff/pending |", "|---|---|---|"]
-        lines += [f"| {outcome.cell} | {_plain(outcome.reason)} | {'yes' if outcome.pending else 'no'} |" for outcome in failed]
-    else:
-        lines.append("No cell failed.")
-    cold = "starting from an empty cache" if figures["cached"] == 0 else f"{figures['cached']} of them from the cache"
-    lines += ["", "## Run", "", "| Workers | ngspice runs | Time |", "|---|---|---|",
-              f"| {figures['workers']} | {figures['runs']}, {cold} | {figures['seconds']:.0f} s |"]
-    return "\n".join(lines) + "\n"

@@ -1,7 +1,6 @@
-"""Views of the release and the names of what each makes: netlist folders, per-cell files, libraries and signoff corners."""
+"""Views of the release and the names of what each makes: labels, libraries and signoff corners (the paths are in ucal.build)."""
 
 import dataclasses
-from pathlib import Path
 
 from ..errors import UcalError
 
@@ -20,7 +19,7 @@ class View:
 
     name: str
     corner: str
-    stress: object = None  # ucal.spice.stress.Stress, for aged and state
+    stress: object = None  # ucal.ageing.stress.Stress, for aged and state
 
     def __post_init__(self):
         if self.name not in VIEWS:
@@ -52,27 +51,8 @@ class View:
     def merged_name(self):
         return f"ucal_{self.name}_{self.label}"
 
-    def merged_library(self, build):
-        return Path(build) / "lib" / f"{self.merged_name}.lib"
-
     def library_name(self, cell):
         return f"{self.merged_name}_{cell}"
-
-    def folder(self, build):
-        return Path(build) / "lib" / self.name
-
-    def library(self, build, cell):
-        return self.folder(build) / f"{cell}.{self.label}.lib"
-
-    def leakage_record(self, build, cell):
-        return self.folder(build) / f"{cell}.{self.label}.leakage.json"
-
-    def run_record(self, build):
-        """The record of the view's last run: its counts, its cells and those it left out."""
-        return self.folder(build) / f"run.{self.label}.json"
-
-    def netlists(self, build):
-        return Path(build) / "netlists" / self.signoff_corner
 
     def shifts(self, cell, devices):
         """{device: volts} of the cell's transistors in this view; the scaled view's netlists are the aged ones."""

@@ -25,7 +25,8 @@ from ..spice.pool import Job, Pool
 
 SIGNOFF = "aged"
 MISSES = "ucal:miss:ageing/"
-DECK = Path("tests/cases/spice/aoi22_aged_a1.sp")
+# the second simulation, a deck written apart from the templates, as a path from the project root
+DECK = Path("ucal/decks/aoi22_aged_a1.sp")
 EDGES = ("rise", "fall")
 
 

@@ -21,7 +21,7 @@ from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
 from ..ageing import fit as fitting
 from ..ageing.run import RUNS as PURPOSES
 from ..ageing.scaled import current, read_unseen
-from ..char.sweep import _plain
+from .sweep import plain
 from ..char.views import View
 from ..errors import UcalError
 from ..records import is_count, is_number, read_json
@@ -452,4 +452,4 @@ def misses_text(misses):
         return lines + ["No cell was left out of any view."]
     lines += ["Every cell left out of a view, with what was measured. A cell left out of the scaled view is given with its worst unseen point.",
               "", "| View | Corner | Cell | Measured |", "|---|---|---|---|"]
-    return lines + [f"| {miss.view} | {miss.corner} | {miss.cell} | {_plain(miss.reason)} |" for miss in misses]
+    return lines + [f"| {miss.view} | {miss.corner} | {miss.cell} | {plain(miss.reason)} |" for miss in misses]
