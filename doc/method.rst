@@ -2,7 +2,9 @@ Characterisation method
 =======================
 
 Ucal measures every table of a cell in ngspice on the kit's own netlist, with the kit's BSIM-CMG model card loaded
-through ``bsimcmg.osdi``. This note describes the fresh view, which is the base of every other view.
+through ``bsimcmg.osdi``. The fresh view runs the netlists as the kit ships them. The aged and state views run the
+same decks with a threshold shift on some of the transistors, and the scaled view multiplies the fresh tables by
+ratios fitted to a few aged runs. The fresh view is described first, because every other view is built on it.
 
 Netlists
 --------
@@ -25,15 +27,92 @@ direction of the change. For example, AOI22xp5 has twelve arcs,
 three on each input, all negative unate, and XNOR2xp5 has four, of which the two with the other input high are
 positive unate.
 
+Decks
+-----
+
+The templates in ``ucal/decks/`` are plain ngspice text with ``{placeholders}``. A cell's tables come from the first
+two, its logic, storage check and leakage from the next three (see Operating points), and the last three serve the
+started runs, the stress file and the threshold test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Measures
+   * - ``delay.sp``
+     - one grid point of one arc: the input rises, the output settles, the input falls, the output settles;
+       ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` from the two edges
+   * - ``capacitance.sp``
+     - the charge into the pin over a rising and a falling swing, the other inputs at the arc's state, divided by
+       the supply
+   * - ``truth.sp``
+     - the output's level for every input vector, one operating point each
+   * - ``storage.sp``
+     - the output's level after a release from each starting state, for up to 16 vectors
+   * - ``leakage.sp``
+     - the supply's and the high inputs' power for every input vector, with ground at VSS and at VDD
+   * - ``start.sp``
+     - the voltage of every internal net of one arc's state before the input moves, for a deck run again from a start
+   * - ``stress.sp``
+     - the operating point of a cell at its held state, from which ``ucal stress derive`` lists the stressed devices
+   * - ``threshold.sp``
+     - the gate voltage of one device at a fixed drain current, fresh and shifted
+
+Beside them lies ``aoi22_aged_a1.sp``, which is not a template. It is the deck that ``ucal report aged`` runs as its
+second simulation of one aged arc, written apart from the templates so that it shares none of their code.
+
+The input is a straight ramp. Its length over the whole swing is the slew times ``slew_derate_from_library``,
+divided by the share of the swing between the slew thresholds, so a 20 ps slew between 10% and 90% is a 25 ps ramp.
+Delays run from the input's threshold crossing to the output's, and slews between the two slew thresholds, divided
+by the derate. The thresholds are read from the header, never typed in, and ``tests/test_char.py`` moves them with a
+case file and finds the decks measuring where it says.
+
+Every transient carries the option line that ``signoff`` re-simulates with
+(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a fiftieth of its window. The window
+after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has not
+reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
+doubled, up to three runs in all. A point that still fails leaves its cell out.
+
+Grid
+----
+
+Slews double from 5 ps to 320 ps (seven points). Loads double from the cell's first load (``first_load_ff`` in
+``cells/release.toml``) over eight points. The seventh load is the output's ``max_capacitance``
+(``max_capacitance_step = 7``), which the build writes as the first load times 64, and the eighth lies above it, so
+that a lookup at ``max_capacitance`` interpolates. The two axes must differ in length, because the index-swap fault
+needs a table that is not square.
+
+A cell's first load is the kit's ``max_capacitance`` of that cell divided by 64, so that the seventh load, and with
+it our ``max_capacitance``, is the kit's. This is also the first load index of the kit's own tables, whose seven
+loads double up to ``max_capacitance`` too. The first load does not scale with the drive strength. The kit's TT
+Liberty gives its xp33 cells the same ``max_capacitance`` as its xp5 cells (23.04 fF), so their first load is
+0.36 fF and not 0.24 fF, and it gives INVx3 92.16 fF, so 1.44 fF and not 2.16 fF. The release's cells start at
+0.36 fF (the xp5 cells), 0.72 fF (INVx1) and 5.76 fF (BUFx8).
+
+Where ``signoff`` finds an interpolation error between points over 5% or 2 ps, a point is added to that cell's axis
+with ``extra_slews_ps`` or ``extra_loads_ff`` in ``cells/release.toml``.
+
+Liberty
+-------
+
+Each table group names a ``lu_table_template`` that carries its index, so the index is written once a grid. Input pins
+carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, each the largest over the arc states of the pin
+(``capacitance`` is the mean of the other two). There is one ``leakage_power`` group for each input vector, whose value
+is the power from the supply and the inputs together, and ``cell_leakage_power`` is their mean. Measured values are
+stored to five significant digits.
+
+Each cell is written as a whole library, named ``ucal_fresh_tt_CELL``, to ``build/lib/fresh/CELL.tt.lib``, and
+``make`` merges the files into ``build/lib/ucal_fresh_tt.lib``.
+
 Operating points
 ----------------
 
-The truth table, the storage check and the leakage are ``.op`` and ``dc`` runs, each a ``.control`` loop over the
-input vectors of one cell in one ngspice process. Each vector's operating point is solved from scratch, and nothing
-but the input sources changes between vectors. The option line is ``klu pivrel=0.1 gmin=1e-18``. ngspice places
-gmin from every node to ground, so at its default of 1 pS each node at the rail away from ground would carry about
-0.7 pA. In sweeps of the same 32 cells on 2026-12-20 with and without the lower gmin, the two grounds of one state
-of AOI321xp33_ASAP7_75t_R gave 17.8 pW and 19.1 pW at the default and agreed at 1e-18.
+The truth table, the leakage and the storage check (see Cells that hold state) are ``.op`` and ``dc`` runs, each a
+``.control`` loop over the input vectors of one cell in one ngspice process. Each vector's operating point is solved
+from scratch, and nothing but the input sources changes between vectors. The option line is ``klu pivrel=0.1
+gmin=1e-18``. ngspice places gmin from every node to ground, so at its default of 1 pS each node at the rail away from
+ground would carry about 0.7 pA. In sweeps of the same 32 cells on 2026-12-20 with and without the lower gmin, the two
+grounds of one state of AOI321xp33_ASAP7_75t_R gave 17.8 pW and 19.1 pW at the default and agreed at 1e-18.
 
 The decks include a copy of the cell's netlist, ``build/netlists/tt/operating_point/CELL.sp``, in which every
 resistor under 1 ohm is raised to 1 ohm (8275 resistors in each flavour, 15 of them in BUFx2). The smallest are
@@ -41,20 +120,6 @@ of 10 micro-ohm (251 in each flavour), and ngspice rounds the current through su
 picoamperes, so Newton stalls and the leakage is lost. The leakage of BUFx2 on the kit's netlist did not converge at
 an ``abstol`` of 1e-15 and settled with its output at 0.124 V at 1e-13. At DC the raised resistors carry
 picoamperes and drop less than a nanovolt. Transient decks use the netlist as extracted.
-
-Cells that hold state
-~~~~~~~~~~~~~~~~~~~~~
-
-A cell that holds state is found before any transient runs. For up to 16 input vectors (all of them in a cell of up
-to four inputs, and a fixed sample in a larger one), the cell is also solved from four starting states. A starting
-state pulls every internal net through 1 S toward one rail or the other (every net to VSS, every net to VDD, and the
-two alternating patterns), and a ``dc`` sweep then fades the pull by twelve decades to nothing in 40 steps. A
-combinational cell settles at its one solution from every start. A cell whose output settles at 0 from one start
-and at 1 from another, or at a level other than its truth table's, holds state, and it is refused by name, for
-example "DFFHQNx1_ASAP7_75t_R: refused, it holds state (QN settles at 0 and at 1 for !CLK & !D from different
-starting states)". The pulled start may fall back on ngspice's transient operating point, which AOI22xp33, HB4xp67
-and BUFx16f need, because the pull fixes every net and leaves no state to choose. The releases and the truth table
-never fall back, so a vector that gmin and source stepping cannot solve leaves its cell out.
 
 Leakage
 ~~~~~~~
@@ -67,7 +132,7 @@ a second deck with the cell alone.
 
 The currents must be read with care. The model's source and drain resistances of 1 milliohm round the current of a
 device at the rail that is not ground to about 0.11 pA a step, while at the ground rail the current is read to the
-last bit. The steps of about 0.23 pA in the VDD current of AOI22xp5 that the design review found are two of these.
+last bit. The steps of about 0.23 pA seen in the VDD current of AOI22xp5 are two of these.
 Each state is therefore solved twice, once with ground at VSS and once with ground at VDD. The supply's source
 stands in series with the VDD pin alone and every input has a source of its own, so the supply part never holds an
 input's current, whichever rail is ground. Each solve is a
@@ -118,113 +183,32 @@ difference between the two grounds' totals where both solved, which are solved a
      - 0.026%
      - 0.87%
 
-The two grounds' totals differed by 0.0007% at the median and 0.23% at the 99th percentile, and 183 states were
-solved by one ground only. So a state's leakage is resolved to a few hundredths of a percent in most cells, well
-below the 0.1% to 1.4% by which ageing moves the states of AOI22xp5, and the spread kept with each state gives the
-aged invariant its tolerance. The rounding at the far rail sets a floor of about 0.1 pA a transistor, though, and
-in 22 cells, 21 of them of the R flavour, whose leakage is the smallest, a state misses the 0.1%. The largest miss
-is 1.2% between the two grounds of NOR5xp2_ASAP7_75t_R at 8.6 pW. Those cells stand on ``signoff/pending`` by name with their figures. The inputs' share of a state's leakage
-was 0.44% at the median and 50% at most.
+The two grounds' totals differed by 0.0007% at the median and 0.23% at the 99th percentile, and 183 states were solved
+by one ground only. So a state's leakage is resolved to a few hundredths of a percent in most cells, well below the 0.1%
+to 1.4% by which ageing moves the states of AOI22xp5, and the spread kept with each state gives the aged invariant its
+tolerance. The rounding at the far rail sets a floor of about 0.1 pA a transistor, though, and in 22 cells, 21 of them
+of the R flavour, whose leakage is the smallest, a state misses the 0.1%. The largest miss is 1.2% between the two
+grounds of NOR5xp2_ASAP7_75t_R at 8.6 pW. Those cells stand on ``signoff/pending`` by name with their figures. The
+inputs' share of a state's leakage was 0.44% at the median and 50% at most.
 
 The sweep took 1649 s on two workers for 1683 ngspice runs (the truth table, the storage check and the leakage of
 each cell), from an empty cache.
 
-Decks
------
-
-The templates in ``ucal/decks/`` are plain ngspice text with ``{placeholders}``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Measures
-   * - ``delay.sp``
-     - one grid point of one arc: the input rises, the output settles, the input falls, the output settles;
-       ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` from the two edges
-   * - ``capacitance.sp``
-     - the charge into the pin over a rising and a falling swing, the other inputs at the arc's state, divided by
-       the supply
-   * - ``truth.sp``
-     - the output's level for every input vector, one operating point each
-   * - ``storage.sp``
-     - the output's level after a release from each starting state, for up to 16 vectors
-   * - ``leakage.sp``
-     - the supply's and the high inputs' power for every input vector, with ground at VSS and at VDD
-
-The input is a straight ramp. Its length over the whole swing is the slew times ``slew_derate_from_library``,
-divided by the share of the swing between the slew thresholds, so a 20 ps slew between 10% and 90% is a 25 ps ramp.
-Delays run from the input's threshold crossing to the output's, and slews between the two slew thresholds, divided
-by the derate. The thresholds are read from the header, never typed in, and ``tests/test_char.py`` moves them with a
-case file and finds the decks measuring where it says.
-
-Every transient carries the option line that ``signoff`` re-simulates with
-(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a fiftieth of its window. The window
-after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has not
-reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
-doubled, up to three runs in all. A point that still fails leaves its cell out.
-
-Grid
-----
-
-Slews double from 5 ps to 320 ps (seven points). Loads double from the cell's first load, which follows its drive
-(0.36 fF for the xp5 cells, 0.72 fF for INVx1, 5.76 fF for BUFx8). The seventh load is the output's
-``max_capacitance`` and the eighth lies above it, so that a lookup at ``max_capacitance`` interpolates. The two axes
-must differ in length, because the index-swap fault needs a table that is not square. Where ``signoff`` finds an
-interpolation error between points over 5% or 2 ps, a point is added to that cell's axis with ``extra_slews_ps`` or
-``extra_loads_ff`` in ``cells/release.toml``.
-
-Liberty
--------
-
-Each table group names a ``lu_table_template`` that carries its index, so the index is written once a grid. Input
-pins carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, each the largest over the arc states of
-the pin (``capacitance`` is the mean of the other two). There is one ``leakage_power`` group for each input vector,
-whose value is the power from the supply and the inputs together, and ``cell_leakage_power`` is their mean. Measured values are stored to five significant digits.
-
-Each cell is written as a whole library, named ``ucal_fresh_tt_CELL``, to ``build/lib/fresh/CELL.tt.lib``, and
-``make`` merges the files into ``build/lib/ucal_fresh_tt.lib``.
-
-Cells refused for their kind
-----------------------------
-
-Ucal characterises combinational cells with inputs and one output. Before anything is written or run, the
-netlist's ports are matched with the LEF's pins, and a cell of another kind is refused by name with its reason:
-no signal pin (the decap cells), no input (the tie cells), more than one output (``HAxp5`` and ``FAx1``) or a pin
-that is neither input nor output. The message reads ``TIEHIx1_ASAP7_75t_R: refused, it has no input (outputs H)``.
-A refused cell is left out and never stops the other cells of the run. A cell whose ports differ from its LEF pins,
-or which the LEF does not hold, fails instead of being refused, because that points at the kit or the release file
-and not at the cell.
-
-Kit sweep
----------
-
-``ucal sweep`` runs the truth table and the leakage of every cell in the kit's three netlists, in ``.op`` runs only,
-and prints one line a cell: ``pass``, or ``refused`` or ``failed`` with the reason. The cells are the subcircuits of
-each netlist except the ``PM_`` parasitic ones, 208 in each flavour of ASAP7, of which six decap cells, two tie
-cells and two two-output cells are refused by their pins. The sweep uses the release's corner, the LEF and the
-build's cache, and writes its netlists and run folders under ``build/sweep/``, so they never mix with the
-release's. ``ucal sweep CELL...`` limits it to the named cells.
-
-``build/sweep/record.json`` keeps each cell's outcome, the commit, the worker count, the runs, the cache hits and
-the time, and ``ucal report sweep -o reports/kit_sweep.md`` writes the report from it. The report refuses the
-record of a sweep of named cells. The sweep exits non-zero when a cell fails and ``signoff/pending`` does not hold
-the row ``ucal:miss:sweep/CELL`` for it. Refused cells do not fail the sweep.
-
 Pool, cache and failures
 ------------------------
 
-Two workers run ngspice, each in its own folder under ``build/run`` with ``set num_threads=1``. A result is stored
-under the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a
-changed netlist or model card is a miss. Each entry also carries a digest of its own body, and an entry whose digest
-no longer matches (a value changed in the file after it was written, say) is removed and run again, as an entry that does not parse
-is. A run with an ngspice error, or with a measure that fails, gives no value. A failure that the deck itself
+Two workers run ngspice, each in its own folder under ``build/run`` with ``set num_threads=1``. A result is stored under
+the SHA-256 of the deck with its includes expanded, the OSDI file, the ``.spiceinit`` and ``ngspice -v``, so a changed
+netlist or model card is a miss. Each entry also carries a digest of its own body, and an entry whose digest no longer
+matches (a value changed in the file after it was written, say) is removed and run again, as an entry that does not
+parse is. A run with an ngspice error, or with a measure that fails, gives no value. A failure that the deck itself
 decides (an operating point that could not be found, a timestep too small, a measure that failed, or the CPU ceiling
-below) is stored in the cache too, with its reason and the measures it was judged on, so that a rerun reports the
-same failure at once instead of running the deck again. Any other failure (a measure missing from a log cut short, a
-file or library that did not load, a run killed from outside or by the pool as it stops) may come from the run's
-surroundings, so it is not stored and runs again. The failed cell is left out of the written library and listed in ``build/lib/fresh/misses.tt.txt``, and
-``signoff`` then fails the cell's ``present`` item until it is mended or stands on ``signoff/pending``.
+below) is stored in the cache too, with its reason and the measures it was judged on, so that a rerun reports the same
+failure at once instead of running the deck again. Any other failure (a measure missing from a log cut short, a file or
+library that did not load, a run killed from outside or by the pool as it stops) may come from the run's surroundings,
+so it is not stored and runs again. The failed cell is left out of the written library and listed in
+``build/lib/fresh/misses.tt.txt``, and ``signoff`` then fails the cell's ``present`` item until it is mended or stands
+on ``signoff/pending``.
 
 A run's reason names the run (``INVx1_ASAP7_75t_R.fresh.delay.A.any.40ps.2.88fF failed: measure delay_fall
 missing``) and no folder, because it reads the same from the cache and in whichever worker folder the deck landed,
@@ -244,15 +228,15 @@ no stale lock is left. Every ngspice run that the pool starts inherits the lock,
 runs are still going keeps the folder until they end too. Any command that runs the pool on a build folder takes it
 through ``ucal.files.hold``.
 
-A run first finds everything it shares: the kit's netlist, LEF and shipped header of each cell's flavour, the model
-card and the OSDI file, each opened and read, the worker count, the worker folders with their ``.spiceinit``, and a
-cache with only files in its entries' places. Any of these that is missing stops the run with one line that names it,
-and nothing of the earlier run is touched. Only then does the run remove the old file of each of its cells and the
-old ``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out for its own reasons (no subcircuit or MACRO, a
-refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier run. A run of the
-whole release also removes the per-cell files of its corner for cells that the release no longer lists. The fit does
-the same with its ratio files and records, and ``ucal scaled`` and ``ucal derate`` read and tie every record of the
-fit before they remove their own outputs.
+A run first finds everything it shares: the kit's netlist, LEF and shipped header of each cell's flavour, with every
+cell of the run in the netlist and the LEF, the model card and the OSDI file, each opened and read, the worker count,
+the worker folders with their ``.spiceinit``, and a cache with only files in its entries' places. Any of these that is
+missing stops the run with one line that names it, and nothing of the earlier run is touched. Only then does the run
+remove the old file of each of its cells and the old ``misses.tt.txt`` and ``run.tt.json``, so a cell that is left out
+for its own reasons (a refusal for its kind, a failed run, or a file over the size limit) keeps no file from an earlier
+run. A run of the whole release also removes the per-cell files of its corner for cells that the release no longer
+lists. The fit does the same with its ratio files and records, and ``ucal scaled`` and ``ucal derate`` read and tie
+every record of the fit before they remove their own outputs.
 
 Liberty files, cache entries, decks and the run's records are written to a temporary name in the same folder and
 then renamed into place. A full disk or a kill leaves the old file or none, and never part of one.
@@ -289,6 +273,46 @@ The slowest runs seen are the kit sweep's leakage decks of nine-input cells (185
 a failure, with the ceiling it met, and runs again under a higher one. Once one run of a cell in a view meets the
 ceiling, here or in the cache, the pool starts no other run of that cell and view, because a netlist that hangs in
 one deck tends to hang in the rest, and each would cost the whole ceiling.
+
+Cells refused for their kind
+----------------------------
+
+Ucal characterises combinational cells with inputs and one output. Before anything is written or run, the
+netlist's ports are matched with the LEF's pins, and a cell of another kind is refused by name with its reason:
+no signal pin (the decap cells), no input (the tie cells), more than one output (``HAxp5`` and ``FAx1``) or a pin
+that is neither input nor output. The message reads ``TIEHIx1_ASAP7_75t_R: refused, it has no input (outputs H)``.
+A refused cell is left out and never stops the other cells of the run. A cell whose ports differ from its LEF pins,
+or which the LEF does not hold, fails instead of being refused, because that points at the kit or the release file
+and not at the cell.
+
+Cells that hold state
+~~~~~~~~~~~~~~~~~~~~~
+
+A cell that holds state is found before any transient runs. For up to 16 input vectors (all of them in a cell of up
+to four inputs, and a fixed sample in a larger one), the cell is also solved from four starting states. A starting
+state pulls every internal net through 1 S toward one rail or the other (every net to VSS, every net to VDD, and the
+two alternating patterns), and a ``dc`` sweep then fades the pull by twelve decades to nothing in 40 steps. A
+combinational cell settles at its one solution from every start. A cell whose output settles at 0 from one start
+and at 1 from another, or at a level other than its truth table's, holds state, and it is refused by name, for
+example "DFFHQNx1_ASAP7_75t_R: refused, it holds state (QN settles at 0 and at 1 for !CLK & !D from different
+starting states)". The pulled start may fall back on ngspice's transient operating point, which AOI22xp33, HB4xp67
+and BUFx16f need, because the pull fixes every net and leaves no state to choose. The releases and the truth table
+never fall back, so a vector that gmin and source stepping cannot solve leaves its cell out.
+
+Kit sweep
+---------
+
+``ucal sweep`` runs the truth table and the leakage of every cell in the kit's three netlists, in ``.op`` runs only,
+and prints one line a cell: ``pass``, or ``refused`` or ``failed`` with the reason. The cells are the subcircuits of
+each netlist except the ``PM_`` parasitic ones, 208 in each flavour of ASAP7, of which six decap cells, two tie
+cells and two two-output cells are refused by their pins. The sweep uses the release's corner, the LEF and the
+build's cache, and writes its netlists and run folders under ``build/sweep/``, so they never mix with the
+release's. ``ucal sweep CELL...`` limits it to the named cells.
+
+``build/sweep/record.json`` keeps each cell's outcome, the commit, the worker count, the runs, the cache hits and
+the time, and ``ucal report sweep -o reports/kit_sweep.md`` writes the report from it. The report refuses the
+record of a sweep of named cells. The sweep exits non-zero when a cell fails and ``signoff/pending`` does not hold
+the row ``ucal:miss:sweep/CELL`` for it. Refused cells do not fail the sweep.
 
 Ageing
 ------
@@ -449,7 +473,7 @@ Faults
      - ``signoff``'s arcs check of AOI22xp5 at ``tt_scaled_eol``, on the per-cell file that the fault's build writes
 
 The scaled view and the derates
-------------------------------
+-------------------------------
 
 The aged view costs a whole characterisation. The scaled view makes the end-of-life library from the fresh one and a
 ratio table for each arc, fitted on a few aged runs. For each arc and table kind we fit the aged-minus-fresh
@@ -491,26 +515,44 @@ must pass. This is the accuracy gate,
 and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
 list beside the aged ones.
 
-In the fit run of the CI build of commit 58f0c37 (``reports/scaled_tt.md``) every cell passed. The largest error
-against its limit was 0.836, NAND2xp5 B falling with A high at the midpoint of 240 ps and 1.08 fF, where the aged run
-gives 41.87 ps and the scaled table 40.12 ps. Every cell's worst point is a midpoint at 240 ps, and the table's lookup
-misses more than the fit there, because the delay bends between 160 and 320 ps. Making a ratio table costs the
-training runs, 35.8% of the direct view's runs in that run. Proving it costs 2.08 times the direct view, since the
-midpoints are run on both netlists.
+The fit run of the CI build of commit 58f0c37 (``reports/scaled_tt.md``) gave the figures below. Every cell's worst
+point is a midpoint at 240 ps, where the table's lookup misses more than the fit, because the delay bends between 160
+and 320 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells that passed the unseen-point gate
+     - 7 of 7
+   * - Largest error over its limit
+     - 0.836, NAND2xp5 B falling with A high at the midpoint of 240 ps and 1.08 fF (aged run 41.87 ps, scaled table
+       40.12 ps)
+   * - Runs to make the ratio tables
+     - 701, which is 35.8% of the 1959 runs of the direct aged view
+   * - Runs to prove them
+     - 4080, which is 2.08 times the direct view, because the midpoints run on both netlists
 
 ``ucal derate`` writes ``build/sdc/derate_tt_eol.sdc`` from the same ratios. OpenSTA picks ``-rise`` and ``-fall`` by
-the edge of the related pin, so a class is one cell and one input edge. A positive unate arc puts its ``cell_rise``
-in the rising class, a negative unate arc its ``cell_fall``, and a non-unate arc both. For each class the late derate is
+the edge of the related pin, so a class is one cell and one input edge. A positive unate arc puts its ``cell_rise`` in
+the rising class, a negative unate arc its ``cell_fall``, and a non-unate arc both. For each class the late derate is
 the largest ratio of its arcs and grid points, and the early derate the smallest, both taken as measured and never
 clamped to 1, and rounded outward to four decimals. Only points where the fresh and the aged delay both exceed 2 ps
-count, and those left out are listed in the SDC and the report (ten points of MAJIxp5, whose falling delays cross
-zero at large slews).
-Derates are written for cells of the scaled view only, and ``ucal derate`` decides which those are from the fit's
-records as ``ucal scaled`` does, refusing a stale record and failing when a cell left out does not stand on the list
-or when no cell is left to derate. An early derate can be far below 1 where a falling output gets
-faster at a large slew (0.288 for XNOR2xp5's rising inputs), and no transition is derated, since
-``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in OpenSTA, so the
-test that reads the SDC into ``sta`` fails on any warning.
+count, and those left out are listed in the SDC and the report (ten points of MAJIxp5 in the fit run above, whose
+falling delays cross zero at large slews). Derates are written for cells of the scaled view only, and ``ucal derate``
+decides which those are from the fit's records as ``ucal scaled`` does, refusing a stale record and failing when a cell
+left out does not stand on the list or when no cell is left to derate. An early derate can be far below 1 where a
+falling output gets faster at a large slew (0.288 for XNOR2xp5's rising inputs in the fit run above), and no transition
+is derated, since ``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in
+OpenSTA, so the test that reads the SDC into ``sta`` fails on any warning.
+
+Note that OpenSTA multiplies a delay by its factor, so an early factor below 1 makes a negative delay later, not
+earlier. The SDC of the release build of commit a3439f0 lists MAJIxp5 B to Y falling with A high and C low, at
+320 ps and 0.36 fF, as -4.286 ps fresh and -12.88 ps aged, and its early factor of 0.3320 for rising inputs moves the
+fresh delay to -1.423 ps, 11.46 ps later than aged. The SDC therefore holds only on paths whose every stage is above
+the 2 ps floor. The check that lists the path stages outside that range comes with the downstream timing
+(``ucal:unbuilt:early-derate-case``).
 
 ``ucal report scaled tt --stress stress/eol.toml`` draws two sets of histograms into ``build/reports/``, the fresh
 view's error against the kit's tables from ``signoff``'s ``reference.tt.csv`` (which must be newer than every fresh
