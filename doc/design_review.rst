@@ -1,15 +1,18 @@
 Design review
 =============
 
-The findings on the plan of Ucal and on its later parts are kept here. The first review came from three readers who
-had only the statement of work and the plan, the second from one reader of the plan and the specification, with
-nothing simulated, and the review of the ageing parts from one reader with short ngspice probes. Later sections
-hold the cases found in use and the reviews of later work. Each row below says which test or run of this repository
-covers the fix, and what was run here to show a case where that was needed. A row whose part is not built yet says so, and that part stands on ``signoff/pending``
-with the rule in its reason.
+Each row below is a case in which Ucal gave a wrong result, or would have as first designed, with its severity,
+the fix or the reason for none, and the test or run of this repository that covers the fix. A part that is not built
+yet says so and names its row on ``signoff/pending``, where it stands until the part is built. Severity is high,
+medium or low. Each case of the fresh view in use (U) and of the safe reruns (S) was seen to fail in a run of the
+built tools and was repaired, so these carry no severity.
 
-First review
-------------
+Figures said to come from a probe were measured with short ngspice or OpenSTA runs of scripts outside the project.
+
+Whole flow
+----------
+
+R1 to R12 were found in the design of the whole flow before any of it was built.
 
 .. list-table::
    :header-rows: 1
@@ -34,22 +37,27 @@ First review
        so the large factor of AOI22xp5 would land on arcs that did not age.
      - high
      - Arcs are classed by cell and input edge.
-     - Not built yet (``ucal:unbuilt:derate-sdc``). The one-instance test with ``-rise`` alone comes with the SDC.
+     - ``tests/test_derate_sta.py``: ``test_a_rise_derate_moves_the_rising_input_arc_alone`` (one instance,
+       ``-rise`` alone, and the falling-input arc does not move); ``tests/test_derate.py``:
+       ``test_hand_computed_factors_of_both_classes`` and ``test_both_tables_of_a_non_unate_arc_go_to_both_classes``.
    * - R3
      - The scaled view wrote no netlist, so every cell at ``tt_scaled`` could not run and the inverted-ratio fault
        could never fail a check.
      - high
      - The aged netlists are also written under ``tt_scaled``, and ``make`` checks that every corner of
        ``signoff/aged.toml`` has every cell's netlist before ``signoff run``.
-     - ``ucal netlists signoff/aged.toml`` runs in ``make`` for the aged and state corners. The scaled corner is not
-       built yet (``ucal:unbuilt:scaled-view``).
+     - ``ucal netlists signoff/aged.toml`` runs in ``make`` after the scaled view, for the ``tt_aged_eol``,
+       ``tt_state_eol`` and ``tt_scaled_eol`` corners; ``tests/test_stress.py``:
+       ``test_netlists_fail_on_one_missing_and_name_it``. The ``inverted_ratio`` fault of ``signoff/aged.toml`` fails
+       the arcs of AOI22xp5 at ``tt_scaled_eol``.
    * - R4
      - Merge, parsing the per-cell file and writing it with the same patched writer, swapped the index back, so the
        index-swap fault was not caught.
      - high
      - ``signoff`` reads per-cell files at tt and ``tt_scaled`` and merged files at ``tt_aged`` and ``tt_state``.
-     - ``signoff/fresh.toml`` reads the per-cell files and ``signoff/aged.toml`` the merged aged and state
-       libraries. The scaled corner and the fault are not built yet (``ucal:unbuilt:fault-index-swap``).
+     - ``signoff/fresh.toml`` reads the per-cell files, and ``signoff/aged.toml`` the merged aged and state
+       libraries and the per-cell scaled files. The ``index_swap`` fault of ``signoff/aged.toml`` fails the arcs of
+       AOI22xp5 at ``tt_scaled_eol``, on the per-cell file that the fault's build writes.
    * - R5
      - A cell missing from one view breaks linking downstream, a dropped support cell leaves ABC without gates, and
        a dropped arc makes OpenSTA skip paths silently.
@@ -57,8 +65,9 @@ First review
      - Mapping and timing use the subset of cells present in every compared view, print what was left out, and stop
        with a named message when a support cell is missing. A cell with any failed run or missed arc is left out
        whole, never written with an arc missing.
-     - ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole``. The common subset is not
-       built yet (``ucal:unbuilt:downstream``).
+     - ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole``; ``tests/test_merge_view.py``
+       for a cell missing from a merged view. The common subset and the downstream mapping are not built yet
+       (``ucal:unbuilt:common-subset``, ``ucal:unbuilt:downstream``).
    * - R6
      - A refined grid broke the fixed training indices, could make a table square, and pushed AOI22xp5 past 50 KB.
      - medium
@@ -68,7 +77,8 @@ First review
      - ``tests/test_char.py``: ``test_square_grids_are_refused`` and
        ``test_every_table_is_not_square_and_the_largest_cell_fits_on_the_largest_grid`` (AOI22xp5 on 8 x 9),
        ``test_a_refined_axis_that_makes_a_square_table_is_refused``. ``ucal check`` holds every written file to
-       the size and shape rules. The training points come with the ratio fit (``ucal:unbuilt:ratio-fit``).
+       the size and shape rules. ``tests/test_fit.py``: ``test_training_follows_the_values_after_refinement`` and
+       ``test_training_and_evaluation_points_are_disjoint_and_both_ends_are_trained``.
    * - R7
      - The decks' options were looser than those ``signoff`` re-simulates with, leaving a thin margin between points.
      - medium
@@ -81,13 +91,15 @@ First review
        tables could miss the 10% bound.
      - medium
      - STA gets the replay's constant inputs through ``set_case_analysis``.
-     - Not built yet (``ucal:unbuilt:path-replay``).
+     - Not built yet (``ucal:unbuilt:path-replay``). P1 adds the path on which ``set_case_analysis`` cannot hold a
+       side pin.
    * - R9
      - The kit-error histograms would run before the fresh ``signoff run`` wrote ``reference.tt.csv``.
      - medium
-     - ``make report`` runs after the fresh ``signoff run`` and fails when the file is missing or older than the
-       library.
-     - Not built yet (``ucal:unbuilt:histograms``).
+     - ``make report-scaled`` runs after the fresh ``signoff run`` and fails when the file is missing or older than
+       the library.
+     - ``tests/test_scaled_report.py``: ``test_a_reference_older_than_a_fresh_library_fails`` and
+       ``test_a_missing_reference_fails``; ``make test`` runs ``report-scaled`` after ``signoff``.
    * - R10
      - Writing five significant digits turned a shipped 16.6529 into 16.653, breaking the round trip on the kit's
        files.
@@ -100,11 +112,12 @@ First review
      - With 50 mV on every PMOS, the falling output of AOI22xp5 A1 is faster than fresh, against the monotone-ageing
        invariant.
      - high
-     - Tables are written as simulated and never clamped. Each such entry will stand on the pending list with its
+     - Tables are written as simulated and never clamped. Each such entry stands on the pending list with its
        values, and the derate keeps the worst ratio as measured.
      - ``tests/test_ageing_cases.py`` runs the case (320 ps, 0.36 fF: Y falls in 38.9 ps fresh and 34.0 ps aged on
        2026-12-19). ``ucal check --fresh`` lists every such table, and ``tests/test_ageing_invariants.py`` holds it
        just past its limit. The rows stand on ``signoff/pending`` as the build prints them.
+       ``tests/test_derate.py``: ``test_a_late_factor_below_one_is_written_as_measured``.
    * - R12
      - With every input low, single-stage cells have every PMOS under stress, so their state view equals the aged
        view.
@@ -112,46 +125,47 @@ First review
      - No change. The stress file can name any held state, and the gap study runs every input state of every cell.
      - Not built yet (``ucal:unbuilt:gap-study``).
 
-Second review
--------------
+Arcs left out, early derates and the gate
+-----------------------------------------
+
+C1 to C3 were found in the same design with nothing simulated, and were not rated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 12 48
+   :widths: 5 35 30 30
 
    * - #
-     - Case
-     - Outcome
-     - Fix and cover
-   * - 1
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
      - Leaving out the slow ``when`` arcs of AOI22xp5 A1 (B1B2 = 01 and 10) keeps the cell with only its fast arc,
        so STA reports too much slack without a warning; for NAND2xp5 a lost arc leaves paths untimed.
-     - held for the plan
      - A cell with any failed or missed arc is left out of that view whole and listed with the arc and its error.
-       ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole`` fails one point of NAND2xp5
-       B and finds the cell absent. The common subset across views follows the same rule
-       (``ucal:unbuilt:common-subset``).
-   * - 2
+       The common subset across views follows the same rule.
+     - ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole`` fails one point of NAND2xp5
+       B and finds the cell absent. The common subset is not built yet (``ucal:unbuilt:common-subset``).
+   * - C2
      - Only late derates are written, so an arc that ageing speeds up stays fresh in early (hold) timing.
-     - held
-     - The case was run here: AOI22xp5 A1 rising, Y falling, 38.9 ps fresh and 34.0 ps with 50 mV on every PMOS
-       (``tests/test_ageing_cases.py``). The derate will also write ``-early`` factors at the smallest ratio of
-       each class, with a hold path tested against the aged library. Not built yet
-       (``ucal:unbuilt:derate-sdc``, ``ucal:unbuilt:early-derate-case``).
-   * - 3
-     - The plan let a class of arcs widen the unseen-point gate to 10% or 4 ps with its own error as the reason, so
-       a miss could ship and not be listed.
-     - held for the plan
+     - The derate also writes ``-early`` factors at the smallest ratio of each class, and a hold path is tested
+       against the aged library.
+     - The case runs in ``tests/test_ageing_cases.py``: AOI22xp5 A1 rising, Y falling, 38.9 ps fresh and 34.0 ps
+       with 50 mV on every PMOS. ``tests/test_derate.py``: ``test_hand_computed_factors_of_both_classes`` and
+       ``test_the_sdc_rounds_late_up_and_early_down``. The hold path is not built yet
+       (``ucal:unbuilt:early-derate-case``).
+   * - C3
+     - The design let a class of arcs widen the unseen-point gate to 10% or 4 ps with its own error as the reason,
+       so a miss could ship and not be listed.
      - There is no wider bound. Every arc is held to 5% or 2 ps at its worst unseen point, and an arc that misses
-       leaves its cell out of the scaled view and stands on the list with its error. ``signoff/fresh.toml`` sets no
-       ``models.wider``. Not built yet (``ucal:unbuilt:ratio-fit``).
+       leaves its cell out of the scaled view and stands on the list with its error.
+     - ``tests/test_fit.py``: ``test_the_gate_is_5_percent_or_2_ps_whichever_is_larger``;
+       ``tests/test_scaled_view.py``: ``test_a_point_just_past_the_gate_fails_the_file``. ``signoff/fresh.toml``
+       and ``signoff/aged.toml`` set no ``models.wider``.
 
-Review of the ageing parts
---------------------------
+Ageing
+------
 
-The findings D1 to D5 came from one more reviewer of the plan before the ageing parts were filed, with short ngspice
-probes of AOI22xp5 and MAJIxp5. The plan took their fixes, and each row says what of it is built and where it is
-covered.
+D1 to D5 were found in the design of the ageing parts before they were built, with probes of AOI22xp5 and MAJIxp5.
 
 .. list-table::
    :header-rows: 1
@@ -167,14 +181,19 @@ covered.
        crosses zero (0.54 ps fresh, -7.69 ps aged at 320 ps and 0.72 fF).
      - high
      - Fit the aged-minus-fresh difference, and take derates only over points where both delays exceed 2 ps.
-     - Not built yet (``ucal:unbuilt:ratio-fit``, ``ucal:unbuilt:derate-sdc``). The aged view's own tables are
-       written as simulated, negative delays included, and ``signoff``'s arcs check at ``tt_aged_eol`` holds them.
+     - ``tests/test_fit.py``: ``test_the_ratio_is_fresh_plus_the_fitted_difference_over_fresh``;
+       ``tests/test_derate.py``: ``test_a_point_just_under_the_floor_is_left_out_and_just_over_it_kept``. In the fit
+       run of ``reports/scaled_tt.md`` MAJIxp5 passes the unseen-point gate and ten of its points are left out of
+       the derates. The aged view's own tables are written as simulated, negative delays included, and
+       ``signoff``'s arcs check at ``tt_aged_eol`` holds them.
    * - D2
      - The scaled view kept fresh leakage while ``signoff`` judges it against the aged netlist.
      - high
      - The scaled leakage of each state is fresh times the ratio of a direct aged run of that state.
-     - Not built yet (``ucal:unbuilt:scaled-view``). The aged view's own per-state leakage comes from direct runs
-       on the aged netlist, and ``signoff`` holds three of its states to a factor of 1.35 at ``tt_aged_eol``.
+     - ``tests/test_liberty_scale.py``: ``test_leakage_state_and_cell_leakage``; ``signoff``'s leakage items at
+       ``tt_scaled_eol`` in ``signoff run signoff/aged.toml``. The aged view's own per-state leakage comes from
+       direct runs on the aged netlist, and ``signoff`` holds three of its states to a factor of 1.35 at
+       ``tt_aged_eol``.
    * - D3
      - Aged leakage rises in some states through gate tunnelling into the low inputs, and the supply reading is
        coarser than the check.
@@ -188,7 +207,8 @@ covered.
      - A derate from the worst ratio was held to the timed-path bound as if it were a model.
      - medium
      - The derate is a bound: early-derated paths must be no later than the aged library, late ones no earlier.
-     - Not built yet (``ucal:unbuilt:derate-sdc``, ``ucal:unbuilt:downstream``).
+     - ``tests/test_derate.py``: ``test_the_picker_follows_the_largest_and_smallest_ratio_in_any_order``. The check
+       of timed paths against the aged library is not built yet (``ucal:unbuilt:downstream``), and P5 limits it.
    * - D5
      - Netlists, corners and libraries were named without the stress, so a second duration would overwrite the
        first.
@@ -196,17 +216,16 @@ covered.
      - The stress's name goes into every corner, netlist folder, file and library name.
      - ``tests/test_stress.py``: ``test_the_stress_name_goes_into_every_corner_folder_and_library_name`` and
        ``test_the_aged_view_writes_its_netlist_where_signoff_reads_it_with_the_shift_on_each_pmos``;
-       ``signoff/aged.toml`` reads ``tt_aged_eol`` and ``tt_state_eol``. The proof of a further duration on a
-       sample of unseen points comes with the ratio fit.
+       ``signoff/aged.toml`` reads ``tt_aged_eol``, ``tt_state_eol`` and ``tt_scaled_eol``. The fit proves the eol
+       stress at every unseen point. The proof of a further duration on a sample of unseen points is not built yet
+       (``ucal:unbuilt:stress-durations``).
 
-Review of the aged and state views
-----------------------------------
+Aged and state views
+--------------------
 
-Before the aged and state views were merged, their method note went to one reviewer, who had only the issue, the plan
-and the note, and who ran short ngspice probes of its own. The reviewer reproduced the threshold test's figures to the
-fourth digit and the AOI22xp5 delays within 0.9%, and found that with the shift on every NMOS instead, Y rises in
-0.84 times the fresh delay (the issue expected it nearly unchanged). Its findings and what was done with each are
-below.
+A1 to A12 were found in the method note of the aged and state views before the views were merged. Probes reproduced
+the threshold test's figures to the fourth digit and the AOI22xp5 delays within 0.9%, and found that with the shift
+on every NMOS instead, Y rises in 0.84 times the fresh delay, where it was expected to stay nearly unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -221,11 +240,14 @@ below.
      - A cell that passes in one build and fails in the next could leave its old per-cell file and leakage record,
        which merge and the ageing check would take. An empty merge or a check of no pairs could pass.
      - high
-     - Already so: every run removes the files of its cells before the first netlist is read, and a run of the whole
-       release also removes those of cells it no longer lists, netlists included. A pattern that matches no file
-       reaches ``ucal lib merge`` and ``ucal check`` as a name that does not exist, which fails.
-     - ``tests/test_safe_runs.py``: ``test_a_cell_that_fails_before_simulation_keeps_no_old_file`` and
-       ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``.
+     - Already so: every run removes the files of its cells once it can start and before the first netlist is
+       read, and a run of the whole release also removes those of cells it no longer lists, netlists included. A
+       pattern that matches no file reaches ``ucal check`` as a name that does not exist, which fails, and
+       ``ucal merge`` fails when no file is there.
+     - ``tests/test_safe_runs.py``: ``test_a_refused_cell_keeps_no_old_file``,
+       ``test_a_failed_run_keeps_no_old_file`` and
+       ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``;
+       ``tests/test_merge_view.py``: ``test_no_file_at_all_fails_even_with_every_cell_on_the_list``.
    * - A2
      - A fault could be caught by an earlier ``make`` step, or missed when its test reads the copied build.
      - high
@@ -245,14 +267,14 @@ below.
      - medium
      - Kept. Each view's tolerance is its spread plus its grounds' distance, summed over both views, so a rise that
        two independent solves of one state cannot tell apart is not a miss. A tolerance of zero lists every rise,
-       which is stricter, not a pass. The note states the rule.
+       which is stricter, not a pass. The method note states the rule.
      - ``tests/test_ageing_invariants.py``: ``test_the_grounds_difference_of_either_view_adds_to_the_tolerance``.
    * - A5
      - The delay invariant has no noise floor, so entries near a crossing decide the rows, and BUFx8's state view
-       was a second known case that the plan did not name.
+       was a second known case that the design did not name.
      - medium
-     - Kept without a floor, because the issue allows no entry below fresh. The rows follow the build, so a change of
-       options renews them. The note names the BUFx8 and XNOR2xp5 cases.
+     - Kept without a floor, because the statement of work allows no entry below fresh. The rows follow the build, so
+       a change of options renews them. The method note names the BUFx8 and XNOR2xp5 cases.
      - the method note; the rows on ``signoff/pending``.
    * - A6
      - A stress file could miss a release cell, skip a pin, or give a shift that is NaN, a bool or in millivolts.
@@ -274,7 +296,7 @@ below.
      - No change: each configuration writes its own folder (``build/signoff/fresh``, ``build/signoff/aged``).
      - none needed
    * - A9
-     - The second simulation and the view times had no plan, and a swapped edge is visible only where the edges
+     - The second simulation and the view times had no design, and a swapped edge is visible only where the edges
        differ.
      - medium
      - The report compares AOI22xp5 A1 at 320 ps and 0.36 fF, where the edges differ by a factor of 1.9, and gives
@@ -296,18 +318,18 @@ below.
      - ``tests/test_threshold_shift.py``: ``test_a_spread_under_a_microvolt_counts_as_zero`` and
        ``test_a_tolerance_just_past_its_cap_is_undecided``.
    * - A12
-     - The plan still names ``tt_aged`` without the stress, expects MAJIxp5's state view to differ, and
+     - The design named ``tt_aged`` without the stress and expected MAJIxp5's state view to differ, and
        ``reports/aged_tt.md`` carries no stress name.
      - low
-     - The method note gives the names with the stress and the measured stress of MAJIxp5 (every PMOS). The plan is
-       a shared document and was not edited here. The report's name is the issue's.
+     - The method note gives the names with the stress and the measured stress of MAJIxp5 (every PMOS). The report
+       keeps its required name.
      - the method note.
 
-Cases found in use
-------------------
+Fresh view in use
+-----------------
 
-The fresh view was then run as a new user would, on other kit cells and with bad input, and each case below was
-seen to go wrong before its repair. Each row names the tests that hold the repair.
+The fresh view was run on other kit cells and with bad input, and each case below was seen to go wrong before its
+repair.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +372,11 @@ seen to go wrong before its repair. Each row names the tests that hold the repai
        a temporary name and renamed, and a killed run resumes from the cache.
      - ``tests/test_safe_runs.py``: ``test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list``,
        ``test_make_stops_when_a_cell_is_left_out``, a planted old file in each way out
-       (``test_a_cell_that_fails_before_simulation_keeps_no_old_file``,
-       ``test_a_missing_model_file_keeps_no_old_file``, ``test_a_lef_without_the_cell_keeps_no_old_file``,
-       ``test_a_refused_cell_keeps_no_old_file``, ``test_a_failed_run_keeps_no_old_file`` for truth, delay,
-       capacitance and leakage runs, ``test_a_file_over_the_limit_is_not_kept``),
+       (``test_a_cell_the_kit_lacks_stops_the_run_before_anything_is_removed``,
+       ``test_a_missing_model_file_removes_nothing``,
+       ``test_a_lef_without_the_cell_stops_the_run_before_anything_is_removed``, where the run stops with the old
+       file kept, and ``test_a_refused_cell_keeps_no_old_file``, ``test_a_failed_run_keeps_no_old_file`` for truth,
+       delay, capacitance and leakage runs, ``test_a_file_over_the_limit_is_not_kept``),
        ``test_a_write_that_fails_part_way_keeps_the_old_file`` and
        ``test_a_killed_run_resumes_from_the_cache_with_the_same_files``.
    * - U5
@@ -374,8 +397,8 @@ seen to go wrong before its repair. Each row names the tests that hold the repai
        run with a message that named no cell, and a two-output cell was refused with exit 0.
      - A cell with no input, with more than one output, or with a pin that is neither input nor output is refused by
        name before anything runs. A cell whose output settles at both levels for one vector from two starting states
-       holds state and is refused by name before any transient runs. A refused cell never stops the others, and it counts as left out for the
-       exit code.
+       holds state and is refused by name before any transient runs. A refused cell never stops the others, and it
+       counts as left out for the exit code.
      - ``tests/test_sweep.py``: ``test_char_refuses_a_tie_and_a_two_output_cell_by_name_and_writes_the_inverter``,
        ``test_char_refuses_a_flip_flop_by_name``, ``test_sweep_refuses_a_flip_flop``,
        ``test_a_cell_whose_output_no_input_moves_fails_alone``; ``tests/test_operating_point.py``:
@@ -400,13 +423,12 @@ seen to go wrong before its repair. Each row names the tests that hold the repai
      - ``tests/test_pending.py``: ``test_a_gate_in_other_letter_case_is_that_gate``,
        ``test_a_key_just_outside_a_gate_is_no_gate``, ``test_rows_need_a_reason_and_a_known_key``.
 
-Review of the operating points and safe runs
---------------------------------------------
+Operating points and safe runs
+------------------------------
 
-Before the repairs above were merged, the method note that describes them went to one reviewer, who had only the
-issue, the plan and the method note, and who ran short ngspice probes of its own on the R netlists. Its findings and
-what was done with each are below. Where the reviewer's probe and the sweep disagree on a figure, the sweep's decks
-are the ones that write the library, and the difference is named.
+E1 to E13 were found in the method note of the repairs above before they were merged, with probes of the R netlists.
+Where a probe and the sweep disagree on a figure, the sweep's decks are the ones that write the library, and the
+difference is named.
 
 .. list-table::
    :header-rows: 1
@@ -427,12 +449,12 @@ are the ones that write the library, and the difference is named.
        row in ``test_a_cell_left_out_fails_the_run_unless_it_stands_on_the_list``; ``tests/test_sweep.py``:
        ``test_only_the_sweep_s_row_for_the_cell_excuses_it``.
    * - E2
-     - The spread of the eight passes is not a resolution, and the reviewer's probe of AOI22xp5 gave spreads of 0.18%
-       to 0.62% and grounds up to 0.63% apart.
+     - The spread of the eight passes is not a resolution, and a probe of AOI22xp5 gave spreads of 0.18% to 0.62%
+       and grounds up to 0.63% apart.
      - high
-     - The note gives both the spread and the difference between the grounds. In the sweep's own decks the two
-       grounds of every AOI22xp5 state agree within 0.047% and of every OAI22xp5 state within 0.048%. The reviewer's
-       probe read the currents in another way (see E11), which was not rerun here. The aged invariant takes each
+     - The method note gives both the spread and the difference between the grounds. In the sweep's own decks the
+       two grounds of every AOI22xp5 state agree within 0.047% and of every OAI22xp5 state within 0.048%. The probe
+       read the currents in another way (see E11) and was not run again. The aged invariant takes each
        view's tolerance from both figures: the spread on the ground it compares on and the distance to the other
        ground's solve.
      - the leakage runs of ``reports/kit_sweep.md``, read from the build's cache;
@@ -458,7 +480,7 @@ are the ones that write the library, and the difference is named.
      - A pulled start that falls back on a transient could make a combinational cell look as if it held state, and a
        refusal fails nothing.
      - medium
-     - Not changed here. The sweep refused exactly the 33 cells in each flavour whose names mark them as flip-flops,
+     - Not changed. The sweep refused exactly the 33 cells in each flavour whose names mark them as flip-flops,
        latches or clock gates, and no other. Open.
      - ``reports/kit_sweep.md`` (read, not a test).
    * - E6
@@ -475,17 +497,17 @@ are the ones that write the library, and the difference is named.
      - ``tests/test_safe_runs.py``:
        ``test_a_run_of_the_whole_release_removes_the_files_of_cells_it_no_longer_lists``.
    * - E8
-     - The note counted 23585 states, one fewer than the cells have.
+     - The method note counted 23585 states, one fewer than the cells have.
      - low
      - The state left out, one of AO333x2_ASAP7_75t_R that neither ground solved, is now named. Its cell stands on
        the list.
      - the method note.
    * - E9
-     - Two reasons for the options did not hold in the reviewer's probes: gmin made no difference to OAI22xp5 with
+     - Two reasons for the options did not hold in probes: gmin made no difference to OAI22xp5 with
        every input high, and plain Newton solved most points on the raised netlist.
      - low
-     - The note now gives the case where gmin did matter (AOI321xp33, two sweeps of 2026-12-20) and drops the claim
-       about plain Newton.
+     - The method note now gives the case where gmin did matter (AOI321xp33, two sweeps of 2026-12-20) and drops the
+       claim about plain Newton.
      - the method note.
    * - E10
      - A state that only one ground solves is accepted on that ground's spread alone.
@@ -494,30 +516,30 @@ are the ones that write the library, and the difference is named.
        sweep of cells whose other figures agree. Open.
      - none yet
    * - E11
-     - The note did not say where the supply current is read.
+     - The method note did not say where the supply current is read.
      - low
-     - The note says that the supply's source is in series with the VDD pin alone.
+     - The method note says that the supply's source is in series with the VDD pin alone.
      - ``tests/test_operating_point.py``: ``test_leakage_counts_the_inputs_and_matches_a_lone_instance``.
    * - E12
-     - The note gave progress for ``ucal char`` only, and the sweep holds the build folder's lock.
+     - The method note gave progress for ``ucal char`` only, and the sweep holds the build folder's lock.
      - low
-     - The note gives progress for both. The sweep keeps the lock, because it shares the cache and the build
+     - The method note gives progress for both. The sweep keeps the lock, because it shares the cache and the build
        folder's one run at a time is the rule.
      - ``tests/test_safe_runs.py``: ``test_progress_shows_a_line_at_most_once_a_second_and_a_last_line``.
    * - E13
-     - The note counted only the 10 micro-ohm resistors.
+     - The method note counted only the 10 micro-ohm resistors.
      - low
      - Both counts are given.
      - the method note.
 
-Review of the scaled view and derates
--------------------------------------
+Scaled view and derates
+-----------------------
 
-Before the scaled view was built, its plan went to one reviewer, who had only the issue and the plan. The reviewer ran
-OpenSTA 3.1.0 on INVx1 and BUFx8 and a read-only pass over the fresh and aged tables of the build, and no ngspice.
+B1 to B14 were found in the design of the scaled view before it was built, with OpenSTA 3.1.0 probes of INVx1 and
+BUFx8 and a pass over the fresh and aged tables of the build that read them only, with no ngspice.
 ``set_timing_derate -cell_delay -late -rise 2.0 [get_lib_cells */INVx1_ASAP7_75t_R]`` doubled the arc of a rising A
-(13.102 to 26.204 ps) and left the arc of a falling A at 14.442 ps, and the plan's fit came within 0.751 of the gate at
-every untrained grid point. Its findings and what was done with each are below.
+(13.102 to 26.204 ps) and left the arc of a falling A at 14.442 ps, and the fit as designed came within 0.751 of the
+gate at every untrained grid point.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +575,8 @@ every untrained grid point. Its findings and what was done with each are below.
      - medium
      - The derates come from the fitted ratios, the same ageing as the scaled view, and a cell with no scaled file gets
        no derate and is named in the SDC.
-     - ``tests/test_derate.py``: ``test_a_cell_left_out_of_the_scaled_view_gets_no_derate``.
+     - ``tests/test_derate.py``: ``test_a_cell_left_out_of_the_scaled_view_must_stand_on_the_list``, which finds no
+       derate of the cell left out and its name in the SDC.
    * - B5
      - A failed or unsettled run at a training or unseen point had no rule.
      - medium
@@ -569,11 +592,11 @@ every untrained grid point. Its findings and what was done with each are below.
    * - B7
      - The scaled view keeps the fresh pin capacitance, which the shift moves by up to 2.5% (AOI22xp5).
      - medium
-     - Kept, because the issue scales the delay, slew and leakage only, and ``signoff`` passes the capacitance at
+     - Kept, because the scaled view scales the delay, slew and leakage only, and ``signoff`` passes the capacitance at
        ``tt_scaled_eol``. The method note says so.
      - the method note.
    * - B8
-     - The plan named no tests for the gate's limits, the training points, the interpolation, scale and edit.
+     - The design named no tests for the gate's limits, the training points, the interpolation, scale and edit.
      - medium
      - Each has its tests.
      - ``tests/test_fit.py``, ``tests/test_liberty_scale.py``, ``tests/test_liberty_edit.py``.
@@ -588,12 +611,12 @@ every untrained grid point. Its findings and what was done with each are below.
      - Every count is derived from the grid.
      - ``tests/test_fit.py``: the refined grids.
    * - B11
-     - The plan's examples disagreed with its rules and the build.
+     - The design's examples disagreed with its rules and the build.
      - low
      - The records and the report take their figures from the runs.
      - ``reports/scaled_tt.md``.
    * - B12
-     - Proving the fit costs more than the direct view, and the plan did not say so.
+     - Proving the fit costs more than the direct view, and the design did not say so.
      - low
      - The report gives the proving runs beside the training share.
      - ``reports/scaled_tt.md``.
@@ -607,16 +630,16 @@ every untrained grid point. Its findings and what was done with each are below.
      - The report's figures and names would collide under a second stress, and the reference file's age is a weak
        test.
      - low
-     - The PNG of the unseen points carries the stress's label. The age test is kept as the issue asks.
+     - The PNG of the unseen points carries the stress's label. The age test is kept as required.
      - ``tests/test_scaled_report.py``.
 
 Cases of the safe reruns
 ------------------------
 
-A probe of 217 bad-input and fault cases on a3439f0, tried as a new user would, and seven kit cells outside the
-release characterised in a scratch clone, gave the cases below. Each was seen to go wrong on a3439f0, and each row
-names the tests that hold its repair. The release's Liberty files, merged libraries and SDC built after the repairs
-are byte for byte those of a3439f0, and the ratio files differ from them by the two lines of their mark alone.
+A run of 217 bad-input and fault cases on a3439f0, and seven kit cells outside the release characterised in a scratch
+clone, gave the cases below. Each was seen to go wrong on a3439f0. The release's Liberty files, merged libraries and SDC
+built after the repairs are byte for byte those of a3439f0, and the ratio files differ from them by the two lines of
+their mark alone.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +658,8 @@ are byte for byte those of a3439f0, and the ratio files differ from them by the 
        its entries' places, and every release cell in the kit's netlist and LEF, before it removes anything. The fit
        does the same, and scaled and derate tie every record first.
      - ``tests/test_safe_runs.py``: the tests from ``test_an_unset_flow_home_removes_nothing`` to
-       ``test_an_empty_slew_list_removes_nothing``, ``test_a_cell_the_kit_lacks_stops_the_run_before_anything_is_removed``;
+       ``test_an_empty_slew_list_removes_nothing``,
+       ``test_a_cell_the_kit_lacks_stops_the_run_before_anything_is_removed``;
        ``tests/test_fit.py``: ``test_a_fit_that_cannot_start_removes_nothing``.
    * - S2
      - A cache entry whose values were edited was used as it was (an INVx1 delay of 99 ps that ``ucal check`` passed).
@@ -724,15 +748,15 @@ are byte for byte those of a3439f0, and the ratio files differ from them by the 
        report readers check the kind of every field; an unknown view is named.
      - ``tests/test_messages.py``, ``tests/test_liberty_parse.py``, ``tests/test_check.py``.
 
-Review of the safe reruns
+Design of the safe reruns
 -------------------------
 
-Before the repairs above were merged, their plan went to one reviewer, who had only the issue, the architecture and
-the plan, and who ran short ngspice probes of its own. The probes showed the transient operating point on by default
+F1 to F17 were found in the design of the repairs above before they were merged. Probes showed the transient
+operating point on by default
 in ngspice 45 and off under ``optran 1 1 1 0 10u 0``, the started deck of the aged BUFx4_ASAP7_75t_L at 36.770 ps
 against 36.766 ps without KLU and 36.769 ps on a copy with 0.05 ohm resistors, ``ngspice -b`` ending with -24 at
 the CPU ceiling and -2 on SIGINT, and no table of the kit's 29 shipped TT files past the index check or nested deeper
-than 6. Its findings and what was done with each are below.
+than 6.
 
 .. list-table::
    :header-rows: 1
@@ -757,8 +781,8 @@ than 6. Its findings and what was done with each are below.
      - high
      - The cache is scanned whole for entries that are not files before anything is removed, so a later key finds no
        folder. A release cell missing from the kit's netlist or LEF is now an error of the release, found first. An
-       error in the middle of a run still leaves the run's cells without files, as the issue asks (nothing is removed
-       until a run can start); a staging folder was not built.
+       error in the middle of a run still leaves the run's cells without files, as required (nothing is
+       removed until a run can start); a staging folder was not built.
      - ``tests/test_safe_runs.py``: ``test_a_lef_without_the_cell_stops_the_run_before_anything_is_removed``.
    * - F3
      - The key leaves out what decides a failure: the ceiling and the code that judges a log.
@@ -804,7 +828,7 @@ than 6. Its findings and what was done with each are below.
        8 x 9 grid that the size test holds under 50 KB.
      - ``tests/test_messages.py``: the axis tests.
    * - F10
-     - Parts of the issue were missing from the plan.
+     - Parts of the required repairs were missing from their design.
      - medium
      - They were built: the report readers, the aged BUFx4_ASAP7_75t_L case and ``-j $(WORKERS)`` (``make test``
        runs the ``signoff`` target).
@@ -851,3 +875,67 @@ than 6. Its findings and what was done with each are below.
      - low
      - None needed. The stress reader already refuses an unknown key, naming the file and line.
      - ``tests/test_stress.py``.
+
+Downstream, path replay and usage states
+----------------------------------------
+
+P1 to P5 came from a pre-study of mapping, timing and path replay, run with scripts outside the project on a 16-bit
+ripple adder and a 4x4 multiplier, and from probes of the built libraries. None of the parts that cover them is built
+yet, and each stands on ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - cin to sum[0] of the 16-bit ripple adder with a = 0001 and b = 0 is 73.32 ps in STA against 64.65 ps in
+       ngspice rising (+13.4%) and 79.64 ps against 69.89 ps falling (+13.9%), and +12.8% and +13.2% aged, all with
+       full-swing pin capacitances. At one AOI22xp5, A1 and A2 both follow cin, so STA took the ``!A1 & A2 & B1``
+       arc (14.75 ps) while the circuit took ``A1 & !A2 & B1`` (13.34 ps). Lowering every pin capacitance by 10% to
+       15% brought the long and the short path within 9%.
+     - high
+     - The capacitance method is settled with the replay, judged on a long and a short path with internal nets, and
+       chosen as a measurement (full-swing charge, charge to the delay threshold, or delay-matched). The replay
+       refuses a path on which a side pin moves with the launch.
+     - Not built yet. ``ucal replay`` will cover it (``ucal:unbuilt:path-replay``) with the replay gate on both
+       paths, fresh and aged, and a case whose reconvergent path is refused.
+   * - P2
+     - MAJIxp5 B to Y falling with A = 1 and C = 0, at 320 ps and 0.36 fF, is -12.877 ps under uniform stress and
+       -4.286 ps in the all-high state (which stresses no PMOS). The ratio gap is +200% where uniform is 8.6 ps
+       faster.
+     - medium
+     - The gap is taken only where both delays exceed the 2 ps floor, and the rest is listed. Whether the uniform
+       view bounds a state is decided on the signed difference in ps.
+     - Not built yet. ``ucal gap`` will cover it (``ucal:unbuilt:gap-study``) with this point listed as under the
+       floor, and a case with unequal gaps in both orders that picks the same worst.
+   * - P3
+     - INVx1 and NAND2xp5 stand at 0.83 and 0.84 of their unseen-point limit in the scaled view. Mapping without
+       INVx1 ends in ``ABC failed with status B``, which would stop every view's timing and the replay gates.
+     - medium
+     - The common subset is taken over the directly simulated views. A view that lacks a mapped cell is reported
+       as not timed, by name, and listed.
+     - Not built yet. ``ucal downstream`` will cover it (``ucal:unbuilt:common-subset``) with a scaled view without
+       INVx1 that leaves fresh, aged and state timed.
+   * - P4
+     - Reading the LEF for a variant cell raises ``no MACRO``, and ``signoff run --only liberty`` on a variant
+       library ends ``SIGNOFF FAIL: there is no MACRO AOI22xp5_ASAP7_75t_R_s0100``. A variant cannot join
+       ``[library] cells`` of ``signoff/aged.toml``, which is judged at every corner.
+     - medium
+     - Ucal writes a variant LEF (the base MACRO renamed) and variant netlists, and the variants have a ``signoff``
+       configuration of their own. A probe with one renamed MACRO passed the liberty check 8 of 8.
+     - Not built yet. The variant cells of usage-conditioned timing are the later, block-level step of the gap
+       study and stand under its row (``ucal:unbuilt:gap-study``). ``signoff run`` on the variant configuration
+       will cover it.
+   * - P5
+     - MAJIxp5's early factor for rising inputs is 0.3320. At 320 ps and 0.36 fF the fresh -4.286 ps becomes
+       -1.423 ps derated, against -12.877 ps aged, so the early-derated stage is 11.45 ps later than aged.
+     - medium
+     - The SDC holds only where every stage's delay is above the 2 ps floor, and the endpoint check lists the path
+       stages outside that range.
+     - Not built yet. The downstream check (``ucal downstream``) will cover it (``ucal:unbuilt:early-derate-case``)
+       with a case that drives a MAJIxp5 input with a slow slew and finds the stage listed.
