@@ -38,3 +38,20 @@ def break_writes(monkeypatch):
         monkeypatch.setattr(files, "open", opening, raising=False)
 
     return apply
+
+
+def one_line(capsys, code, *names, status=1):
+    """The command ended with status and one line on standard error that names each of names, with no traceback."""
+    err = capsys.readouterr().err
+    assert code == status, err
+    assert err.count("\n") == 1 and err.startswith("ucal: ") and "Traceback" not in err, err
+    for name in names:
+        assert str(name) in err, err
+    return err
+
+
+def edited(path, old, new) -> str:
+    """The text of a file with old, which must be in it, replaced once by new."""
+    text = Path(path).read_text()
+    assert old in text, old
+    return text.replace(old, new, 1)

@@ -1,4 +1,4 @@
-"""Cases from the design reviews that rest on how a PMOS threshold shift moves a delay, run on the fresh flow's decks."""
+"""How a PMOS threshold shift moves a delay, run on the fresh flow's decks."""
 
 from pathlib import Path
 
@@ -38,7 +38,7 @@ def test_a_pmos_shift_slows_the_rising_output(delays):
 
 
 def test_a_pmos_shift_speeds_up_the_falling_output(delays):
-    """Design review R11 and second review case 2: the weaker pull-up fights the pull-down for less time,
+    """Design review R11 and C2: the weaker pull-up fights the pull-down for less time,
     so an aged falling output is faster, and a late-only derate leaves hold paths optimistic."""
     ratio = delays["aged"]["cell_fall"] / delays["fresh"]["cell_fall"]
     assert 0.80 < ratio < 0.95

@@ -210,7 +210,7 @@ def test_the_shipped_header_gives_supply_and_temperature(release):
 # whole cells
 
 def test_a_cell_with_one_failed_arc_is_left_out_whole(small, tmp_path, monkeypatch):
-    """Design review, second round, case 1: no cell is written with one of its states missing."""
+    """Design review C1: no cell is written with one of its states missing."""
     real = Pool.run
 
     def failing(self, jobs, progress=None):

@@ -18,6 +18,7 @@ from ucal.errors import UcalError
 from ucal.kit import shipped_header
 from ucal.liberty import Group, Value, parse, parse_file
 from ucal.liberty.parser import DEPTH_LIMIT
+from conftest import edited
 
 CASES = Path(__file__).parent / "cases" / "check"
 CLEAN = CASES / "clean.lib"
@@ -29,11 +30,9 @@ def headers(monkeypatch):
     return Headers(config.load(CASES / "release.toml"), "tt")
 
 
-def edited(tmp_path, old, new, name="edited.lib"):
-    text = CLEAN.read_text()
-    assert old in text
+def edited_file(tmp_path, old, new, name="edited.lib"):
     path = tmp_path / name
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(edited(CLEAN, old, new))
     return path
 
 
@@ -59,7 +58,7 @@ def test_size_limit(tmp_path, headers):
 
 
 def test_threshold_that_differs_names_both_values(tmp_path, headers):
-    path = edited(tmp_path, "input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;")
+    path = edited_file(tmp_path, "input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;")
     misses = check_file(path, headers)
     assert [(m.rule, m.index, m.found) for m in misses] == [("header", "input_threshold_pct_rise", "40")]
     assert misses[0].wanted == "50 as in shipped_RVT.lib"
@@ -75,7 +74,7 @@ def test_header_values_compare_by_value(headers):
 
 
 def test_missing_header_attribute(tmp_path, headers):
-    path = edited(tmp_path, "  slew_derate_from_library : 1;\n", "")
+    path = edited_file(tmp_path, "  slew_derate_from_library : 1;\n", "")
     misses = check_file(path, headers)
     assert [(m.rule, m.index, m.found, m.wanted) for m in misses] == [
         ("header", "slew_derate_from_library", "missing", "1.0 as in shipped_RVT.lib")
@@ -83,19 +82,19 @@ def test_missing_header_attribute(tmp_path, headers):
 
 
 def test_missing_supply_and_changed_operating_conditions(tmp_path, headers):
-    path = edited(tmp_path, "  voltage_map (VSS, 0);\n", "")
+    path = edited_file(tmp_path, "  voltage_map (VSS, 0);\n", "")
     assert [m.index for m in check_file(path, headers)] == ["voltage_map (VSS)"]
-    path = edited(tmp_path, "    temperature : 25;\n", "    temperature : 0;\n")
+    path = edited_file(tmp_path, "    temperature : 25;\n", "    temperature : 0;\n")
     misses = check_file(path, headers)
     assert [(m.index, m.found) for m in misses] == [("operating_conditions (typical_0p7v) temperature", "0")]
 
 
 def test_header_of_an_unknown_flavour_or_missing_file(tmp_path, headers):
-    path = edited(tmp_path, "INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_Q")
+    path = edited_file(tmp_path, "INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_Q")
     (miss,) = check_file(path, headers)
     assert miss.rule == "header" and "flavour Q" in miss.found
     # L is a flavour of the release, but there is no shipped_LVT.lib
-    path = edited(tmp_path, "INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L")
+    path = edited_file(tmp_path, "INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L")
     (miss,) = check_file(path, headers)
     assert miss.rule == "header" and "shipped_LVT.lib" in miss.found
 
@@ -250,7 +249,7 @@ def test_table_without_values_or_a_whole_index():
 
 
 def test_command_fails_on_a_table_one_row_short(tmp_path, headers, capsys):
-    path = edited(tmp_path, '"5.5, 8.5", \\\n            "7.75, 11" \\\n', '"5.5, 8.5" \\\n')
+    path = edited_file(tmp_path, '"5.5, 8.5", \\\n            "7.75, 11" \\\n', '"5.5, 8.5" \\\n')
     assert main(["check", "--release", str(CASES / "release.toml"), str(path)]) == 1
     out = capsys.readouterr().out
     assert f"{path}, cell INVx1_ASAP7_75t_R, arc A to Y, cell_rise (delay_3x2): shape: found 2 x 2, wanted {TWO_BY_THREE}" in out
@@ -302,7 +301,7 @@ def test_command(tmp_path, headers, capsys):
     assert main(["check", "--release", release, str(CLEAN)]) == 0
     assert "1 file at tt: 0 misses" in capsys.readouterr().out
 
-    bad = edited(tmp_path, "nom_voltage : 0.7;", "nom_voltage : 0.63;")
+    bad = edited_file(tmp_path, "nom_voltage : 0.7;", "nom_voltage : 0.63;")
     assert main(["check", "--release", release, str(CLEAN), str(bad), str(tmp_path / "absent.lib")]) == 1
     out = capsys.readouterr().out
     assert "nom_voltage: header: found 0.63, wanted 0.70 as in shipped_RVT.lib" in out
@@ -328,7 +327,7 @@ def nested(tmp_path, depth):
     cell = "  cell (INVx1_ASAP7_75t_R) {\n"
     # short lines, to keep 3000 groups under the size limit
     inside = "g () {\n" * (depth - 2) + "}\n" * (depth - 2)
-    return edited(tmp_path, cell, cell + inside, name=f"nested_{depth}.lib")
+    return edited_file(tmp_path, cell, cell + inside, name=f"nested_{depth}.lib")
 
 
 def test_groups_nested_to_the_depth_limit_pass(tmp_path, headers):

@@ -11,6 +11,7 @@ from ucal.ageing import derate
 from ucal.ageing.run import digest, record_text
 from ucal.liberty.parser import parse_file
 from ucal.liberty.writer import write
+from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "derate"
@@ -80,15 +81,6 @@ def derived(tmp_path, folder, capsys):
     code = run(tmp_path, folder)
     assert code == 0, capsys.readouterr().err
     return json.loads((folder / RECORD).read_text())
-
-
-def one_line(capsys, code, *names):
-    err = capsys.readouterr().err
-    assert code == 1
-    assert err.count("\n") == 1 and err.startswith("ucal: "), err
-    for name in names:
-        assert str(name) in err, err
-    return err
 
 
 def edit(path, change):
@@ -357,7 +349,7 @@ def missed(error):
 
 
 def test_a_cell_left_out_of_the_scaled_view_must_stand_on_the_list(tmp_path, capsys):
-    """Issue 13, case 3: its ratios missed the unseen-point gate, so they must not reach STA, and it must stand on the
+    """Design review S4: its ratios missed the unseen-point gate, so they must not reach STA, and it must stand on the
     list as the scaled view's row, exactly as ucal scaled prints it."""
     folder = with_other(tmp_path, 2.001)
     key = f"aged:liberty:{OTHER}/tt_scaled_eol/present"
@@ -397,7 +389,7 @@ def test_a_cell_whose_fit_did_not_run_must_stand_on_the_list(tmp_path, capsys):
 
 
 def test_no_cell_to_derate_is_an_error_and_writes_nothing(tmp_path, capsys):
-    """Issue 13, case 3: the one cell is left out and stands on the list, and an SDC of no class is not written."""
+    """Design review S4: the one cell is left out and stands on the list, and an SDC of no class is not written."""
     folder = build(tmp_path)
     (folder / "sdc").mkdir()
     (folder / SDC).write_text("stale\n")
@@ -409,7 +401,7 @@ def test_no_cell_to_derate_is_an_error_and_writes_nothing(tmp_path, capsys):
 
 # files changed after the fit
 
-# Issue 13, cases 1 and 2: a ratio at a training point raised to 2.5, a fresh delay moved, the PMOS shift moved to 0.06 V
+# Design review S3: a ratio at a training point raised to 2.5, a fresh delay moved, the PMOS shift moved to 0.06 V
 EDITS = {
     "ratio": (RATIO, "1.0123", "2.5"),
     "fresh": (FRESH, "3.125", "3.2"),

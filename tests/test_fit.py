@@ -209,7 +209,7 @@ def fit_command(tmp_path, *cells):
 
 
 def test_a_fit_that_fits_no_cell_fails(tmp_path, capsys):
-    """Issue 13, case 4: the one cell has no fresh file, so no cell is fitted, and the fit fails after writing its records."""
+    """Design review S9: the one cell has no fresh file, so no cell is fitted, and the fit fails after writing its records."""
     assert fit_command(tmp_path, "INVx1_ASAP7_75t_R") == 1
     misses = tmp_path / "build" / "ratios" / "misses.tt_eol.txt"
     assert capsys.readouterr().err.splitlines()[-1] == f"ucal: no cell was fitted under stress eol; the reasons are in {misses}"

@@ -5,16 +5,15 @@ import pytest
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import MergeError, merge, merge_files, parse, parse_file, subset, subset_file
+from conftest import edited
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SMALL = CASES / "small.lib"
 OTHER = CASES / "other.lib"
 
 
-def edited(path, old, new):
-    text = path.read_text()
-    assert old in text
-    return parse(text.replace(old, new, 1), source=f"edited {path.name}")
+def parsed(path, old, new):
+    return parse(edited(path, old, new), source=f"edited {path.name}")
 
 
 def test_good_files_merge(tmp_path):
@@ -34,7 +33,7 @@ def test_good_files_merge(tmp_path):
 def test_duplicate_cell():
     with pytest.raises(MergeError, match="cell INVxp33_UCAL is in both .*other.lib and edited other.lib"):
         merge(
-            [parse_file(OTHER), edited(OTHER, "ucal_other", "ucal_third")],
+            [parse_file(OTHER), parsed(OTHER, "ucal_other", "ucal_third")],
             "x",
             sources=[str(OTHER), "edited other.lib"],
         )
@@ -42,7 +41,7 @@ def test_duplicate_cell():
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_differing_threshold_either_order(swap):
-    libraries = [parse_file(SMALL), edited(OTHER, "output_threshold_pct_rise : 50", "output_threshold_pct_rise : 40")]
+    libraries = [parse_file(SMALL), parsed(OTHER, "output_threshold_pct_rise : 50", "output_threshold_pct_rise : 40")]
     sources = ["small.lib", "other.lib"]
     if swap:
         libraries.reverse()
@@ -55,17 +54,17 @@ def test_differing_threshold_either_order(swap):
 def test_differing_unit():
     with pytest.raises(MergeError, match='time_unit differs: 1ps in small.lib, 1ns in other.lib'):
         merge(
-            [parse_file(SMALL), edited(OTHER, 'time_unit : "1ps"', 'time_unit : "1ns"')],
+            [parse_file(SMALL), parsed(OTHER, 'time_unit : "1ps"', 'time_unit : "1ns"')],
             "x",
             sources=["small.lib", "other.lib"],
         )
     with pytest.raises(MergeError, match="capacitive_load_unit differs"):
-        merge([parse_file(SMALL), edited(OTHER, "(1.0, ff)", "(1, pf)")], "x")
+        merge([parse_file(SMALL), parsed(OTHER, "(1.0, ff)", "(1, pf)")], "x")
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_missing_threshold(swap):
-    libraries = [parse_file(SMALL), edited(OTHER, "slew_derate_from_library : 1;", "")]
+    libraries = [parse_file(SMALL), parsed(OTHER, "slew_derate_from_library : 1;", "")]
     if swap:
         libraries.reverse()
     with pytest.raises(MergeError, match="slew_derate_from_library differs: .*missing"):
@@ -73,7 +72,7 @@ def test_missing_threshold(swap):
 
 
 def test_template_clash():
-    clash = edited(OTHER, 'index_2 ("0.5, 8.0")', 'index_2 ("0.5, 9")')
+    clash = parsed(OTHER, 'index_2 ("0.5, 8.0")', 'index_2 ("0.5, 9")')
     with pytest.raises(MergeError, match="lu_table_template delay_3x2 differs between"):
         merge([parse_file(SMALL), clash], "x")
 
@@ -118,7 +117,7 @@ CONDITIONS = {
 @pytest.mark.parametrize("case", CONDITIONS)
 def test_differing_condition_either_order(case, swap):
     (old, new), name, small_value, other_value = CONDITIONS[case]
-    libraries = [parse_file(SMALL), edited(OTHER, old, new)]
+    libraries = [parse_file(SMALL), parsed(OTHER, old, new)]
     sources = ["small.lib", "other.lib"]
     values = [small_value, other_value]
     if swap:

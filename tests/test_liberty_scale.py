@@ -8,6 +8,7 @@ from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import Group, parse, parse_file, scale, scale_file, write_file
 from ucal.liberty.scale import RATIO_MARK
+from conftest import edited, one_line
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 FRESH = CASES / "scale_fresh.lib"
@@ -15,12 +16,6 @@ RATIO = CASES / "scale_ratio.lib"
 AOI = "AOI21xp5_CASE"
 INV = "INVx1_CASE"
 PLACE = "fresh.lib by ratio.lib"
-
-
-def changed(path, old, new):
-    text = path.read_text()
-    assert text.count(old) >= 1, old
-    return text.replace(old, new, 1)
 
 
 def without(path, first_line, after=0):
@@ -55,16 +50,6 @@ def timing(library, cell, related):
 def entry(library, cell, related, kind, row, column):
     (table,) = timing(library, cell, related).groups(kind)
     return table.attribute("values").values[row].text.split(", ")[column]
-
-
-def one_line(capsys, code, *names):
-    err = capsys.readouterr().err
-    assert code == 1
-    assert err.count("\n") == 1 and err.startswith("ucal: "), err
-    assert "Traceback" not in err
-    for name in names:
-        assert str(name) in err, err
-    return err
 
 
 # products
@@ -130,17 +115,17 @@ def test_own_index_equal_to_the_template_is_taken():
 
 @pytest.mark.parametrize("when", ["!B & A2", "(A2&!B)", " A2 &  ! B ", "A2 & !B"])
 def test_when_in_any_order_matches(when):
-    ratio = changed(RATIO, 'when : "!B & A2";', f'when : "{when}";')
+    ratio = edited(RATIO, 'when : "!B & A2";', f'when : "{when}";')
     assert entry(scaled(ratio=ratio), AOI, "A1", "cell_rise", 1, 2) == "30.725"
 
 
 def test_when_with_another_literal_does_not_match():
-    ratio = changed(RATIO, 'when : "!B & A2";', 'when : "B & A2";')
+    ratio = edited(RATIO, 'when : "!B & A2";', 'when : "B & A2";')
     fails(f"{PLACE}, cell {AOI}, arc A1 to Y when A2 & !B: the ratio file has no timing group for this arc", ratio=ratio)
 
 
 def test_when_that_is_not_a_product_fails():
-    ratio = changed(RATIO, 'when : "!B & A2";', 'when : "!B | A2";')
+    ratio = edited(RATIO, 'when : "!B & A2";', 'when : "!B | A2";')
     fails(f'{PLACE}, cell {AOI}, arc A1 to Y when !B | A2: when "!B | A2" is not a product of inputs and their negations',
           ratio=ratio)
 
@@ -148,7 +133,7 @@ def test_when_that_is_not_a_product_fails():
 @pytest.mark.parametrize("when, reason", [("!B & A2[0]", 'when "!B & A2[0]" is not a product of inputs and their negations'),
                                           ("!B & A2 & B", 'when "!B & A2 & B" holds B both high and low')])
 def test_a_bus_bit_or_a_pin_held_both_ways_in_a_when_fails(when, reason):
-    ratio = changed(RATIO, 'when : "!B & A2";', f'when : "{when}";')
+    ratio = edited(RATIO, 'when : "!B & A2";', f'when : "{when}";')
     fails(f"{PLACE}, cell {AOI}, arc A1 to Y when {when}: {reason}", ratio=ratio)
 
 
@@ -160,17 +145,17 @@ def test_a_bus_bit_or_a_pin_held_both_ways_in_a_when_fails(when, reason):
      "index_2 differs, 0.36, 1.44, 5.76, 23.04 in the library and 0.36, 1.44, 5.76, 46.08 in the ratio file"),
 ])
 def test_a_differing_index_fails(old, new, shown):
-    fails(f"{PLACE}, cell {AOI}, arc B to Y when !A1 & !A2, rise_transition: {shown}", ratio=changed(RATIO, old, new))
+    fails(f"{PLACE}, cell {AOI}, arc B to Y when !A1 & !A2, rise_transition: {shown}", ratio=edited(RATIO, old, new))
 
 
 def test_a_differing_index_of_the_library_table_fails():
-    fresh = changed(FRESH, 'index_1 ("5, 20, 80");\n          index_2', 'index_1 ("5, 10, 80");\n          index_2')
+    fresh = edited(FRESH, 'index_1 ("5, 20, 80");\n          index_2', 'index_1 ("5, 10, 80");\n          index_2')
     fails(f"{PLACE}, cell {AOI}, arc A2 to Y when A1 & !B, cell_fall: "
           "index_1 differs, 5, 10, 80 in the library and 5, 20, 80 in the ratio file", fresh=fresh)
 
 
 def test_a_differing_template_fails_at_its_first_table():
-    ratio = changed(RATIO, 'index_2 ("0.36, 1.44, 5.76, 23.04");', 'index_2 ("0.36, 1.44, 5.76, 23.05");')
+    ratio = edited(RATIO, 'index_2 ("0.36, 1.44, 5.76, 23.04");', 'index_2 ("0.36, 1.44, 5.76, 23.05");')
     fails(f"{PLACE}, cell {AOI}, arc A1 to Y when A2 & !B, cell_rise: "
           "index_2 differs, 0.36, 1.44, 5.76, 23.04 in the library and 0.36, 1.44, 5.76, 23.05 in the ratio file", ratio=ratio)
 
@@ -208,7 +193,7 @@ def test_an_extra_leakage_state_fails():
 
 
 def test_a_missing_cell_leakage_ratio_fails():
-    ratio = changed(RATIO, "    cell_leakage_power : 1.0507;\n", "")
+    ratio = edited(RATIO, "    cell_leakage_power : 1.0507;\n", "")
     fails(f"{PLACE}, cell {INV}, cell_leakage_power: the ratio file has none", ratio=ratio)
 
 
@@ -225,24 +210,24 @@ def test_an_extra_ratio_cell_fails():
 # numbers that are not finite
 
 def test_a_ratio_that_is_not_finite_fails():
-    ratio = changed(RATIO, "cell_leakage_power : 1.0741;", "cell_leakage_power : 1e999;")
+    ratio = edited(RATIO, "cell_leakage_power : 1.0741;", "cell_leakage_power : 1e999;")
     fails(f"{PLACE}, cell {AOI}, cell_leakage_power: cell_leakage_power in the ratio file is inf, not finite", ratio=ratio)
 
 
 def test_a_ratio_that_is_not_a_number_fails():
-    ratio = changed(RATIO, "value : 1.137;", "value : nan;")
+    ratio = edited(RATIO, "value : 1.137;", "value : nan;")
     fails(f"{PLACE}, cell {AOI}, leakage_power when A1 & A2 & !B: value in the ratio file is 'nan', not a number", ratio=ratio)
 
 
 def test_a_ratio_table_entry_that_is_not_finite_fails():
-    ratio = changed(RATIO, '"-2, ', '"1e999, ')
+    ratio = edited(RATIO, '"-2, ', '"1e999, ')
     fails(f"{PLACE}, cell {INV}, arc A to Y, cell_fall: in the ratio file, "
           "cell_fall (delay_3x4): table values hold a value that is not finite", ratio=ratio)
 
 
 def test_a_product_that_is_not_finite_fails():
     # 23.512 x 1e308 is past the largest float
-    ratio = changed(RATIO, '"-2, 1.4551, ', '"-2, 1e308, ')
+    ratio = edited(RATIO, '"-2, 1.4551, ', '"-2, 1e308, ')
     fails(f"{PLACE}, cell {INV}, arc A to Y, cell_fall: the product at (5, 1.44) is not finite", ratio=ratio)
 
 
@@ -284,7 +269,7 @@ def test_a_missing_ratio_file_ends_in_one_line(tmp_path, capsys):
 
 def test_an_error_names_both_files(tmp_path, capsys):
     ratio = tmp_path / "ratio.lib"
-    ratio.write_text(changed(RATIO, 'index_1 ("5.0, 20, 80.0");', 'index_1 ("5.0, 20, 160");'))
+    ratio.write_text(edited(RATIO, 'index_1 ("5.0, 20, 80.0");', 'index_1 ("5.0, 20, 160");'))
     out = tmp_path / "scaled.lib"
     code = main(["lib", "scale", str(FRESH), str(ratio), "-o", str(out), "--name", "x"])
     one_line(capsys, code, f"{FRESH} by {ratio}", AOI, "arc B to Y when !A1 & !A2", "rise_transition", "index_1")
@@ -311,11 +296,11 @@ def test_the_fresh_library_given_as_its_own_ratio_file_is_refused(tmp_path, caps
 
 @pytest.mark.parametrize("mark", ["", "  ucal_ratio_library : false;\n", "  define (ucal_ratio_library, library, boolean);\n"])
 def test_a_ratio_file_without_its_mark_is_refused(mark):
-    fails(f"ratio.lib: {UNMARKED}", ratio=changed(RATIO, MARK, mark))
+    fails(f"ratio.lib: {UNMARKED}", ratio=edited(RATIO, MARK, mark))
 
 
 def test_ratios_of_zero_and_below_zero_are_scaled():
-    ratio = changed(RATIO, "0.9504", "0")
+    ratio = edited(RATIO, "0.9504", "0")
     ratio = ratio.replace('"1.5142, ', '"-1.05, ', 1).replace("value : 1.137;", "value : 0;", 1)
     result = scaled(ratio=ratio)
     assert entry(result, AOI, "A1", "cell_rise", 1, 2) == "0"
@@ -335,7 +320,7 @@ def test_ratios_of_zero_and_below_zero_are_scaled():
 ])
 def test_a_ratio_that_is_not_finite_ends_in_one_line(tmp_path, capsys, old, new, shown):
     ratio, out = tmp_path / "ratio.lib", tmp_path / "scaled.lib"
-    ratio.write_text(changed(RATIO, old, new))
+    ratio.write_text(edited(RATIO, old, new))
     code = main(["lib", "scale", str(FRESH), str(ratio), "-o", str(out), "--name", "x"])
     one_line(capsys, code, ratio, shown)
     assert not out.exists()
@@ -343,7 +328,7 @@ def test_a_ratio_that_is_not_finite_ends_in_one_line(tmp_path, capsys, old, new,
 
 def test_a_ratio_table_short_of_its_index_is_refused(tmp_path, capsys):
     ratio, out = tmp_path / "ratio.lib", tmp_path / "scaled.lib"
-    ratio.write_text(changed(RATIO, '"-2, 1.4551, ', '"1.4551, '))
+    ratio.write_text(edited(RATIO, '"-2, 1.4551, ', '"1.4551, '))
     code = main(["lib", "scale", str(FRESH), str(ratio), "-o", str(out), "--name", "x"])
     assert one_line(capsys, code) == (
         f"ucal: {ratio}: cell ({INV}) / pin (Y) / timing (related_pin A) / cell_fall (delay_3x4): "

@@ -10,6 +10,7 @@ from ucal import cli, config, files
 from ucal.char import run
 from ucal.errors import UcalError
 from ucal.spice.pool import Pool
+from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -41,17 +42,6 @@ def char(tmp_path, release=None):
                      "--pending", str(ROOT / "signoff" / "pending")])
 
 
-def one_line(capsys, code, *names):
-    """The command failed with one line on standard error that names each of names, and no traceback."""
-    err = capsys.readouterr().err
-    assert code != 0
-    assert err.count("\n") == 1 and err.startswith("ucal: "), err
-    assert "Traceback" not in err
-    for name in names:
-        assert str(name) in err, err
-    return err
-
-
 # Ctrl-C
 
 def test_ctrl_c_ends_in_one_line_and_exit_130(tmp_path, capsys, monkeypatch):
@@ -61,7 +51,7 @@ def test_ctrl_c_ends_in_one_line_and_exit_130(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(Pool, "run", interrupted)
     code = char(tmp_path)
     assert code == 130
-    assert "interrupted" in one_line(capsys, code, tmp_path / "build" / "cache")
+    assert "interrupted" in one_line(capsys, code, tmp_path / "build" / "cache", status=130)
 
 
 # a build folder we may not write
@@ -174,7 +164,7 @@ def test_an_extra_load_that_is_not_finite_fails(tmp_path, value):
     ("[kit]", "cells = []\n[kit]", [".toml: unknown key cells", "the keys are kit, corner, grid, cell"]),
 ])
 def test_an_unknown_key_names_its_table_and_the_known_keys(tmp_path, capsys, old, new, names):
-    """Issue 13: a misspelt key dropped the point it gave."""
+    """A misspelt key dropped the point it gave."""
     release = release_file(tmp_path, old, new)
     one_line(capsys, char(tmp_path, release), release, *names)
 
@@ -186,7 +176,7 @@ def test_an_unknown_key_names_its_table_and_the_known_keys(tmp_path, capsys, old
     ("first_load_ff = 0.72", 'first_load_ff = 0.72\nextra_loads_ff = "5"', "extra_loads_ff"),
 ])
 def test_a_value_of_the_wrong_kind_ends_in_one_line(tmp_path, capsys, old, new, key):
-    """Issue 13: support = "no" read as true."""
+    """Support = "no" read as true."""
     release = release_file(tmp_path, old, new)
     one_line(capsys, char(tmp_path, release), release, f"{key} = ", "is not a")
 
@@ -213,7 +203,7 @@ def test_a_corner_or_a_cell_that_is_not_a_table_ends_in_one_line(tmp_path, capsy
 # size of the grid
 
 def test_an_empty_slew_axis_ends_in_one_line_and_keeps_the_last_record(tmp_path, capsys):
-    """Issue 13: slews_ps = [] ended in an IndexError and removed run.tt.json."""
+    """Slews_ps = [] ended in an IndexError and removed run.tt.json."""
     record = tmp_path / "build" / "lib" / "fresh" / "run.tt.json"
     record.parent.mkdir(parents=True)
     record.write_text("{}\n")
@@ -223,7 +213,7 @@ def test_an_empty_slew_axis_ends_in_one_line_and_keeps_the_last_record(tmp_path,
 
 
 def test_two_thousand_loads_end_in_one_line(tmp_path, capsys):
-    """Issue 13: loads = 2000 ended in an OverflowError."""
+    """Loads = 2000 ended in an OverflowError."""
     release = release_file(tmp_path, "loads = 3", "loads = 2000")
     one_line(capsys, char(tmp_path, release), release, "[grid]", "loads", "2000 points")
 
@@ -311,7 +301,7 @@ def test_the_gate_of_the_kit_median_is_read_from_signoff_report(tmp_path):
     (RECORD | {"workers": True}, "workers is missing or garbled"),
 ])
 def test_a_run_record_of_the_wrong_kind_ends_in_one_line(tmp_path, capsys, record, shown):
-    """Issue 13: a record that was valid JSON of the wrong type ended in an AttributeError."""
+    """A record that was valid JSON of the wrong type ended in an AttributeError."""
     one_line(capsys, report_fresh(tmp_path, record=record), tmp_path / "lib" / "fresh" / "run.tt.json", shown)
 
 
@@ -338,7 +328,7 @@ def test_a_signoff_report_of_the_wrong_kind_ends_in_one_line(tmp_path, capsys, s
 
 
 def test_an_unknown_view_is_named_with_the_known_ones(tmp_path, capsys):
-    """Issue 13: ucal report nosuch tt named a missing run.tt.json."""
+    """Ucal report nosuch tt named a missing run.tt.json."""
     err = one_line(capsys, cli.main(["report", "nosuch", "tt", "--build", str(tmp_path)]), "no view nosuch", "fresh, aged, state, scaled or sweep")
     assert "run.tt.json" not in err
 

@@ -254,7 +254,7 @@ FRESH, AGED = View("fresh", "tt"), View("aged", "tt", SimpleNamespace(name="eol"
     (f"ucal:miss:ageing/{INVERTER}/A/cell_fall", False),
     (f"ucal:miss:{INVERTER}", False),
     ("ucal:unbuilt:aged-view", False),
-    # Issue 13, case 5: only the name of the configuration that judges the view
+    # Design review S10: only the name of the configuration that judges the view
     (f"bogus:liberty:{INVERTER}/tt/present", False),
     (f"aged:liberty:{INVERTER}/tt/present", False),
     (f"*:liberty:{INVERTER}/tt/present", False),
@@ -275,7 +275,7 @@ def test_only_the_aged_configuration_s_row_excuses_a_cell_left_out_of_the_aged_v
 
 @pytest.mark.parametrize("name, code", [("bogus", 1), ("aged", 1), ("fresh", 0)])
 def test_a_run_is_excused_only_by_the_fresh_configuration_s_row(tmp_path, capsys, name, code):
-    """Issue 13, case 5: bogus:liberty:CELL/tt/present excused a cell left out of the fresh view."""
+    """Design review S10: bogus:liberty:CELL/tt/present excused a cell left out of the fresh view."""
     release_path = small_release(tmp_path, [REFUSED])
     assert char(tmp_path, release_path, pending_file(tmp_path, f"{name}:liberty:{REFUSED}/tt/present")) == code
     assert (f"{REFUSED} is left out and is not on" in capsys.readouterr().err) is bool(code)

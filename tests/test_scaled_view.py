@@ -19,6 +19,7 @@ from ucal.liberty.scale import mark_ratios
 from ucal.liberty.table import Table, templates
 from ucal.liberty.writer import write
 from ucal.checks.pending import Row
+from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ageing"
@@ -219,7 +220,7 @@ def test_ucal_check_unseen_needs_the_stress_file(scaled, capsys):
 
 # files changed after the fit
 
-# Issue 13, case 1: a ratio at a training point raised, the fresh file rewritten, the PMOS shift moved from 0.05 to 0.06 V
+# Design review S3: a ratio at a training point raised, the fresh file rewritten, the PMOS shift moved from 0.05 to 0.06 V
 EDITS = {
     "ratio": (RATIO, '"15.1, 17.2, 21.4, 29.8"', '"2.5, 17.2, 21.4, 29.8"'),
     "fresh": (FRESH, '"15.1, 17.2, 21.4, 29.8"', '"15.2, 17.2, 21.4, 29.8"'),
@@ -238,11 +239,9 @@ def edit(build, tie):
     return path
 
 
-def one_line(capsys, code, path):
-    err = capsys.readouterr().err
-    assert code == 1
-    assert err.count("\n") == 1 and err.startswith(f"ucal: {path}: not the "), err
-    assert "run ucal fit again" in err
+def stale(capsys, code, path):
+    err = one_line(capsys, code, "run ucal fit again")
+    assert err.startswith(f"ucal: {path}: not the "), err
     return err
 
 
@@ -252,7 +251,7 @@ def test_a_file_changed_after_the_fit_is_refused_by_ucal_check_unseen(scaled, ca
     assert checked(scaled, "--stress", str(scaled.parent / "eol.toml")) == 0, capsys.readouterr()
     capsys.readouterr()
     path = edit(scaled, tie)
-    one_line(capsys, checked(scaled, "--stress", str(scaled.parent / "eol.toml")), path)
+    stale(capsys, checked(scaled, "--stress", str(scaled.parent / "eol.toml")), path)
 
 
 def scale(build, *cells):
@@ -267,7 +266,7 @@ def test_a_file_changed_after_the_fit_is_refused_by_ucal_scaled_before_it_remove
     capsys.readouterr()
     written = (scaled / SCALED).read_text()
     path = edit(scaled, tie)
-    one_line(capsys, scale(scaled, CELL), path)
+    stale(capsys, scale(scaled, CELL), path)
     assert (scaled / SCALED).read_text() == written
 
 
@@ -296,7 +295,7 @@ def test_a_cell_left_out_must_stand_on_the_list_with_its_reason():
 @pytest.mark.parametrize("key", [f"bogus:liberty:{CELL}/tt_scaled_eol/present", f"fresh:liberty:{CELL}/tt_scaled_eol/present",
                                  f"aged:liberty:{CELL}/tt_aged_eol/present", f"*:liberty:{CELL}/tt_scaled_eol/present"])
 def test_only_the_aged_configuration_s_row_excuses_a_cell_left_out_of_the_scaled_view(key):
-    """Issue 13, case 5: the name part of the row must be that of signoff/aged.toml, which judges the scaled view."""
+    """Design review S10: the name part of the row must be that of signoff/aged.toml, which judges the scaled view."""
     reason = "left out of the scaled view because its fit did not run: no such file"
     assert rows([Written(CELL, False, reason)], VIEW, [Row(4, key, reason)], "pending") == [
         (f"not on pending: aged:liberty:{CELL}/tt_scaled_eol/present {reason}", True)]

@@ -13,6 +13,7 @@ from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.spice import netlist
 from ucal.ageing.stress import Stress, Stressed, load, text
+from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"
@@ -192,13 +193,6 @@ def test_the_rule_takes_a_device_just_past_half_the_supply_and_not_one_just_shor
 
 
 # command line
-
-def one_line(capsys, code, *words):
-    err = capsys.readouterr().err
-    assert code != 0 and err.count("\n") == 1 and err.startswith("ucal: ") and "Traceback" not in err, err
-    for word in words:
-        assert word in err, err
-
 
 def test_char_of_a_stressed_view_without_its_stress_file_fails_in_one_line(capsys, tmp_path):
     one_line(capsys, cli.main(["char", "--view", "aged", "--build", str(tmp_path)]), "--stress")

@@ -197,7 +197,7 @@ def test_the_report_counts_each_flavour_and_lists_every_refused_and_failed_cell(
     assert sum(line.startswith("| ") and "_ASAP7_75t_" in line for line in lines) == 6
 
 
-def edited(tmp_path, change):
+def changed_record(tmp_path, change):
     data = json.loads((CASES / "record.json").read_text())
     change(data)
     path = tmp_path / "record.json"
@@ -213,7 +213,7 @@ def test_the_report_leaves_out_run_folders_and_machine_paths(tmp_path):
     def change(data):
         data["cells"][3]["reason"], data["cells"][8]["reason"] = reason, missing
 
-    text = sweep_report(edited(tmp_path, change))
+    text = sweep_report(changed_record(tmp_path, change))
     assert str(tmp_path) not in text and "; see" not in text
     assert "| kit asap7: missing file asap7sc7p5t_28_R.sp | no |" in text
 
@@ -227,7 +227,7 @@ def test_the_report_leaves_out_run_folders_and_machine_paths(tmp_path):
 ])
 def test_a_partial_or_garbled_record_is_refused(tmp_path, change, message):
     with pytest.raises(UcalError, match=message):
-        sweep_report(edited(tmp_path, change))
+        sweep_report(changed_record(tmp_path, change))
 
 
 def test_a_record_that_is_not_json_or_is_missing_fails(tmp_path):

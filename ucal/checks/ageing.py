@@ -256,7 +256,7 @@ def _split(figures: dict[str, float]) -> dict[str, tuple[float, float]]:
 def parts(grounds: dict[str, dict], chosen: str) -> dict[str, tuple[float, float]]:
     """Each part's power on the chosen ground, and how finely one view reads it: the spread of its passes there, and
     how far the other ground's solve of the same state lies from it. The two grounds solve a state apart, so their
-    difference is a repeated run (review findings E2 and E3)."""
+    difference is a repeated run."""
     mine = _split(grounds[chosen])
     others = [_split(figures) for name, figures in grounds.items() if name != chosen]
     return {part: (power, spread + max((abs(other[part][0] - power) for other in others), default=0.0))
