@@ -10,15 +10,15 @@ from pathlib import Path
 import pytest
 
 from ucal import config
-from ucal.report import aged as aged_report
-from ucal.report.aged import SECOND, Ratios, ratios
-from ucal.report.numbers import figure
+from ucal.ageing.stress import load
 from ucal.char import decks, logic, run
 from ucal.char.views import View
 from ucal.cli import main
 from ucal.errors import UcalError
+from ucal.report import aged as aged_report
+from ucal.report.aged import SECOND, Ratios, ratios
+from ucal.report.numbers import figure
 from ucal.spice.pool import Job, Pool, Result
-from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "aged_report"

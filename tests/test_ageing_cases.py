@@ -5,10 +5,10 @@ from pathlib import Path
 import pytest
 
 from ucal import config
+from ucal.ageing.stress import load
 from ucal.char import decks, logic, run
 from ucal.char.views import View
 from ucal.spice.pool import Pool
-from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "AOI22xp5_ASAP7_75t_R"

@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from ucal.checks.ageing import compare, ground, state, state_key
+from ucal.checks.pending import FAMILIES
 from ucal.cli import main
 from ucal.errors import UcalError
-from ucal.checks.pending import FAMILIES
 
 CASES = Path(__file__).parent / "cases" / "ageing"
 CHECK = Path(__file__).parent / "cases" / "check"

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from ucal import config
-from ucal.checks import library as check
 from ucal.char import decks, header, library, logic, run
+from ucal.checks import library as check
 from ucal.errors import UcalError
 from ucal.kit import Kit, read_lef, shipped_header
 from ucal.liberty import parse, parse_file

@@ -13,12 +13,12 @@ from ucal.checks.library import (
     check_tables,
     difference,
 )
+from conftest import edited
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.kit import shipped_header
 from ucal.liberty import Group, Value, parse, parse_file
 from ucal.liberty.parser import DEPTH_LIMIT
-from conftest import edited
 
 CASES = Path(__file__).parent / "cases" / "check"
 CLEAN = CASES / "clean.lib"

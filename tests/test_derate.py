@@ -6,12 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from conftest import one_line
 from ucal import cli
 from ucal.ageing import derate
 from ucal.ageing.run import digest, record_text
 from ucal.liberty.parser import parse_file
 from ucal.liberty.writer import write
-from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "derate"

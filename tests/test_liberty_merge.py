@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import edited
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import MergeError, merge, merge_files, parse, parse_file, subset, subset_file
-from conftest import edited
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SMALL = CASES / "small.lib"

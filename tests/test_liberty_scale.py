@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from conftest import edited, one_line
 from ucal.ageing.run import ratio_library, read_fresh
 from ucal.cli import main
 from ucal.errors import UcalError
 from ucal.liberty import Group, parse, parse_file, scale, scale_file, write_file
 from ucal.liberty.scale import RATIO_MARK
-from conftest import edited, one_line
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 FRESH = CASES / "scale_fresh.lib"

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import one_line
 from ucal import cli, config, files
 from ucal.char import run
 from ucal.errors import UcalError
 from ucal.spice.pool import Pool
-from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 INVERTER = "INVx1_ASAP7_75t_R"

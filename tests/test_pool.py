@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from ucal.errors import UcalError
-from ucal.spice.cache import Cache, expand, job_key
 from ucal.spice import pool as pool_module
+from ucal.spice.cache import Cache, expand, job_key
 from ucal.spice.pool import Job, Pool, ngspice_version, read_log
 
 CASES = Path(__file__).parent / "cases" / "spice"

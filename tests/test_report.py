@@ -3,8 +3,8 @@ import os
 
 import pytest
 
-from ucal.report import fresh as report
 from ucal.errors import UcalError
+from ucal.report import fresh as report
 
 
 def signoff_report(*items, figures=None):

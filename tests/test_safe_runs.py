@@ -12,10 +12,10 @@ from types import SimpleNamespace
 import pytest
 
 from ucal import cli, config, files
-from ucal.checks import library as check
-from ucal.checks import pending
 from ucal.char import decks, run
 from ucal.char.views import View
+from ucal.checks import library as check
+from ucal.checks import pending
 from ucal.errors import UcalError
 from ucal.liberty import parse_file
 from ucal.liberty.parser import parse as parse_text

@@ -10,15 +10,15 @@ from pathlib import Path
 import pytest
 
 from ucal import config
-from ucal.report import scaled as scaled_report
 from ucal.ageing import fit as fitting
 from ucal.ageing.fit import Point
-from ucal.char import run
-from ucal.cli import main
 from ucal.ageing.run import digest
 from ucal.ageing.scaled import Unseen
-from ucal.errors import UcalError
 from ucal.ageing.stress import load
+from ucal.char import run
+from ucal.cli import main
+from ucal.errors import UcalError
+from ucal.report import scaled as scaled_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "scaled_report"

@@ -7,19 +7,19 @@ from types import SimpleNamespace
 
 import pytest
 
+from conftest import one_line
 from ucal import cli
 from ucal.ageing import fit as fitting
 from ucal.ageing.run import digest, record_text
 from ucal.ageing.scaled import Written, judged, read_unseen, rows
-from ucal.checks.unseen import check_unseen
 from ucal.char.views import View
+from ucal.checks.pending import Row
+from ucal.checks.unseen import check_unseen
 from ucal.errors import UcalError
 from ucal.liberty.parser import parse_file
 from ucal.liberty.scale import mark_ratios
 from ucal.liberty.table import Table, templates
 from ucal.liberty.writer import write
-from ucal.checks.pending import Row
-from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ageing"

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from conftest import one_line
 from ucal import cli, config
-from ucal.char import run
 from ucal.ageing import derive
+from ucal.ageing.stress import Stress, Stressed, load, text
 from ucal.build import library_path, netlists_folder
+from ucal.char import run
 from ucal.char.views import View
 from ucal.errors import UcalError
 from ucal.spice import netlist
-from ucal.ageing.stress import Stress, Stressed, load, text
-from conftest import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"

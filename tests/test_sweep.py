@@ -7,9 +7,9 @@ import pytest
 
 from ucal import cli, config
 from ucal.char import run, sweep
-from ucal.report.sweep import report as sweep_report
-from ucal.errors import Refused, UcalError
 from ucal.checks.pending import excuses
+from ucal.errors import Refused, UcalError
+from ucal.report.sweep import report as sweep_report
 from ucal.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parents[1]

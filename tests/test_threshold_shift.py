@@ -6,12 +6,12 @@ from pathlib import Path
 import pytest
 
 from ucal import config
+from ucal.ageing import threshold
+from ucal.ageing.stress import load
 from ucal.char import header
 from ucal.errors import UcalError
 from ucal.kit import shipped_header
-from ucal.ageing import threshold
 from ucal.spice.pool import Pool
-from ucal.ageing.stress import load
 
 ROOT = Path(__file__).resolve().parents[1]
 STRESS = ROOT / "tests" / "cases" / "stress" / "pmos_50mV.toml"

@@ -3,14 +3,14 @@
 from pathlib import Path
 
 from ..build import cache_folder, netlists_folder, runs_folder
+from ..char import decks
+from ..char.run import operating_point
+from ..char.views import View
 from ..errors import UcalError
 from ..files import hold
 from ..spice import netlist as netlists
 from ..spice.pool import Job, Pool
 from .stress import Stress, Stressed, held_text
-from ..char import decks
-from ..char.run import operating_point
-from ..char.views import View
 
 
 def _node(setup, name):

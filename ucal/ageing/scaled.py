@@ -10,12 +10,12 @@ from pathlib import Path
 
 from ..build import fit_beside, fit_misses_path, fit_path, leakage_name, leakage_path, library_name, library_path, read_misses, view_folder
 from ..char.views import View
+from ..checks.pending import excuses
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.arcs import TABLE_KINDS
 from ..liberty.scale import scale_file
 from ..records import is_count, is_number
-from ..checks.pending import excuses
 from . import fit as fitting
 from .run import RUNS, digest
 

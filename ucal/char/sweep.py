@@ -8,11 +8,11 @@ import time
 from pathlib import Path
 
 from ..build import sweep_folder, sweep_record_path
+from ..checks.pending import excuses, read as read_pending
 from ..config import CellEntry
 from ..errors import Refused, UcalError
 from ..files import hold, make_folder, remove, write_text
 from ..records import commit
-from ..checks.pending import excuses, read as read_pending
 from ..spice import netlist as netlists
 from . import run
 

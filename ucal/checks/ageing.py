@@ -9,13 +9,13 @@ from pathlib import Path
 
 from ..build import leakage_beside, library_name
 from ..char.decks import LEAKAGE_FIGURES
-from .library import Miss, read
 from ..errors import UcalError
 from ..liberty.arcs import DELAYS_THEN_TRANSITIONS, arc_text, arcs, only_cell, same_index, slew_load_table, state, state_key, when_text
 from ..liberty.table import Table, templates
 from ..liberty.units import table_units
-from .pending import FAMILIES
 from ..report.numbers import figure
+from .library import Miss, read
+from .pending import FAMILIES
 
 PREFIX = "ucal:miss:ageing/"
 PART_NAMES = {"channel": "channel", "low": "low-input", "pins": "high-input"}

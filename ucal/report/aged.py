@@ -9,19 +9,19 @@ import numpy as np
 
 from ..ageing.derate import FLOOR_PS
 from ..build import cache_folder, leakage_path, library_path, merged_path, netlists_folder, runs_folder, signoff_report_path, view_record_path
-from ..checks.ageing import read_record
 from ..char import header as headers
 from ..char.decks import SETTLED
 from ..char.views import STRESSED, View
+from ..checks.ageing import read_record
+from ..checks.pending import read as read_pending
 from ..errors import UcalError
-from ..records import RUN_FIELDS, garbled, read_json
 from ..files import hold
 from ..liberty.arcs import TABLE_KINDS, TABLES, output_edges, state
 from ..liberty.parser import parse_file
 from ..liberty.table import Table, templates
-from ..checks.pending import read as read_pending
-from .numbers import figure
+from ..records import RUN_FIELDS, garbled, read_json
 from ..spice.pool import Job, Pool
+from .numbers import figure
 
 SIGNOFF = "aged"
 MISSES = "ucal:miss:ageing/"

@@ -16,16 +16,16 @@ from matplotlib.figure import Figure
 from .aged import run_record
 from ..build import (derate_paths, fit_name, fit_record_path, kit_reference_path, library_name, library_path, ratios_folder, read_misses,
                      record_name, reports_folder, view_folder, view_misses_path)
-from .numbers import figure
-from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
 from ..ageing import fit as fitting
 from ..ageing.run import RUNS as PURPOSES
 from ..ageing.scaled import current, read_unseen
-from .sweep import plain
 from ..char.views import View
 from ..errors import UcalError
-from ..records import is_count, is_number, read_json
 from ..files import make_folder, replace
+from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
+from ..records import is_count, is_number, read_json
+from .numbers import figure
+from .sweep import plain
 
 KINDS = DELAYS_THEN_TRANSITIONS
 GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
