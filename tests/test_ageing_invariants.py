@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from ucal.checks.ageing import compare, ground, state, state_key
+from ucal.checks.ageing import compare, ground
 from ucal.checks.pending import FAMILIES
 from ucal.cli import main
 from ucal.errors import UcalError
+from ucal.liberty.arcs import state, state_key
 
 CASES = Path(__file__).parent / "cases" / "ageing"
 CHECK = Path(__file__).parent / "cases" / "check"

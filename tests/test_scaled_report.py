@@ -257,7 +257,7 @@ def test_a_garbled_input_fails(build, release, stress, path, change, message):
     ("ratios/NAND2xp5_ASAP7_75t_R.tt_eol.unseen.json", "no unseen-point record (No such file or directory); run ucal fit first"),
     ("sdc/derate_tt_eol.json", "No such file or directory (written by ucal derate)"),
     ("lib/state/run.tt_eol.json", "No such file or directory (written by ucal char)"),
-    ("lib/aged/misses.tt_eol.txt", "No such file or directory (written by ucal char)"),
+    ("lib/aged/misses.tt_eol.txt", "no file (No such file or directory), which ucal char writes"),
 ])
 def test_a_missing_input_fails(build, release, stress, path, message):
     (build / path).unlink()

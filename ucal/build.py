@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from .errors import UcalError
+from .files import read_utf8
 
 # what the fit writes for a cell, by the ending of its file name
 FIT_ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
@@ -145,11 +146,9 @@ def read_misses(path, writer) -> list[tuple[str, str]]:
     """The (cell, reason) pairs of a misses file, which must be there and whole."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise UcalError(f"{path}: {error.strerror} (written by {writer})") from None
-    except UnicodeDecodeError:
-        raise UcalError(f"{path}: not UTF-8 text") from None
+        text = read_utf8(path)
+    except UcalError as error:
+        raise UcalError(f"{path}: {error}, which {writer} writes") from None
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         cell, colon, reason = line.partition(": ")

@@ -67,6 +67,16 @@ def readable(path) -> Path:
     return Path(path)
 
 
+def read_utf8(path) -> str:
+    """The text of a file; a missing or unreadable file, or one that is not UTF-8, raises with the reason alone."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise UcalError(f"no file ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise UcalError("not UTF-8 text") from None
+
+
 def make_folder(path) -> Path:
     path = Path(path)
     try:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ..build import fit_beside, fit_misses_path, fit_path, leakage_name, leakage_path, library_name, library_path, read_misses, view_folder
 from ..char.views import View
-from ..checks.pending import excuses
+from ..checks.pending import excuses, standing
 from ..errors import UcalError
 from ..files import Unwritable, hold, make_folder, remove
 from ..liberty.arcs import TABLE_KINDS
@@ -201,10 +201,5 @@ def rows(written: list[Written], view, pending_rows, pending) -> list[tuple[str,
             if row is not None:
                 lines.append((f"{pending}:{row.line}: {key} stands on the list but {item.cell} is in the scaled view", True))
             continue
-        if row is None:
-            lines.append((f"not on {pending}: {key} {item.reason}", True))
-        elif row.reason != item.reason:
-            lines.append((f"{pending}:{row.line}: {key} stands with another reason: {row.reason}; the build shows: {item.reason}", True))
-        else:
-            lines.append((f"{pending}:{row.line}: {key} {item.reason}", False))
+        lines.append(standing(pending, row, key, item.reason))
     return lines

@@ -10,12 +10,13 @@ from pathlib import Path
 from ..build import leakage_beside, library_name
 from ..char.decks import LEAKAGE_FIGURES
 from ..errors import UcalError
+from ..files import read_utf8
 from ..liberty.arcs import DELAYS_THEN_TRANSITIONS, arc_text, arcs, only_cell, same_index, slew_load_table, state, state_key, when_text
 from ..liberty.table import Table, templates
 from ..liberty.units import table_units
 from ..report.numbers import figure
 from .library import Miss, read
-from .pending import FAMILIES
+from .pending import FAMILIES, standing
 
 PREFIX = "ucal:miss:ageing/"
 PART_NAMES = {"channel": "channel", "low": "low-input", "pins": "high-input"}
@@ -177,13 +178,7 @@ class Record:
 
 def record(path, cell: str) -> Record:
     """The leakage record of a cell in one view; anything missing or garbled raises."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise UcalError(f"no file ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise UcalError("not UTF-8 text") from None
+    text = read_utf8(path)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
@@ -311,14 +306,7 @@ def judge(comparisons: list[Comparison], rows, pending) -> list[tuple[str, bool]
                 lines.append((f"{finding.key} is found twice with different reasons: {known.reason}; {finding.reason}", True))
 
     listed = {row.key: row for row in rows if row.key.lower().startswith(PREFIX)}
-    for key, finding in found.items():
-        row = listed.get(key)
-        if row is None:
-            lines.append((f"not on {pending}: {finding}", True))
-        elif row.reason != finding.reason:
-            lines.append((f"{pending}:{row.line}: {key} stands with another reason: {row.reason}; the build shows: {finding.reason}", True))
-        else:
-            lines.append((f"{pending}:{row.line}: {finding}", False))
+    lines += [standing(pending, listed.get(key), key, finding.reason) for key, finding in found.items()]
 
     # A cell whose record was unread has no corner, so its rows are left alone at every corner.
     corners = {comparison.corner.lower() for comparison in comparisons if comparison.corner}

@@ -38,6 +38,16 @@ def read(path):
     return _rows(path, _text(path, data))
 
 
+def standing(pending, row, key, reason) -> tuple[str, bool]:
+    """The line to print for a row that the build shows, and whether it fails: it must stand on the list with exactly
+    the reason the build gives."""
+    if row is None:
+        return f"not on {pending}: {key} {reason}", True
+    if row.reason != reason:
+        return f"{pending}:{row.line}: {key} stands with another reason: {row.reason}; the build shows: {reason}", True
+    return f"{pending}:{row.line}: {key} {reason}", False
+
+
 def _rows(path, text):
     rows, keys = [], set()
     for number, line in enumerate(text.splitlines(), 1):

@@ -34,11 +34,15 @@ The kit is used where it lies: `$PDK_ROOT/asap7` for netlists and models, `$FLOW
 |---|---|
 | `cells/release.toml` | cells, grid, corner and the kit's file patterns |
 | `stress/` | stress files: the threshold shift of each polarity, and each cell's held state and stressed devices |
-| `ucal/decks/` | the ngspice deck templates |
-| `ucal/char/` | truth tables, arcs, measurement and Liberty assembly |
+| `ucal/decks/` | the ngspice deck templates, and the deck of the aged report's second simulation |
 | `ucal/spice/` | netlist preparation, the job pool and its cache |
-| `ucal/liberty/` | grammar, parser, writer, tables, merge, subset, scale and edit |
-| `ucal/aging/` | the ratio fit and its unseen-point gate, the scaled view and the derates |
+| `ucal/char/` | truth tables, arcs, measurement, table assembly and the kit sweep |
+| `ucal/liberty/` | grammar, parser, writer, tables, units, arcs and `when`, merge, subset, scale and edit |
+| `ucal/ageing/` | stress files and their derivation, the threshold proof, the ratio fit, the scaled view and the derates |
+| `ucal/checks/` | the written-library checks, the ageing invariants, the unseen-point gate and the pending list |
+| `ucal/report/` | the fresh, aged, scaled and sweep reports, with the histograms and one number formatter |
+| `ucal/build.py` | every path under `build/` |
+| `ucal/records.py` | the JSON records that runs leave in the build, and the checks of their values |
 | `signoff/` | `fresh.toml`, `aged.toml` and the list of open items, `pending` |
 | `tests/faults/` | the planted faults of `signoff/aged.toml`, one patch each |
 | `doc/` | the method and the design review's table |
