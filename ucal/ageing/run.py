@@ -337,7 +337,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
         "cell": entry.name, "corner": view.signoff_corner, "stress": view.stress.name, "unit": "ps",
         "fresh_sha256": digest(fresh.path), "stress_sha256": digest(view.stress.path),
         "ratio_sha256": digest(ratios), "leakage_sha256": digest(leakage),
-        "gate": {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS},
+        "gate": fitting.GATE,
         "slews_ps": [_number(slew * fresh.time_ps) for slew in grid.index_1],
         "loads_ff": [_number(load * fresh.load_ff) for load in grid.index_2],
         "points": [_point(point, keys) for point in points],

@@ -71,7 +71,7 @@ def read_unseen(path, cell) -> Unseen:
     runs = data.get("runs")
     if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS) or not all(is_count(runs[name]) for name in RUNS) or not runs["direct"]:
         raise UcalError(f"{path}: runs must count {', '.join(RUNS)}, direct above zero")
-    if data.get("gate") != {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}:
+    if data.get("gate") != fitting.GATE:
         raise UcalError(f"{path}: a gate other than {fitting.GATE_SHARE:.0%} or {fitting.GATE_FLOOR_PS:g} ps")
     if not isinstance(data.get("stress"), str) or data.get("passed") not in (True, False):
         raise UcalError(f"{path}: needs its stress and its verdict")

@@ -17,6 +17,7 @@ from .aged import run_record
 from ..build import (derate_paths, fit_name, fit_record_path, kit_reference_path, library_name, library_path, ratios_folder, read_misses,
                      record_name, reports_folder, view_folder, view_misses_path)
 from ..ageing import fit as fitting
+from ..ageing.derate import FLOOR_PS
 from ..ageing.run import RUNS as PURPOSES
 from ..ageing.scaled import current, read_unseen
 from ..char.views import View
@@ -28,7 +29,6 @@ from .numbers import figure
 from .sweep import plain
 
 KINDS = DELAYS_THEN_TRANSITIONS
-GATE = {"share": fitting.GATE_SHARE, "floor_ps": fitting.GATE_FLOOR_PS}
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TRAINING = ("training", "leakage", "truth")
 PROVING = ("unseen", "midpoint_aged", "midpoint_fresh")
@@ -354,8 +354,8 @@ def report(release, corner, stress, build="build", figures=None, command=None):
         "fraction of a full characterisation. We fit the aged-minus-fresh difference of each arc and table on a training "
         "sub-grid (both ends of each axis and every other interior point) and interpolate it linearly in slew and load. "
         "The fit is then judged at every grid point it did not train on and at the midpoint of every interval, all simulated "
-        f"directly on the aged netlist. A point passes when |scaled - aged| is at most {GATE['share']:.0%} of the aged value "
-        f"or {GATE['floor_ps']:g} ps, whichever is larger, and a cell with any point past its limit is left out of the scaled view.",
+        f"directly on the aged netlist. A point passes when |scaled - aged| is at most {fitting.GATE_SHARE:.0%} of the aged value "
+        f"or {fitting.GATE_FLOOR_PS:g} ps, whichever is larger, and a cell with any point past its limit is left out of the scaled view.",
         "",
         "| Figure | Value |",
         "|---|---|",
@@ -424,7 +424,7 @@ def cost_text(found):
 def derate_text(classes, left_out, path):
     lines = ["", "## Derates", "",
              f"Each class is a cell and the edge of its input. Late is the largest aged/fresh delay ratio of the class and early "
-             f"the smallest, over the points where the fresh and the aged delay both exceed {GATE['floor_ps']:g} ps, from {path}. "
+             f"the smallest, over the points where the fresh and the aged delay both exceed {FLOOR_PS:g} ps, from {path}. "
              "The table gives the ratios as measured, and the SDC rounds them outward to four decimals (late up, early down).", "",
              "| Cell | Input edge | Late | Early | Points | Late at | Early at |", "|---|---|---|---|---|---|---|"]
     lines += [f"| {each.cell} | {each.edge} | {each.late:.4f} | {each.early:.4f} | {each.points} | {each.late_at} | {each.early_at} |" for each in classes]
