@@ -90,7 +90,7 @@ def test_the_leakage_of_a_small_library_worked_out_by_hand(small_build):
     fresh, aged = libraries(small_build)
     found = aged_report.leakage(fresh, aged, small_build / "lib" / "fresh" / f"{CELL}.tt.leakage.json",
                                 small_build / "lib" / "aged" / f"{CELL}.tt_eol.leakage.json")
-    assert (found.fresh, found.aged, found.ratio) == pytest.approx((50e-12, 40e-12, 0.8))
+    assert (found.fresh_w, found.aged_w, found.ratio) == pytest.approx((50e-12, 40e-12, 0.8))
     assert found.state_ratio == pytest.approx(59 / 58)
     assert found.state == "!A1 & !A2 & !B2 & !B1"
 

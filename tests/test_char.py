@@ -133,7 +133,7 @@ def test_capacitance_is_the_largest_state(release, tmp_path):
 
 def test_every_table_is_not_square_and_the_largest_cell_fits_on_the_largest_grid(release, tmp_path):
     path = written(release, synthetic_cell(release, tmp_path, 8, 9), tmp_path)
-    assert path.stat().st_size < check.SIZE_LIMIT
+    assert path.stat().st_size < check.SIZE_LIMIT_BYTES
     lib = parse_file(path)
     templates = {group.name: group for group in lib.groups("lu_table_template")}
     found = list(tables_of(lib))
@@ -146,7 +146,7 @@ def test_every_table_is_not_square_and_the_largest_cell_fits_on_the_largest_grid
 
 
 def test_an_over_size_file_fails(release, tmp_path, monkeypatch):
-    monkeypatch.setattr(check, "SIZE_LIMIT", 1000)
+    monkeypatch.setattr(check, "SIZE_LIMIT_BYTES", 1000)
     with pytest.raises(UcalError, match="over the limit"):
         written(release, synthetic_cell(release, tmp_path, 7, 8), tmp_path)
 

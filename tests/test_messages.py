@@ -20,7 +20,7 @@ FULL = os.strerror(errno.ENOSPC)
 @pytest.fixture(autouse=True)
 def quiet(monkeypatch):
     # no progress lines, so that standard error holds the error alone
-    monkeypatch.setattr(run.Progress, "interval", math.inf)
+    monkeypatch.setattr(run.Progress, "interval_s", math.inf)
 
 
 def release_file(tmp_path, old=None, new=None):

@@ -451,7 +451,7 @@ def test_a_failed_run_keeps_no_old_file(small, tmp_path, shared_cache, monkeypat
 
 
 def test_a_file_over_the_limit_is_not_kept(small, tmp_path, shared_cache, monkeypatch):
-    monkeypatch.setattr(check, "SIZE_LIMIT", 1000)
+    monkeypatch.setattr(check, "SIZE_LIMIT_BYTES", 1000)
     build = build_with(tmp_path, shared_cache)
     stale = plant(build)
     left_out = run.characterise(small, "fresh", "tt", build, cells=[INVERTER])

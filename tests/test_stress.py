@@ -28,7 +28,7 @@ def release():
 
 @pytest.fixture(autouse=True)
 def quiet(monkeypatch):
-    monkeypatch.setattr(run.Progress, "interval", math.inf)
+    monkeypatch.setattr(run.Progress, "interval_s", math.inf)
 
 
 def read(release, path):
@@ -44,7 +44,7 @@ def devices(release, cell):
 def test_a_good_file_reads_with_its_shifts_held_states_and_devices(release):
     stress = read(release, CASES / "good.toml")
     assert stress.name == "case_40mV"
-    assert stress.shift == {"p": 0.040, "n": 0.010}
+    assert stress.shift_v == {"p": 0.040, "n": 0.010}
     assert stress.cells[AOI22] == Stressed({"A1": 0, "A2": 1, "B2": 0, "B1": 0}, ("M4", "M5", "M1"))
 
 
@@ -79,7 +79,7 @@ def test_the_written_file_reads_back_the_same(release, tmp_path):
     path = tmp_path / "again.toml"
     path.write_text(text(stress, "ucal stress derive --name case_40mV --pmos 0.04 --nmos 0.01 -o again.toml"))
     again = read(release, path)
-    assert (again.name, again.shift, again.cells) == (stress.name, stress.shift, stress.cells)
+    assert (again.name, again.shift_v, again.cells) == (stress.name, stress.shift_v, stress.cells)
     assert path.read_text().startswith("# Written by `ucal stress derive --name case_40mV")
 
 
@@ -96,7 +96,7 @@ def test_the_aged_view_shifts_every_device_by_its_polarity_and_the_state_view_on
 
 
 def test_a_zero_shift_leaves_the_device_unshifted(release):
-    stress = dataclasses.replace(read(release, CASES / "good.toml"), shift={"p": 0.050, "n": 0.0})
+    stress = dataclasses.replace(read(release, CASES / "good.toml"), shift_v={"p": 0.050, "n": 0.0})
     shifted = stress.shifts("aged", AOI22, devices(release, AOI22))
     assert sorted(shifted) == ["M4", "M5", "M6", "M7"]
 

@@ -98,14 +98,14 @@ def test_a_zero_spread_is_undecided():
 
 
 def test_a_spread_under_a_microvolt_counts_as_zero():
-    unit = threshold.ZERO_SPREAD / statistics.stdev(SPREAD)
+    unit = threshold.ZERO_SPREAD_V / statistics.stdev(SPREAD)
     assert noisy(SHIFT, 1.01 * unit).within(SHIFT)
     with pytest.raises(UcalError, match="undecided"):
         noisy(SHIFT, 0.99 * unit).within(SHIFT)
 
 
 def test_a_tolerance_just_past_its_cap_is_undecided():
-    unit = threshold.MAX_TOLERANCE / (threshold.SIGMAS * statistics.stdev(SPREAD))
+    unit = threshold.MAX_TOLERANCE_V / (threshold.SIGMAS * statistics.stdev(SPREAD))
     assert noisy(SHIFT, 0.99 * unit).within(SHIFT)
     with pytest.raises(UcalError, match="too noisy"):
         noisy(SHIFT, 1.01 * unit).within(SHIFT)

@@ -5,12 +5,12 @@ from pathlib import Path
 from .errors import UcalError
 from .files import read_utf8
 
-# what the fit writes for a cell, by the ending of its file name
-FIT_ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
 LEAKAGE_ENDING = ".leakage.json"
+# fit outputs by file ending
+FIT_ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
 
 
-# runs
+# run folders and cache
 
 def runs_folder(build) -> Path:
     return Path(build) / "run"
@@ -20,7 +20,7 @@ def cache_folder(build) -> Path:
     return Path(build) / "cache"
 
 
-# views
+# files of each view
 
 def view_folder(build, view) -> Path:
     return Path(build) / "lib" / view.name
@@ -135,7 +135,7 @@ def sweep_record_path(build) -> Path:
     return sweep_folder(build) / "record.json"
 
 
-# the misses file of a run
+# misses file of a run
 
 def misses_text(reasons) -> str:
     """One line for each reason a cell was left out, CELL: REASON, from (cell, reason) pairs."""

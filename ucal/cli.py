@@ -94,16 +94,19 @@ def _derive(args):
     from .files import write_text
     from .ageing.stress import MAX_SHIFT, text
 
+    # name and shifts
     release = config.load(args.release)
     output = Path(args.output)
     if args.check:
         committed = _stress(release, output)
-        args.name, args.pmos, args.nmos = committed.name, committed.shift["p"], committed.shift["n"]
+        args.name, args.pmos, args.nmos = committed.name, committed.shift_v["p"], committed.shift_v["n"]
     elif None in (args.name, args.pmos, args.nmos):
         raise UcalError("ucal stress derive needs --name, --pmos and --nmos, or --check with the file to compare")
     for polarity, volts in (("pmos", args.pmos), ("nmos", args.nmos)):
         if not math.isfinite(volts) or not 0 <= volts < MAX_SHIFT:
             raise UcalError(f"--{polarity} {volts:g}: a shift is a number of volts from 0 up to {MAX_SHIFT:g}")
+
+    # derive, then write or compare
     command = f"ucal stress derive --name {args.name} --pmos {args.pmos:g} --nmos {args.nmos:g} -o {args.output}"
     progress = Progress("stress")
     stress = derive(release, args.corner, args.build, args.name, {"p": args.pmos, "n": args.nmos}, cells=args.cells or None,
@@ -256,7 +259,7 @@ def _check(args):
             found += check_unseen(file, args.unseen, args.fresh, args.corner, args.stress)
         if args.fresh:
             comparisons.append(compare(file, args.fresh, args.corner))
-            # The checked file's own read miss is in both lists, so it is shown once
+            # The checked file's own read miss is in both lists, so it is shown once.
             shown = {str(miss) for miss in found}
             found += [miss for miss in comparisons[-1].misses if str(miss) not in shown]
         for miss in found:
@@ -309,7 +312,7 @@ def _merge_view(args):
                 if not keys:
                     raise UcalError(f"{files[cell]}: no such file, and {cell} does not stand on {args.pending} as left out of the {view.name} view")
                 print(f"{cell} is left out and stands on {args.pending} as {', '.join(keys)}", file=sys.stderr)
-        # in the order of the file names, as the merged libraries have always been written
+        # Sorted by file name, as the merged libraries have always been written.
         merged = sorted(str(path) for cell, path in files.items() if cell not in missing)
         if not merged:
             raise UcalError(f"{view_folder(args.build, view)}: no cell of the release to merge at {view.signoff_corner}")
@@ -477,12 +480,14 @@ def parser():
     top = argparse.ArgumentParser(prog="ucal", description="Liberty views of ASAP7 cells from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
 
+    # characterise a view
     char = _simulating(commands.add_parser("char", help="characterise a view at a corner"),
                        "the list on which a cell left out may stand", "only these cells of the release")
     char.add_argument("--view", default="fresh", help="fresh, aged (the shift on every PMOS) or state (on the devices the stress file lists)")
     char.add_argument("--stress", help="the stress file of the aged and state views")
     char.set_defaults(run=_char)
 
+    # stress files
     stress = commands.add_parser("stress", help="stress files").add_subparsers(dest="action", required=True)
     derive = stress.add_parser("derive", help="write a stress file from a DC operating point of each fresh netlist, every input held low")
     derive.add_argument("--release", default="cells/release.toml")
@@ -497,10 +502,12 @@ def parser():
     derive.add_argument("--check", action="store_true", help="write nothing, and fail unless the file is what it would write from the file's own name and shifts")
     derive.set_defaults(run=_derive)
 
+    # kit sweep
     sweep = _simulating(commands.add_parser("sweep", help="truth table and leakage of every kit cell, in .op runs; pass, refused or failed a cell"),
                         "failed cells that stand here by name do not fail the sweep", "only these kit cells")
     sweep.set_defaults(run=_sweep)
 
+    # ratio fit and scaled view
     fit = commands.add_parser("fit", help="fit the aged-minus-fresh difference of every table on a training sub-grid, write the ratio "
                                           "tables, and judge the fit at every unseen point")
     for option, default in (("--release", "cells/release.toml"), ("--corner", "tt"), ("--build", "build")):
@@ -509,6 +516,7 @@ def parser():
     fit.add_argument("cells", nargs="*", help="only these cells of the release")
     fit.add_argument("--stress", required=True, help="the stress file whose aged view the ratios model")
     fit.set_defaults(run=_fit)
+
     scaled = commands.add_parser("scaled", help="write the scaled view from the fresh view and the ratio tables, for the cells whose fit passed")
     scaled.add_argument("--release", default="cells/release.toml")
     scaled.add_argument("--corner", default="tt")
@@ -517,6 +525,8 @@ def parser():
     scaled.add_argument("--pending", default="signoff/pending", help="the list on which each cell left out must stand")
     scaled.add_argument("cells", nargs="*", help="only these cells of the release")
     scaled.set_defaults(run=_scaled)
+
+    # merged view libraries
     merged = commands.add_parser("merge", help="merge the per-cell files of a view into one library, taking the cells from the release")
     merged.add_argument("--view", default="fresh")
     merged.add_argument("--stress", help="the stress file of the aged and state views")
@@ -526,6 +536,7 @@ def parser():
     merged.add_argument("--pending", default="signoff/pending", help="the list on which each cell without a file must stand")
     merged.set_defaults(run=_merge_view)
 
+    # Liberty file tools
     lib = commands.add_parser("lib", help="Liberty files").add_subparsers(dest="action", required=True)
     fmt = lib.add_parser("fmt", help="parse and write a file again")
     fmt.add_argument("files", nargs="+")
@@ -555,6 +566,7 @@ def parser():
     edit.add_argument("--delete", action="append", default=[], metavar="PATH")
     edit.set_defaults(run=_edit)
 
+    # report commands
     report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
     report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views, "
                                      "and scaled that of the scaled view with the misses of every view")
@@ -568,6 +580,7 @@ def parser():
     report.add_argument("--deck", default=str(DECK), help="the deck of the second simulation, written apart from the templates (default %(default)s)")
     report.set_defaults(run=_report)
 
+    # checks of written files
     check = commands.add_parser("check", help="check written Liberty files: round trip, shipped header, size, table shape, and monotone ageing with --fresh")
     check.add_argument("--release", default="cells/release.toml")
     check.add_argument("--corner", default="tt")
@@ -578,10 +591,12 @@ def parser():
     check.add_argument("files", nargs="+")
     check.set_defaults(run=_check)
 
+    # netlists for signoff
     netlists = commands.add_parser("netlists", help="fail unless every corner of a signoff configuration has every cell's netlist")
     netlists.add_argument("config")
     netlists.set_defaults(run=_netlists)
 
+    # pending list
     pending = commands.add_parser("pending", help="print the list of open items; fail if an accuracy gate stands on it")
     pending.add_argument("file", nargs="?", default="signoff/pending")
     pending.add_argument("--renew", action="store_true", help="renew the ageing rows and the rows of cells left out from the build, and keep every other row")
@@ -589,6 +604,8 @@ def parser():
     for option, default in (("--release", "cells/release.toml"), ("--corner", "tt"), ("--build", "build")):
         pending.add_argument(option, default=default)
     pending.set_defaults(run=_pending)
+
+    # derate SDC
     derate = commands.add_parser("derate", help="write the SDC of cell delay derates of a stress from the fresh view and its ratio tables")
     derate.add_argument("--stress", required=True, help="the stress file that the fit's records must be tied to")
     derate.add_argument("--corner", default="tt")

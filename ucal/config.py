@@ -8,13 +8,12 @@ from pathlib import Path
 from .errors import UcalError
 from .kit import Kit, fill
 
-# Points on each axis of a cell's grid. The ratio fit trains both ends of an axis, so it needs two. A per-cell file
-# must stay under check.SIZE_LIMIT, and the largest cell was sized on the largest grid that refinement may reach
-# (8 x 9), so an axis takes nine at most.
+# An axis of a cell's grid needs two points, because the ratio fit trains both ends. It takes nine at most, because
+# the largest cell was held under SIZE_LIMIT_BYTES on the largest grid that refinement may reach (8 x 9).
 MIN_POINTS = 2
 MAX_POINTS = 9
 
-# keys and kinds of each table
+# keys and kinds by table
 TOP = {"kit": dict, "corner": dict, "grid": dict, "cell": list}
 KIT = {"name": str, "netlist": str, "osdi": str, "lef": str, "flavours": dict}
 CORNER = {"models": str, "header": str}
@@ -139,7 +138,7 @@ def load(path):
         entry = _need(top["corner"], name, dict, f"{where} [corner]")
         corners[name] = Corner(name, **_fields(entry, CORNER, f"{where} [corner.{name}]"))
 
-    # grid
+    # grid axes
     grid = _fields(top["grid"], GRID, f"{where} [grid]")
     slews, loads, step = grid["slews_ps"], grid["loads"], grid["max_capacitance_step"]
     if not all(_positive(slew) for slew in slews) or sorted(set(slews)) != slews:
@@ -150,7 +149,7 @@ def load(path):
         raise UcalError(f"{where} [grid]: max_capacitance_step must lie below the last of {loads} loads")
     release = Release(kit, corners, [float(slew) for slew in slews], loads, step, [])
 
-    # cells, each with its own axes
+    # cells with their axes
     for at, entry in enumerate(top["cell"], 1):
         place = f"{where} [[cell]] {at}"
         if not isinstance(entry, dict):
@@ -169,6 +168,7 @@ def load(path):
         _axis(place, "extra_loads_ff", len(release.loads_ff(cell)))
         release.cells.append(cell)
 
+    # whole release
     cells = release.cells
     if len({cell.name for cell in cells}) != len(cells):
         raise UcalError(f"{where}: a cell is listed twice")

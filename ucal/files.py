@@ -94,6 +94,7 @@ def hold(build):
     ends however it ends, and a killed run never leaves it behind. A process that already
     holds the folder may take it again.
     """
+    # held already by this process
     folder = make_folder(build).resolve()
     if folder in _held:
         _held[folder] += 1
@@ -103,6 +104,7 @@ def hold(build):
             _held[folder] -= 1
         return
 
+    # flock on the lock file
     lock = folder / LOCK_NAME
     try:
         handle = os.open(lock, os.O_RDWR | os.O_CREAT, 0o666)

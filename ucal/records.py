@@ -8,7 +8,7 @@ from pathlib import Path
 from .errors import UcalError
 
 
-# reading
+# reading and value checks
 
 def read_json(path, what):
     try:
@@ -40,7 +40,7 @@ def garbled(data, fields):
     return next((name for name, fits in fields.items() if not fits(data.get(name))), None)
 
 
-# the run record of ucal char and ucal fit
+# char and fit run record
 
 RUN_FIELDS = {"commit": is_text, "workers": is_count, "seconds": is_number, "runs": is_count, "cached": is_count, "cells": is_texts,
               "left_out": is_texts}

@@ -17,7 +17,7 @@ from ..liberty.parser import parse_file
 from ..liberty.table import templates
 from ..liberty.units import table_units
 from ..report.numbers import figure
-from .scaled import decide
+from .scaled import Written, decide
 
 # Delays at or under the floor are left out, because the ratio of two delays near zero says nothing about a path.
 FLOOR_PS = 2.0
@@ -88,6 +88,7 @@ def outward(ratio: float, rounding) -> Decimal:
 
 def points(fresh_file, ratio_file, cell) -> list[Point]:
     """Every delay grid point of the cell's arcs, with its ratio; anything unmatched or unread raises."""
+    # read both files
     fresh_file, ratio_file = Path(fresh_file), Path(ratio_file)
     fresh, ratio = parse_file(fresh_file), parse_file(ratio_file)
     whole = f"cell {cell}"
@@ -107,6 +108,7 @@ def points(fresh_file, ratio_file, cell) -> list[Point]:
         if arc not in fresh_arcs:
             raise UcalError(f"{ratio_file}: cell {cell} has an arc {arc_text(arc)} that {fresh_file} lacks")
 
+    # grid points of each arc
     found = []
     for arc, timing in fresh_arcs.items():
         name = arc_text(arc)
@@ -148,7 +150,7 @@ def _grid(cell, arc, kind, edges, fresh, ratio, axes, time, load) -> list[Point]
     return found
 
 
-# classes
+# rise and fall classes
 
 def pick(counted: list[Point]) -> tuple[Point, Point]:
     """The points of the largest and the smallest ratio; on a tie the first found."""
@@ -184,7 +186,7 @@ class Result:
     record: Path
     derates: list[Derate]
     left_out: list[Point]
-    written: list  # scaled.Written, whether each cell is in the scaled view
+    written: list[Written]
 
 
 def derate(release, corner: str, stress, build, cells=None) -> Result:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+from typing import Literal
 
 import numpy as np
 
@@ -82,7 +83,7 @@ class Point:
 
     arc: str
     table: str
-    at: str  # grid or midpoint
+    at: Literal["grid", "midpoint"]
     slew_ps: float
     load_ff: float
     fresh_ps: float

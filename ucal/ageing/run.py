@@ -25,7 +25,7 @@ from ..liberty.writer import write_file
 from . import fit as fitting
 
 RATIO_DIGITS = 7
-# what the runs of a cell's fit were for; direct is what a direct aged view of the cell runs
+# Purposes of a cell's fit runs. Direct counts the runs that a direct aged view of the cell would take.
 RUNS = ("training", "leakage", "truth", "unseen", "midpoint_aged", "midpoint_fresh", "direct")
 
 
@@ -41,7 +41,7 @@ class Fresh:
     arcs: dict  # (output, related pin, state) -> timing group
     time_ps: float
     load_ff: float
-    watts: float  # one leakage_power unit
+    leakage_w: float
     templates: dict
 
     def table(self, key, kind) -> tuple[str, Table]:
@@ -62,7 +62,7 @@ class Fresh:
             value = entry.number("value")
             if value is None or levels in found:
                 raise UcalError(f"{self.path}: leakage_power when {entry.get('when')} has no value or stands twice")
-            found[levels] = (entry.get("when"), value * self.watts)
+            found[levels] = (entry.get("when"), value * self.leakage_w)
         return found
 
 
@@ -73,8 +73,8 @@ def read_fresh(path, cell) -> Fresh:
     try:
         body = only_cell(library, cell)
         time_ps, load_ff = table_units(library)
-        watts = read_header(library, str(path)).leakage_power
-        return Fresh(Path(path), library, body, arcs(body), time_ps, load_ff, watts, templates(library))
+        leakage_w = read_header(library, str(path)).leakage_power
+        return Fresh(Path(path), library, body, arcs(body), time_ps, load_ff, leakage_w, templates(library))
     except UcalError as error:
         raise UcalError(f"{path}: {error}") from None
 
@@ -154,7 +154,7 @@ def fit_table(fresh: Fresh, key, kind, table: Table, arc_plan: Plan, values):
     def aged(purpose, slew_ps, load_ff):
         return _ps(values[point_key(purpose, key, slew_ps, load_ff)][kind])
 
-    # fit
+    # fit on the training points
     difference = [[aged("training", slews_ps[row], loads_ff[column]) - fresh_ps[row, column] for column in columns] for row in rows]
     fit = fitting.Fit.train([slews_ps[row] for row in rows], [loads_ff[column] for column in columns], difference)
     grid = Table(slews_ps, loads_ff, fresh_ps)
@@ -188,7 +188,7 @@ def ratio_library(fresh: Fresh, name, body, output, aged_leakage):
     fresh_mean = fresh.cell.number("cell_leakage_power")
     if fresh_mean is None or fresh_mean <= 0 or any(watts <= 0 for _, watts in states.values()):
         raise UcalError(f"{fresh.path}: a leakage value is missing or not above zero")
-    body.add(_ratio("cell_leakage_power", mean / (fresh_mean * fresh.watts)))
+    body.add(_ratio("cell_leakage_power", mean / (fresh_mean * fresh.leakage_w)))
     for levels, (when, _) in states.items():
         entry = body.add(group("leakage_power"))
         entry.add(simple("when", when, quoted=True))
@@ -226,6 +226,8 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers)
         in_kit(release.kit, [entry.name for entry in entries])
+
+        # files of an earlier run
         folder = make_folder(ratios_folder(build))
         outputs = [fit_path(build, view, entry.name, kind) for entry in entries for kind in FIT_ENDINGS]
         if not cells:
@@ -246,7 +248,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
                 continue
             prepared.append((entry, fresh, aged_cell, fresh_cell))
 
-        # arcs and leakage of the aged netlists
+        # aged arcs and leakage
         aged_cells = [aged for _, _, aged, _ in prepared]
         truth_tables(aged_cells, pool, progress)
         simulated = [item for item in prepared if not item[2].misses and not item[2].refused]
@@ -258,7 +260,7 @@ def fit(release, corner_name, stress, build, workers=2, cells=None, progress=Non
             except UcalError as error:
                 aged_cell.misses.append(str(error))
 
-        # delays
+        # delays at every point
         points, purposes = [], []
         for entry, fresh, aged_cell, fresh_cell in simulated:
             for arc_plan in plans.get(entry.name, {}).values():
@@ -313,6 +315,7 @@ def _plans(fresh: Fresh, aged_cell) -> dict:
 
 
 def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
+    # ratio file and leakage record
     body, output, points = fit_cell(fresh, plans, values)
     aged_leakage = {tuple(sorted(found.vector.items())): found.total for found in aged_cell.leakage}
     library = ratio_library(fresh, f"ucal_ratio_{view.label}_{entry.name}", body, output, aged_leakage)
@@ -320,6 +323,7 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
     write_file(library, ratios, f"Ratio tables of {entry.name} under stress {view.stress.name}, written by ucal fit from ngspice runs. Do not edit.")
     write_text(leakage, leakage_record(view, aged_cell))
 
+    # run counts and verdict
     worst = fitting.worst(points)
     arc_count = len(plans)
     _, grid = fresh.table(next(iter(plans)), TABLE_KINDS[0])
@@ -332,6 +336,8 @@ def _write(build, view, entry, fresh, aged_cell, plans, values, outcome):
         "direct": arc_count * grid.values.size + arc_count + 1 + 2,
     }
     outcome.passed, outcome.worst = all(point.passed for point in points), worst
+
+    # unseen-point record
     keys = {arc_text(key): key for key in plans}
     record = {
         "cell": entry.name, "corner": view.signoff_corner, "stress": view.stress.name, "unit": "ps",

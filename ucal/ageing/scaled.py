@@ -35,7 +35,7 @@ class Unseen:
     stress: str
     slews: list
     loads: list
-    points: list  # fitting.Point
+    points: list[fitting.Point]
     runs: dict
     sha256: dict  # {tie: SHA-256}
 
@@ -50,6 +50,7 @@ class Unseen:
 
 def read_unseen(path, cell) -> Unseen:
     """The unseen-point record of a cell; anything missing or garbled raises with the file's name."""
+    # JSON record of the cell
     path = Path(path)
     try:
         data = json.loads(path.read_text(encoding="utf-8"))
@@ -61,6 +62,8 @@ def read_unseen(path, cell) -> Unseen:
         raise UcalError(f"{path}: not the unseen-point record of {cell}")
     if not isinstance(data.get("corner"), str) or data.get("unit") != "ps":
         raise UcalError(f"{path}: needs a corner and unit ps")
+
+    # grid and points
     slews, loads = data.get("slews_ps"), data.get("loads_ff")
     if not _numbers(slews) or not _numbers(loads):
         raise UcalError(f"{path}: slews_ps and loads_ff must be lists of numbers")
@@ -68,6 +71,8 @@ def read_unseen(path, cell) -> Unseen:
     if not isinstance(entries, list) or not entries:
         raise UcalError(f"{path}: no unseen points")
     points = [_point(entry, path, number) for number, entry in enumerate(entries, 1)]
+
+    # runs, gate and verdict
     runs = data.get("runs")
     if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS) or not all(is_count(runs[name]) for name in RUNS) or not runs["direct"]:
         raise UcalError(f"{path}: runs must count {', '.join(RUNS)}, direct above zero")
@@ -77,6 +82,8 @@ def read_unseen(path, cell) -> Unseen:
         raise UcalError(f"{path}: needs its stress and its verdict")
     if data["passed"] is not all(point.passed for point in points):
         raise UcalError(f"{path}: passed is {json.dumps(data['passed'])}, and its points say {json.dumps(not data['passed'])}")
+
+    # tied files
     hashes = {tie: data.get(f"{tie}_sha256") for tie in TIES}
     for tie, value in hashes.items():
         if not isinstance(value, str) or not re.fullmatch(r"[0-9a-f]{64}", value):
@@ -111,7 +118,7 @@ def judged(unseen: Unseen):
 class Written:
     cell: str
     passed: bool
-    reason: str = ""  # why a cell is left out
+    reason: str = ""
 
     @property
     def row(self):

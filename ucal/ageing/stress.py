@@ -31,8 +31,8 @@ class Stressed:
 @dataclasses.dataclass(frozen=True)
 class Stress:
     name: str
-    shift: dict  # polarity (p, n) -> volts
-    cells: dict  # cell -> Stressed
+    shift_v: dict  # by polarity, p and n
+    cells: dict[str, Stressed]
     path: Path
 
     def shifts(self, view, cell, devices):
@@ -42,14 +42,14 @@ class Stress:
         if view == "fresh":
             return {}
         if view == "aged":
-            return {name: self.shift[kind] for name, kind in polarity.items() if self.shift[kind]}
+            return {name: self.shift_v[kind] for name, kind in polarity.items() if self.shift_v[kind]}
         if view == "state":
             if cell not in self.cells:
                 raise UcalError(f"{self.path}: no held state for {cell}, so its state view cannot be built")
             unknown = [name for name in self.cells[cell].devices if name not in polarity]
             if unknown:
                 raise UcalError(f"{self.path}: {cell} has no transistor {', '.join(unknown)}")
-            return {name: self.shift[polarity[name]] for name in self.cells[cell].devices if self.shift[polarity[name]]}
+            return {name: self.shift_v[polarity[name]] for name in self.cells[cell].devices if self.shift_v[polarity[name]]}
         raise UcalError(f"view {view} takes no stress")
 
 
@@ -57,7 +57,7 @@ def held_text(inputs, held):
     return " ".join(f"{pin}={held[pin]}" for pin in inputs)
 
 
-# reading
+# reading a stress file
 
 def _line(text, pattern, start=1, end=None):
     """The first line number at or after start, and before end, whose text matches pattern."""
@@ -122,6 +122,7 @@ def _held(text, inputs, cell, where):
 def load(path, cells_of):
     """The stress file at path. cells_of(cell) gives (inputs, transistor names) of a kit cell, and raises for a cell the
     kit does not have. Every error names the file and line."""
+    # TOML of the file
     path = Path(path)
     try:
         text = path.read_text()
@@ -145,7 +146,7 @@ def load(path, cells_of):
         raise UcalError(f"{_at(where, text, NAME_LINE)}: name is {name!r}; it goes into corner and file names, so it takes letters, digits and _")
     shift = _shifts(data, where, text)
 
-    # cells
+    # cells and their devices
     table = data.get("cell", {})
     if not isinstance(table, dict):
         raise UcalError(f"{_at(where, text, CELL_LINE)}: cell must be a table of cells")
@@ -179,7 +180,7 @@ def load(path, cells_of):
     return Stress(name, shift, cells, path)
 
 
-# writing
+# writing a stress file
 
 def text(stress, command):
     """The stress file, as ucal stress derive writes it."""
@@ -187,7 +188,7 @@ def text(stress, command):
              "# Each listed PMOS has its source (the higher channel terminal) more than VDD/2 above its gate, and each NMOS its",
              "# gate more than VDD/2 above its source (the lower terminal). Do not edit by hand.",
              f'name = "{stress.name}"',
-             f"shift_v = {{ pmos = {stress.shift['p']:g}, nmos = {stress.shift['n']:g} }}"]
+             f"shift_v = {{ pmos = {stress.shift_v['p']:g}, nmos = {stress.shift_v['n']:g} }}"]
     for cell, entry in stress.cells.items():
         devices = ", ".join(f'"{device}"' for device in entry.devices)
         lines += ["", f"[cell.{cell}]", f'held = "{held_text(list(entry.held), entry.held)}"', f"devices = [{devices}]"]

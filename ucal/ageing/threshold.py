@@ -11,25 +11,30 @@ from ucal.errors import UcalError
 from ucal.spice import netlist
 from ucal.spice.pool import Job
 
+# probe transistor and options
 MODELS = {"p": "pmos_rvt", "n": "nmos_rvt"}
 NFIN = 3
-LENGTH = 2e-08  # metres, as on every device line of the kit
+LENGTH_M = 2e-08
 OPTIONS = "klu"
+
 # The current lies between subthreshold and threshold for both polarities, fresh and shifted by 50 mV, where
 # |Vgs| is about 0.23 to 0.30 V.
-CURRENT = 300e-9  # amperes
+CURRENT_A = 300e-9
+
 # The step must not divide the 50 mV shift. A step that does puts the fresh and the shifted crossing at the same
 # place between two points, so their interpolation errors cancel. At 1, 2.5, 5 and 10 mV the eight shifts agreed
 # within 0.1 uV (the PMOS's at 1 and 10 mV to float rounding), which leaves no spread to set a tolerance by.
-STEP = 0.003  # volts
+STEP_V = 0.003
 OFFSETS = tuple(range(8))  # eighths of a step added to the start of the sweep
 MEASURES = [f"vgate_{offset}" for offset in OFFSETS]
+
+# tolerance of the shift
 SIGMAS = 5
 # Gate voltages are printed to 0.1 uV, so a spread under ten times that says nothing of the extraction. A 3 mV step
 # gives about 20 uV, and a step that divides the shift (5 mV) about 0.01 uV.
-ZERO_SPREAD = 1e-6  # volts
+ZERO_SPREAD_V = 1e-6
 # A noise so large that the tolerance passes a shift off by more than this proves too little.
-MAX_TOLERANCE = 1e-3  # volts
+MAX_TOLERANCE_V = 1e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,7 +61,7 @@ class Probe:
 
     @property
     def subcircuits(self):
-        device = f"M0 d g s b {self.model} L={LENGTH:g} nfin={self.nfin}"
+        device = f"M0 d g s b {self.model} L={LENGTH_M:g} nfin={self.nfin}"
         return {self.cell: [f".subckt {self.cell} d g s b", device, f".ends {self.cell}"]}
 
     def devices(self):
@@ -67,10 +72,10 @@ class Probe:
         sign = -1 if self.polarity == "p" else 1
         sweeps = []
         for offset, name in zip(OFFSETS, MEASURES):
-            start = STEP * offset / len(OFFSETS)
-            sweeps += [f"dc vdrive {start:.6g} {self.vdd:g} {STEP:g}", f"let current = {-sign} * i(vdrain)",
-                       f"meas dc {name} when current={CURRENT:g}", "destroy"]
-        fields = {"model": self.model, "nfin": self.nfin, "view": view, "current_na": CURRENT * 1e9, "vdd": f"{self.vdd:g}",
+            start = STEP_V * offset / len(OFFSETS)
+            sweeps += [f"dc vdrive {start:.6g} {self.vdd:g} {STEP_V:g}", f"let current = {-sign} * i(vdrain)",
+                       f"meas dc {name} when current={CURRENT_A:g}", "destroy"]
+        fields = {"model": self.model, "nfin": self.nfin, "view": view, "current_na": CURRENT_A * 1e9, "vdd": f"{self.vdd:g}",
                   "models": Path(self.models).resolve(), "temp": f"{self.temperature:g}", "options": OPTIONS,
                   "device": netlist.extract(self.subcircuits, self.cell, shifts, method).rstrip(), "cell": self.cell,
                   "sign": sign, "drain": f"{sign * self.vdd:g}", "sweeps": "\n".join(sweeps)}
@@ -79,7 +84,7 @@ class Probe:
 
 
 def gate_voltages(result):
-    """|Vgs| in volts at CURRENT for each start offset, from a pool result. The pool has already failed a run whose
+    """|Vgs| in volts at CURRENT_A for each start offset, from a pool result. The pool has already failed a run whose
     measures are missing, failed or not numbers."""
     if result.error:
         raise UcalError(" ".join(result.error.split()))
@@ -110,12 +115,12 @@ class Shift:
     def tolerance(self):
         """SIGMAS times the noise. A spread of zero, or a tolerance as large as the shift itself, cannot tell a
         shift from none, so either is an undecided proof."""
-        if self.noise < ZERO_SPREAD:
+        if self.noise < ZERO_SPREAD_V:
             raise UcalError(f"undecided: the {len(OFFSETS)} step offsets measured the same shift "
                             f"{self.value * 1e3:.4f} mV, so the tolerance would be zero")
         tolerance = SIGMAS * self.noise
-        if tolerance > MAX_TOLERANCE:
-            raise UcalError(f"undecided: the tolerance {tolerance * 1e3:.4f} mV is above {MAX_TOLERANCE * 1e3:g} mV, "
+        if tolerance > MAX_TOLERANCE_V:
+            raise UcalError(f"undecided: the tolerance {tolerance * 1e3:.4f} mV is above {MAX_TOLERANCE_V * 1e3:g} mV, "
                             "so the extraction is too noisy to prove the shift")
         if tolerance >= abs(self.value):
             raise UcalError(f"undecided: the tolerance {tolerance * 1e3:.4f} mV is not below the measured shift "

@@ -23,6 +23,8 @@ OPERATING_POINT = "klu pivrel=0.1 gmin=1e-18"
 # the rail away from ground is about 0.1 pA, and at 3e-14 Newton took far longer on the same cells.
 LEAKAGE = f"{OPERATING_POINT} abstol=1e-13"
 FLOOR_OHMS = 1.0
+
+# transient windows
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
 SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
@@ -35,13 +37,14 @@ CHECKED = 16  # vectors run from every starting state; a cell with more vectors 
 RELEASE_STEPS = 40
 PULL_DECADES = 12
 
-# leakage
+# leakage runs
 PASSES = 8
 RESOLUTION = 1e-3  # of the supply's part, the least change of a state that ageing was found to make
 GROUNDS = ("vss", "vdd")
-# what the leakage record keeps of each state on each ground
-LEAKAGE_FIGURES = ("supply", "pins", "low", "spread", "pins_spread", "low_spread")
 FIGURES = ("supply", "spread", "pins", "pins_spread", "low", "low_spread", "out", "passes")
+
+# leakage record per ground
+LEAKAGE_FIGURES = ("supply", "pins", "low", "spread", "pins_spread", "low_spread")
 
 
 def template(name):
@@ -70,7 +73,7 @@ class Setup:
     vdd: float
     temperature: float
     thresholds: Thresholds
-    first_load: float  # farads
+    first_load_farads: float
 
     @property
     def stem(self):
@@ -97,7 +100,7 @@ def _edges(setup, slew, settle):
 
 def settle_time(setup, load, attempt):
     """Time allowed for the output to settle after an edge; it doubles with each attempt."""
-    return (SETTLE_BASE + SETTLE_PER_LOAD_STEP * load / setup.first_load) * 2**attempt
+    return (SETTLE_BASE + SETTLE_PER_LOAD_STEP * load / setup.first_load_farads) * 2**attempt
 
 
 def output_edges(arc):
@@ -236,6 +239,7 @@ def internal_nets(setup, path):
             name = owner[name]
         return name
 
+    # terminals and joined nodes
     terminals = []
     for words in (line.lower().split() for line in lines[1:]):
         if not words or words[0].startswith((".", "*")):
@@ -248,6 +252,8 @@ def internal_nets(setup, path):
             joined = [word for word in words[1:-1] if "=" not in word and word != "vss"]
             for name in joined[1:]:
                 owner[root(name)] = root(joined[0])
+
+    # nets off the fixed ports
     nets = {}
     for name in terminals + [node(setup.output)]:
         if name not in fixed:
@@ -300,12 +306,16 @@ def storage_job(setup):
     implies, while a combinational cell settles at its one solution from any start."""
     netlist = operating_point_netlist(setup)
     out = node(setup.output)
+
+    # pulls on the internal nets
     pulls = []
     for net, members in enumerate(internal_nets(setup, netlist)):
         for name in members:
             target = f"xdut.{name}" if name != out else name
             pulls.append(f"bpull{len(pulls)} {target} 0 i = (1 - v(release)) * pow(10, -{PULL_DECADES} * v(release)) "
                          f"* (v({target}) - v({('even', 'odd')[net % 2]}))")
+
+    # releases from every start
     everything = vectors(setup.inputs)
     checked = checked_vectors(len(everything))
     names = [f"{kind}{start}" for start in range(len(STARTS)) for kind in ("level", "points")]
@@ -385,8 +395,12 @@ def leakage_job(setup, states):
     vdd = setup.vdd
     names = [f"{kind}_{ground}" for ground in GROUNDS for kind in FIGURES]
     made, prints, measures = _results(names, len(states))
+
+    # supply current on each ground
     base = {"vss": 0.0, "vdd": -vdd}
     supply = {"vdd": "-i(vvdd)", "vss": " + ".join(["i(vvss)"] + [f"i(v{node(pin)})" for pin in setup.inputs])}
+
+    # two solves a state
     runs = []
     for at, vector in enumerate(states):
         high = " + ".join(f"i(v{node(pin)})" for pin, bit in vector.items() if bit)
@@ -411,6 +425,8 @@ def leakage_values(setup, table, values):
     found, misses = [], []
     for at, (vector, outputs) in enumerate(table):
         state = term(setup.inputs, vector)
+
+        # solves on each ground
         runs, reasons = {}, []
         for ground in GROUNDS:
             if values[f"passes_{ground}_{at}"] != PASSES:
@@ -425,6 +441,8 @@ def leakage_values(setup, table, values):
         if not runs:
             misses.append(f"no operating point when {state}: {'; '.join(reasons)}")
             continue
+
+        # quietest ground, checked
         best = min(runs.values(), key=lambda run: run.spread)
         if best.supply <= 0 or best.total <= 0:
             misses.append(f"the supply gives {best.supply:.4g} W and the inputs {best.pins:.4g} W when {state}")

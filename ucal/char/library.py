@@ -12,6 +12,7 @@ from ..liberty.writer import write_file
 from . import header as headers
 from .logic import term
 
+
 def simple(name, value, quoted=False):
     return Attribute(name, [value if isinstance(value, Value) else Value(str(value), quoted)], False)
 
@@ -49,26 +50,35 @@ def cell_group(library, cell):
     """Add the cell's group, and the template its tables use, to the library."""
     head = headers.read(library, library.name)
     setup = cell.setup
+
+    # template of the grid
     name = template_name(cell)
     if library.find("lu_table_template", name) is None:
         library.add(template_group(name, "input_net_transition", [f"{slew / head.time:g}" for slew in cell.slews],
                                    "total_output_net_capacitance", [f"{load / head.capacitance:g}" for load in cell.loads]))
+
+    # area and leakage
     body = library.add(group("cell", setup.cell))
     body.add(simple("area", f"{cell.area:.6g}"))
     watts = [state.total for state in cell.leakage]
     if not watts:
         raise UcalError(f"{setup.cell}: no leakage state")
     body.add(measured("cell_leakage_power", sum(watts) / len(watts) / head.leakage_power))
+
+    # supply pins
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         supply = body.add(group("pg_pin", pin))
         supply.add(simple("pg_type", kind))
         supply.add(simple("voltage_name", pin, quoted=True))
-    # each state's power from the supply and the inputs together
+
+    # state leakage, supply and inputs
     for state in cell.leakage:
         entry = body.add(group("leakage_power"))
         entry.add(simple("when", term(setup.inputs, state.vector), quoted=True))
         entry.add(measured("value", state.total / head.leakage_power))
         entry.add(simple("related_pg_pin", "VDD"))
+
+    # input pins
     for pin in setup.inputs:
         entry = body.add(group("pin", pin))
         entry.add(simple("direction", "input"))
@@ -79,6 +89,8 @@ def cell_group(library, cell):
         entry.add(measured("capacitance", (rise + fall) / 2 / head.capacitance))
         entry.add(measured("rise_capacitance", rise / head.capacitance))
         entry.add(measured("fall_capacitance", fall / head.capacitance))
+
+    # output pin and its arcs
     output = body.add(group("pin", setup.output))
     output.add(simple("direction", "output"))
     output.add(simple("function", cell.function, quoted=True))

@@ -11,6 +11,7 @@ from ..build import cache_folder, leakage_name, library_name, misses_name, misse
 from ..errors import Refused, UcalError
 from ..files import Unwritable, hold, make_folder, readable, remove, write_text
 from ..kit import read_lef, shipped_header
+from ..liberty.model import Group
 from ..spice import netlist as netlists
 from ..spice.pool import Pool
 from . import decks, header as headers, logic
@@ -30,13 +31,13 @@ class Cell:
     slews: list
     loads: list
     max_capacitance: float
-    header: object  # the shipped header's Group, which the written library copies
+    header: Group
     table: list = dataclasses.field(default_factory=list)
     function: str = ""
     arcs: list = dataclasses.field(default_factory=list)
     tables: dict = dataclasses.field(default_factory=dict)  # (arc, kind) -> {(slew, load): seconds}
     capacitance: dict = dataclasses.field(default_factory=dict)  # pin -> {rise_capacitance: [farads of each state], ...}
-    leakage: list = dataclasses.field(default_factory=list)  # [decks.Leakage], one a state
+    leakage: list[decks.Leakage] = dataclasses.field(default_factory=list)
     misses: list = dataclasses.field(default_factory=list)
     refused: str | None = None  # why Ucal does not characterise a cell of this kind, such as a sequential one
 
@@ -111,7 +112,7 @@ def prepare(release, entry, corner, view, build, folder=None):
     the release's grid."""
     view = view if isinstance(view, View) else View(view, corner.name)
     cell = operating_point(release.kit, entry, corner, view, folder or netlists_folder(build, view))
-    cell.setup.first_load = entry.first_load_ff * 1e-15
+    cell.setup.first_load_farads = entry.first_load_ff * 1e-15
     cell.slews = [slew * 1e-12 for slew in release.slews_of(entry)]
     cell.loads = [load * 1e-15 for load in release.loads_ff(entry)]
     cell.max_capacitance = release.max_capacitance_ff(entry) * 1e-15
@@ -121,7 +122,7 @@ def prepare(release, entry, corner, view, build, folder=None):
 class Progress:
     """Counts of the pool's runs, shown on standard error at most once a second, with the cell of the last run."""
 
-    interval = 1.0  # seconds
+    interval_s = 1.0
 
     def __init__(self, label="ucal", stream=None, clock=time.monotonic):
         self.label, self.stream, self.clock = label, stream, clock
@@ -143,7 +144,7 @@ class Progress:
             self._print(f"{result.error}; {result.where()}")
 
         now = self.clock()
-        if now - self.shown >= self.interval:
+        if now - self.shown >= self.interval_s:
             self.shown = now
             self._print(f"{self.done} of {self.total} runs, {self.step_cached} from the cache, {self.step_failed} failed; last {self.cell}")
 
@@ -243,7 +244,7 @@ def ran(points, job, pool, progress=None, starts=None):
     if not failed:
         return results
 
-    # starts of the arcs not solved yet
+    # starts of unsolved arcs
     starts = {} if starts is None else starts
     arcs = {_arc_key(points[at]): points[at][:2] for at in failed}
     new = [(key, cell, arc) for key, (cell, arc) in arcs.items() if key not in starts]
@@ -254,7 +255,7 @@ def ran(points, job, pool, progress=None, starts=None):
         else:
             starts[key] = decks.start_line(cell.setup, result.values)
 
-    # the failed decks again, from their start
+    # failed decks from their starts
     again = [at for at in failed if starts[_arc_key(points[at])]]
     for at, result in zip(again, pool.run([job(*points[at], initial=starts[_arc_key(points[at])]) for at in again], progress)):
         results[at] = result
@@ -335,6 +336,8 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
     with hold(build):
         pool = ready(release.kit, corner, [entry.name for entry in entries], build, workers, pool_root)
         in_kit(release.kit, [entry.name for entry in entries])
+
+        # files of an earlier run
         out = make_folder(out or view_folder(build, view))
         targets = {entry.name: out / library_name(view.label, entry.name) for entry in entries}
         records = {entry.name: out / leakage_name(view.label, entry.name) for entry in entries}
@@ -344,14 +347,14 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
         kept = {*targets.values(), *records.values()}
         dropped = [] if cells else [path for pattern in (library_name(view.label), leakage_name(view.label))
                                     for path in out.glob(pattern) if path not in kept]
-        # signoff simulates whatever netlist it finds for a cell, so those of dropped cells go too
+        # Signoff simulates whatever netlist it finds for a cell, so the netlists of dropped cells go too.
         listed = {f"{entry.name}.sp" for entry in entries}
         folder = netlists_folder(build, view)
         dropped += [] if cells else [path for path in [*folder.glob("*.sp"), *folder.glob("operating_point/*.sp")] if path.name not in listed]
         for path in [*targets.values(), *records.values(), misses, out / record_name(view.label), *dropped]:
             remove(path)
 
-        # netlists
+        # netlists of the view
         prepared, left_out, refused = [], {}, set()
         for entry in entries:
             try:
@@ -365,12 +368,12 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
                 if isinstance(error, Refused):
                     refused.add(entry.name)
 
-        # simulations
+        # truth tables and measurements
         truth_tables(prepared, pool, progress)
         good = [cell for cell in prepared if not cell.misses and not cell.refused]
         _measure(good, pool, progress)
 
-        # libraries
+        # per-cell libraries
         for cell in prepared:
             if cell.refused:
                 left_out[cell.entry.name] = [cell.refused]
@@ -390,6 +393,8 @@ def characterise(release, view, corner_name, build, pool_root=None, workers=2, c
                 left_out[cell.entry.name] = [str(error)]
 
         write_text(misses, misses_text((name, reason) for name, reasons in sorted(left_out.items()) for reason in reasons))
+
+    # cells left out
     for name, reasons in sorted(left_out.items()):
         verb = "refused" if name in refused else "left out"
         print(f"{verb} {name} ({view.name}, {view.signoff_corner}): {reasons[0]}" + f" (and {len(reasons) - 1} more)" * (len(reasons) > 1), file=sys.stderr)

@@ -134,11 +134,12 @@ def _swept(kit, corner, build, cells, rows, workers, partial, progress, started)
         except UcalError as error:
             judged[name] = ("failed", _reason(name, error))
 
-    # truth tables, then leakage of the cells that stand
+    # truth tables, then leakage
     run.truth_tables(prepared, pool, progress)
     run.leakages([cell for cell in prepared if not cell.refused and not cell.misses], pool, progress)
     judged |= {cell.entry.name: _judged(cell) for cell in prepared}
 
+    # outcome of each cell
     outcomes = []
     for flavour, name in cells:
         outcome, reason = judged[name]

@@ -8,7 +8,7 @@ STRESSED = ("aged", "state")
 SIMULATED = ("fresh", *STRESSED)
 # The scaled view is made from the fresh one by a fitted ratio, and judged on the aged view's netlists.
 VIEWS = (*SIMULATED, "scaled")
-# The signoff configuration that judges each view: signoff/fresh.toml the fresh one, signoff/aged.toml the others
+# signoff configuration by view
 SIGNOFF = {"fresh": "fresh", "aged": "aged", "state": "aged", "scaled": "aged"}
 
 
@@ -19,7 +19,7 @@ class View:
 
     name: str
     corner: str
-    stress: object = None  # ucal.ageing.stress.Stress, for aged and state
+    stress: object = None  # ucal.ageing.stress.Stress, for every view but fresh
 
     def __post_init__(self):
         if self.name not in VIEWS:

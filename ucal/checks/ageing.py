@@ -73,7 +73,7 @@ def compare(path, fresh_folder, corner: str) -> Comparison:
 
     _compare_tables(comparison, path, fresh)
 
-    # leakage
+    # leakage against fresh
     try:
         fresh_record = record(leakage_beside(fresh), cell)
     except UcalError as error:
@@ -124,6 +124,7 @@ def _compare_tables(comparison: Comparison, path: Path, fresh: Path) -> None:
     for arc in [arc for arc in fresh_arcs if arc not in aged_arcs]:
         misses.append(Miss(source, "ageing", "no such arc", f"every arc of {fresh}", cell=comparison.cell, arc=arc_text(arc)))
 
+    # tables of each arc
     for arc, fresh_timing in fresh_arcs.items():
         if arc not in aged_arcs:
             continue
@@ -166,7 +167,7 @@ def _compare_table(comparison, arc, kind, aged: Table, fresh: Table, axes, time,
     _finding(comparison, f"{related}_to_{output}/{state_key(levels)}/{kind}", reason, source)
 
 
-# leakage
+# leakage records and parts
 
 @dataclasses.dataclass
 class Record:
@@ -269,6 +270,7 @@ def compare_leakage(comparison: Comparison, aged: Record, fresh: Record, source:
         comparison.misses.append(Miss(source, "ageing", "no such state", "every state of the fresh record",
                                       cell=cell, index=f"leakage{when_text(levels)}"))
 
+    # parts of each state
     for levels, fresh_grounds in fresh.states.items():
         if levels not in aged.states:
             continue
@@ -298,6 +300,8 @@ def judge(comparisons: list[Comparison], rows, pending) -> list[tuple[str, bool]
     the list's rows of the corners compared that the build no longer shows. The rows of a cell whose comparison did
     not run in full are not held stale, because that comparison fails already."""
     lines = []
+
+    # rows found, each once
     found: dict[str, Finding] = {}
     for comparison in comparisons:
         for finding in comparison.findings:
@@ -305,6 +309,7 @@ def judge(comparisons: list[Comparison], rows, pending) -> list[tuple[str, bool]
             if known.reason != finding.reason:
                 lines.append((f"{finding.key} is found twice with different reasons: {known.reason}; {finding.reason}", True))
 
+    # found rows against the list
     listed = {row.key: row for row in rows if row.key.lower().startswith(PREFIX)}
     lines += [standing(pending, listed.get(key), key, finding.reason) for key, finding in found.items()]
 

@@ -12,7 +12,7 @@ from ..liberty.parser import LibertySyntaxError, parse, parse_file
 from ..liberty.table import missing_template, shape, tables, templates
 from ..liberty.writer import write
 
-SIZE_LIMIT = 50_000  # bytes of one per-cell file
+SIZE_LIMIT_BYTES = 50_000
 
 
 @dataclasses.dataclass
@@ -47,16 +47,16 @@ def _label(group: Group) -> str:
     return f"{group.kind} ({_shown(group.names)})"
 
 
-# size
+# file size
 
 def check_size(path) -> list[Miss]:
     path = Path(path)
     try:
         size = path.stat().st_size
     except OSError as error:
-        return [Miss(str(path), "size", f"no file ({error.strerror})", f"under {SIZE_LIMIT} bytes")]
-    if size >= SIZE_LIMIT:
-        return [Miss(str(path), "size", f"{size} bytes", f"under {SIZE_LIMIT} bytes")]
+        return [Miss(str(path), "size", f"no file ({error.strerror})", f"under {SIZE_LIMIT_BYTES} bytes")]
+    if size >= SIZE_LIMIT_BYTES:
+        return [Miss(str(path), "size", f"{size} bytes", f"under {SIZE_LIMIT_BYTES} bytes")]
     return []
 
 
@@ -106,7 +106,7 @@ def check_round_trip(library: Group, source: str) -> list[Miss]:
     return [Miss(source, "round trip", f"{written} after writing", read, index=where)]
 
 
-# header
+# shipped header
 
 def _keys(attributes: list[Attribute]) -> list[list]:
     return [[value.key for value in attribute.values] for attribute in attributes]
@@ -123,6 +123,7 @@ def check_header(library: Group, shipped: Group, source: str, shipped_source: st
     def miss(name, found, wanted):
         misses.append(Miss(source, "header", found, f"{wanted} as in {shipped_source}", index=name))
 
+    # attributes, each name once
     names = []
     for item in shipped.items:
         if isinstance(item, Attribute) and item.name not in names:
@@ -141,6 +142,7 @@ def check_header(library: Group, shipped: Group, source: str, shipped_source: st
         if _keys(found) != _keys(wanted):
             miss(name, _listed(found), _listed(wanted))
 
+    # groups, each by name
     for group in shipped.groups():
         label = _label(group)
         found = [g for g in library.groups(group.kind) if g.names == group.names]
@@ -254,7 +256,7 @@ def _table(table: Group, known: dict[str, Group]) -> list[tuple[str, str, str]]:
     return misses
 
 
-# files
+# whole files
 
 def read(path) -> tuple[Group | None, list[Miss]]:
     """The library in a file, or the miss that says why it cannot be read."""

@@ -3,6 +3,7 @@
 import codecs
 import dataclasses
 import re
+from collections.abc import Callable
 from pathlib import Path
 
 from ..build import leakage_path, library_path, view_folder
@@ -109,8 +110,8 @@ def check(path):
 class Family:
     """The rows of one kind that the build decides, in the build's order, and the test of the keys it owns."""
 
-    owns: object  # key -> bool
-    rows: list  # (key, reason)
+    owns: Callable[[str], bool]
+    rows: list[tuple[str, str]]
 
 
 @dataclasses.dataclass
@@ -144,7 +145,7 @@ def renew(path, families) -> Renewal:
     for family in families:
         wanted = {key.lower(): (key, reason) for key, reason in family.rows}
 
-        # rows the build no longer shows, and rows it shows otherwise
+        # stale and changed rows
         for at in range(len(lines) - 1, -1, -1):
             row = held[at]
             if row is None or not family.owns(row.key):
@@ -192,7 +193,7 @@ def decided(release, corner, stress, build) -> list[Family]:
     fresh = View("fresh", corner)
     views = [fresh, *(View(name, corner, stress) for name in ("aged", "state", "scaled"))]
 
-    # cells left out of each view
+    # cells left out by view
     left_out = {}
     for view in views[:-1]:
         reasons = {}
@@ -204,7 +205,7 @@ def decided(release, corner, stress, build) -> list[Family]:
     present = [(view.present_key(cell), left_out[view.name][cell]) for view in views for cell in names if cell in left_out[view.name]]
     keys = {view.present_key(cell).lower() for view in views for cell in names}
 
-    # ageing rows of the files written
+    # ageing rows of written files
     findings = {}
     for view in views[1:]:
         for cell in sorted(set(names) - set(left_out[view.name])):

@@ -17,6 +17,7 @@ from .library import Miss, read
 def check_unseen(path, folder, fresh_folder, corner, stress_file) -> list[Miss]:
     """A scaled per-cell file must have an unseen-point record that covers every table of every arc on the whole
     unseen set, with every point within the gate. A record whose files are not those there now raises."""
+    # the file and its record
     path = Path(path)
     cell, _, label = path.name.removesuffix(".lib").partition(".")
     record = Path(folder) / fit_name(label, "unseen", cell)
@@ -30,6 +31,7 @@ def check_unseen(path, folder, fresh_folder, corner, stress_file) -> list[Miss]:
         return [Miss(str(path), "unseen", str(error), "an unseen-point record of the cell", cell=cell)]
     current(unseen, Path(fresh_folder) / library_name(corner, cell), stress_file, record)
 
+    # every table against the record
     known = templates(library)
     for key, timing in timings.items():
         for kind in TABLE_KINDS:

@@ -12,14 +12,14 @@ from ucal.liberty.table import Table
 
 EDGES = ("rise", "fall")
 
-# table kinds, by output edge: the delay and the slew
+# table kinds by output edge
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 TABLE_KINDS = tuple(kind for edge in EDGES for kind in TABLES[edge])
 DELAY_KINDS = tuple(TABLES[edge][0] for edge in EDGES)
 TRANSITION_KINDS = tuple(TABLES[edge][1] for edge in EDGES)
 DELAYS_THEN_TRANSITIONS = (*DELAY_KINDS, *TRANSITION_KINDS)
 
-# The output edges that each input edge moves, by timing_sense; a non-unate arc moves both
+# output edges by sense
 OUTPUT_EDGES = {
     "positive_unate": {"rise": ("rise",), "fall": ("fall",)},
     "negative_unate": {"rise": ("fall",), "fall": ("rise",)},

@@ -84,6 +84,7 @@ def _template_key(group: Group) -> dict:
 
 def merge(libraries: list[Group], name: str, sources: list[str] | None = None) -> Group:
     """One library with the first header, every template once and every cell."""
+    # libraries and their headers
     if not libraries:
         raise MergeError("nothing to merge")
     if sources is None:
@@ -130,7 +131,7 @@ def merge(libraries: list[Group], name: str, sources: list[str] | None = None) -
             owners[cell.name] = source
             cells.append(cell)
 
-    # header of the first library, with the new templates after its own
+    # first header with new templates
     header = [i for i in first.items if not (isinstance(i, Group) and i.kind == "cell")]
     last = max(
         (n for n, i in enumerate(header) if isinstance(i, Group) and i.kind in TEMPLATE_KINDS),

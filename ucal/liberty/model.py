@@ -12,7 +12,7 @@ from ucal.errors import UcalError
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 QUANTITY = re.compile(rf"\s*({NUMBER.pattern})\s*(\S*)\s*")
 
-# Header attributes and groups that Ucal takes from the shipped Liberty, and that merged libraries must share
+# shipped header, shared on merge
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit")
 THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper") for edge in ("rise", "fall"))
 NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
@@ -109,7 +109,7 @@ class Group:
     def name(self) -> str | None:
         return self.names[0].text if self.names else None
 
-    # attributes
+    # attributes by name
 
     def attributes(self, name: str) -> list[Attribute]:
         return [i for i in self.items if isinstance(i, Attribute) and i.name == name]
@@ -161,7 +161,7 @@ class Group:
         self.items = kept
         return new
 
-    # groups
+    # groups inside
 
     def add(self, item):
         if not isinstance(item, (Attribute, Group)):

@@ -72,6 +72,7 @@ class _Lexer(Lexer):
         before = last = None
         line_end = None
         while position < len(text):
+            # next token and its line
             found = match(text, position)
             if found is None:
                 raise UnexpectedCharacters(text, position, line, position - line_start + 1)
@@ -86,6 +87,7 @@ class _Lexer(Lexer):
                 line += newlines
                 line_start = start + value.rindex("\n") + 1
 
+            # layout and comments
             if kind in self.skip:
                 continue
             if kind == "NEWLINE" or (kind == "COMMENT" and newlines):
@@ -94,6 +96,7 @@ class _Lexer(Lexer):
             if kind == "COMMENT":
                 continue
 
+            # implied semicolon
             ends_value = (
                 (last in ("WORD", "STRING") and before == "_COLON")
                 or (last == "_RPAR" and depth == 0)
@@ -104,6 +107,7 @@ class _Lexer(Lexer):
                 elif kind == "_RBRACE":
                     yield Token("_SEMI", ";", start, token_line, column)
 
+            # nesting depth
             if kind == "_LPAR":
                 depth += 1
             elif kind == "_RPAR":

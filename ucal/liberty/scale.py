@@ -85,7 +85,7 @@ def _unmatched(mine: dict, theirs: dict, place: _Place, reason: str) -> None:
             raise place.at(name).error(reason)
 
 
-# scaling
+# scaled values
 
 def _number(group: Group, name: str, place: _Place, side: str) -> float:
     try:
@@ -164,7 +164,7 @@ def _scale_cell(cell: Group, ratio_cell: Group, shapes: dict, ratio_shapes: dict
         if group.groups("bus") or group.groups("bundle"):
             raise place.error("buses and bundles are not scaled")
 
-    # arcs
+    # timing arcs
     arcs = _arcs(cell, place, "library")
     ratio_arcs = _arcs(ratio_cell, place, "ratio file")
     _unmatched(arcs, ratio_arcs, place, "the ratio file has no timing group for this arc")

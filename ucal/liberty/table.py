@@ -94,6 +94,7 @@ class Table:
                 attribute = template.attribute(name)
             return None if attribute is None else _numbers(attribute, label)
 
+        # index of the table or template
         if axis("index_3") is not None:
             raise UcalError(f"{label}: three-dimensional tables are not supported")
         index_1 = axis("index_1")
@@ -103,6 +104,7 @@ class Table:
                 raise UcalError(f"{label}: template '{group.name}' is not in the library")
             raise UcalError(f"{label}: no index_1 in the table or its template")
 
+        # values by row
         rows = _rows(group, label)
         if index_2 is None:
             if len(rows) != 1:

@@ -56,7 +56,7 @@ def _attribute(attribute: Attribute, depth: int, lines: list[str]) -> None:
         lines.append(one_line)
         return
 
-    # One value a line, each line continued with a backslash
+    # one value a line
     lines.append(f"{pad}{name} ( \\")
     inner = pad + INDENT
     for text in texts[:-1]:

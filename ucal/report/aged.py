@@ -17,6 +17,7 @@ from ..checks.pending import read as read_pending
 from ..errors import UcalError
 from ..files import hold
 from ..liberty.arcs import TABLE_KINDS, TABLES, output_edges, state
+from ..liberty.model import Group
 from ..liberty.parser import parse_file
 from ..liberty.table import Table, templates
 from ..records import RUN_FIELDS, garbled, read_json
@@ -25,7 +26,7 @@ from .numbers import figure
 
 SIGNOFF = "aged"
 MISSES = "ucal:miss:ageing/"
-# the second simulation, a deck written apart from the templates, as a path from the project root
+# second simulation's own deck
 DECK = Path("ucal/decks/aoi22_aged_a1.sp")
 EDGES = ("rise", "fall")
 
@@ -48,7 +49,7 @@ SECOND = Point("AOI22xp5_ASAP7_75t_R", "A1", "A2 & !B1 & !B2", 320e-12, 0.36e-15
                (("y_high", 1.0), ("y_low", 0.0)))
 
 
-# ratios
+# aged over fresh ratios
 
 @dataclasses.dataclass(frozen=True)
 class Ratios:
@@ -69,7 +70,7 @@ def ratios(pairs, what, floor=FLOOR_PS * 1e-12):
     return Ratios(statistics.median(counted), max(counted), min(counted), len(counted), len(pairs) - len(counted))
 
 
-# libraries
+# libraries and their arcs
 
 @dataclasses.dataclass(frozen=True)
 class Arc:
@@ -89,7 +90,7 @@ class Library:
     path: Path
     cell: str
     header: headers.Header
-    body: object  # the cell's Group
+    body: Group
     arcs: dict  # (output, pin, levels of when) -> Arc
 
 
@@ -176,18 +177,18 @@ def compare(fresh, aged):
     return found
 
 
-# leakage
+# cell and state leakage
 
 @dataclasses.dataclass(frozen=True)
 class Leakage:
-    fresh: float  # watts
-    aged: float
+    fresh_w: float
+    aged_w: float
     state_ratio: float
     state: str
 
     @property
     def ratio(self):
-        return self.aged / self.fresh
+        return self.aged_w / self.fresh_w
 
 
 def cell_leakage(library):
@@ -229,7 +230,7 @@ def leakage(fresh, aged, fresh_record, aged_record):
     return Leakage(cell_leakage(fresh), cell_leakage(aged), ratio, state)
 
 
-# records
+# records and verdict
 
 def run_record(build, view, cells):
     """The view's characterisation record, which must name its commit and cover every cell of the release."""
@@ -334,7 +335,7 @@ def second(release, corner, view, build, deck, library):
     return arcs[0], [(edges, grid_value(library, arcs[0], kind), values[measure]) for measure, kind, edges in SECOND.delays]
 
 
-# text
+# report text
 
 def ratio_cells(found):
     return [f"{found.median:.3f}", f"{found.largest:.3f}", f"{found.smallest:.3f}", f"{found.counted} ({found.left_out})"]
@@ -350,23 +351,26 @@ def report(release, corner, stress, build="build", pending="signoff/pending", de
     compared = {view.name: [cell for cell in names if cell not in {*records["fresh"]["left_out"], *records[view.name]["left_out"]}]
                 for view in views}
 
-    # libraries
+    # libraries and verdict
     fresh_libraries = {cell: read_library(library_path(build, fresh, cell), cell) for cell in names if cell not in records["fresh"]["left_out"]}
     libraries = {view.name: {cell: read_library(library_path(build, view, cell), cell) for cell in compared[view.name]} for view in views}
     judged = [merged_path(build, view) for view in views]
     judged += [library.path for view in views for library in libraries[view.name].values()]
     version, status = verdict(build, judged)
 
-    # figures
+    # ratios, leakage and misses
     timing = [(view, {cell: compare(fresh_libraries[cell], library) for cell, library in libraries[view.name].items()}) for view in views]
     power = [(view, {cell: leakage(fresh_libraries[cell], library, leakage_path(build, fresh, cell), leakage_path(build, view, cell))
                      for cell, library in libraries[view.name].items()}) for view in views]
     misses = ageing_misses(pending, [view.signoff_corner for view in views])
+
+    # second simulation
     aged = views[0]
     if SECOND.cell not in libraries[aged.name]:
         raise UcalError(f"{SECOND.cell} is left out of the {aged.name} view, so the second simulation has nothing to compare")
     arc, checked = second(release, corner, aged, build, deck, libraries[aged.name][SECOND.cell])
 
+    # report lines
     command = command or f"ucal report {aged.name} {corner} --stress {stress.path}"
     commits = ", ".join(f"{name} {record['commit']}" for name, record in records.items())
     lines = [
@@ -402,7 +406,7 @@ def leakage_text(power):
              "| View | Cell | Fresh (pW) | Stressed (pW) | Ratio | Largest state ratio | State |", "|---|---|---|---|---|---|---|"]
     for view, cells in power:
         for cell, found in cells.items():
-            lines.append(f"| {view.name} | {cell} | {figure(found.fresh * 1e12, keep_zeros=True)} | {figure(found.aged * 1e12, keep_zeros=True)} | {found.ratio:.4f} | "
+            lines.append(f"| {view.name} | {cell} | {figure(found.fresh_w * 1e12, keep_zeros=True)} | {figure(found.aged_w * 1e12, keep_zeros=True)} | {found.ratio:.4f} | "
                          f"{found.state_ratio:.4f} | {found.state} |")
     return lines
 

@@ -109,6 +109,7 @@ def summary(corner, build="build"):
     if name := garbled(record, RUN_FIELDS):
         raise UcalError(f"{recorded}: {name} is missing or garbled")
 
+    # Liberty files of the view
     folder = view_folder(build, view)
     files = sorted(folder.glob(library_name(view.label)))
     if not files:
@@ -117,6 +118,8 @@ def summary(corner, build="build"):
         raise UcalError(f"{recorded}: the last characterisation ran {len(record['cells'])} cells and not {', '.join(missing)}: run the whole view")
     if newer := [path.name for path in files if path.stat().st_mtime > signed.stat().st_mtime]:
         raise UcalError(f"{signed} is older than {', '.join(newer)}: run signoff again before the report")
+
+    # report table
     lines = [
         f"# Fresh characterisation at {corner}",
         "",

@@ -34,8 +34,8 @@ TRAINING = ("training", "leakage", "truth")
 PROVING = ("unseen", "midpoint_aged", "midpoint_fresh")
 # The histograms keep a fixed range so that two runs can be set side by side. Values beyond it go into the end bins
 # and are counted on the panel.
-KIT_RANGE = 20.0  # percent
-UNSEEN_RANGE = 2.0  # limits
+KIT_RANGE_PERCENT = 20.0
+UNSEEN_RANGE_LIMITS = 2.0
 SIZE = (10, 7)
 DPI = 100
 
@@ -59,6 +59,7 @@ class KitError:
 
 def kit_errors(path, fresh_folder, corner):
     """Every table entry of signoff's reference file, which must be newer than every fresh per-cell file."""
+    # file newer than the libraries
     path, fresh_folder = Path(path), Path(fresh_folder)
     libraries = sorted(fresh_folder.glob(library_name(corner)))
     if not libraries:
@@ -73,6 +74,7 @@ def kit_errors(path, fresh_folder, corner):
         raise UcalError(f"{path} is older than {', '.join(newer[:3])}" + f" and {len(newer) - 3} more" * (len(newer) > 3)
                         + ": run signoff again before the report")
 
+    # columns and rows
     lines = text.splitlines()
     if not lines or next(csv.reader(lines[:1])) != list(KIT_COLUMNS):
         raise UcalError(f"{path} line 1: not the columns {','.join(KIT_COLUMNS)}")
@@ -167,7 +169,7 @@ def fits(folder, label, corner, stress, cells):
     return [read_fit(folder / fit_name(label, "unseen", cell), cell, corner, stress) for cell in cells]
 
 
-# derates
+# derate record
 
 @dataclasses.dataclass(frozen=True)
 class Derate:
@@ -230,7 +232,7 @@ def derate_place(place, where):
     return f"{place['arc']} {place['table']} at {place['slew_ps']:g} ps, {place['load_ff']:g} fF"
 
 
-# misses
+# misses of each view
 
 @dataclasses.dataclass(frozen=True)
 class Miss:
@@ -256,7 +258,7 @@ def view_misses(build, view, record):
     return found
 
 
-# figures
+# histogram figures
 
 def save(drawing, path):
     """Write the PNG whole, with no software or time stamp, so that the same figures give the same bytes."""
@@ -294,7 +296,7 @@ def histograms(path, title, label, series, bound, bins, unit="", noun="points", 
 
 def kit_histogram(path, errors, corner):
     series = {kind: [("entries", [error.percent for error in errors if error.table == kind])] for kind in KINDS}
-    return histograms(path, f"Fresh view at {corner} against the kit's tables", "(own - kit) / |kit|, %", series, KIT_RANGE, 40,
+    return histograms(path, f"Fresh view at {corner} against the kit's tables", "(own - kit) / |kit|, %", series, KIT_RANGE_PERCENT, 40,
                       unit="%", noun="entries")
 
 
@@ -302,10 +304,10 @@ def unseen_histogram(path, found, label):
     series = {kind: [(legend, [point.signed for fit in found for point in fit.points if point.table == kind and point.at == at])
                      for at, legend in (("grid", "untrained grid points"), ("midpoint", "midpoints"))] for kind in KINDS}
     return histograms(path, f"Scaled view at {label} against aged runs at unseen points",
-                      "(scaled - aged) / limit at the larger miss, limit = max(5% of aged, 2 ps)", series, UNSEEN_RANGE, 40, gate=(-1, 1))
+                      "(scaled - aged) / limit at the larger miss, limit = max(5% of aged, 2 ps)", series, UNSEEN_RANGE_LIMITS, 40, gate=(-1, 1))
 
 
-# report
+# report text
 
 def report(release, corner, stress, build="build", figures=None, command=None):
     """(text in Markdown, miss lines) of the scaled view under the stress, from the build's records."""
@@ -335,11 +337,12 @@ def report(release, corner, stress, build="build", figures=None, command=None):
     reference = kit_reference_path(build, corner)
     errors = kit_errors(reference, view_folder(build, views[0]), corner)
 
-    # figures
+    # histogram files
     make_folder(figures)
     drawn = [("fresh view against the kit's tables", kit_histogram(figures / f"kit_error.{corner}.png", errors, corner)),
              ("scaled view against aged runs at unseen points", unseen_histogram(figures / f"unseen_error.{label}.png", found, scaled_corner))]
 
+    # summary table
     command = command or f"ucal report scaled {corner} --stress {stress.path}"
     directs = sum(each.runs["direct"] for each in found)
     trained = sum(each.runs[name] for each in found for name in TRAINING)

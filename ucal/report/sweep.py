@@ -13,7 +13,7 @@ def _is_bool(value):
     return isinstance(value, bool)
 
 
-# fields of the record and of each cell in it, and the check of each value
+# record and cell field checks
 RECORD_FIELDS = {"corner": is_text, "commit": is_text, "date": is_text, "partial": _is_bool, "workers": is_count, "runs": is_count,
                  "cached": is_count, "seconds": is_number}
 CELL_FIELDS = {"cell": is_text, "flavour": is_text, "reason": is_text, "pending": _is_bool}
@@ -78,6 +78,7 @@ def report(path, corner=None):
     refused = [outcome for outcome in outcomes if outcome.outcome == "refused"]
     failed = [outcome for outcome in outcomes if outcome.outcome == "failed"]
 
+    # summary and counts
     lines = [
         f"# Kit sweep at {figures['corner']}",
         "",
@@ -91,6 +92,8 @@ def report(path, corner=None):
         *_counts(outcomes, flavours),
         "",
     ]
+
+    # refused and failed cells
     if refused:
         lines += [*_refusals(refused, flavours), "", "## Refused cells", "", "| Cell | Reason |", "|---|---|"]
         lines += [f"| {outcome.cell} | {plain(outcome.reason)} |" for outcome in refused]
@@ -102,6 +105,8 @@ def report(path, corner=None):
         lines += [f"| {outcome.cell} | {plain(outcome.reason)} | {'yes' if outcome.pending else 'no'} |" for outcome in failed]
     else:
         lines.append("No cell failed.")
+
+    # run figures
     cold = "starting from an empty cache" if figures["cached"] == 0 else f"{figures['cached']} of them from the cache"
     lines += ["", "## Run", "", "| Workers | ngspice runs | Time |", "|---|---|---|",
               f"| {figures['workers']} | {figures['runs']}, {cold} | {figures['seconds']:.0f} s |"]

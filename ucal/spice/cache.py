@@ -15,7 +15,7 @@ from ucal.files import make_folder, write_text
 
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*?)\s*$", re.IGNORECASE)
 
-# bump when the key material changes shape
+# Bump when the key material changes shape.
 _KEY_FORMAT = b"ucal.spice.key.1"
 
 

@@ -167,6 +167,7 @@ def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None, meth
     a device by nfin. A device named in shifts gets its threshold magnitude raised by
     SHIFT volts, for either polarity, by the method given. A shift of zero leaves the line as it is.
     """
+    # shifts by device
     shifts = dict(shifts or {})
     mosfets = _mosfets(subcircuits, cell)
     unknown = sorted(set(shifts) - set(mosfets))
@@ -194,6 +195,7 @@ def extract(subcircuits, cell: str, shifts: dict[str, float] | None = None, meth
 
     visit(cell)
 
+    # subcircuits in ngspice syntax
     blocks = []
     for name in order:
         out = []

@@ -97,6 +97,7 @@ def read_log(text: str, measures: list[str], errors: bool = True) -> tuple[dict[
     problems: list[str] = []
     printed: dict[str, list[str]] = {}
     failed: set[str] = set()
+    # printed values and errors
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
         match = _VALUE.match(line)
@@ -113,6 +114,7 @@ def read_log(text: str, measures: list[str], errors: bool = True) -> tuple[dict[
                 shown += " " + lines[number].strip()
             problems.append(f"log line {number}: {shown}")
 
+    # each measure printed once
     values: dict[str, float] = {}
     for name in measures:
         texts = printed.get(name)
@@ -199,6 +201,7 @@ class Pool:
         finished: queue.Queue = queue.Queue()
         self._stop = threading.Event()
 
+        # one worker a folder
         def work(index: int, folder: Path) -> None:
             while not self._stop.is_set():
                 try:
@@ -211,6 +214,7 @@ class Pool:
                 except queue.Empty:
                     return
 
+        # results in job order
         threads = [threading.Thread(target=work, args=(index, folder), daemon=True)
                    for index, folder in enumerate(folders)]
         results: list[Result | None] = [None] * len(jobs)
@@ -294,7 +298,7 @@ class Pool:
         if stalled:
             return Result(job, None, f"{job.name}: not run, because {stalled} of its cell reached the CPU ceiling", False, None, None)
 
-        # run, and rerun up to the retry count
+        # run with retries
         write_text(deck, job.deck)
         for attempt in range(1 + self.retries):
             code = self._ngspice(deck, log)
