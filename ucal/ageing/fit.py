@@ -13,7 +13,7 @@ from ..liberty.table import Table
 
 GATE_SHARE = 0.05
 GATE_FLOOR_PS = 2.0
-# the gate as an unseen-point record states it
+# gate in record form
 GATE = {"share": GATE_SHARE, "floor_ps": GATE_FLOOR_PS}
 
 
