@@ -172,7 +172,7 @@ def test_every_input_low_leaves_the_pmos_of_an_inner_stage_off(release, derived)
 def terminal_values(setup, device, nodes, drain, gate, source):
     volts = {name: 0.0 for name in nodes}
     for terminal, value in ((device.drain, drain), (device.source, source), (device.gate, gate)):
-        volts[derive._node(setup, terminal)] = value
+        volts[derive.node(setup, terminal)] = value
     return {f"node{at}": volts[name] for at, name in enumerate(nodes)}
 
 

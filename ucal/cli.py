@@ -92,7 +92,7 @@ def _derive(args):
     from .ageing.derive import derive
     from .char.run import Progress
     from .files import write_text
-    from .ageing.stress import MAX_SHIFT, text
+    from .ageing.stress import MAX_SHIFT_V, text
 
     # name and shifts
     release = config.load(args.release)
@@ -103,8 +103,8 @@ def _derive(args):
     elif None in (args.name, args.pmos, args.nmos):
         raise UcalError("ucal stress derive needs --name, --pmos and --nmos, or --check with the file to compare")
     for polarity, volts in (("pmos", args.pmos), ("nmos", args.nmos)):
-        if not math.isfinite(volts) or not 0 <= volts < MAX_SHIFT:
-            raise UcalError(f"--{polarity} {volts:g}: a shift is a number of volts from 0 up to {MAX_SHIFT:g}")
+        if not math.isfinite(volts) or not 0 <= volts < MAX_SHIFT_V:
+            raise UcalError(f"--{polarity} {volts:g}: a shift is a number of volts from 0 up to {MAX_SHIFT_V:g}")
 
     # derive, then write or compare
     command = f"ucal stress derive --name {args.name} --pmos {args.pmos:g} --nmos {args.nmos:g} -o {args.output}"

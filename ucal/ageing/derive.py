@@ -13,7 +13,7 @@ from ..spice.pool import Job, Pool
 from .stress import Stress, Stressed, held_text
 
 
-def _node(setup, name):
+def node(setup, name):
     """A transistor terminal as the deck names it: a port by its own top-level net, anything else inside xdut."""
     ports = {port.lower() for port in setup.ports}
     return name.lower() if name.lower() in ports else f"xdut.{name.lower()}"
@@ -21,7 +21,7 @@ def _node(setup, name):
 
 def stress_job(setup, devices, held):
     """One operating point at the held state, printing the gate, drain and source voltage of every transistor."""
-    nodes = sorted({_node(setup, name) for device in devices for name in (device.gate, device.drain, device.source)})
+    nodes = sorted({node(setup, name) for device in devices for name in (device.gate, device.drain, device.source)})
     prints = [line for at, name in enumerate(nodes) for line in (f"let node{at} = v({name})", f"print node{at}")]
     fields = setup.common | {"netlist": decks.operating_point_netlist(setup), "options": decks.OPERATING_POINT,
                              "state": held_text(setup.inputs, held), "held": setup.held(held), "prints": "\n".join(prints)}
@@ -34,8 +34,8 @@ def stressed(setup, devices, nodes, values):
     volts = {name: values[f"node{at}"] for at, name in enumerate(nodes)}
     found = []
     for device in devices:
-        gate = volts[_node(setup, device.gate)]
-        channel = [volts[_node(setup, device.drain)], volts[_node(setup, device.source)]]
+        gate = volts[node(setup, device.gate)]
+        channel = [volts[node(setup, device.drain)], volts[node(setup, device.source)]]
         drive = max(channel) - gate if device.polarity == "p" else gate - min(channel)
         if drive > setup.vdd / 2:
             found.append(device.name)

@@ -11,7 +11,7 @@ from ..errors import UcalError
 POLARITIES = {"p": "pmos", "n": "nmos"}
 # A shift this large is above every fresh threshold of the kit's devices (about 0.23 V to 0.25 V at 300 nA), so it is
 # taken for a value in millivolts and refused.
-MAX_SHIFT = 0.5  # volts
+MAX_SHIFT_V = 0.5
 NAME = re.compile(r"[A-Za-z0-9_]+")
 HELD = re.compile(r"([A-Za-z_]\w*)=([01])")
 KEY_LINE = r"^\s*"
@@ -97,8 +97,8 @@ def _shifts(data, where, text):
             raise UcalError(f"{at}: the {name} shift {volts!r} is not a number of volts")
         if volts < 0:
             raise UcalError(f"{at}: the {name} shift {volts:g} V is negative; a shift raises the threshold's magnitude")
-        if volts >= MAX_SHIFT:
-            raise UcalError(f"{at}: the {name} shift {volts:g} V is not below {MAX_SHIFT:g} V; shifts are given in volts")
+        if volts >= MAX_SHIFT_V:
+            raise UcalError(f"{at}: the {name} shift {volts:g} V is not below {MAX_SHIFT_V:g} V; shifts are given in volts")
         shift[kind] = float(volts)
     return shift
 
