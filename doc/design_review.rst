@@ -939,3 +939,57 @@ yet, and each stands on ``signoff/pending`` under the row named.
        stages outside that range.
      - Not built yet. The downstream check (``ucal downstream``) will cover it (``ucal:unbuilt:early-derate-case``)
        with a case that drives a MAJIxp5 input with a slow slew and finds the stage listed.
+
+One home for each fact
+----------------------
+
+Moving each stage into its package (``ucal/ageing``, ``ucal/checks``, ``ucal/report``) brought together code that
+had been written twice, and some of the copies did not agree. The cases below were found by reading the copies side
+by side. Each was settled on the stricter copy. A build after the move (commit a922673) wrote the same per-cell and
+merged Liberty files, leakage records and SDC as a build of a3439f0, and ratio files that differ only by the ratio
+mark and the file hashes added between the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ``ucal lib scale`` read ``when`` with bus bits (``A[0]``) and took ``A & !A`` as a state, while the ageing
+       check refused both, so a ratio file could match an arc that the check called garbled.
+     - low
+     - One parser in ``ucal/liberty/arcs.py`` refuses both.
+     - ``tests/test_liberty_arcs.py``: ``test_a_when_we_do_not_read_fails``; ``tests/test_liberty_scale.py``:
+       ``test_a_bus_bit_or_a_pin_held_both_ways_in_a_when_fails``.
+   * - H2
+     - The header reader took a load unit of ``ff`` or ``pf`` only, while the fit and the derate took any prefix.
+     - low
+     - One unit reader in ``ucal/liberty/units.py``.
+     - ``tests/test_liberty_arcs.py``: ``test_table_units_in_picoseconds_and_femtofarads``,
+       ``test_a_unit_we_do_not_read_fails``.
+   * - H3
+     - The fit's reader of a misses file took a cell name with a space and a reason of blanks, where the scaled
+       report's refused them.
+     - low
+     - One reader and one writer in ``ucal/build.py``, beside the file's path.
+     - ``tests/test_build.py``: ``test_a_garbled_misses_file_fails_at_its_line``,
+       ``test_a_missing_or_undecodable_misses_file_fails_by_name``.
+   * - H4
+     - The fresh report typed ``signoff``'s gates (25% and 5% or 2 ps) as text, so a tighter limit in the
+       configuration would have been reported with the old number.
+     - low
+     - The report reads the kit median's bound from the reference item of ``signoff``'s report. That report does not
+       state the arcs bound, so the report gives the arcs check's status instead of a number.
+     - ``tests/test_messages.py``: ``test_the_gate_of_the_kit_median_is_read_from_signoff_report`` and the garbled
+       report cases.
+   * - H5
+     - The aged report printed the derate's 2 ps floor from a second constant in seconds, and the scaled report
+       printed the gate's floor where it meant the derate's.
+     - low
+     - The derate's floor lives once in ``ucal/ageing/derate.py`` (``FLOOR_PS``) and the gate's in
+       ``ucal/ageing/fit.py``, and each report prints each from its own home.
+     - ``tests/test_aged_report.py`` and ``tests/test_scaled_report.py``, on the text of both reports.

@@ -1,1 +1,1 @@
-"""Derates and other views of ageing built on the fresh view."""
+"""Stress files and their derivation, the threshold proof, the ratio fit, the scaled view and the derates."""
