@@ -515,7 +515,7 @@ must pass. This is the accuracy gate,
 and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
 list beside the aged ones.
 
-The fit run of the CI build of commit 58f0c37 (``reports/scaled_tt.md``) gave the figures below. Every cell's worst
+The fit run of the CI build of commit cd3b817 (``reports/scaled_tt.md``) gave the figures below. Every cell's worst
 point is a midpoint at 240 ps, where the table's lookup misses more than the fit, because the delay bends between 160
 and 320 ps.
 
