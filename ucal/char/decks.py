@@ -27,7 +27,7 @@ FLOOR_OHMS = 1.0
 # transient windows
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
-SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid, whose size follows its drive
+SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid
 STEPS_PER_WINDOW = 50
 SETTLED = 0.02  # of the supply, at the end of each window
 
