@@ -475,7 +475,7 @@ def _simulating(command, pending, cells):
 
 
 def parser():
-    from .report.aged import DECK
+    from .decks import SECOND_DECK
 
     top = argparse.ArgumentParser(prog="ucal", description="Liberty views of ASAP7 cells from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
@@ -577,7 +577,7 @@ def parser():
     report.add_argument("--figures", help="the folder of the scaled report's histograms (default BUILD/reports)")
     report.add_argument("--release", default="cells/release.toml", help="the release, for the aged and state report")
     report.add_argument("--pending", default="signoff/pending", help="the list whose ageing misses the aged and state report counts")
-    report.add_argument("--deck", default=str(DECK), help="the deck of the second simulation, written apart from the templates (default %(default)s)")
+    report.add_argument("--deck", default=str(SECOND_DECK), help="the deck of the second simulation, written apart from the templates (default %(default)s)")
     report.set_defaults(run=_report)
 
     # checks of written files

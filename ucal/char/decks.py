@@ -91,7 +91,7 @@ class Setup:
 
 def _edges(setup, slew, settle):
     """Times of the rising then falling input ramp, each followed by time to settle."""
-    rise, fall = (setup.thresholds.ramp(slew, edge) for edge in ("rise", "fall"))
+    rise, fall = (setup.thresholds.ramp(slew, edge) for edge in EDGES)
     window = max(rise, fall) + settle
     times = {"rise_start": FIRST_EDGE, "rise_end": FIRST_EDGE + rise, "fall_start": FIRST_EDGE + window}
     times |= {"fall_end": times["fall_start"] + fall, "last": times["fall_start"] + window, "stop": times["fall_start"] + 1.01 * window}

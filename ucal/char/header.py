@@ -3,6 +3,7 @@
 import dataclasses
 
 from ..errors import UcalError
+from ..liberty.arcs import EDGES
 from ..liberty.model import THRESHOLDS
 from ..liberty.units import load_unit, unit
 
@@ -67,7 +68,7 @@ def read(library, where="header"):
         if not 0 < value < 100:
             raise UcalError(f"{where}: {name} is {value}, outside 0 to 100")
         fractions[_field(name)] = value / 100
-    for edge in ("rise", "fall"):
+    for edge in EDGES:
         if fractions[f"lower_{edge}"] >= fractions[f"upper_{edge}"]:
             raise UcalError(f"{where}: slew_lower_threshold_pct_{edge} is not below slew_upper_threshold_pct_{edge}")
     derate = number("slew_derate_from_library")

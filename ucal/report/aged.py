@@ -14,9 +14,10 @@ from ..char.decks import SETTLED
 from ..char.views import STRESSED, View
 from ..checks.ageing import read_record
 from ..checks.pending import read as read_pending
+from ..decks import SECOND_DECK
 from ..errors import UcalError
 from ..files import hold
-from ..liberty.arcs import TABLE_KINDS, TABLES, output_edges, state
+from ..liberty.arcs import EDGES, TABLE_KINDS, TABLES, output_edges, state
 from ..liberty.model import Group
 from ..liberty.parser import parse_file
 from ..liberty.table import Table, templates
@@ -26,9 +27,6 @@ from .numbers import figure
 
 SIGNOFF = "aged"
 MISSES = "ucal:miss:ageing/"
-# second simulation's own deck
-DECK = Path("ucal/decks/aoi22_aged_a1.sp")
-EDGES = ("rise", "fall")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -341,7 +339,7 @@ def ratio_cells(found):
     return [f"{found.median:.3f}", f"{found.largest:.3f}", f"{found.smallest:.3f}", f"{found.counted} ({found.left_out})"]
 
 
-def report(release, corner, stress, build="build", pending="signoff/pending", deck=DECK, command=None):
+def report(release, corner, stress, build="build", pending="signoff/pending", deck=SECOND_DECK, command=None):
     """The report's text, in Markdown."""
     build = Path(build)
     names = [cell.name for cell in release.cells]

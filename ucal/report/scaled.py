@@ -23,7 +23,7 @@ from ..ageing.scaled import current, read_unseen
 from ..char.views import View
 from ..errors import UcalError
 from ..files import make_folder, replace
-from ..liberty.arcs import DELAYS_THEN_TRANSITIONS
+from ..liberty.arcs import DELAYS_THEN_TRANSITIONS, EDGES
 from ..records import is_count, is_number, read_json
 from .numbers import figure
 from .sweep import plain
@@ -201,7 +201,7 @@ def _derates(data, corner, stress, cells):
     if not isinstance(entries, list) or not entries:
         raise UcalError("no classes")
     classes = [derate_class(entry, number) for number, entry in enumerate(entries, 1)]
-    if missing := [(cell, edge) for cell in cells for edge in ("rise", "fall")
+    if missing := [(cell, edge) for cell in cells for edge in EDGES
                    if not any((found.cell, found.edge) == (cell, edge) for found in classes)]:
         raise UcalError(f"no class of {missing[0][0]} with its inputs {missing[0][1]}ing")
     left_out = data.get("left_out")
@@ -213,7 +213,7 @@ def _derates(data, corner, stress, cells):
 def derate_class(entry, number):
     if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str):
         raise UcalError(f"class {number} names no cell")
-    if entry.get("edge") not in ("rise", "fall"):
+    if entry.get("edge") not in EDGES:
         raise UcalError(f"class {number} ({entry['cell']}): edge {entry.get('edge')!r} is neither rise nor fall")
     where = f"class {number} ({entry['cell']} {entry['edge']})"
     for name in ("late", "early"):
