@@ -7,7 +7,7 @@ from .files import read_utf8
 
 LEAKAGE_ENDING = ".leakage.json"
 # fit outputs by file ending
-FIT_ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": ".leakage.json"}
+FIT_ENDINGS = {"ratio": ".ratio.lib", "unseen": ".unseen.json", "leakage": LEAKAGE_ENDING}
 
 
 # run folders and cache

@@ -98,6 +98,12 @@ def output_edges(sense: str, edge: str, where: str) -> tuple[str, ...]:
     return OUTPUT_EDGES[sense][edge]
 
 
+def input_edges(sense: str, kind: str) -> tuple[str, ...]:
+    """The input edges whose arcs a delay or slew table of this kind times, by timing_sense."""
+    output = next(edge for edge in EDGES if kind in TABLES[edge])
+    return tuple(edge for edge in EDGES if output in OUTPUT_EDGES[sense][edge])
+
+
 # tables over slew and load
 
 def slew_load_table(group: Group, known: dict[str, Group]) -> tuple[tuple, Table]:
@@ -125,8 +131,3 @@ def same_index(aged: tuple, fresh: tuple) -> tuple[str, str]:
 def _listed(index) -> str:
     return ", ".join(f"{x:g}" for x in index)
 
-
-def input_edges(sense: str, kind: str) -> tuple[str, ...]:
-    """The input edges whose arcs a delay or slew table of this kind times, by timing_sense."""
-    output = next(edge for edge in EDGES if kind in TABLES[edge])
-    return tuple(edge for edge in EDGES if output in OUTPUT_EDGES[sense][edge])
