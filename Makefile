@@ -13,7 +13,7 @@ LABEL := $(CORNER)_$(STRESS)
 KIT_NLDM = $(FLOW_HOME)/platforms/asap7/lib/NLDM
 KIT_LIBS = $(wildcard $(foreach vt,RVT LVT SLVT,$(foreach family,AO OA SIMPLE INVBUF,$(KIT_NLDM)/asap7sc7p5t_$(family)_$(vt)_TT_*.lib.gz) $(KIT_NLDM)/asap7sc7p5t_SEQ_$(vt)_TT_*.lib))
 
-.PHONY: all install release fresh stressed scaled scaled-libs derate merge merge-stressed netlists test pytest signoff kit-round-trip report report-aged report-scaled samples sweep clean
+.PHONY: all install release fresh stressed scaled scaled-libs derate merge merge-stressed netlists test pytest signoff kit-round-trip downstream report report-aged report-scaled samples sweep clean
 
 all: release
 
@@ -70,6 +70,7 @@ netlists: install
 
 test: release pytest signoff kit-round-trip
 	$(MAKE) report-scaled SCALED_REPORT=build/reports/scaled_$(CORNER).md
+	$(MAKE) downstream DOWNSTREAM_REPORT=build/reports/downstream_$(CORNER).md
 
 pytest: install
 	$(VENV)/bin/python -m pytest -q
@@ -82,6 +83,15 @@ signoff: release
 kit-round-trip: install
 	test $(words $(KIT_LIBS)) -eq 15
 	printf '%s\n' $(KIT_LIBS) | xargs -P $(WORKERS) -n 1 $(UCAL) lib fmt --check
+
+# The designs of tests/cases/downstream mapped by Yosys and ABC and timed by OpenSTA on every view of the release
+# that `make` built. Their misses must stand on signoff/pending exactly as printed; `ucal downstream --renew` writes them there.
+DESIGNS = $(wildcard tests/cases/downstream/*.toml)
+DOWNSTREAM_REPORT ?= reports/downstream_$(CORNER).md
+
+downstream: install
+	$(UCAL) downstream --stress $(STRESS_FILE) --corner $(CORNER) $(DESIGNS)
+	$(UCAL) report downstream $(CORNER) --stress $(STRESS_FILE) -o $(DOWNSTREAM_REPORT)
 
 report: install
 	$(UCAL) report $(VIEW) $(CORNER) -o reports/$(VIEW)_$(CORNER).md
@@ -103,7 +113,7 @@ sweep: install
 	$(UCAL) sweep --corner $(CORNER) --workers $(WORKERS)
 	$(UCAL) report sweep $(CORNER) -o reports/kit_sweep.md
 
-SAMPLES := INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R
+SAMPLES := INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R BUFx8_ASAP7_75t_SL
 
 samples: release
 	cp $(foreach cell,$(SAMPLES),build/lib/$(VIEW)/$(cell).$(CORNER).lib) reports/samples/

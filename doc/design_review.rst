@@ -66,8 +66,9 @@ R1 to R12 were found in the design of the whole flow before any of it was built.
        with a named message when a support cell is missing. A cell with any failed run or missed arc is left out
        whole, never written with an arc missing.
      - ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole``; ``tests/test_merge_view.py``
-       for a cell missing from a merged view. The common subset and the downstream mapping are not built yet
-       (``ucal:unbuilt:common-subset``, ``ucal:unbuilt:downstream``).
+       for a cell missing from a merged view. ``tests/test_downstream.py``:
+       ``test_the_subset_keeps_cells_in_every_view_whichever_view_lacks_one`` and
+       ``test_a_support_cell_outside_the_subset_stops_with_its_name``.
    * - R6
      - A refined grid broke the fixed training indices, could make a table square, and pushed AOI22xp5 past 50 KB.
      - medium
@@ -144,15 +145,17 @@ C1 to C3 were found in the same design with nothing simulated, and were not rate
      - A cell with any failed or missed arc is left out of that view whole and listed with the arc and its error.
        The common subset across views follows the same rule.
      - ``tests/test_char.py``: ``test_a_cell_with_one_failed_arc_is_left_out_whole`` fails one point of NAND2xp5
-       B and finds the cell absent. The common subset is not built yet (``ucal:unbuilt:common-subset``).
+       B and finds the cell absent. ``tests/test_downstream.py``:
+       ``test_the_subset_keeps_cells_in_every_view_whichever_view_lacks_one``.
    * - C2
      - Only late derates are written, so an arc that ageing speeds up stays fresh in early (hold) timing.
      - The derate also writes ``-early`` factors at the smallest ratio of each class, and a hold path is tested
        against the aged library.
      - The case runs in ``tests/test_ageing_cases.py``: AOI22xp5 A1 rising, Y falling, 38.9 ps fresh and 34.0 ps
        with 50 mV on every PMOS. ``tests/test_derate.py``: ``test_hand_computed_factors_of_both_classes`` and
-       ``test_the_sdc_rounds_late_up_and_early_down``. The hold path is not built yet
-       (``ucal:unbuilt:early-derate-case``).
+       ``test_the_sdc_rounds_late_up_and_early_down``. ``make test`` times the design ``hold_aoi22`` of
+       ``tests/cases/downstream/``, whose min path is this arc, fresh, aged and fresh with the early derate, and
+       ``reports/downstream_tt.md`` gives its hold lost and bound.
    * - C3
      - The design let a class of arcs widen the unseen-point gate to 10% or 4 ps with its own error as the reason,
        so a miss could ship and not be listed.
@@ -208,7 +211,8 @@ D1 to D5 were found in the design of the ageing parts before they were built, wi
      - medium
      - The derate is a bound: early-derated paths must be no later than the aged library, late ones no earlier.
      - ``tests/test_derate.py``: ``test_the_picker_follows_the_largest_and_smallest_ratio_in_any_order``. The check
-       of timed paths against the aged library is not built yet (``ucal:unbuilt:downstream``), and P5 limits it.
+       of timed paths against the aged library runs in ``make test`` (``ucal downstream``), and P5 limits it.
+       ``tests/test_downstream.py``: ``test_the_derate_bound_breaks_just_past_its_limit``.
    * - D5
      - Netlists, corners and libraries were named without the stress, so a second duration would overwrite the
        first.
@@ -880,8 +884,9 @@ Downstream, path replay and usage states
 ----------------------------------------
 
 P1 to P5 came from a pre-study of mapping, timing and path replay, run with scripts outside the project on a 16-bit
-ripple adder and a 4x4 multiplier, and from probes of the built libraries. None of the parts that cover them is built
-yet, and each stands on ``signoff/pending`` under the row named.
+ripple adder and a 4x4 multiplier, and from probes of the built libraries. P6 was found while the downstream check was
+built. The downstream check covers P3, P5 and P6. The parts that cover the others are not built yet, and each stands
+on ``signoff/pending`` under the row named.
 
 .. list-table::
    :header-rows: 1
@@ -919,8 +924,9 @@ yet, and each stands on ``signoff/pending`` under the row named.
      - medium
      - The common subset is taken over the directly simulated views. A view that lacks a mapped cell is reported
        as not timed, by name, and listed.
-     - Not built yet. ``ucal downstream`` will cover it (``ucal:unbuilt:common-subset``) with a scaled view without
-       INVx1 that leaves fresh, aged and state timed.
+     - ``tests/test_downstream.py``: ``test_a_scaled_view_without_the_inverter_is_not_timed_while_the_others_are``
+       (the scaled view is not mapped and not timed, each with its row, and fresh, aged, state and fresh with the
+       derates are timed) and ``test_the_subset_keeps_cells_in_every_view_whichever_view_lacks_one``.
    * - P4
      - Reading the LEF for a variant cell raises ``no MACRO``, and ``signoff run --only liberty`` on a variant
        library ends ``SIGNOFF FAIL: there is no MACRO AOI22xp5_ASAP7_75t_R_s0100``. A variant cannot join
@@ -937,8 +943,19 @@ yet, and each stands on ``signoff/pending`` under the row named.
      - medium
      - The SDC holds only where every stage's delay is above the 2 ps floor, and the endpoint check lists the path
        stages outside that range.
-     - Not built yet. The downstream check (``ucal downstream``) will cover it (``ucal:unbuilt:early-derate-case``)
-       with a case that drives a MAJIxp5 input with a slow slew and finds the stage listed.
+     - The design ``slow_maji`` of ``tests/cases/downstream/`` drives MAJIxp5 at 320 ps, and ``make test`` finds
+       its stage and the broken early bound, each as a row that must stand on ``signoff/pending``.
+       ``tests/test_downstream.py``: ``test_a_stage_at_or_under_the_floor_in_either_view_is_listed`` (2 ps and just
+       above it, in each view) and ``test_the_bound_is_judged_on_unequal_values_in_both_orders``.
+   * - P6
+     - ABC in Yosys 0.69 maps onto a library only if it has a buffer. Without BUFx8 the common subset ends in
+       ``ABC failed with status B`` as it does without INVx1, and without NAND2xp5 in status 6, while only INVx1 and
+       NAND2xp5 were marked as support cells.
+     - medium
+     - BUFx8 is marked ``support`` too, and a support cell missing from the common subset stops the check by name.
+       A scaled view that lacks one is not mapped, and stands on the list.
+     - ``tests/test_downstream.py``: ``test_a_support_cell_outside_the_subset_stops_with_its_name``; the tests map
+       onto a library of the three support cells from ``reports/samples/``.
 
 One home for each fact
 ----------------------

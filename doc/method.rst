@@ -551,13 +551,48 @@ Note that OpenSTA multiplies a delay by its factor, so an early factor below 1 m
 earlier. The SDC of the release build of commit a3439f0 lists MAJIxp5 B to Y falling with A high and C low, at
 320 ps and 0.36 fF, as -4.286 ps fresh and -12.88 ps aged, and its early factor of 0.3320 for rising inputs moves the
 fresh delay to -1.423 ps, 11.46 ps later than aged. The SDC therefore holds only on paths whose every stage is above
-the 2 ps floor. The check that lists the path stages outside that range comes with the downstream timing
-(``ucal:unbuilt:early-derate-case``).
+the 2 ps floor, and the downstream check below lists every path stage outside that range.
 
 ``ucal report scaled tt --stress stress/eol.toml`` draws two sets of histograms into ``build/reports/``, the fresh
 view's error against the kit's tables from ``signoff``'s ``reference.tt.csv`` (which must be newer than every fresh
 file) and the scaled view's error at the unseen points, by table kind. It lists every cell left out of any view with
 what was measured, and gives the derates, the training cost and the runs that made them.
+
+Downstream timing
+-----------------
+
+The downstream check asks what a design loses at end of life, and whether the derates bound it. Yosys reads each
+design of ``tests/cases/downstream/``, flattens it and maps it with ABC onto the common subset of the fresh, aged and
+state views, which is every release cell present in all three merged libraries, cut out with the code of
+``ucal lib subset``. That one netlist is then timed by OpenSTA with every view, so that the views are compared on the
+same gates. The scaled view does not take part in the subset, because a scaled miss is meant to be left out and listed.
+A view that lacks a cell of the netlist is not timed, and that stands on ``signoff/pending`` under the design's name.
+Each design is also mapped onto each merged library and onto the scaled files merged into one, and the report says
+whether those netlists differ from the timed one. A Yosys error, or a cell that the library lacks, fails the run.
+
+ABC maps onto a library only if it has an inverter, a NAND2 and a buffer. Without INVx1 or BUFx8 it fails with
+``ABC failed with status B``, and without NAND2xp5 with status 6, so the three are marked ``support`` in
+``cells/release.toml``. A support cell missing from the common subset stops the check with its name. The derate SDC is
+cut to the cells of the subset, because OpenSTA warns (Warning 354) for a derate on a cell it has not read.
+
+The templates in ``flow/`` are plain Tcl. ``ucal downstream`` writes each run's inputs as ``set`` lines above the
+template in the run folder (``build/downstream/DESIGN/RUN/``), where the script and its log stay. Yosys gets a
+temporary folder inside the run folder, because it keeps a cache of converted libraries there. OpenSTA sets a virtual
+clock, zero input and output delays, the case's input transition (a slew of the grid) and on every output a load of
+four inputs of INVx1, read from the fresh subset (2.46 fF in the release build). It prints the worst max and min path
+to every output, rising and falling, each after a marker line, and ends with a count. The reader takes every line of
+that output or fails on the first it does not know, so a warning, an error or a cut-off run fails the check.
+
+The figures are taken per design. Slack lost is a view's latest arrival over every output minus fresh's, and hold
+lost is fresh's earliest arrival minus the view's. The derate bound is judged at every output and edge: the
+late-derated fresh arrival must be at least the aged one, and the early-derated arrival at most the aged one. Its
+looseness, how far the derated arrival lies beyond the aged one as a share of it, is reported and not gated. A bound
+that breaks, and every stage of a worst fresh or aged path whose delay is at or under the 2 ps floor, is a row on
+``signoff/pending`` that the check holds equal to what it prints, as ``ucal check`` holds the ageing rows, and
+``ucal downstream --renew`` writes. The design ``slow_maji`` shows why: at a 320 ps slew the MAJIxp5 stage on its
+min path is below zero fresh and aged, and the early factor of 0.3320 makes it later, so the early-derated arrival is
+later than the aged one. ``hold_aoi22`` is the hold case of the review, whose min path runs through AOI22xp5 A1
+rising with Y falling, faster aged than fresh. ``reports/downstream_tt.md`` gives the figures of the CI build.
 
 Results of the first release
 ----------------------------
@@ -567,4 +602,5 @@ worst delay or slew against ``signoff``'s own ngspice runs, the characterisation
 of each file. ``reports/aged_tt.md`` gives the aged and state views' ratios to fresh by cell and input edge, their
 leakage change, their time on two workers and their invariant misses, and compares one aged delay with a deck
 written apart from the deck templates. ``reports/scaled_tt.md`` gives the scaled view's worst unseen point of every
-cell, the training cost, the derates and the fresh view's error against the kit.
+cell, the training cost, the derates and the fresh view's error against the kit. ``reports/downstream_tt.md`` gives
+the slack and hold lost of each design on every view, the derate bound and its looseness, and the downstream misses.

@@ -329,7 +329,7 @@ def test_a_signoff_report_of_the_wrong_kind_ends_in_one_line(tmp_path, capsys, s
 
 def test_an_unknown_view_is_named_with_the_known_ones(tmp_path, capsys):
     """Ucal report nosuch tt named a missing run.tt.json."""
-    err = one_line(capsys, cli.main(["report", "nosuch", "tt", "--build", str(tmp_path)]), "no view nosuch", "fresh, aged, state, scaled or sweep")
+    err = one_line(capsys, cli.main(["report", "nosuch", "tt", "--build", str(tmp_path)]), "no view nosuch", "fresh, aged, state, scaled, sweep or downstream")
     assert "run.tt.json" not in err
 
 

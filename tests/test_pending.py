@@ -41,6 +41,11 @@ def test_rows_need_a_reason_and_a_known_key(tmp_path):
         pending.read(listed(tmp_path, "ucal:miss:a one two three\nUCAL:MISS:a one two three\n"))
 
 
+def test_a_key_may_name_a_bus_bit_of_a_netlist(tmp_path):
+    key = "ucal:miss:downstream/tt_eol/adder8/sum[3]/late-rise"
+    assert pending.read(listed(tmp_path, f"{key} the bound breaks here\n"))[0].key == key
+
+
 def test_a_missing_list_fails(tmp_path):
     with pytest.raises(UcalError, match="No such file"):
         pending.read(tmp_path / "absent")

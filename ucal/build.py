@@ -1,4 +1,5 @@
-"""Every path under the build folder: per-cell files, merged libraries, netlists, ratios, derates, runs and reports."""
+"""Every path under the build folder: per-cell files, merged libraries, netlists, ratios, derates, runs, downstream
+checks and reports."""
 
 from pathlib import Path
 
@@ -133,6 +134,32 @@ def sweep_folder(build) -> Path:
 
 def sweep_record_path(build) -> Path:
     return sweep_folder(build) / "record.json"
+
+
+# downstream mapping and timing
+
+def downstream_folder(build) -> Path:
+    return Path(build) / "downstream"
+
+
+def downstream_library_path(build, name) -> Path:
+    """A library that a view is mapped and timed with, by its merged name: the common subset of a simulated view, or
+    the merged scaled files."""
+    return downstream_folder(build) / "lib" / f"{name}.lib"
+
+
+def downstream_sdc_path(build, label) -> Path:
+    """The derate SDC cut to the cells of the common subset."""
+    return downstream_folder(build) / "lib" / f"derate_{label}.sdc"
+
+
+def downstream_run_folder(build, design, run) -> Path:
+    """One Yosys or OpenSTA run of a design, with its script, log and netlist."""
+    return downstream_folder(build) / design / run
+
+
+def downstream_record_path(build, label) -> Path:
+    return downstream_folder(build) / record_name(label)
 
 
 # misses file of a run

@@ -350,12 +350,14 @@ def _report(args):
     from .report.fresh import summary
     from .report.sweep import report
 
-    if args.view not in (*VIEWS, "sweep"):
-        raise UcalError(f"no view {args.view}; ucal report takes {', '.join(VIEWS)} or sweep")
+    if args.view not in (*VIEWS, "sweep", "downstream"):
+        raise UcalError(f"no view {args.view}; ucal report takes {', '.join(VIEWS)}, sweep or downstream")
     if args.view != "sweep" and not args.corner:
         raise UcalError(f"ucal report {args.view} needs a corner")
     if args.view == "scaled":
         return _scaled_report(args)
+    if args.view == "downstream":
+        return _downstream_report(args)
     if args.figures:
         raise UcalError(f"ucal report {args.view} draws no figures (--figures)")
     if args.view in STRESSED:
@@ -366,6 +368,25 @@ def _report(args):
         text = report(sweep_record_path(args.build), args.corner)
     else:
         text = summary(args.corner, args.build)
+    if args.output:
+        write_text(args.output, text)
+    else:
+        print(text, end="")
+    return 0
+
+
+def _downstream_report(args):
+    """The downstream check's record of a build, as a report."""
+    from .files import write_text
+    from .report.downstream import report
+
+    if args.figures:
+        raise UcalError("ucal report downstream draws no figures (--figures)")
+    if not args.stress:
+        raise UcalError("ucal report downstream needs the stress file of its views (--stress)")
+    _, _, view = _scaled_view(args)
+    command = f"ucal report downstream {args.corner} --stress {args.stress}" + f" -o {args.output}" * bool(args.output)
+    text = report(args.build, view.label, command)
     if args.output:
         write_text(args.output, text)
     else:
@@ -460,6 +481,41 @@ def _derate(args):
     unscaled = sum(not item.passed for item in result.written)
     print(f"wrote {result.sdc} and {result.record}: {len(result.derates)} classes of {len(cells) - unscaled} cells, "
           f"{unscaled} cells left out of the scaled view, {len(result.left_out)} points left out at or under {FLOOR_PS:g} ps")
+    return 1 if failed else 0
+
+
+def _downstream(args):
+    """Map and time the designs, then hold the check's rows against the pending list, or renew them there."""
+    from .checks.pending import Family, read, renew, standing
+    from .downstream import cases
+    from .downstream.run import PREFIX, check, from_build
+    from .files import hold
+
+    release, stress, view = _scaled_view(args)
+    designs = cases.load_all(args.cases, release.slews_ps)
+    rows = read(args.pending)
+    with hold(args.build):
+        record = check(designs, from_build(release, args.corner, stress, args.build), args.build)
+    found = [tuple(row) for row in record["rows"]]
+    stem = f"{PREFIX}{view.label}/".lower()
+    owns = lambda key: key.lower().startswith(stem)
+
+    # renew the family, or hold it against the list
+    if args.renew:
+        changed = renew(args.pending, [Family(owns, found)])
+        for line in changed.lines:
+            print(line)
+        print(f"{args.pending}: {len(found)} downstream rows; {len(changed.added)} added, {len(changed.removed)} removed, "
+              f"{len(changed.renewed)} renewed")
+        return 0
+    listed = {row.key.lower(): row for row in rows if owns(row.key)}
+    lines = [standing(args.pending, listed.get(key.lower()), key, reason) for key, reason in found]
+    keys = {key.lower() for key, _ in found}
+    lines += [(f"{args.pending}:{row.line}: {row.key} stands on the list but the build no longer shows it", True)
+              for key, row in listed.items() if key not in keys]
+    failed = _rows(lines)
+    print(f"checked {len(designs)} designs downstream at {view.label} in {record['seconds']:g} s: {len(found)} rows, "
+          f"{failed} lines against {args.pending} that fail")
     return 1 if failed else 0
 
 
@@ -568,8 +624,8 @@ def parser():
 
     # report commands
     report = commands.add_parser("report", help="the short report of a view's characterisation and signoff run, or of the kit sweep")
-    report.add_argument("view", help="a view, or sweep for the last kit sweep; aged and state both give the report of the two stressed views, "
-                                     "and scaled that of the scaled view with the misses of every view")
+    report.add_argument("view", help="a view, sweep for the last kit sweep, or downstream for the last downstream check; aged and state both "
+                                     "give the report of the two stressed views, and scaled that of the scaled view with the misses of every view")
     report.add_argument("corner", nargs="?")
     report.add_argument("--build", default="build")
     report.add_argument("-o", "--output")
@@ -614,6 +670,16 @@ def parser():
     derate.add_argument("--pending", default="signoff/pending", help="the list on which each cell left out of the scaled view must stand")
     derate.add_argument("cells", nargs="*", help="only these cells of the release")
     derate.set_defaults(run=_derate)
+
+    # downstream mapping and timing
+    downstream = commands.add_parser("downstream", help="map each design onto the common subset and every library written, time the "
+                                                        "one netlist on every view, and hold the misses against the pending list")
+    downstream.add_argument("cases", nargs="+", help="design case files (TOML naming the Verilog, top module and input slew)")
+    downstream.add_argument("--stress", required=True, help="the stress file of the aged, state and scaled views")
+    for option, default in (("--release", "cells/release.toml"), ("--corner", "tt"), ("--build", "build"), ("--pending", "signoff/pending")):
+        downstream.add_argument(option, default=default)
+    downstream.add_argument("--renew", action="store_true", help="write the check's rows into the pending list instead of holding them against it")
+    downstream.set_defaults(run=_downstream)
     return top
 
 
