@@ -11,6 +11,8 @@ hierarchy -check -top $ucal_top
 synth -flatten -top $ucal_top
 
 # map and write
+# No stat here: after flattening it counts $scopeinfo cells that the netlist does not hold, so ucal counts cells from
+# the written netlist.
 abc -liberty $ucal_liberty
 opt_clean -purge
 write_verilog -noattr $ucal_netlist

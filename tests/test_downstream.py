@@ -393,3 +393,8 @@ def test_a_missing_case_file_is_one_line(capsys, tmp_path):
                      "--pending", str(ROOT / "signoff" / "pending"), str(tmp_path / "none.toml")])
 
     one_line(capsys, code, tmp_path / "none.toml")
+
+
+def test_a_missing_sdc_names_the_command_that_writes_it(tmp_path):
+    with pytest.raises(UcalError, match="none.sdc: no file .*which ucal derate writes"):
+        subset.read_derates(tmp_path / "none.sdc")

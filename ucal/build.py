@@ -4,7 +4,7 @@ checks and reports."""
 from pathlib import Path
 
 from .errors import UcalError
-from .files import read_utf8
+from .files import read_written
 
 LEAKAGE_ENDING = ".leakage.json"
 # fit outputs by file ending
@@ -172,12 +172,8 @@ def misses_text(reasons) -> str:
 def read_misses(path, writer) -> list[tuple[str, str]]:
     """The (cell, reason) pairs of a misses file, which must be there and whole."""
     path = Path(path)
-    try:
-        text = read_utf8(path)
-    except UcalError as error:
-        raise UcalError(f"{path}: {error}, which {writer} writes") from None
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(read_written(path, writer).splitlines(), 1):
         cell, colon, reason = line.partition(": ")
         if not colon or not cell or " " in cell or not reason.strip():
             raise UcalError(f"{path} line {number}: not a cell and its reason")

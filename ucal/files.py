@@ -77,6 +77,15 @@ def read_utf8(path) -> str:
         raise UcalError("not UTF-8 text") from None
 
 
+def read_written(path, writer) -> str:
+    """The text of a file that another command writes; a missing or unreadable one is an error naming the file and
+    that command."""
+    try:
+        return read_utf8(path)
+    except UcalError as error:
+        raise UcalError(f"{path}: {error}, which {writer} writes") from None
+
+
 def make_folder(path) -> Path:
     path = Path(path)
     try:

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from ..errors import UcalError
-from ..files import make_folder, read_utf8, write_text
+from ..files import make_folder, read_written, write_text
 from ..liberty.model import Group
 from ..liberty.parser import parse_file
 from ..liberty.subset import subset
@@ -59,12 +59,8 @@ def write_subset(library: Group, cells: list[str], out) -> Path:
 def read_derates(sdc) -> list[tuple[str, str]]:
     """(line, cell) of each derate; a line that is not a comment or a derate of ucal derate's shape fails with its number."""
     sdc = Path(sdc)
-    try:
-        text = read_utf8(sdc)
-    except UcalError as error:
-        raise UcalError(f"{sdc}: {error}, which ucal derate writes") from None
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(read_written(sdc, "ucal derate").splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         derate = DERATE_LINE.fullmatch(line.strip())
