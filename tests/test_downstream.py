@@ -294,8 +294,10 @@ def test_a_scaled_view_without_the_inverter_is_not_timed_while_the_others_are(tm
     assert [tuple(row) for row in json.loads(downstream_record_path(build, LABEL).read_text())["rows"]] == record["rows"]
 
 
-def test_every_view_is_timed_and_the_netlists_agree_when_the_views_are_whole(tmp_path):
-    record = run.check([design("and2")], inputs(tmp_path), tmp_path / "build", say=lambda line: None)
+def test_every_view_is_timed_and_the_netlists_agree_when_the_views_are_whole(tmp_path, monkeypatch):
+    # a build folder given relative to where the command runs, as make gives it
+    monkeypatch.chdir(tmp_path)
+    record = run.check([design("and2")], inputs(tmp_path), "build", say=lambda line: None)
 
     outcome = record["designs"][0]
     assert sorted(outcome["worst"]) == ["aged", "derated", "fresh", "scaled", "state"]

@@ -68,7 +68,7 @@ def run(name, template, values, folder) -> str:
     # Yosys keeps a cache of converted libraries under the temporary folder, so each run gets its own.
     temporary = make_folder(folder / "tmp")
     done = subprocess.run([tool(name), *COMMANDS[name], SCRIPT], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "TMPDIR": str(temporary)})
+                          env={**os.environ, "TMPDIR": str(temporary.resolve())})
     output = done.stdout + done.stderr
     write_text(folder / LOG, output)
     shutil.rmtree(temporary, ignore_errors=True)
