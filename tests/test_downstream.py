@@ -13,6 +13,8 @@ from ucal.downstream.mapping import map_design
 from ucal.errors import UcalError
 from ucal.liberty.merge import merge_files
 from ucal.liberty.parser import parse_file
+from ucal.report.downstream import report
+from ucal.report.numbers import figure
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLES = ROOT / "reports" / "samples"
@@ -400,3 +402,24 @@ def test_a_missing_case_file_is_one_line(capsys, tmp_path):
 def test_a_missing_sdc_names_the_command_that_writes_it(tmp_path):
     with pytest.raises(UcalError, match="none.sdc: no file .*which ucal derate writes"):
         subset.read_derates(tmp_path / "none.sdc")
+
+
+# the report
+
+def test_the_report_gives_each_view_against_fresh_and_names_its_run(tmp_path):
+    record = run.check([design("and2")], inputs(tmp_path), tmp_path / "build", say=lambda line: None)
+    text = report(tmp_path / "build", LABEL, "ucal report downstream tt")
+
+    fresh, derated = (record["designs"][0]["worst"][view]["max_ps"] for view in ("fresh", "derated"))
+    assert f"| and2 | fresh with the derate SDC | {figure(derated)} at y | {figure(derated - fresh)} |" in text
+    assert f"at commit {record['commit']}" in text and "| and2 | 40 |" in text
+
+
+def test_a_garbled_record_is_one_line(capsys, tmp_path):
+    path = downstream_record_path(tmp_path, LABEL)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"commit": "abc", "designs": []}))
+    code = cli.main(["report", "downstream", "tt", "--stress", str(ROOT / "stress" / "eol.toml"), "--build", str(tmp_path),
+                     "--release", str(ROOT / "cells" / "release.toml")])
+
+    one_line(capsys, code, path, "garbled")

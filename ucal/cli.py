@@ -497,8 +497,9 @@ def _downstream(args):
     with hold(args.build):
         record = check(designs, from_build(release, args.corner, stress, args.build), args.build)
     found = [tuple(row) for row in record["rows"]]
-    stem = f"{PREFIX}{view.label}/".lower()
-    owns = lambda key: key.lower().startswith(stem)
+
+    def owns(key):
+        return key.lower().startswith(f"{PREFIX}{view.label}/".lower())
 
     # renew the family, or hold it against the list
     if args.renew:
