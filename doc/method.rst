@@ -580,9 +580,9 @@ template in the run folder (``build/downstream/DESIGN/RUN/``), where the script 
 temporary folder inside the run folder, because it keeps a cache of converted libraries there. OpenSTA sets a virtual
 clock, zero input and output delays, the case's input transition (a slew of the grid) and on every output a load of
 four inputs of INVx1, read from the fresh subset (2.46 fF in the CI build of commit f7e8d4d, which made
-``reports/downstream_tt.md``). It prints the worst max and min path
-to every output, rising and falling, each after a marker line, and ends with a count. The reader takes every line of
-that output or fails on the first it does not know, so a warning, an error or a cut-off run fails the check.
+``reports/downstream_tt.md``). It prints the worst max and min path to every output, rising and falling, each after a
+marker line, and ends with a count. The reader takes every line of that output or fails on the first it does not know,
+so a warning, an error or a cut-off run fails the check.
 
 The figures are taken per design. Slack lost is a view's latest arrival over every output minus fresh's, and hold
 lost is fresh's earliest arrival minus the view's. The derate bound is judged at every output and edge: the
@@ -592,8 +592,8 @@ that breaks, and every stage of a worst fresh or aged path whose delay is at or 
 ``signoff/pending`` that the check holds equal to what it prints, as ``ucal check`` holds the ageing rows, and
 ``ucal downstream --renew`` writes. The design ``slow_maji`` shows why: at a 320 ps slew the MAJIxp5 stage on its
 min path is below zero fresh and aged, and the early factor of 0.3320 makes it later, so the early-derated arrival is
-later than the aged one. ``hold_aoi22`` is the hold case of the review, whose min path runs through AOI22xp5 A1
-rising with Y falling, faster aged than fresh. ``reports/downstream_tt.md`` gives the figures of the CI build.
+later than the aged one. ``hold_aoi22`` is the hold case C2 of the design review, whose min path runs through
+AOI22xp5 A1 rising with Y falling, faster aged than fresh. ``reports/downstream_tt.md`` gives the figures of the CI build.
 
 Results of the first release
 ----------------------------
