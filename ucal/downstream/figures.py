@@ -1,4 +1,4 @@
-"""Slack and hold lost against fresh, the derate bound at every endpoint, and the path stages under the floor."""
+"""The worst arrivals of a design, the derate bound at every endpoint, and the path stages under the floor."""
 
 import dataclasses
 
@@ -29,11 +29,6 @@ def worst_of(paths: dict) -> Worst:
     latest = max(late, key=lambda path: path.arrival_ps)
     earliest = min(early, key=lambda path: path.arrival_ps)
     return Worst(latest.arrival_ps, latest.endpoint, earliest.arrival_ps, earliest.endpoint)
-
-
-def lost(fresh: Worst, view: Worst) -> tuple[float, float]:
-    """(slack lost, hold lost) in ps: the view's max arrival minus fresh, and fresh's min arrival minus the view's."""
-    return view.max_ps - fresh.max_ps, fresh.min_ps - view.min_ps
 
 
 # derate bound
