@@ -356,12 +356,12 @@ def _report(args):
         raise UcalError(f"ucal report {args.view} needs a corner")
     if args.view == "scaled":
         return _scaled_report(args)
-    if args.view == "downstream":
-        return _downstream_report(args)
     if args.figures:
         raise UcalError(f"ucal report {args.view} draws no figures (--figures)")
     if args.view in STRESSED:
         text = _stressed_report(args)
+    elif args.view == "downstream":
+        text = _downstream_report(args)
     elif args.stress:
         raise UcalError(f"ucal report {args.view} takes no stress file")
     elif args.view == "sweep":
@@ -377,21 +377,13 @@ def _report(args):
 
 def _downstream_report(args):
     """The downstream check's record of a build, as a report."""
-    from .files import write_text
     from .report.downstream import report
 
-    if args.figures:
-        raise UcalError("ucal report downstream draws no figures (--figures)")
     if not args.stress:
         raise UcalError("ucal report downstream needs the stress file of its views (--stress)")
     _, _, view = _scaled_view(args)
     command = f"ucal report downstream {args.corner} --stress {args.stress}" + f" -o {args.output}" * bool(args.output)
-    text = report(args.build, view.label, command)
-    if args.output:
-        write_text(args.output, text)
-    else:
-        print(text, end="")
-    return 0
+    return report(args.build, view.label, command)
 
 
 def _stressed_report(args):
@@ -486,7 +478,7 @@ def _derate(args):
 
 def _downstream(args):
     """Map and time the designs, then hold the check's rows against the pending list, or renew them there."""
-    from .checks.pending import Family, read, renew, standing
+    from .checks.pending import Family, held, read, renew
     from .downstream import cases
     from .downstream.run import PREFIX, check, from_build
     from .files import hold
@@ -496,26 +488,19 @@ def _downstream(args):
     rows = read(args.pending)
     with hold(args.build):
         record = check(designs, from_build(release, args.corner, stress, args.build), args.build)
-    found = [tuple(row) for row in record["rows"]]
-
-    def owns(key):
-        return key.lower().startswith(f"{PREFIX}{view.label}/".lower())
+    stem = f"{PREFIX}{view.label}/".lower()
+    family = Family(lambda key: key.lower().startswith(stem), [tuple(row) for row in record["rows"]])
 
     # renew the family, or hold it against the list
     if args.renew:
-        changed = renew(args.pending, [Family(owns, found)])
+        changed = renew(args.pending, [family])
         for line in changed.lines:
             print(line)
-        print(f"{args.pending}: {len(found)} downstream rows; {len(changed.added)} added, {len(changed.removed)} removed, "
+        print(f"{args.pending}: {len(family.rows)} downstream rows; {len(changed.added)} added, {len(changed.removed)} removed, "
               f"{len(changed.renewed)} renewed")
         return 0
-    listed = {row.key.lower(): row for row in rows if owns(row.key)}
-    lines = [standing(args.pending, listed.get(key.lower()), key, reason) for key, reason in found]
-    keys = {key.lower() for key, _ in found}
-    lines += [(f"{args.pending}:{row.line}: {row.key} stands on the list but the build no longer shows it", True)
-              for key, row in listed.items() if key not in keys]
-    failed = _rows(lines)
-    print(f"checked {len(designs)} designs downstream at {view.label} in {record['seconds']:g} s: {len(found)} rows, "
+    failed = _rows(held(args.pending, rows, family))
+    print(f"checked {len(designs)} designs downstream at {view.label} in {record['seconds']:g} s: {len(family.rows)} rows, "
           f"{failed} lines against {args.pending} that fail")
     return 1 if failed else 0
 

@@ -76,7 +76,7 @@ def _need(table, key, kind, where):
     return value
 
 
-def _fields(table, kinds, where, defaults=None):
+def table_fields(table, kinds, where, defaults=None):
     """{key: value} of a table, each value of its kind. A key that the table does not take is an error, so that a
     misspelt key is never dropped."""
     defaults = defaults or {}
@@ -127,19 +127,19 @@ def read_toml(path):
 def load(path):
     path = Path(path)
     where = str(path)
-    top = _fields(read_toml(path), TOP, where)
+    top = table_fields(read_toml(path), TOP, where)
 
     # kit and corners
-    kit = Kit(**_fields(top["kit"], KIT, f"{where} [kit]"))
+    kit = Kit(**table_fields(top["kit"], KIT, f"{where} [kit]"))
     for flavour in kit.flavours:
         _need(kit.flavours, flavour, str, f"{where} [kit] flavours")
     corners = {}
     for name in top["corner"]:
         entry = _need(top["corner"], name, dict, f"{where} [corner]")
-        corners[name] = Corner(name, **_fields(entry, CORNER, f"{where} [corner.{name}]"))
+        corners[name] = Corner(name, **table_fields(entry, CORNER, f"{where} [corner.{name}]"))
 
     # grid axes
-    grid = _fields(top["grid"], GRID, f"{where} [grid]")
+    grid = table_fields(top["grid"], GRID, f"{where} [grid]")
     slews, loads, step = grid["slews_ps"], grid["loads"], grid["max_capacitance_step"]
     if not all(_positive(slew) for slew in slews) or sorted(set(slews)) != slews:
         raise UcalError(f"{where} [grid]: slews_ps must rise strictly and be positive")
@@ -155,7 +155,7 @@ def load(path):
         if not isinstance(entry, dict):
             raise UcalError(f"{place}: {entry!r} is not a table")
         place += f" ({_need(entry, 'name', str, place)})"
-        fields = _fields(entry, CELL, place, CELL_DEFAULTS)
+        fields = table_fields(entry, CELL, place, CELL_DEFAULTS)
         if not _positive(fields["first_load_ff"]):
             raise UcalError(f"{place}: first_load_ff = {fields['first_load_ff']!r} is not a finite positive number")
         for key in ("extra_slews_ps", "extra_loads_ff"):

@@ -131,6 +131,17 @@ class Renewal:
         return bool(self.added or self.removed or self.renewed)
 
 
+def held(pending, rows, family) -> list[tuple[str, bool]]:
+    """Each line to print and whether it fails: each row of the family must stand on the list with exactly its reason,
+    and a row of the list that the family owns but does not hold is stale."""
+    listed = {row.key.lower(): row for row in rows if family.owns(row.key)}
+    lines = [standing(pending, listed.get(key.lower()), key, reason) for key, reason in family.rows]
+    keys = {key.lower() for key, _ in family.rows}
+    lines += [(f"{pending}:{row.line}: {row.key} stands on the list but the build no longer shows it", True)
+              for key, row in listed.items() if key not in keys]
+    return lines
+
+
 def renew(path, families) -> Renewal:
     """Rewrite the list so that each family holds exactly the build's rows. Every other row and comment stays where it
     is. A changed row is renewed on its own line, and a new one goes after the row before it in the build's order, or

@@ -4,7 +4,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from ..config import read_toml
+from ..config import read_toml, table_fields
 from ..errors import UcalError
 
 KEYS = {"top": str, "verilog": list, "slew_ps": (int, float)}
@@ -24,13 +24,7 @@ def load(path, slews_ps) -> Design:
     path = Path(path)
     if not re.fullmatch(r"[\w.-]+", path.stem):
         raise UcalError(f"{path}: a case's name goes into run folders and pending keys, so it takes letters, digits, '_', '.' and '-' alone")
-    data = read_toml(path)
-    for key, kind in KEYS.items():
-        if not isinstance(data.get(key), kind) or isinstance(data.get(key), bool):
-            raise UcalError(f"{path}: {key} is missing or not a {'number' if key == 'slew_ps' else kind.__name__}")
-    unknown = sorted(set(data) - set(KEYS))
-    if unknown:
-        raise UcalError(f"{path}: unknown key {', '.join(unknown)} (a case file holds {', '.join(KEYS)})")
+    data = table_fields(read_toml(path), KEYS, str(path))
 
     # sources and slew
     sources = []
