@@ -83,8 +83,8 @@ R1 to R12 were found in the design of the whole flow before any of it was built.
    * - R7
      - The decks' options were looser than those ``signoff`` re-simulates with, leaving a thin margin between points.
      - medium
-     - Every transient deck carries ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and a maximum step of
-       a fiftieth of its window.
+     - Every transient deck carries ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and the maximum step
+       that the method note proves by halving it.
      - ``tests/test_char.py``: ``test_every_transient_deck_carries_the_options_signoff_simulates_with``, and the
        arcs check of ``signoff run signoff/fresh.toml``.
    * - R8
@@ -636,6 +636,12 @@ gate at every untrained grid point.
      - low
      - The PNG of the unseen points carries the stress's label. The age test is kept as required.
      - ``tests/test_scaled_report.py``.
+   * - B15
+     - The decks' step read large-slew delays up to 2% early, in the gate's own aged runs too, so NAND2xp5 and
+       INVx1 missed 5% or 2 ps off the midpoints.
+     - medium
+     - A step proven by halving (method note).
+     - ``tests/test_scaled_build.py``
 
 Cases of the safe reruns
 ------------------------

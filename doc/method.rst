@@ -68,7 +68,7 @@ by the derate. The thresholds are read from the header, never typed in, and ``te
 case file and finds the decks measuring where it says.
 
 Every transient carries the option line that ``signoff`` re-simulates with
-(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a fiftieth of its window. The window
+(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a four-hundredth of its window. The window
 after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has not
 reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
 doubled, up to three runs in all. A point that still fails leaves its cell out.

@@ -59,9 +59,9 @@ library (ucal_fresh_tt_BUFx8_ASAP7_75t_SL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.90178;
-      rise_capacitance : 0.90243;
-      fall_capacitance : 0.90113;
+      capacitance : 0.90113;
+      rise_capacitance : 0.90112;
+      fall_capacitance : 0.90114;
     }
     pin (Y) {
       direction : output;
@@ -75,46 +75,46 @@ library (ucal_fresh_tt_BUFx8_ASAP7_75t_SL) {
         timing_type : combinational;
         cell_rise (delay_7x8_5p76ff) {
           values ( \
-            "16.895, 19.623, 24.537, 33.689, 51.577, 87.215, 158.41, 301.07", \
-            "17.853, 20.574, 25.486, 34.673, 52.584, 88.185, 159.55, 301.84", \
-            "19.842, 22.545, 27.453, 36.615, 54.479, 90.16, 161.23, 304.12", \
-            "23.43, 26.086, 30.939, 40.049, 57.878, 93.59, 164.83, 307.43", \
-            "28.19, 30.886, 35.747, 44.809, 62.597, 98.036, 169.41, 311.97", \
-            "33.986, 36.802, 41.761, 50.866, 68.492, 103.82, 174.98, 317.41", \
-            "40.034, 43.108, 48.347, 57.723, 75.485, 110.97, 182.06, 324.09" \
+            "16.892, 19.602, 24.494, 33.631, 51.492, 87.066, 158.15, 300.29", \
+            "17.858, 20.564, 25.457, 34.594, 52.449, 88.024, 159.1, 301.25", \
+            "19.866, 22.556, 27.431, 36.559, 54.406, 89.979, 161.06, 303.2", \
+            "23.46, 26.121, 30.941, 40.009, 57.811, 93.349, 164.42, 306.56", \
+            "28.218, 30.905, 35.741, 44.768, 62.491, 97.964, 168.98, 311.09", \
+            "34.017, 36.821, 41.757, 50.812, 68.418, 103.79, 174.68, 316.72", \
+            "40.071, 43.125, 48.341, 57.66, 75.387, 110.76, 181.61, 323.5" \
           );
         }
         rise_transition (delay_7x8_5p76ff) {
           values ( \
-            "11.443, 16.317, 26.332, 46.874, 89.381, 175.04, 347.62, 692.89", \
-            "11.447, 16.329, 26.318, 47.01, 89.186, 175.22, 347.11, 692.33", \
-            "11.514, 16.315, 26.372, 47.03, 89.402, 175.08, 347.71, 692.39", \
-            "12.459, 17.144, 26.867, 47.228, 89.293, 175.14, 347.02, 692.55", \
-            "14.57, 18.97, 28.316, 48.095, 89.961, 175.33, 347.65, 692.55", \
-            "18.407, 22.415, 31.361, 50.302, 91.177, 175.52, 347.75, 691.91", \
-            "25.045, 28.626, 37.008, 55.26, 94.549, 178.7, 348.88, 693.21" \
+            "11.39, 16.223, 26.238, 46.954, 89.363, 175.21, 347.64, 692.77", \
+            "11.394, 16.229, 26.241, 46.955, 89.363, 175.21, 347.65, 692.78", \
+            "11.443, 16.286, 26.286, 46.979, 89.372, 175.21, 347.64, 692.77", \
+            "12.373, 17.021, 26.786, 47.256, 89.477, 175.23, 347.64, 692.77", \
+            "14.452, 18.839, 28.22, 48.179, 89.965, 175.41, 347.67, 692.76", \
+            "18.28, 22.291, 31.153, 50.324, 91.274, 176.01, 347.88, 692.82", \
+            "24.944, 28.482, 36.761, 55.072, 94.777, 178.19, 349.01, 693.26" \
           );
         }
         cell_fall (delay_7x8_5p76ff) {
           values ( \
-            "17.701, 20.369, 24.942, 33.083, 48.373, 78.49, 138.97, 259.69", \
-            "18.745, 21.408, 25.982, 34.134, 49.426, 79.545, 140, 260.48", \
-            "21.007, 23.651, 28.222, 36.363, 51.659, 81.814, 142.21, 262.53", \
-            "25.465, 28.051, 32.581, 40.688, 55.951, 86.108, 146.4, 267.12", \
-            "32.33, 35.041, 39.683, 47.907, 63.132, 93.136, 153.59, 273.8", \
-            "42.771, 45.632, 50.498, 58.979, 74.326, 104.23, 164.44, 285.08", \
-            "58.684, 61.807, 67.106, 76.087, 91.962, 122.06, 181.95, 302.09" \
+            "17.713, 20.361, 24.905, 32.984, 48.251, 78.361, 138.44, 258.54", \
+            "18.764, 21.411, 25.956, 34.043, 49.301, 79.405, 139.49, 259.59", \
+            "21.018, 23.654, 28.192, 36.28, 51.551, 81.645, 141.72, 261.82", \
+            "25.483, 28.09, 32.592, 40.649, 55.895, 85.962, 145.97, 266.07", \
+            "32.385, 35.103, 39.738, 47.886, 63.117, 93.131, 153.07, 273.11", \
+            "42.887, 45.767, 50.626, 58.999, 74.312, 104.27, 164.13, 283.99", \
+            "58.873, 62.016, 67.299, 76.212, 91.988, 122.08, 181.91, 301.58" \
           );
         }
         fall_transition (delay_7x8_5p76ff) {
           values ( \
-            "11.419, 15.223, 23.14, 39.444, 72.9, 141.25, 279.31, 556.57", \
-            "11.442, 15.217, 23.162, 39.443, 72.909, 141.24, 279.26, 556.02", \
-            "11.492, 15.265, 23.199, 39.477, 72.918, 141.3, 279.2, 556.24", \
-            "12.507, 16.114, 23.818, 39.83, 73.075, 141.34, 279.49, 556.42", \
-            "14.923, 18.364, 25.768, 41.247, 73.961, 141.6, 279.52, 556.51", \
-            "19.021, 22.322, 29.212, 44.102, 75.933, 142.54, 279.55, 556.19", \
-            "25.98, 28.954, 35.456, 49.686, 80.376, 145.51, 280.82, 556.22" \
+            "11.348, 15.121, 23.031, 39.328, 72.849, 141.18, 279.1, 555.77", \
+            "11.354, 15.129, 23.037, 39.331, 72.846, 141.17, 279.11, 555.77", \
+            "11.41, 15.186, 23.08, 39.355, 72.862, 141.18, 279.11, 555.76", \
+            "12.385, 15.977, 23.633, 39.668, 73, 141.22, 279.12, 555.78", \
+            "14.824, 18.176, 25.479, 40.995, 73.784, 141.56, 279.19, 555.77", \
+            "18.877, 21.962, 28.821, 43.675, 75.571, 142.48, 279.53, 555.82", \
+            "25.791, 28.648, 34.992, 49.09, 79.746, 145.18, 280.85, 556.27" \
           );
         }
       }

@@ -59,9 +59,9 @@ library (ucal_fresh_tt_INVx1_ASAP7_75t_R) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.61494;
-      rise_capacitance : 0.61552;
-      fall_capacitance : 0.61435;
+      capacitance : 0.61499;
+      rise_capacitance : 0.61494;
+      fall_capacitance : 0.61504;
     }
     pin (Y) {
       direction : output;
@@ -75,46 +75,46 @@ library (ucal_fresh_tt_INVx1_ASAP7_75t_R) {
         timing_type : combinational;
         cell_rise (delay_7x8_0p72ff) {
           values ( \
-            "6.7716, 9.8042, 15.712, 27.451, 50.846, 97.579, 190.96, 377.72", \
-            "8.2677, 11.303, 17.271, 29.041, 52.459, 99.173, 192.69, 379.67", \
-            "11.281, 14.442, 20.428, 32.226, 55.662, 102.44, 195.93, 382.86", \
-            "15.651, 20.173, 26.804, 38.611, 62.116, 108.94, 202.46, 389.42", \
-            "21.634, 28.281, 37.871, 51.532, 75.066, 121.89, 215.42, 402.15", \
-            "29.61, 39.317, 53.414, 73.211, 100.94, 147.85, 241.47, 428.43", \
-            "40.116, 53.943, 74.387, 103.53, 143.85, 199.73, 293.59, 480.22" \
+            "6.7514, 9.7695, 15.679, 27.396, 50.757, 97.436, 190.77, 377.43", \
+            "8.2688, 11.296, 17.235, 28.975, 52.357, 99.05, 192.39, 379.06", \
+            "11.279, 14.438, 20.388, 32.161, 55.565, 102.28, 195.63, 382.31", \
+            "15.659, 20.165, 26.777, 38.572, 62.01, 108.75, 202.12, 388.81", \
+            "21.663, 28.294, 37.852, 51.447, 74.937, 121.71, 215.1, 401.81", \
+            "29.638, 39.336, 53.424, 73.173, 100.78, 147.67, 241.11, 427.82", \
+            "40.187, 53.977, 74.488, 103.6, 143.79, 199.44, 293.13, 479.9" \
           );
         }
         rise_transition (delay_7x8_0p72ff) {
           values ( \
-            "8.9233, 15.344, 28.125, 53.615, 104.72, 207.04, 411.97, 820.98", \
-            "9.3571, 15.436, 28.076, 53.639, 104.76, 207.26, 411.98, 821.13", \
-            "11.362, 16.828, 28.717, 53.754, 104.92, 207.19, 411.78, 821.58", \
-            "16.349, 21.181, 31.996, 55.457, 105.16, 207.24, 411.68, 821.43", \
-            "24.119, 30.829, 41.037, 62.122, 108.95, 208.02, 412.03, 821.63", \
-            "35.619, 45.32, 59.669, 80.736, 122.77, 215.86, 413.75, 821.02", \
-            "52.679, 66.919, 87.616, 117.13, 159.86, 243.78, 429.17, 825.32" \
+            "8.8585, 15.245, 28.021, 53.573, 104.68, 206.9, 411.33, 820.19", \
+            "9.3132, 15.379, 28.02, 53.573, 104.68, 206.9, 411.33, 820.18", \
+            "11.282, 16.762, 28.635, 53.596, 104.68, 206.9, 411.33, 820.19", \
+            "16.228, 21.09, 31.791, 55.226, 104.85, 206.9, 411.33, 820.2", \
+            "23.849, 30.519, 40.751, 61.922, 108.46, 207.36, 411.33, 820.2", \
+            "35.269, 44.923, 59.042, 80.068, 122.21, 214.94, 412.39, 820.18", \
+            "52.268, 66.379, 86.905, 116.04, 158.69, 242.82, 427.94, 822.47" \
           );
         }
         cell_fall (delay_7x8_0p72ff) {
           values ( \
-            "6.0238, 8.5633, 13.543, 23.401, 43.07, 82.374, 161.05, 318.35", \
-            "7.5014, 10.043, 15.04, 24.93, 44.622, 83.983, 162.61, 319.8", \
-            "10.212, 13.102, 18.116, 28.025, 47.756, 87.032, 165.77, 323.02", \
-            "14.015, 18.171, 24.274, 34.238, 53.992, 93.354, 171.9, 329.36", \
-            "19.246, 25.207, 34.032, 46.576, 66.512, 105.83, 184.6, 341.57", \
-            "26.119, 34.787, 47.586, 65.742, 91.189, 131.1, 209.74, 366.99", \
-            "35.045, 47.353, 65.828, 92.265, 129.05, 180.39, 259.72, 417.36" \
+            "6.0247, 8.5523, 13.507, 23.345, 42.984, 82.236, 160.73, 317.72", \
+            "7.5131, 10.061, 15.046, 24.903, 44.538, 83.797, 162.3, 319.29", \
+            "10.249, 13.135, 18.143, 28.034, 47.695, 86.92, 165.42, 322.42", \
+            "14.095, 18.254, 24.358, 34.312, 54.009, 93.274, 171.68, 328.68", \
+            "19.352, 25.395, 34.187, 46.737, 66.649, 105.96, 184.44, 341.23", \
+            "26.32, 35.077, 47.877, 66.005, 91.482, 131.32, 209.86, 366.76", \
+            "35.301, 47.835, 66.357, 92.77, 129.62, 180.96, 260.68, 417.65" \
           );
         }
         fall_transition (delay_7x8_0p72ff) {
           values ( \
-            "6.9083, 11.896, 21.886, 41.852, 81.769, 161.6, 321.32, 640.38", \
-            "7.4942, 12.164, 21.881, 41.832, 81.783, 161.66, 321.09, 640.57", \
-            "9.5242, 13.69, 22.748, 42.008, 81.76, 161.59, 321.23, 640.08", \
-            "13.87, 18.105, 26.228, 44.052, 82.224, 161.69, 321.24, 640.18", \
-            "20.466, 26.263, 35.281, 51.337, 86.822, 162.81, 321.41, 640.54", \
-            "30.928, 39.04, 50.925, 69.376, 101.38, 172.14, 324.3, 640.68", \
-            "47.639, 58.866, 75.792, 100.06, 137.64, 202.09, 343.33, 646.36" \
+            "6.8906, 11.863, 21.81, 41.706, 81.499, 161.08, 320.26, 638.6", \
+            "7.4369, 12.082, 21.81, 41.708, 81.5, 161.09, 320.26, 638.61", \
+            "9.4197, 13.561, 22.63, 41.832, 81.5, 161.08, 320.25, 638.59", \
+            "13.636, 17.856, 25.949, 43.798, 81.913, 161.08, 320.25, 638.6", \
+            "20.208, 25.846, 34.749, 50.8, 86.19, 162.09, 320.26, 638.61", \
+            "30.609, 38.424, 50.246, 68.399, 100.55, 171, 322.47, 638.61", \
+            "47.074, 58.264, 74.767, 99.056, 135.74, 200.09, 340.61, 643.22" \
           );
         }
       }

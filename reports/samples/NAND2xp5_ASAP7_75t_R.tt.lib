@@ -69,17 +69,17 @@ library (ucal_fresh_tt_NAND2xp5_ASAP7_75t_R) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48257;
-      rise_capacitance : 0.48854;
-      fall_capacitance : 0.4766;
+      capacitance : 0.48283;
+      rise_capacitance : 0.48874;
+      fall_capacitance : 0.47692;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51478;
-      rise_capacitance : 0.51495;
-      fall_capacitance : 0.51461;
+      capacitance : 0.51526;
+      rise_capacitance : 0.51526;
+      fall_capacitance : 0.51527;
     }
     pin (Y) {
       direction : output;
@@ -94,46 +94,46 @@ library (ucal_fresh_tt_NAND2xp5_ASAP7_75t_R) {
         when : "B";
         cell_rise (delay_7x8_0p36ff) {
           values ( \
-            "7.7577, 10.034, 14.496, 23.309, 40.885, 75.921, 146.06, 286.56", \
-            "9.2701, 11.556, 16.047, 24.881, 42.49, 77.6, 147.78, 287.72", \
-            "12.411, 14.712, 19.197, 28.061, 45.702, 80.832, 151.03, 291.36", \
-            "17.348, 20.535, 25.609, 34.488, 52.141, 87.295, 157.49, 297.55", \
-            "24.338, 28.965, 36.252, 47.263, 65.081, 100.28, 170.37, 310.95", \
-            "34.026, 40.707, 51.318, 67.243, 90.369, 126.21, 196.32, 336.74", \
-            "47.69, 57.045, 72.225, 95.385, 128.95, 176.46, 248.58, 388.83" \
+            "7.7635, 10.03, 14.473, 23.276, 40.81, 75.821, 145.81, 285.77", \
+            "9.2805, 11.561, 16.032, 24.852, 42.401, 77.427, 147.43, 287.39", \
+            "12.422, 14.712, 19.194, 28.043, 45.607, 80.652, 150.66, 290.63", \
+            "17.385, 20.551, 25.598, 34.468, 52.064, 87.119, 157.15, 297.14", \
+            "24.39, 28.99, 36.262, 47.23, 65.01, 100.09, 170.13, 310.13", \
+            "34.093, 40.739, 51.342, 67.254, 90.296, 126.08, 196.16, 336.16", \
+            "47.746, 57.078, 72.251, 95.409, 128.95, 176.32, 248.23, 388.29" \
           );
         }
         rise_transition (delay_7x8_0p36ff) {
           values ( \
-            "9.8897, 14.739, 24.344, 43.565, 81.999, 158.48, 312.23, 619.22", \
-            "10.278, 14.865, 24.355, 43.5, 81.821, 158.69, 312.06, 618.96", \
-            "12.043, 16.193, 25.149, 43.587, 81.923, 158.8, 312.17, 619.74", \
-            "16.759, 20.437, 28.52, 45.79, 82.388, 158.79, 312.49, 619.08", \
-            "24.516, 29.579, 37.671, 53.334, 87.455, 160.49, 311.88, 619.54", \
-            "36.027, 43.2, 54.69, 72.051, 102.71, 170.64, 316.08, 619.93", \
-            "52.89, 63.424, 80.008, 104.68, 140.89, 202.43, 337.02, 626.11" \
+            "9.8715, 14.654, 24.234, 43.401, 81.729, 158.37, 311.62, 618.07", \
+            "10.186, 14.782, 24.238, 43.401, 81.729, 158.37, 311.62, 618.08", \
+            "11.898, 16.102, 24.987, 43.54, 81.727, 158.37, 311.62, 618.08", \
+            "16.584, 20.307, 28.312, 45.621, 82.285, 158.36, 311.62, 618.08", \
+            "24.235, 29.299, 37.385, 52.968, 87.012, 159.82, 311.62, 618.07", \
+            "35.636, 42.924, 54.293, 71.579, 102.39, 169.89, 314.91, 618.09", \
+            "52.386, 62.958, 79.462, 103.93, 139.75, 201.26, 335.62, 625.05" \
           );
         }
         cell_fall (delay_7x8_0p36ff) {
           values ( \
-            "7.2168, 9.4345, 13.818, 22.526, 39.888, 74.531, 143.86, 282.6", \
-            "8.3823, 10.619, 15.02, 23.764, 41.123, 75.825, 145.13, 283.68", \
-            "10.396, 12.867, 17.305, 26.075, 43.446, 78.123, 147.6, 286.19", \
-            "13.388, 16.425, 21.613, 30.642, 48.117, 82.861, 152.29, 290.8", \
-            "17.48, 21.641, 28.281, 39.018, 57.245, 92.193, 161.63, 300.11", \
-            "22.29, 28.378, 37.723, 51.85, 73.772, 110.39, 180, 319", \
-            "27.373, 36.2, 49.722, 69.703, 98.878, 143.25, 216.64, 355.8" \
+            "7.2147, 9.4301, 13.792, 22.466, 39.781, 74.382, 143.57, 281.93", \
+            "8.381, 10.615, 15.007, 23.699, 41.02, 75.633, 144.82, 283.19", \
+            "10.4, 12.851, 17.27, 25.998, 43.345, 77.991, 147.2, 285.57", \
+            "13.421, 16.424, 21.556, 30.522, 47.913, 82.579, 151.88, 290.27", \
+            "17.549, 21.695, 28.29, 38.927, 57.016, 91.732, 161.02, 299.59", \
+            "22.407, 28.499, 37.858, 51.903, 73.67, 110.01, 179.36, 317.87", \
+            "27.553, 36.402, 50.018, 70.04, 99.107, 143.18, 216.03, 354.63" \
           );
         }
         fall_transition (delay_7x8_0p36ff) {
           values ( \
-            "8.4367, 12.92, 21.896, 39.843, 75.729, 147.56, 291.18, 578.5", \
-            "8.6696, 13.027, 21.891, 39.819, 75.691, 147.46, 291.14, 578.16", \
-            "9.7862, 13.928, 22.511, 40.073, 75.768, 147.54, 291.11, 578.34", \
-            "12.647, 16.811, 24.762, 41.586, 76.385, 147.47, 291.24, 578.06", \
-            "17.908, 22.497, 31.012, 46.757, 79.951, 149.21, 291.16, 578.1", \
-            "27.465, 33.007, 42.559, 59.633, 90.757, 156.63, 294.77, 578.39", \
-            "44.119, 51.181, 63.03, 83.1, 116.81, 179.37, 310.08, 586.05" \
+            "8.4144, 12.887, 21.84, 39.748, 75.57, 147.21, 290.5, 577.04", \
+            "8.6502, 13.002, 21.847, 39.75, 75.57, 147.21, 290.49, 577.06", \
+            "9.7204, 13.867, 22.436, 39.948, 75.567, 147.21, 290.5, 577.07", \
+            "12.554, 16.709, 24.604, 41.405, 76.187, 147.21, 290.49, 577.06", \
+            "17.711, 22.341, 30.734, 46.415, 79.495, 148.67, 290.55, 577.07", \
+            "27.21, 32.721, 42.264, 59.082, 90.257, 155.77, 293.67, 577.2", \
+            "43.794, 50.825, 62.588, 82.196, 115.93, 178.02, 308.4, 583.68" \
           );
         }
       }
@@ -144,46 +144,46 @@ library (ucal_fresh_tt_NAND2xp5_ASAP7_75t_R) {
         when : "A";
         cell_rise (delay_7x8_0p36ff) {
           values ( \
-            "7.0297, 9.3988, 13.947, 22.819, 40.43, 75.449, 145.67, 285.68", \
-            "8.4606, 10.83, 15.428, 24.348, 41.977, 77.114, 147.36, 287.49", \
-            "11.414, 13.884, 18.473, 27.428, 45.102, 80.239, 150.56, 290.94", \
-            "15.705, 19.288, 24.759, 33.774, 51.534, 86.72, 157.05, 297.44", \
-            "21.687, 26.907, 34.808, 46.318, 64.396, 99.687, 169.89, 310.44", \
-            "29.923, 37.434, 48.953, 65.648, 89.372, 125.42, 195.74, 336.31", \
-            "41.428, 51.927, 68.387, 92.687, 127.27, 175.48, 247.65, 388.41" \
+            "7.0154, 9.3751, 13.901, 22.758, 40.319, 75.343, 145.34, 285.3", \
+            "8.4587, 10.818, 15.386, 24.289, 41.891, 76.944, 146.95, 286.93", \
+            "11.423, 13.884, 18.447, 27.398, 45.047, 80.142, 150.18, 290.17", \
+            "15.724, 19.291, 24.742, 33.713, 51.415, 86.558, 156.64, 296.66", \
+            "21.725, 26.92, 34.791, 46.273, 64.246, 99.444, 169.57, 309.63", \
+            "29.969, 37.459, 48.942, 65.632, 89.278, 125.31, 195.5, 335.6", \
+            "41.484, 51.995, 68.426, 92.747, 127.22, 175.26, 247.45, 387.63" \
           );
         }
         rise_transition (delay_7x8_0p36ff) {
           values ( \
-            "8.5042, 13.358, 22.965, 42.15, 80.352, 157.16, 310.42, 618.34", \
-            "8.8848, 13.442, 22.965, 42.092, 80.541, 157.26, 310.88, 617.89", \
-            "10.815, 14.861, 23.74, 42.282, 80.61, 157.18, 310.67, 617.3", \
-            "15.876, 19.429, 27.082, 44.434, 81.165, 157.49, 311.09, 618.27", \
-            "23.28, 28.552, 36.668, 51.866, 85.925, 159.09, 310.53, 618.54", \
-            "34.199, 41.855, 53.659, 71.16, 101.44, 169.33, 314.94, 617.59", \
-            "50.544, 61.498, 78.651, 103.86, 139.89, 200.57, 336.1, 626.41" \
+            "8.4623, 13.249, 22.824, 41.972, 80.273, 156.88, 310.09, 616.49", \
+            "8.7797, 13.327, 22.824, 41.974, 80.276, 156.88, 310.08, 616.51", \
+            "10.706, 14.751, 23.524, 42.061, 80.276, 156.88, 310.09, 616.51", \
+            "15.634, 19.232, 26.986, 44.136, 80.773, 156.88, 310.08, 616.5", \
+            "22.944, 28.224, 36.416, 51.637, 85.509, 158.26, 310.08, 616.51", \
+            "33.826, 41.474, 53.145, 70.608, 101.04, 168.32, 313.31, 616.51", \
+            "50.053, 61.085, 78.011, 102.8, 138.78, 199.89, 334.04, 623.42" \
           );
         }
         cell_fall (delay_7x8_0p36ff) {
           values ( \
-            "6.9223, 9.2004, 13.63, 22.373, 39.714, 74.378, 143.71, 282.55", \
-            "8.2256, 10.52, 14.985, 23.772, 41.173, 75.89, 145.19, 283.83", \
-            "10.758, 13.301, 17.764, 26.567, 43.979, 78.758, 148.08, 286.79", \
-            "14.18, 17.785, 23.364, 32.258, 49.711, 84.504, 153.92, 292.69", \
-            "18.649, 23.758, 31.623, 43.342, 61.285, 96.062, 165.54, 304.26", \
-            "24.299, 31.459, 42.653, 59.27, 83.272, 119.33, 188.7, 327.53", \
-            "30.872, 40.855, 56.746, 80.257, 114.55, 163.18, 235.51, 374.05" \
+            "6.9317, 9.2029, 13.613, 22.306, 39.64, 74.245, 143.44, 281.8", \
+            "8.2466, 10.539, 14.989, 23.727, 41.055, 75.674, 144.88, 283.25", \
+            "10.798, 13.339, 17.806, 26.585, 43.965, 78.562, 147.75, 286.13", \
+            "14.261, 17.87, 23.453, 32.37, 49.789, 84.445, 153.58, 291.9", \
+            "18.81, 23.933, 31.825, 43.53, 61.511, 96.198, 165.41, 303.61", \
+            "24.504, 31.736, 42.962, 59.603, 83.649, 119.8, 189.02, 327.33", \
+            "31.224, 41.329, 57.143, 80.818, 115.08, 163.87, 236.38, 374.68" \
           );
         }
         fall_transition (delay_7x8_0p36ff) {
           values ( \
-            "8.4188, 12.922, 21.889, 39.838, 75.766, 147.47, 291.18, 578.51", \
-            "8.8375, 13.102, 21.889, 39.833, 75.709, 147.53, 291.17, 578.43", \
-            "10.862, 14.656, 22.825, 40.089, 75.766, 147.51, 291.23, 578.49", \
-            "15.256, 19.201, 26.442, 42.448, 76.563, 147.51, 291.06, 578.35", \
-            "21.463, 26.74, 35.586, 50.217, 81.942, 149.5, 291.16, 578.53", \
-            "31.603, 38.657, 49.557, 67.685, 97.637, 160.81, 295.41, 578.13", \
-            "47.743, 57.329, 72.522, 95.483, 131.95, 193.4, 318.14, 588.1" \
+            "8.414, 12.887, 21.84, 39.75, 75.569, 147.21, 290.49, 577.06", \
+            "8.8023, 13.025, 21.842, 39.75, 75.57, 147.21, 290.49, 577.06", \
+            "10.76, 14.541, 22.703, 39.922, 75.569, 147.21, 290.49, 577.06", \
+            "15.029, 18.941, 26.247, 42.203, 76.252, 147.21, 290.49, 577.05", \
+            "21.145, 26.349, 35.081, 49.778, 81.306, 148.95, 290.5, 577.06", \
+            "31.187, 38.047, 49.093, 66.9, 96.89, 159.56, 294.38, 577.05", \
+            "47.303, 56.762, 71.618, 94.587, 130.64, 191.13, 316.13, 585.22" \
           );
         }
       }

@@ -28,7 +28,9 @@ FLOOR_OHMS = 1.0
 FIRST_EDGE = 20e-12
 SETTLE_BASE = 50e-12
 SETTLE_PER_LOAD_STEP = 20e-12  # per first load of the cell's grid
-STEPS_PER_WINDOW = 50
+# The output's edge takes a small part of the window at a large slew, and a coarser step puts its 50% crossing early.
+# The method note gives how far halving this step moves each delay and slew.
+STEPS_PER_WINDOW = 400
 SETTLED = 0.02  # of the supply, at the end of each window
 
 # storage check
