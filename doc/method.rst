@@ -577,9 +577,10 @@ cut to the cells of the subset, because OpenSTA warns (Warning 354) for a derate
 
 The templates in ``flow/`` are plain Tcl. ``ucal downstream`` writes each run's inputs as ``set`` lines above the
 template in the run folder (``build/downstream/DESIGN/RUN/``), where the script and its log stay. Yosys gets a
-temporary folder inside the run folder, because it keeps a cache of converted libraries there. OpenSTA sets a virtual
-clock, zero input and output delays, the case's input transition (a slew of the grid) and on every output a load of
-four inputs of INVx1, read from the fresh subset (2.46 fF in the CI build of commit f7e8d4d, which made
+temporary folder inside the run folder, because it keeps a cache of converted libraries there, and the terminal type
+xterm, because with TERM unset, as in CI, Yosys and its ABC wait on each other's pipe and never end. OpenSTA sets a
+virtual clock, zero input and output delays, the case's input transition (a slew of the grid) and on every output a
+load of four inputs of INVx1, read from the fresh subset (2.46 fF in the CI build of commit f7e8d4d, which made
 ``reports/downstream_tt.md``). It prints the worst max and min path to every output, rising and falling, each after a
 marker line, and ends with a count. The reader takes every line of that output or fails on the first it does not know,
 so a warning, an error or a cut-off run fails the check.

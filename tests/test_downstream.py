@@ -1,5 +1,6 @@
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -338,6 +339,26 @@ def test_a_missing_tool_fails_by_name(monkeypatch):
 
     with pytest.raises(UcalError, match="yosys is not on PATH"):
         tools.tool("yosys")
+
+
+@pytest.mark.parametrize("terminal", [None, "dumb", "xterm"])
+def test_yosys_gets_a_terminal_type_under_which_abc_ends_and_sta_the_callers(monkeypatch, tmp_path, terminal):
+    """With TERM unset or dumb, as in CI, Yosys and its ABC wait on each other's pipe for good."""
+    if terminal is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", terminal)
+    seen = {}
+
+    def started(command, env, **kwargs):
+        seen[Path(command[0]).name] = env.get("TERM")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(tools.subprocess, "run", started)
+    tools.run("yosys", tools.MAP_TEMPLATE, {}, tmp_path / "map")
+    tools.run("sta", tools.TIME_TEMPLATE, {}, tmp_path / "time")
+
+    assert seen == {"yosys": "xterm", "sta": terminal}
 
 
 def test_a_report_without_its_record_is_one_line(capsys, tmp_path):

@@ -15,6 +15,9 @@ TIME_TEMPLATE = FLOW / "time.tcl"
 
 # tools by name, with the arguments before the script
 COMMANDS = {"yosys": ["-q", "-c"], "sta": ["-no_init", "-no_splash", "-exit"]}
+# Yosys finds ABC's end marker in output that depends on the terminal type. With TERM unset, as in CI, Yosys and ABC
+# both wait on their pipe for good, so Yosys is always started with a terminal type under which the marker is found.
+TERMINAL = {"yosys": {"TERM": "xterm"}, "sta": {}}
 SCRIPT = "run.tcl"
 LOG = "run.log"
 
@@ -68,7 +71,7 @@ def run(name, template, values, folder) -> str:
     # Yosys keeps a cache of converted libraries under the temporary folder, so each run gets its own.
     temporary = make_folder(folder / "tmp")
     done = subprocess.run([tool(name), *COMMANDS[name], SCRIPT], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "TMPDIR": str(temporary.resolve())})
+                          env={**os.environ, "TMPDIR": str(temporary.resolve()), **TERMINAL[name]})
     output = done.stdout + done.stderr
     write_text(folder / LOG, output)
     shutil.rmtree(temporary, ignore_errors=True)
