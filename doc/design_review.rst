@@ -950,9 +950,8 @@ on ``signoff/pending`` under the row named.
      - The SDC holds only where every stage's delay is above the 2 ps floor, and the endpoint check lists the path
        stages outside that range.
      - The design ``slow_maji`` of ``tests/cases/downstream/`` drives MAJIxp5 at 320 ps, and ``make test`` finds
-       its stage and the broken early bound, each as a row that must stand on ``signoff/pending``. In the CI build of
-       commit f7e8d4d the stage is -0.962 ps fresh and -9.438 ps aged, and the early-derated arrival is 39.48 ps
-       against 28.48 ps aged.
+       its stage and the broken early bound, each as a row that must stand on ``signoff/pending``, and
+       ``reports/downstream_tt.md`` gives both with their figures.
        ``tests/test_downstream.py``: ``test_a_stage_at_or_under_the_floor_in_either_view_is_listed`` (2 ps and just
        above it, in each view) and ``test_the_bound_is_judged_on_unequal_values_in_both_orders``.
    * - P6

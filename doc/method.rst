@@ -68,10 +68,51 @@ by the derate. The thresholds are read from the header, never typed in, and ``te
 case file and finds the decks measuring where it says.
 
 Every transient carries the option line that ``signoff`` re-simulates with
-(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a four-hundredth of its window. The window
-after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has not
-reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
+(``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and a maximum step of a four-hundredth of its window. The
+window after each edge is the ramp plus 50 ps plus 20 ps for each first load of the cell's grid. When the output has
+not reached its rail within 2% of the supply by the end of a window, the point is run again with the settling time
 doubled, up to three runs in all. A point that still fails leaves its cell out.
+
+The step has to resolve the output's edge, which at a large slew and a small load takes a short part of the window,
+and it was settled by halving. On 2026-12-21 a probe with a script outside the project ran every arc of the seven
+release cells at every point of its grid, fresh and aged, with the decks of commit 46728c8 at a four-hundredth of the
+window and again at an eight-hundredth, each with the decks' own reruns of an unsettled point. The table gives how far
+halving moved the entries, also as a share of the gate's limit at each entry (5% of the value or 2 ps, whichever is
+larger).
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Entries
+     - Median change
+     - Largest change
+     - Largest share of the limit
+   * - fresh
+     - 3808 delays
+     - 0.004 ps
+     - 0.22 ps of 341.5 ps, INVx1 cell_fall at 80 ps and 92.16 fF
+     - 2.6%, XNOR2xp5 B rising with A high, cell_rise at 320 ps and 5.76 fF
+   * - fresh
+     - 3808 slews
+     - 0.008 ps
+     - 0.16 ps of 461.8 ps, MAJIxp5 C rising with A low and B high, fall_transition at 320 ps and 46.08 fF
+     - 7.1%, XNOR2xp5 A rising with B high, rise_transition at 320 ps and 0.36 fF
+   * - aged
+     - 3808 delays
+     - 0.004 ps
+     - 0.21 ps of 341.4 ps, INVx1 cell_fall at 80 ps and 92.16 fF
+     - 2.5%, XNOR2xp5 B rising with A high, cell_rise at 320 ps and 5.76 fF
+   * - aged
+     - 3808 slews
+     - 0.008 ps
+     - 0.15 ps of 14.50 ps, XNOR2xp5 A rising with B high, rise_transition at 320 ps and 0.36 fF
+     - 7.7%, the same entry
+
+Slews settle more slowly than delays where a fast output edge follows a slow input. At that XNOR2xp5 entry the output
+rises in about 14.4 ps during a 400 ps ramp, and the fresh slew reads 14.58 ps at the decks' step and 14.39 ps at a
+sixteenth of it. ``tests/test_scaled_build.py`` holds the decks' step to 0.01 ps on halving at five delays of
+NAND2xp5 and INVx1 between 220 and 240 ps.
 
 Grid
 ----
@@ -419,9 +460,10 @@ stress never writes over the first. Each view's cells are merged into ``build/li
 aged view is served from the aged view's cached runs.
 
 For example, AOI22xp5 with A2 = 1 and B1 = B2 = 0, at 320 ps and 0.36 fF: when A1 falls, Y rises through the weaker
-PMOS in 64.26 ps aged against 41.63 ps fresh. When A1 rises, Y falls in 34.03 ps aged against 38.91 ps fresh, because
+PMOS in 64.40 ps aged against 41.74 ps fresh. When A1 rises, Y falls in 34.30 ps aged against 39.15 ps fresh, because
 the weaker pull-up fights the pull-down for less time. Both views of AOI22xp5 give these figures, since every PMOS is
-stressed in its held state.
+stressed in its held state. These figures, and those of the next two subsections, come from the CI build of commit
+46728c8.
 
 Ageing invariants
 ~~~~~~~~~~~~~~~~~
@@ -439,8 +481,8 @@ other ground's solve of the same state, which is a second run of the state from 
 
 Most misses are the falling outputs that a PMOS-only shift speeds up, and the current into the inputs held low,
 which rises in every cell (in AOI22xp5 with every input low, from 3.385 pW to 3.807 pW). Two cases are rising
-outputs. XNOR2xp5's A and B arcs to a rising Y are faster aged at large slews (14.6 ps against 20.03 ps at 320 ps and
-0.36 fF), and in BUFx8's state view, where only the first stage's PMOS is shifted, Y rises faster at 55 of its 56
+outputs. XNOR2xp5's A and B arcs to a rising Y are faster aged at large slews (14.74 ps against 20.17 ps at 320 ps
+and 0.36 fF), and in BUFx8's state view, where only the first stage's PMOS is shifted, Y rises faster at all 56
 points, because the first stage falls against a weaker pull-up. There is no noise floor, so an entry a hair below
 fresh is a miss too.
 
@@ -486,9 +528,9 @@ plus the fitted difference there. A fresh entry of zero has no ratio, and its ce
 
 Each state's leakage ratio comes from one ``.op`` run of every state on the aged netlist, over the fresh file's value
 of the state, and ``cell_leakage_power`` takes the ratio of the means. The pin capacitance stays fresh, because the
-scaled view scales the timing and the leakage only. In the aged view of the release build the shift moves a pin's
-capacitance by at most 2.5% (AOI22xp5 A1 falling, 0.4828 fF aged against 0.4952 fF fresh), well inside the factor of
-1.35 to which ``signoff`` holds it.
+scaled view scales the timing and the leakage only. In the aged view of the CI build of commit 46728c8 the shift moves a
+pin's capacitance by at most 2.4% (AOI22xp5 A1 falling, 0.4832 fF aged against 0.4949 fF fresh), well inside the factor
+of 1.35 to which ``signoff`` holds it.
 
 ``ucal fit --stress stress/eol.toml`` writes the aged netlists under ``build/netlists/tt_scaled_eol/``, so that
 ``signoff`` holds the scaled files to the aged transistors, and runs the training points, the leakage and the truth
@@ -515,7 +557,7 @@ must pass. This is the accuracy gate,
 and it never stands on the list. The scaled files also go through the ageing invariants, and their misses stand on the
 list beside the aged ones.
 
-The fit run of the CI build of commit cd3b817 (``reports/scaled_tt.md``) gave the figures below. Every cell's worst
+The fit run of the CI build of commit 46728c8 (``reports/scaled_tt.md``) gave the figures below. Every cell's worst
 point is a midpoint at 240 ps, where the table's lookup misses more than the fit, because the delay bends between 160
 and 320 ps.
 
@@ -527,8 +569,7 @@ and 320 ps.
    * - Cells that passed the unseen-point gate
      - 7 of 7
    * - Largest error over its limit
-     - 0.836, NAND2xp5 B falling with A high at the midpoint of 240 ps and 1.08 fF (aged run 41.87 ps, scaled table
-       40.12 ps)
+     - 0.810, INVx1 cell_fall at the midpoint of 240 ps and 2.16 fF (aged run 49.16 ps, scaled table 47.17 ps)
    * - Runs to make the ratio tables
      - 701, which is 35.8% of the 1959 runs of the direct aged view
    * - Runs to prove them
@@ -543,15 +584,15 @@ count, and those left out are listed in the SDC and the report (ten points of MA
 falling delays cross zero at large slews). Derates are written for cells of the scaled view only, and ``ucal derate``
 decides which those are from the fit's records as ``ucal scaled`` does, refusing a stale record and failing when a cell
 left out does not stand on the list or when no cell is left to derate. An early derate can be far below 1 where a
-falling output gets faster at a large slew (0.288 for XNOR2xp5's rising inputs in the fit run above), and no transition
+falling output gets faster at a large slew (0.2994 for XNOR2xp5's rising inputs in the fit run above), and no transition
 is derated, since ``set_timing_derate`` moves delays only. A cell name that matches no library cell would only warn in
 OpenSTA, so the test that reads the SDC into ``sta`` fails on any warning.
 
 Note that OpenSTA multiplies a delay by its factor, so an early factor below 1 makes a negative delay later, not
-earlier. The SDC of the release build of commit a3439f0 lists MAJIxp5 B to Y falling with A high and C low, at
-320 ps and 0.36 fF, as -4.286 ps fresh and -12.88 ps aged, and its early factor of 0.3320 for rising inputs moves the
-fresh delay to -1.423 ps, 11.46 ps later than aged. The SDC therefore holds only on paths whose every stage is above
-the 2 ps floor, and the downstream check below lists every path stage outside that range.
+earlier. The SDC of the CI build of commit 46728c8 lists MAJIxp5 B to Y falling with A high and C low, at 320 ps and
+0.36 fF, as -4.123 ps fresh and -12.73 ps aged, and its early factor of 0.3375 for rising inputs moves the fresh delay
+to -1.392 ps, 11.34 ps later than aged. The SDC therefore holds only on paths whose every stage is above the 2 ps
+floor, and the downstream check below lists every path stage outside that range.
 
 ``ucal report scaled tt --stress stress/eol.toml`` draws two sets of histograms into ``build/reports/``, the fresh
 view's error against the kit's tables from ``signoff``'s ``reference.tt.csv`` (which must be newer than every fresh
@@ -580,7 +621,7 @@ template in the run folder (``build/downstream/DESIGN/RUN/``), where the script 
 temporary folder inside the run folder, because it keeps a cache of converted libraries there, and the terminal type
 xterm, because with TERM unset, as in CI, Yosys and its ABC wait on each other's pipe and never end. OpenSTA sets a
 virtual clock, zero input and output delays, the case's input transition (a slew of the grid) and on every output a
-load of four inputs of INVx1, read from the fresh subset (2.46 fF in the CI build of commit f7e8d4d, which made
+load of four inputs of INVx1, read from the fresh subset (2.46 fF in the CI build of commit 46728c8, which made
 ``reports/downstream_tt.md``). It prints the worst max and min path to every output, rising and falling, each after a
 marker line, and ends with a count. The reader takes every line of that output or fails on the first it does not know,
 so a warning, an error or a cut-off run fails the check.
@@ -592,7 +633,7 @@ looseness, how far the derated arrival lies beyond the aged one as a share of it
 that breaks, and every stage of a worst fresh or aged path whose delay is at or under the 2 ps floor, is a row on
 ``signoff/pending`` that the check holds equal to what it prints, as ``ucal check`` holds the ageing rows, and
 ``ucal downstream --renew`` writes. The design ``slow_maji`` shows why: at a 320 ps slew the MAJIxp5 stage on its
-min path is below zero fresh and aged, and the early factor of 0.3320 makes it later, so the early-derated arrival is
+min path is below zero fresh and aged, and the early factor of 0.3375 makes it later, so the early-derated arrival is
 later than the aged one. ``hold_aoi22`` is the hold case C2 of the design review, whose min path runs through
 AOI22xp5 A1 rising with Y falling, faster aged than fresh. ``reports/downstream_tt.md`` gives the figures of the CI build.
 
