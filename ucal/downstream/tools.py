@@ -15,8 +15,8 @@ TIME_TEMPLATE = FLOW / "time.tcl"
 
 # tools by name, with the arguments before the script
 COMMANDS = {"yosys": ["-q", "-c"], "sta": ["-no_init", "-no_splash", "-exit"]}
-# Yosys finds ABC's end marker in output that depends on the terminal type. With TERM unset, as in CI, Yosys and ABC
-# both wait on their pipe for good, so Yosys is always started with a terminal type under which the marker is found.
+# With TERM unset, as in CI, Yosys and its ABC both wait on their pipe for good, while with xterm the map ends, so
+# Yosys is always started with that terminal type.
 TERMINAL = {"yosys": {"TERM": "xterm"}, "sta": {}}
 SCRIPT = "run.tcl"
 LOG = "run.log"
