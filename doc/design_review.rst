@@ -947,8 +947,11 @@ on ``signoff/pending`` under the row named.
      - MAJIxp5's early factor for rising inputs is 0.3320. At 320 ps and 0.36 fF the fresh -4.286 ps becomes
        -1.423 ps derated, against -12.877 ps aged, so the early-derated stage is 11.45 ps later than aged.
      - medium
-     - The SDC holds only where every stage's delay is above the 2 ps floor, and the endpoint check lists the path
-       stages outside that range.
+     - The factors are the extremes of the ratios at grid points and bound nothing between them. MAJIxp5's rising
+       inputs break the early bound at the largest slews and the smallest loads even where every delay is above the
+       2 ps floor: in the CI build of commit 46728c8, A to Y falling with B high and C low, at 320 ps and 0.54 fF, is
+       13.11 ps fresh and 2.496 ps aged looked up bilinearly, a ratio of 0.190 against that build's early factor of
+       0.3375. The endpoint check lists the path stages at or under the floor.
      - The design ``slow_maji`` of ``tests/cases/downstream/`` drives MAJIxp5 at 320 ps, and ``make test`` finds
        its stage and the broken early bound, each as a row that must stand on ``signoff/pending``, and
        ``reports/downstream_tt.md`` gives both with their figures.

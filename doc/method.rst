@@ -591,8 +591,15 @@ OpenSTA, so the test that reads the SDC into ``sta`` fails on any warning.
 Note that OpenSTA multiplies a delay by its factor, so an early factor below 1 makes a negative delay later, not
 earlier. The SDC of the CI build of commit 46728c8 lists MAJIxp5 B to Y falling with A high and C low, at 320 ps and
 0.36 fF, as -4.123 ps fresh and -12.73 ps aged, and its early factor of 0.3375 for rising inputs moves the fresh delay
-to -1.392 ps, 11.34 ps later than aged. The SDC therefore holds only on paths whose every stage is above the 2 ps
-floor, and the downstream check below lists every path stage outside that range.
+to -1.392 ps, 11.34 ps later than aged. The factors are the extremes of the fitted ratios at the grid points, and they
+bound nothing between them, nor the direct aged view at a grid point that the fit did not train on (INVx1's early
+factor for falling inputs is 1.1590, and its aged run at 320 ps and 23.04 fF gives 229.92 ps against 199.44 ps fresh, a
+ratio of 1.1528). Between grid points, MAJIxp5's rising inputs break the early bound at the largest slews and the
+smallest loads even where every delay is above the 2 ps floor. Looked up bilinearly, as OpenSTA does, the fresh and
+aged tables of the same build give A to Y falling with B high and C low, at 320 ps and 0.54 fF, as 13.11 ps fresh and
+2.496 ps aged, a ratio of 0.190, so the early-derated fresh delay of 4.424 ps is 1.93 ps later than aged. The
+downstream check below judges the bound only at the outputs of its designs, and lists every path stage at or under the
+floor.
 
 ``ucal report scaled tt --stress stress/eol.toml`` draws two sets of histograms into ``build/reports/``, the fresh
 view's error against the kit's tables from ``signoff``'s ``reference.tt.csv`` (which must be newer than every fresh

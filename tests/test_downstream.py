@@ -434,6 +434,7 @@ def test_the_report_gives_each_view_against_fresh_and_names_its_run(tmp_path):
     fresh, derated = (record["designs"][0]["worst"][view]["max_ps"] for view in ("fresh", "derated"))
     assert f"| and2 | fresh with the derate SDC | {figure(derated)} at y | {figure(derated - fresh)} |" in text
     assert f"at commit {record['commit']}" in text and "| and2 | 40 |" in text
+    assert "Both are OpenSTA's on these views and carry the views' path error" in text
 
 
 def test_a_garbled_record_is_one_line(capsys, tmp_path):

@@ -37,7 +37,9 @@ def report(build, label, command) -> str:
               f"views, and OpenSTA timed that one netlist on every view. Every input arrives at 0 ps with the case's slew, and "
               f"every output drives {figure(record['load_ff'])} fF, four inputs of {record['inverter']} as the fresh library "
               f"gives them. Slack lost is the view's latest arrival minus fresh, and hold lost is fresh's earliest arrival "
-              f"minus the view's, over every output.", ""]
+              f"minus the view's, over every output. Both are OpenSTA's on these views and carry the views' path error, which "
+              f"misses the 10% bound today: STA's arrival on short paths is later than the circuit's, so a hold check on "
+              f"them is optimistic (`ucal:unbuilt:path-replay` on the pending list).", ""]
     lines += [f"Made by `{command}` from the record of `ucal downstream` at commit {record['commit'] or 'unknown'}, "
               f"with {record['yosys']} and OpenSTA {record['sta']}, in {figure(record['seconds'])} s.", ""]
 

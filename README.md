@@ -1,6 +1,6 @@
 # Ucal
 
-Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds three views at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 added because ABC needs them (it also needs the buffer): fresh, aged (a 50 mV rise of every PMOS threshold) and state (the same rise on the devices that the held input state stresses), the last two under the stress file `stress/eol.toml`. A fourth view, scaled, is the fresh library times a ratio table on each arc, fitted on a training sub-grid of aged runs and proven against direct aged runs at every point the fit did not see, and an SDC of timing derates gives STA the same ageing as one late and one early factor per cell and input edge. Yosys with ABC maps the designs of `tests/cases/downstream/` (an 8-bit ripple adder first) onto the views, and OpenSTA reports the slack and hold lost at end of life against fresh and whether the derates bound the aged timing. The path replay in ngspice comes later, and stands on `signoff/pending` until it is built.
+Ucal characterises the ASAP7 kit's BSIM-CMG cell netlists in ngspice and writes Liberty timing views of them, one file per cell and corner, merged into one library per view and corner. Every table comes from our own ngspice runs. The first release builds three views at the tt corner for AOI22xp5, OAI211xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp5 added because ABC needs them (it also needs the buffer): fresh, aged (a 50 mV rise of every PMOS threshold) and state (the same rise on the devices that the held input state stresses), the last two under the stress file `stress/eol.toml`. A fourth view, scaled, is the fresh library times a ratio table on each arc, fitted on a training sub-grid of aged runs and proven against direct aged runs at every point the fit did not see, and an SDC of timing derates gives STA the same ageing as one late and one early factor per cell and input edge. Yosys with ABC maps the designs of `tests/cases/downstream/` (an 8-bit ripple adder first) onto the views, and OpenSTA reports the slack and hold lost at end of life against fresh and whether the derates bound the aged timing. The fresh, aged, state and scaled views miss the 10% bound between STA and the circuit over whole timed paths today: in the pre-study of the design review (section Downstream, path replay and usage states, P1), STA timed cin to sum[0] of a 16-bit ripple adder 13.4% later than ngspice rising and 13.9% later falling, so STA's arrival on short paths is later than the circuit's and hold checks on these views are optimistic. The path replay in ngspice that will judge that bound is not built yet, and stands on `signoff/pending`.
 
 ## Set-up and run
 

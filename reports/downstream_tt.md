@@ -1,6 +1,6 @@
 # Downstream timing at tt_eol
 
-Yosys with ABC mapped each design of tests/cases/downstream onto the common subset of the fresh, aged and state views, and OpenSTA timed that one netlist on every view. Every input arrives at 0 ps with the case's slew, and every output drives 2.46 fF, four inputs of INVx1_ASAP7_75t_R as the fresh library gives them. Slack lost is the view's latest arrival minus fresh, and hold lost is fresh's earliest arrival minus the view's, over every output.
+Yosys with ABC mapped each design of tests/cases/downstream onto the common subset of the fresh, aged and state views, and OpenSTA timed that one netlist on every view. Every input arrives at 0 ps with the case's slew, and every output drives 2.46 fF, four inputs of INVx1_ASAP7_75t_R as the fresh library gives them. Slack lost is the view's latest arrival minus fresh, and hold lost is fresh's earliest arrival minus the view's, over every output. Both are OpenSTA's on these views and carry the views' path error, which misses the 10% bound today: STA's arrival on short paths is later than the circuit's, so a hold check on them is optimistic (`ucal:unbuilt:path-replay` on the pending list).
 
 Made by `ucal report downstream tt --stress stress/eol.toml -o reports/downstream_tt.md` from the record of `ucal downstream` at commit 46728c8, with Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0) and OpenSTA 3.1.0, in 7.6 s.
 
