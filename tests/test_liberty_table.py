@@ -172,7 +172,16 @@ def test_template_needs_matching_variable_and_index():
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLES = ROOT / "reports" / "samples"
 INVERTER = "INVx1_ASAP7_75t_R"
-ROW = "8.2688, 11.296, 17.235, 28.975, 52.357, 99.05, 192.39, 379.06"
+
+
+def sample_row(number):
+    """One row of the inverter sample's first cell_rise table, as make samples last wrote it."""
+    text = (SAMPLES / f"{INVERTER}.tt.lib").read_text()
+    table = text[text.index("cell_rise (delay_7x8_0p72ff)"):]
+    return re.findall(r'"([^"]*)"', table[:table.index(");")])[number]
+
+
+ROW = sample_row(1)
 PLACE = f"cell ({INVERTER}) / pin (Y) / timing (related_pin A) / cell_rise (delay_7x8_0p72ff)"
 SHORT = "found 7 rows of 8, 7, 8, 8, 8, 8, 8 values, wanted 7 x 8 (index_1 and index_2 of template delay_7x8_0p72ff)"
 
