@@ -26,8 +26,9 @@ HALVINGS = 4
 SETTLED_PS = 0.01  # the most that the last halving of the step may move the delay
 
 
+@pytest.fixture(scope="module")
 def inputs():
-    """The release and its stress file."""
+    """The release and its stress file, read once for every point."""
     release = config.load(ROOT / "cells" / "release.toml")
     return release, load_stress(ROOT / "stress" / "eol.toml", lambda cell: run.kit_cell(release.kit, cell))
 
@@ -44,11 +45,11 @@ def halved(job, times) -> Job:
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, inputs):
     """{(cell, slew ps, load fF): [cell_fall in ps at the decks' own step and at each halving]} on the aged netlist
     that ucal fit writes for the scaled view, each run from the deck that the decks build."""
     folder = tmp_path_factory.mktemp("scaled_build")
-    release, stress = inputs()
+    release, stress = inputs
     aged = {cell: run.prepare(release, release.cell(cell), release.corners["tt"], View("scaled", "tt", stress), folder).setup
             for cell in {cell for (cell, _), _, _ in POINTS}}
     jobs = [halved(decks.delay_job(aged[cell], arc, slew * 1e-12, load * 1e-15), times)
@@ -64,9 +65,8 @@ def runs(tmp_path_factory):
     return found
 
 
-def scaled_lookup(cell, arc, slew, load) -> float:
+def scaled_lookup(stress, cell, arc, slew, load) -> float:
     """The bilinear lookup in ps of the scaled per-cell file that make wrote, at a slew in ps and a load in fF."""
-    _, stress = inputs()
     path = library_path(BUILD, View("scaled", "tt", stress), cell)
     assert path.is_file(), f"{path} is missing: make builds the scaled view before pytest runs"
     scaled = read_fresh(path, cell)
@@ -75,12 +75,12 @@ def scaled_lookup(cell, arc, slew, load) -> float:
 
 
 @pytest.mark.parametrize("point", POINTS, ids=NAMES)
-def test_the_scaled_lookup_is_within_the_gate_of_a_settled_aged_run(runs, point):
+def test_the_scaled_lookup_is_within_the_gate_of_a_settled_aged_run(inputs, runs, point):
     """The gate's 5% or 2 ps, against the aged run at the finest step, once the last halving moved it by under 0.01 ps."""
     (cell, arc), slew, load = point
     delays = runs[cell, slew, load]
     assert abs(delays[-1] - delays[-2]) < SETTLED_PS, f"not settled after {HALVINGS} halvings of the step: {delays}"
-    aged, scaled = delays[-1], scaled_lookup(cell, arc, slew, load)
+    aged, scaled = delays[-1], scaled_lookup(inputs[1], cell, arc, slew, load)
     limit = fitting.limit(aged)
     when = f" when {arc.when}" if arc.side else ""
     assert abs(scaled - aged) <= limit, (f"{cell} {arc.pin} to {arc.output}{when} {TABLE} at {slew:g} ps, {load:g} fF: "
